@@ -1,0 +1,183 @@
+sae delay line against the selected wordline, one read per code
+
+.include spice/bitcell_array.spice
+.include spice/row_decoder.spice
+
+* supplies
+vmacro vdd 0 {vdd}
+vbench vio 0 {vdd}
+vground vss 0 0
+
+* clock, 50 MHz, rising at 5 ns
+vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+xclock clock_source 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+
+* Launch every input on the falling edge. Cycles 0 to 7 read with code 0 to 7, alternating
+* between words 15 and 14, and cycle 8 writes word 15.
+vcode0 code0_source 0 pwl(0 0 14.95n 0 15.05n {vdd} 34.95n {vdd} 35.05n 0 54.95n 0 55.05n {vdd}
++ 74.95n {vdd} 75.05n 0 94.95n 0 95.05n {vdd} 114.95n {vdd} 115.05n 0 134.95n 0 135.05n {vdd})
+vcode1 code1_source 0 pwl(0 0 34.95n 0 35.05n {vdd} 74.95n {vdd} 75.05n 0 114.95n 0 115.05n {vdd})
+vcode2 code2_source 0 pwl(0 0 74.95n 0 75.05n {vdd})
+vaddr0 addr0_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54.95n {vdd} 55.05n 0
++ 74.95n 0 75.05n {vdd} 94.95n {vdd} 95.05n 0 114.95n 0 115.05n {vdd} 134.95n {vdd} 135.05n 0
++ 154.95n 0 155.05n {vdd})
+vwrite we_source 0 pwl(0 0 154.95n 0 155.05n {vdd})
+vhigh high_source 0 {vdd}
+vlow low_source 0 0
+
+* input buffers
+xdrive_c0 code0_source 0 0 vio vio c0 sky130_fd_sc_hd__buf_2
+xdrive_c1 code1_source 0 0 vio vio c1 sky130_fd_sc_hd__buf_2
+xdrive_c2 code2_source 0 0 vio vio c2 sky130_fd_sc_hd__buf_2
+xdrive_a0 addr0_source 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+xdrive_a1 high_source 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+xdrive_a2 high_source 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+xdrive_a3 high_source 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
+xdrive_ce high_source 0 0 vio vio ce sky130_fd_sc_hd__buf_2
+xdrive_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
+xdrive_din low_source 0 0 vio vio din sky130_fd_sc_hd__buf_2
+
+* timing blocks
+xcontrol clk ce we sae_in acc wen rd pre_b sae vdd vss access_control
+xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
+xdecoder a0 a1 a2 a3 acc
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
+
+* array as the wordline load
+xarray
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss bitcell_array
+
+* column row as the pre_b and wen load
+xcolumn0 bl0 blb0 pre_b wen din vdd vss column_io
+xcolumn1 bl1 blb1 pre_b wen din vdd vss column_io
+xcolumn2 bl2 blb2 pre_b wen din vdd vss column_io
+xcolumn3 bl3 blb3 pre_b wen din vdd vss column_io
+xcolumn4 bl4 blb4 pre_b wen din vdd vss column_io
+xcolumn5 bl5 blb5 pre_b wen din vdd vss column_io
+xcolumn6 bl6 blb6 pre_b wen din vdd vss column_io
+xcolumn7 bl7 blb7 pre_b wen din vdd vss column_io
+xcolumn8 bl8 blb8 pre_b wen din vdd vss column_io
+xcolumn9 bl9 blb9 pre_b wen din vdd vss column_io
+xcolumn10 bl10 blb10 pre_b wen din vdd vss column_io
+xcolumn11 bl11 blb11 pre_b wen din vdd vss column_io
+xcolumn12 bl12 blb12 pre_b wen din vdd vss column_io
+xcolumn13 bl13 blb13 pre_b wen din vdd vss column_io
+xcolumn14 bl14 blb14 pre_b wen din vdd vss column_io
+xcolumn15 bl15 blb15 pre_b wen din vdd vss column_io
+
+* sense amplifiers as the sae load
+xsense0 bl0 blb0 sae dout0 vdd vss sense_amp
+xsense1 bl1 blb1 sae dout1 vdd vss sense_amp
+xsense2 bl2 blb2 sae dout2 vdd vss sense_amp
+xsense3 bl3 blb3 sae dout3 vdd vss sense_amp
+xsense4 bl4 blb4 sae dout4 vdd vss sense_amp
+xsense5 bl5 blb5 sae dout5 vdd vss sense_amp
+xsense6 bl6 blb6 sae dout6 vdd vss sense_amp
+xsense7 bl7 blb7 sae dout7 vdd vss sense_amp
+xsense8 bl8 blb8 sae dout8 vdd vss sense_amp
+xsense9 bl9 blb9 sae dout9 vdd vss sense_amp
+xsense10 bl10 blb10 sae dout10 vdd vss sense_amp
+xsense11 bl11 blb11 sae dout11 vdd vss sense_amp
+xsense12 bl12 blb12 sae dout12 vdd vss sense_amp
+xsense13 bl13 blb13 sae dout13 vdd vss sense_amp
+xsense14 bl14 blb14 sae dout14 vdd vss sense_amp
+xsense15 bl15 blb15 sae dout15 vdd vss sense_amp
+
+* estimated wire
+csae_wire sae vss 10f
+cpre_wire pre_b vss 5f
+cwen_wire wen vss 5f
+cacc_wire acc vss 5f
+
+.control
+save v(vdd) v(clk) v(acc) v(sae) v(wl15) v(pre_b)
+echo "running 9 cycles"
+tran 50p 170n
+
+* Preset every measure, since a failed meas leaves the old value in place
+let half = vecmax(v(vdd))/2
+let sae0 = -1
+let sae1 = -1
+let sae2 = -1
+let sae3 = -1
+let sae4 = -1
+let sae5 = -1
+let sae6 = -1
+let sae7 = -1
+let wl_half = -1
+let wl_vt = -1
+let pre_high = -1
+let nearly_high = 0.9*vecmax(v(vdd))
+let acc_read = -1
+let acc_write = -1
+
+* sense enable per code
+echo "measuring"
+meas tran sae0 trig v(clk) val=$&half rise=1 targ v(sae) val=$&half rise=1
+meas tran sae1 trig v(clk) val=$&half rise=2 targ v(sae) val=$&half rise=2
+meas tran sae2 trig v(clk) val=$&half rise=3 targ v(sae) val=$&half rise=3
+meas tran sae3 trig v(clk) val=$&half rise=4 targ v(sae) val=$&half rise=4
+meas tran sae4 trig v(clk) val=$&half rise=5 targ v(sae) val=$&half rise=5
+meas tran sae5 trig v(clk) val=$&half rise=6 targ v(sae) val=$&half rise=6
+meas tran sae6 trig v(clk) val=$&half rise=7 targ v(sae) val=$&half rise=7
+meas tran sae7 trig v(clk) val=$&half rise=8 targ v(sae) val=$&half rise=8
+
+* wordline 15 in the code-0 cycle
+meas tran wl_half trig v(clk) val=$&half rise=1 targ v(wl15) val=$&half rise=1
+meas tran wl_vt trig v(clk) val=$&half rise=1 targ v(wl15) val=0.45 rise=1
+
+* precharge released
+meas tran pre_high trig v(clk) val=$&half rise=1 targ v(pre_b) val=$&nearly_high rise=1
+
+* end of access, the code-7 read and the write
+meas tran acc_read trig v(clk) val=$&half rise=8 targ v(acc) val=$&half fall=8
+meas tran acc_write trig v(clk) val=$&half rise=9 targ v(acc) val=$&half fall=9
+
+* check that every measure ran
+let ran = 1
+if sae0 < 0 | sae1 < 0 | sae2 < 0 | sae3 < 0 | sae4 < 0 | sae5 < 0 | sae6 < 0 | sae7 < 0
+  let ran = 0
+end
+if wl_half < 0 | wl_vt < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0
+  let ran = 0
+end
+if ran = 0
+  echo "error: a measure did not run"
+  quit 1
+end
+
+* figures
+let steps = vector(7)
+let steps[0] = sae1 - sae0
+let steps[1] = sae2 - sae1
+let steps[2] = sae3 - sae2
+let steps[3] = sae4 - sae3
+let steps[4] = sae5 - sae4
+let steps[5] = sae6 - sae5
+let steps[6] = sae7 - sae6
+let sae_code0_ns = sae0*1e9
+let sae_code1_ns = sae1*1e9
+let sae_code2_ns = sae2*1e9
+let sae_code3_ns = sae3*1e9
+let sae_code4_ns = sae4*1e9
+let sae_code5_ns = sae5*1e9
+let sae_code6_ns = sae6*1e9
+let sae_code7_ns = sae7*1e9
+let step_min_ps = vecmin(steps)*1e12
+let step_max_ps = vecmax(steps)*1e12
+let wl_ns = wl_half*1e9
+let wl_vt_ns = wl_vt*1e9
+let code0_margin_ps = (wl_vt - sae0)*1e12
+let acc_end_ns = acc_read*1e9
+let pre_b_ns = pre_high*1e9
+let acc_write_ns = acc_write*1e9
+print sae_code0_ns sae_code1_ns sae_code2_ns sae_code3_ns
+print sae_code4_ns sae_code5_ns sae_code6_ns sae_code7_ns
+print step_min_ps step_max_ps
+print wl_ns wl_vt_ns code0_margin_ps pre_b_ns
+print acc_end_ns acc_write_ns
+.endc
+
+.end

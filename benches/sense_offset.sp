@@ -1,0 +1,110 @@
+sense amplifier offset and decision time
+
+.param vcm={vdd-0.05}
+.param dmax=0.04
+.param rbit=5k
+.param cbit=17f
+.csparam half={vdd/2}
+
+* Apply the supply
+vsupply vdd 0 {vdd}
+
+* Drive sae at 500 MHz through a kit buffer
+vclock clock_in 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
+xsae_buffer clock_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+
+* Model the bit lines
+* Ramp the differential from -dmax to +dmax over 200 ns, then step it twice for two full-swing decisions.
+* The 5 kohm and 17 fF let the kickback of each decision show on bl and blb and settle within the reset half.
+vbl bl_source 0 pwl(0 {vcm-dmax/2} 10n {vcm-dmax/2} 210n {vcm+dmax/2} 220.2n {vcm+dmax/2}
++ 220.3n {vcm-dmax/2} 224.2n {vcm-dmax/2} 224.3n {vcm+dmax/2})
+vblb blb_source 0 pwl(0 {vcm+dmax/2} 10n {vcm+dmax/2} 210n {vcm-dmax/2} 220.2n {vcm-dmax/2}
++ 220.3n {vcm+dmax/2} 224.2n {vcm+dmax/2} 224.3n {vcm-dmax/2})
+rbl bl_source bl {rbit}
+rblb blb_source blb {rbit}
+cbl bl 0 {cbit}
+cblb blb 0 {cbit}
+
+* Load the amplifier with a kit buffer and wire
+xdut bl blb sae dout vdd 0 sense_amp
+xload dout 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
+cwire dout 0 5f
+
+* Start the output latch low
+* The held state pulls the threshold toward itself by about 3 mV, so every sample starts from the same state.
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* Tighten reltol because a decision turns on a fraction of a millivolt.
+.option reltol=1e-4
+
+.control
+save v(bl_source) v(blb_source) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
+echo "running the 228 ns ramp"
+tran 5p 228n
+
+* Find the first rising dout edge of the ramp
+echo "finding the offset"
+let t_up = 0
+meas tran t_up when v(dout)=$&half rise=1 td=10n
+if t_up > 10e-9
+  let t_search = t_up - 1n
+  let t_edge = 0
+  meas tran t_edge when v(sae)=$&half rise=1 td=$&t_search
+  if t_edge > t_search
+    let difference = v(bl_source) - v(blb_source)
+    let d_edge = 1
+    meas tran d_edge find difference at=$&t_edge
+    if abs(d_edge) < 0.5
+      let offset_mv = d_edge * 1000
+      echo "offset_mv = $&offset_mv"
+    else
+      echo "error: no differential found at the sae edge"
+    end
+  else
+    echo "error: no sae edge before the dout edge"
+  end
+else
+  echo "error: dout never rose during the ramp"
+end
+
+* Time the two full-swing decisions
+echo "timing the decisions at +-dmax"
+let t_fall_sae = 0
+let t_fall_out = 0
+let t_fall_latch = 0
+meas tran t_fall_sae when v(sae)=$&half rise=1 td=220.5n
+meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=220.5n
+meas tran t_fall_out when v(dout)=$&half fall=1 td=220.5n
+let t_rise_sae = 0
+let t_rise_out = 0
+let t_rise_latch = 0
+meas tran t_rise_sae when v(sae)=$&half rise=1 td=224.5n
+meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=224.5n
+meas tran t_rise_out when v(dout)=$&half rise=1 td=224.5n
+if t_fall_out > t_fall_sae and t_fall_sae > 0 and t_rise_out > t_rise_sae and t_rise_sae > 0
+  let fall_ps = (t_fall_out - t_fall_sae) * 1e12
+  let rise_ps = (t_rise_out - t_rise_sae) * 1e12
+  let sae_to_dout_ps = fall_ps
+  if rise_ps > fall_ps
+    let sae_to_dout_ps = rise_ps
+  end
+  echo "sae_to_dout_fall_ps = $&fall_ps"
+  echo "sae_to_dout_rise_ps = $&rise_ps"
+  echo "sae_to_dout_ps = $&sae_to_dout_ps"
+else
+  echo "error: a full-swing decision did not reach dout"
+end
+if t_fall_latch > t_fall_sae and t_rise_latch > t_rise_sae
+  let latch_fall_ps = (t_fall_latch - t_fall_sae) * 1e12
+  let latch_rise_ps = (t_rise_latch - t_rise_sae) * 1e12
+  let sae_to_latch_ps = latch_fall_ps
+  if latch_rise_ps > latch_fall_ps
+    let sae_to_latch_ps = latch_rise_ps
+  end
+  echo "sae_to_latch_ps = $&sae_to_latch_ps"
+else
+  echo "error: a full-swing decision did not reach the latch"
+end
+.endc
+
+.end

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry records a design failure met while building the macro, with its cause and the fix.
+
+Co-simulated outputs arrived 1 ns late
+--------------------------------------
+
+The controller's launched signals reached the analog bench 1 ns after the clock edge that set them.
+The cause was the default output delay of ngspice's d_cosim model, which is 1 ns. The bench gives the
+model ``delay=10p``, so the launch happens as the logic says and the bridges alone shape the edges.
+
+Bitcell read current too high
+-----------------------------
+
+With a minimum-length access device the read current was 122 to 140 uA at tt, far above the 40 to 100 uA
+that the bit-line budget assumes, and a length of 0.18 to 0.25 um barely lowered it. The access devices are
+now 0.42/0.5 um, which gives 77.5 uA at tt. The longer gate makes each wordline about 33 fF.
+
+Standby leakage of the array
+----------------------------
+
+The first cut leaked 5.7 uA at ff, because an off PMOS of 0.15 um length leaks 15 nA at a width of 0.42 um.
+The cell pull-ups gave about 3.9 uA and the din inverters of the column row about 1.8 uA. Both PMOS are now
+0.5 um long, and the array with its column row leaks 0.077 uA at ff.
+
+Sense amplifier offset with no mismatch
+---------------------------------------
+
+The sense amplifier showed 27.6 mV of offset with matched devices. The StrongARM outputs drove the top
+device of each NAND stack of the output latch, so their load depended on the held state. The outputs now
+drive the grounded bottom device and the feedback goes to the top one, which leaves 2.85 mV.
+
+Sense amplifier offset sigma
+----------------------------
+
+The first sizing gave 11.2 mV of offset sigma at tt. With the inputs near vdd the input pair runs at a large
+overdrive, so the mismatch of the cross-coupled NMOS reaches the input almost undivided (12.7 mV from that
+pair alone, found by switching mismatch off device by device). The cross-coupled NMOS are now 4/0.25 um and
+the input pair 6/0.27 um, for 6.4 mV.
+
+Output latch bias toward the held data
+--------------------------------------
+
+The Miller charge of the NAND pull-up on set_n pulls the threshold toward the previous result by about
+2.8 mV at tt with a 1 um pull-up. A 0.42 um pull-up cuts this to 0.45 mV but stretches sae to dout to
+488 ps, so the 1 um device is kept. The shift moves the mean offset, not its sigma. It is not fixed.
+
+Code 0 fired after the access threshold
+---------------------------------------
+
+The first cut of the delay line fired code 0 221 ps after the wordline reached the access threshold at tt,
+so code 0 would have sensed a real differential. The starved stage carried a large load at low current, rd
+came after the clock buffer and the sae buffer was weak. The clock pin now drives the access NAND3
+directly, the load units run at twice the current with larger capacitors, the sae buffer is larger and the
+acc driver has three stages, which holds the wordline back. Code 0 now leads the threshold by 63 to 152 ps
+over the five corners.
+
+Uneven delay steps
+------------------
+
+With 0.42 um transmission gates on the switched loads the first step was 33 ps against 53 ps for the others,
+because the switch resistance hid part of each unit. The gates are now 0.84 um wide, and the steps are 49 to
+60 ps at tt.
+
+Access timers too long
+----------------------
+
+The write timer took 5.7 ns and the read end came 1.2 ns after sae, because the starving devices were too
+long. Lengths of 1.3 and 0.25 um and a halved read capacitor give 1.9 ns and 0.69 ns at tt.
+
+Transient step capped by the print step
+---------------------------------------
+
+A ``tran 10p`` or ``tran 20p`` line caps the internal step at the print step, so every bench with the full
+array ran at 50 points a nanosecond whatever was happening. The benches give a print step of 50 ps, and
+the macro bench gives the same maximum step explicitly, which still resolves the 919 MHz ring of the return
+with about 20 points a period.

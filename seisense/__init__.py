@@ -1,0 +1,1 @@
+"""Measurements and read-path model of the seisense SRAM macro."""

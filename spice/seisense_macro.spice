@@ -1,0 +1,61 @@
+* seisense macro
+
+.subckt seisense_macro clk ce we addr0 addr1 addr2 addr3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ sae_code0 sae_code1 sae_code2
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vdd vss
+
+* timing
+xcontrol clk ce we sae_in acc wen rd pre_b sae vdd vss access_control
+xdelay rd sae_code0 sae_code1 sae_code2 sae_in vdd vss sae_delay
+xdecoder addr0 addr1 addr2 addr3 acc
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
+
+* core
+xarray
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss bitcell_array
+
+* column row
+xcolumn0 bl0 blb0 pre_b wen din0 vdd vss column_io
+xcolumn1 bl1 blb1 pre_b wen din1 vdd vss column_io
+xcolumn2 bl2 blb2 pre_b wen din2 vdd vss column_io
+xcolumn3 bl3 blb3 pre_b wen din3 vdd vss column_io
+xcolumn4 bl4 blb4 pre_b wen din4 vdd vss column_io
+xcolumn5 bl5 blb5 pre_b wen din5 vdd vss column_io
+xcolumn6 bl6 blb6 pre_b wen din6 vdd vss column_io
+xcolumn7 bl7 blb7 pre_b wen din7 vdd vss column_io
+xcolumn8 bl8 blb8 pre_b wen din8 vdd vss column_io
+xcolumn9 bl9 blb9 pre_b wen din9 vdd vss column_io
+xcolumn10 bl10 blb10 pre_b wen din10 vdd vss column_io
+xcolumn11 bl11 blb11 pre_b wen din11 vdd vss column_io
+xcolumn12 bl12 blb12 pre_b wen din12 vdd vss column_io
+xcolumn13 bl13 blb13 pre_b wen din13 vdd vss column_io
+xcolumn14 bl14 blb14 pre_b wen din14 vdd vss column_io
+xcolumn15 bl15 blb15 pre_b wen din15 vdd vss column_io
+
+* sense amplifiers
+xsense0 bl0 blb0 sae dout0 vdd vss sense_amp
+xsense1 bl1 blb1 sae dout1 vdd vss sense_amp
+xsense2 bl2 blb2 sae dout2 vdd vss sense_amp
+xsense3 bl3 blb3 sae dout3 vdd vss sense_amp
+xsense4 bl4 blb4 sae dout4 vdd vss sense_amp
+xsense5 bl5 blb5 sae dout5 vdd vss sense_amp
+xsense6 bl6 blb6 sae dout6 vdd vss sense_amp
+xsense7 bl7 blb7 sae dout7 vdd vss sense_amp
+xsense8 bl8 blb8 sae dout8 vdd vss sense_amp
+xsense9 bl9 blb9 sae dout9 vdd vss sense_amp
+xsense10 bl10 blb10 sae dout10 vdd vss sense_amp
+xsense11 bl11 blb11 sae dout11 vdd vss sense_amp
+xsense12 bl12 blb12 sae dout12 vdd vss sense_amp
+xsense13 bl13 blb13 sae dout13 vdd vss sense_amp
+xsense14 bl14 blb14 sae dout14 vdd vss sense_amp
+xsense15 bl15 blb15 sae dout15 vdd vss sense_amp
+
+* Estimate the wires that cross all 16 columns until the core is drawn (40 um of metal 1 each)
+cwire_sae sae vss 5f
+cwire_pre pre_b vss 5f
+cwire_wen wen vss 5f
+
+.ends seisense_macro

@@ -1,0 +1,406 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sense-enable delay line} -700 -400 0 0 0.4 0.4 {}
+T {The starved pull-down is biased from vdd and the code only adds identical load units,
+so each code step is the same charge at the same current.} -700 -350 0 0 0.2 0.2 {}
+C {ipin.sym} -700 -250 0 0 {name=p1 lab=start}
+C {ipin.sym} -700 -200 0 0 {name=p2 lab=c0}
+C {ipin.sym} -700 -150 0 0 {name=p3 lab=c1}
+C {ipin.sym} -700 -100 0 0 {name=p4 lab=c2}
+C {opin.sym} 2700 -250 0 0 {name=p5 lab=out}
+C {iopin.sym} 2700 -200 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 2700 -150 0 0 {name=p7 lab=vss}
+T {code complements} -700 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 100 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 70 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -720 100 0 0 {name=l2 lab=c0}
+C {lab_pin.sym} -680 130 0 1 {name=l3 lab=cb0}
+C {lab_pin.sym} -680 100 0 1 {name=l4 lab=vdd}
+T {minimum, the code is static during an access} -640 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 250 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 220 0 1 {name=l5 lab=cb0}
+C {lab_pin.sym} -720 250 0 0 {name=l6 lab=c0}
+C {lab_pin.sym} -680 280 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -680 250 0 1 {name=l8 lab=vss}
+T {minimum, static} -640 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 400 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 370 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -720 400 0 0 {name=l10 lab=c1}
+C {lab_pin.sym} -680 430 0 1 {name=l11 lab=cb1}
+C {lab_pin.sym} -680 400 0 1 {name=l12 lab=vdd}
+T {minimum, static} -640 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 550 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 520 0 1 {name=l13 lab=cb1}
+C {lab_pin.sym} -720 550 0 0 {name=l14 lab=c1}
+C {lab_pin.sym} -680 580 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} -680 550 0 1 {name=l16 lab=vss}
+T {minimum, static} -640 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 700 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 670 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} -720 700 0 0 {name=l18 lab=c2}
+C {lab_pin.sym} -680 730 0 1 {name=l19 lab=cb2}
+C {lab_pin.sym} -680 700 0 1 {name=l20 lab=vdd}
+T {minimum, static} -640 710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 850 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -680 820 0 1 {name=l21 lab=cb2}
+C {lab_pin.sym} -720 850 0 0 {name=l22 lab=c2}
+C {lab_pin.sym} -680 880 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} -680 850 0 1 {name=l24 lab=vss}
+T {minimum, static} -640 860 0 0 0.2 0.2 {}
+T {starved stage} 0 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} -20 100 0 0 {name=l26 lab=start}
+C {lab_pin.sym} 20 130 0 1 {name=l27 lab=ramp}
+C {lab_pin.sym} 20 100 0 1 {name=l28 lab=vdd}
+T {unstarved reset, so sae falls soon after acc} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l29 lab=ramp}
+C {lab_pin.sym} -20 250 0 0 {name=l30 lab=start}
+C {lab_pin.sym} 20 280 0 1 {name=l31 lab=starve}
+C {lab_pin.sym} 20 250 0 1 {name=l32 lab=vss}
+T {switch only, wide enough that M9 alone sets the current} 60 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.3 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l33 lab=starve}
+C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
+T {gate on vdd, doubled L sets a 50 ps step at tt with the units below} 60 410 0 0 0.2 0.2 {}
+T {load unit for c0} 300 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l37 lab=ramp}
+C {lab_pin.sym} 280 100 0 0 {name=l38 lab=c0}
+C {lab_pin.sym} 320 130 0 1 {name=l39 lab=unit1}
+C {lab_pin.sym} 320 100 0 1 {name=l40 lab=vss}
+T {transmission gate, RC well below one step} 360 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 220 0 1 {name=l41 lab=ramp}
+C {lab_pin.sym} 280 250 0 0 {name=l42 lab=cb0}
+C {lab_pin.sym} 320 280 0 1 {name=l43 lab=unit1}
+C {lab_pin.sym} 320 250 0 1 {name=l44 lab=vdd}
+T {same as M10, keeps the unit at full swing} 360 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M12 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l46 lab=unit1}
+C {lab_pin.sym} 320 430 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 320 400 0 1 {name=l48 lab=vss}
+T {gate capacitor of about 8 fF, one code step} 360 410 0 0 0.2 0.2 {}
+T {load units for c1} 600 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 1 {name=l49 lab=ramp}
+C {lab_pin.sym} 580 100 0 0 {name=l50 lab=c1}
+C {lab_pin.sym} 620 130 0 1 {name=l51 lab=unit2}
+C {lab_pin.sym} 620 100 0 1 {name=l52 lab=vss}
+T {same as M10} 660 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l53 lab=ramp}
+C {lab_pin.sym} 580 250 0 0 {name=l54 lab=cb1}
+C {lab_pin.sym} 620 280 0 1 {name=l55 lab=unit2}
+C {lab_pin.sym} 620 250 0 1 {name=l56 lab=vdd}
+T {same as M11} 660 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 580 400 0 0 {name=l58 lab=unit2}
+C {lab_pin.sym} 620 430 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 620 400 0 1 {name=l60 lab=vss}
+T {same as M12} 660 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l61 lab=ramp}
+C {lab_pin.sym} 880 100 0 0 {name=l62 lab=c1}
+C {lab_pin.sym} 920 130 0 1 {name=l63 lab=unit3}
+C {lab_pin.sym} 920 100 0 1 {name=l64 lab=vss}
+T {same as M10} 960 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=l65 lab=ramp}
+C {lab_pin.sym} 880 250 0 0 {name=l66 lab=cb1}
+C {lab_pin.sym} 920 280 0 1 {name=l67 lab=unit3}
+C {lab_pin.sym} 920 250 0 1 {name=l68 lab=vdd}
+T {same as M11} 960 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M18 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 880 400 0 0 {name=l70 lab=unit3}
+C {lab_pin.sym} 920 430 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 920 400 0 1 {name=l72 lab=vss}
+T {same as M12} 960 410 0 0 0.2 0.2 {}
+T {load units for c2} 1200 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 1 {name=l73 lab=ramp}
+C {lab_pin.sym} 1180 100 0 0 {name=l74 lab=c2}
+C {lab_pin.sym} 1220 130 0 1 {name=l75 lab=unit4}
+C {lab_pin.sym} 1220 100 0 1 {name=l76 lab=vss}
+T {same as M10} 1260 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 1 {name=l77 lab=ramp}
+C {lab_pin.sym} 1180 250 0 0 {name=l78 lab=cb2}
+C {lab_pin.sym} 1220 280 0 1 {name=l79 lab=unit4}
+C {lab_pin.sym} 1220 250 0 1 {name=l80 lab=vdd}
+T {same as M11} 1260 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M21 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1180 400 0 0 {name=l82 lab=unit4}
+C {lab_pin.sym} 1220 430 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1220 400 0 1 {name=l84 lab=vss}
+T {same as M12} 1260 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 1 {name=l85 lab=ramp}
+C {lab_pin.sym} 1480 100 0 0 {name=l86 lab=c2}
+C {lab_pin.sym} 1520 130 0 1 {name=l87 lab=unit5}
+C {lab_pin.sym} 1520 100 0 1 {name=l88 lab=vss}
+T {same as M10} 1560 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 250 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 1 {name=l89 lab=ramp}
+C {lab_pin.sym} 1480 250 0 0 {name=l90 lab=cb2}
+C {lab_pin.sym} 1520 280 0 1 {name=l91 lab=unit5}
+C {lab_pin.sym} 1520 250 0 1 {name=l92 lab=vdd}
+T {same as M11} 1560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M24 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1480 400 0 0 {name=l94 lab=unit5}
+C {lab_pin.sym} 1520 430 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1520 400 0 1 {name=l96 lab=vss}
+T {same as M12} 1560 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 1 {name=l97 lab=ramp}
+C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=c2}
+C {lab_pin.sym} 1820 130 0 1 {name=l99 lab=unit6}
+C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vss}
+T {same as M10} 1860 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 220 0 1 {name=l101 lab=ramp}
+C {lab_pin.sym} 1780 250 0 0 {name=l102 lab=cb2}
+C {lab_pin.sym} 1820 280 0 1 {name=l103 lab=unit6}
+C {lab_pin.sym} 1820 250 0 1 {name=l104 lab=vdd}
+T {same as M11} 1860 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M27 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1780 400 0 0 {name=l106 lab=unit6}
+C {lab_pin.sym} 1820 430 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1820 400 0 1 {name=l108 lab=vss}
+T {same as M12} 1860 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l109 lab=ramp}
+C {lab_pin.sym} 2080 100 0 0 {name=l110 lab=c2}
+C {lab_pin.sym} 2120 130 0 1 {name=l111 lab=unit7}
+C {lab_pin.sym} 2120 100 0 1 {name=l112 lab=vss}
+T {same as M10} 2160 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 250 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 220 0 1 {name=l113 lab=ramp}
+C {lab_pin.sym} 2080 250 0 0 {name=l114 lab=cb2}
+C {lab_pin.sym} 2120 280 0 1 {name=l115 lab=unit7}
+C {lab_pin.sym} 2120 250 0 1 {name=l116 lab=vdd}
+T {same as M11} 2160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M30 L=0.9 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 2080 400 0 0 {name=l118 lab=unit7}
+C {lab_pin.sym} 2120 430 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2120 400 0 1 {name=l120 lab=vss}
+T {same as M12} 2160 410 0 0 0.2 0.2 {}
+T {output inverter} 2400 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=M31 L=0.15 W=2.52 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2380 100 0 0 {name=l122 lab=ramp}
+C {lab_pin.sym} 2420 130 0 1 {name=l123 lab=out}
+C {lab_pin.sym} 2420 100 0 1 {name=l124 lab=vdd}
+T {drives the 9 fF sae buffer, kept small because its gate loads the ramp} 2460 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 220 0 1 {name=l125 lab=out}
+C {lab_pin.sym} 2380 250 0 0 {name=l126 lab=ramp}
+C {lab_pin.sym} 2420 280 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2420 250 0 1 {name=l128 lab=vss}
+T {only resets sae, a third of the PMOS} 2460 260 0 0 0.2 0.2 {}

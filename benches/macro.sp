@@ -23,7 +23,8 @@ xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
 * controller and host
-.model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/macro_cosim.vvp"] delay=10p
+* Give outputs more delay than the 100 ps tick of the logic, so that none is due in the past
+.model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/macro_cosim.vvp"] delay=200p
 .model clock_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 * Read dout between 30% and 70% of vdd as unknown, so that a latch left mid-rail is an error
 .model data_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)

@@ -7,8 +7,18 @@ Co-simulated outputs arrived 1 ns late
 --------------------------------------
 
 The controller's launched signals reached the analog bench 1 ns after the clock edge that set them.
-The cause was the default output delay of ngspice's d_cosim model, which is 1 ns. The bench gives the
-model ``delay=10p``, so the launch happens as the logic says and the bridges alone shape the edges.
+The cause was the default output delay of ngspice's d_cosim model, which is 1 ns. The bench now sets the
+delay explicitly (see the next note).
+
+Time reversals reported as errors by the Icarus shim
+----------------------------------------------------
+
+At ss the macro bench printed ``Error: time reversal`` several times, which voids the run. When ngspice
+rejects an analog step after the co-simulation has advanced, it calls the logic again a few picoseconds
+earlier, and with a 1 ps time unit the shim reports every such step back. The logic now runs with a
+100 ps unit and precision, larger than the 50 ps maximum step, so a rejected step never reaches back past
+the logic's own time. The d_cosim delay is 200 ps, longer than one tick, so no output falls due in the
+past. The launch still happens 10 ns before the rising edge that uses it.
 
 Bitcell read current too high
 -----------------------------

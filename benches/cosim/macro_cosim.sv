@@ -1,6 +1,8 @@
 // Macro bench host and controller
 
-`timescale 1ps/1ps
+// A 100 ps tick hides the few-ps time reversals of a rejected analog step from the Icarus shim,
+// which otherwise reports each one as an error. Unit and precision must be equal for the shim.
+`timescale 100ps/100ps
 
 module macro_cosim (
     input  logic [16:0] from_spice,

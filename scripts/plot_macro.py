@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Macro read waveform plot"""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from seisense import measure, raw
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", type=Path, help="macro.raw of a macro bench run")
+    parser.add_argument("out", type=Path, help="PNG to write")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--title", default="")
+    arguments = parser.parse_args()
+
+    # Pick the scored all-ones read with the smallest differential
+    print(f"plot_macro: reading {arguments.raw}", flush=True)
+    plot = raw.read(arguments.raw)
+    time, half = plot.scale, 0.5 * arguments.vdd
+    edges = measure.crossings(time, plot["v(clk)"], half, "rise")
+    score = measure.value_at(time, plot["v(mark_score)"], edges) > half
+    ones = measure.value_at(time, plot["v(mark_ones)"], edges) > half
+    sae = measure.crossings(time, plot["v(xdut.sae)"], half, "rise")
+    reads = []
+    for edge in edges[score & ones]:
+        fire = measure.first_after(sae, edge, edge + 10e-9)
+        worst = min(measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire)
+                    for column in range(16))
+        reads.append((worst, edge, fire))
+    worst, edge, fire = min(reads)
+
+    # Draw one access around it
+    window = (time > edge - 0.5e-9) & (time < edge + 3e-9)
+    shown = (time[window] - edge) * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
+    upper.plot(shown, plot["v(clk)"][window], label="clk", color="0.6")
+    upper.plot(shown, plot["v(xdut.sae)"][window], label="sae")
+    column = min(range(16), key=lambda column: measure.value_at(
+        time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire))
+    upper.plot(shown, plot[f"v(xdut.bl{column})"][window], label=f"bl{column}")
+    upper.plot(shown, plot[f"v(xdut.blb{column})"][window], label=f"blb{column}")
+    upper.plot(shown, plot[f"v(dout{column})"][window], label=f"dout{column}")
+    upper.set_ylabel("V")
+    upper.legend(loc="center right", fontsize=8)
+    upper.set_title(arguments.title or f"weakest all-ones read, {worst * 1e3:.0f} mV at sae")
+    lower.plot(shown, plot["v(g)"][window] * 1e3, color="C3", label="node G")
+    lower.axvline((fire - edge) * 1e9, color="0.4", linestyle=":", label="sae 50%")
+    lower.set_ylabel("mV")
+    lower.set_xlabel("time from clk edge (ns)")
+    lower.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(arguments.out, dpi=90)
+    print(f"plot_macro: wrote {arguments.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -26,39 +26,48 @@ error.
 ## Results
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads on bit
-lines and wordlines), because the core is not drawn yet. The macro figures were made by
-`signoff sim signoff/seisense.toml macro --corner C` on 2026-12-24, one run a corner, with the controller's
-logic still on a 1 ps time unit. The ss run printed time-reversal errors from the Icarus shim, so signoff
-voided it, and its figures were read from the same run's log and waveforms with `python3 -m seisense.macro`.
-The logic now runs on a 100 ps unit (see the design notes), and the figures of a whole `signoff run` replace
-these when it has been made.
+lines and wordlines), because the core is not drawn yet. The figures were made by one whole
+`signoff run signoff/seisense.toml` of commit 9f1fb89 on 2026-12-24, run by `.ci/run` in a fresh clone,
+which ended `SIGNOFF OPEN` with every row below met and only the rows of unbuilt parts open.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| bit-line differential at the calibrated sae (mV) | at least 60 | 139.6 | 116.7 | 223.6 | 174.5 | 124.1 |
-| access time, clk to dout (ns) | at most 5 | 1.00 | 1.36 | 0.75 | 1.16 | 0.75 |
+| bit-line differential at the calibrated sae (mV) | at least 60 | 153.5 | 116.9 | 223.5 | 174.7 | 124.1 |
+| access time, clk to dout (ns) | at most 5 | 0.94 | 1.36 | 0.75 | 1.16 | 0.75 |
 | supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.142 | 0.122 | 0.187 | 0.126 | 0.161 |
-| calibration cycles | at most 40 | 25 | 23 | 23 | 23 | 23 |
+| calibration cycles | at most 40 | 23 | 23 | 23 | 23 | 23 |
 | calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 2 (4) | 2 (4) | 2 (4) | 2 (4) |
+| first passing code (calibrated code) | design: 1 to 4 | 2 (4) | 2 (4) | 2 (4) | 2 (4) | 2 (4) |
 | failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 16 | 16 | 16 |
+| sense-amplifier offset sigma, 30 samples (mV) | at most 12 | 6.41 | 5.63 | 7.12 | 6.77 | 6.37 |
 
-The block benches were run with `signoff sim signoff/seisense.toml BENCH --corner C`, with 30 fixed-seed
-mismatch samples where the row has them.
+Only the supply current is held at tt alone, and the first passing code and the failing bits at code 0 are
+design figures that the macro bench prints beside its rows.
 
-| Row | Limit | Result | Corners run |
-|---|---|---|---|
-| sense-amplifier offset sigma (mV) | at most 12 | 6.41 at tt, 5.63 at ss, 7.12 at ff, 6.77 at sf, 6.37 at fs | all five, 30 samples |
-| bitcell read SNM, mean minus 3 sigma (mV) | at least 120 at sf | 345.1 at sf, 440.4 at tt | sf and tt, 30 samples |
-| array standby leakage (uA, stretch) | at most 2 at ff | 0.077 at ff, 0.0026 at tt | ff and tt |
-| sense-enable delay step (ps) | design: 30 to 60 at tt | 49.2 to 59.6 at tt, 76.7 to 85.7 at ss, 36.8 to 52.1 at ff | all five |
-| code-0 sae ahead of the wordline threshold (ps) | design: more than 0 | 90.6 at tt, 152.4 at ss, 63.4 at ff, 101.6 at sf, 86.5 at fs | all five |
+| Row | Limit | Result |
+|---|---|---|
+| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 at sf | 345.1 at sf |
+| array standby leakage (uA, stretch) | at most 2 at ff | 0.077 at ff |
 
-The macro bench takes 46 minutes at tt on one thread (about 2.8 us of simulated time, 138 clock cycles),
-more than the 20 minutes at which the plan moves the code sweep to a bench of its own. The sweep stays in
-the macro bench because every locked row of the macro names that bench's figures. signoff runs the five
-corners in parallel, so a whole run takes about an hour.
+The delay line's own figures come from `signoff sim signoff/seisense.toml sae_delay --corner C`, one run a
+corner on 2026-12-24, since no row uses that bench.
+
+| Figure | Design target | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| delay step (ps) | 30 to 60 at tt | 49.2 to 59.6 | 76.7 to 85.7 | 36.8 to 52.1 | 63.5 to 76.3 | 41.0 to 48.5 |
+| code-0 sae ahead of the wordline threshold (ps) | more than 0 | 90.6 | 152.4 | 63.4 | 101.6 | 86.5 |
+| clk to wordline 50% (ns) | 0.4 at tt, 1.0 worst | 0.514 | 0.734 | 0.415 | 0.607 | 0.428 |
+
+The macro bench took 46 minutes at tt on one thread (`signoff sim signoff/seisense.toml macro --corner tt`
+on 2026-12-24, with the logic still on a 1 ps time unit, about 2.8 us of simulated time and 138 clock cycles), more than the 20 minutes at which the plan moves the
+code sweep to a bench of its own. The sweep stays in the macro bench because every locked row of the macro
+names that bench's figures. signoff runs the five corners in parallel, and the whole signoff run above took
+51 minutes of its spec check.
+
+The waveform of the weakest all-ones read at the calibrated code is in `doc/figures/macro_read_tt.png`. It was
+drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
+sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 

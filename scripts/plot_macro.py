@@ -8,9 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
-
-from seisense import measure, raw
+from seisense import macro, raw
 
 
 def main():
@@ -21,21 +19,12 @@ def main():
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
 
-    # Pick the scored all-ones read with the smallest differential
+    # Pick the scored all-ones read and column with the smallest differential
     print(f"plot_macro: reading {arguments.raw}", flush=True)
     plot = raw.read(arguments.raw)
-    time, half = plot.scale, 0.5 * arguments.vdd
-    edges = measure.crossings(time, plot["v(clk)"], half, "rise")
-    score = measure.value_at(time, plot["v(mark_score)"], edges) > half
-    ones = measure.value_at(time, plot["v(mark_ones)"], edges) > half
-    sae = measure.crossings(time, plot["v(xdut.sae)"], half, "rise")
-    reads = []
-    for edge in edges[score & ones]:
-        fire = measure.first_after(sae, edge, edge + 10e-9)
-        worst = min(measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire)
-                    for column in range(16))
-        reads.append((worst, edge, fire))
-    worst, edge, fire = min(reads)
+    time = plot.scale
+    edges, marks = macro.edges_and_marks(plot, arguments.vdd)
+    worst, column, edge, fire = min(macro.differentials(plot, arguments.vdd, edges, marks))
 
     # Draw one access around it
     window = (time > edge - 0.5e-9) & (time < edge + 3e-9)
@@ -43,8 +32,6 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     upper.plot(shown, plot["v(clk)"][window], label="clk", color="0.6")
     upper.plot(shown, plot["v(xdut.sae)"][window], label="sae")
-    column = min(range(16), key=lambda column: measure.value_at(
-        time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire))
     upper.plot(shown, plot[f"v(xdut.bl{column})"][window], label=f"bl{column}")
     upper.plot(shown, plot[f"v(xdut.blb{column})"][window], label=f"blb{column}")
     upper.plot(shown, plot[f"v(dout{column})"][window], label=f"dout{column}")

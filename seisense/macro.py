@@ -11,7 +11,7 @@ from . import measure, raw
 COLUMNS = 16
 
 
-def _edges(plot, vdd):
+def edges_and_marks(plot, vdd):
     """Rising clock edges at the macro pin, and the marks that the host launched with each access."""
     time = plot.scale
     edges = measure.crossings(time, plot["v(clk)"], 0.5 * vdd, "rise")
@@ -22,12 +22,11 @@ def _edges(plot, vdd):
     return edges, marks
 
 
-def bitline_differential(plot, vdd, edges, marks):
-    """The smallest bl - blb at sae over every scored all-ones read and every column, in volts, with its place."""
+def differentials(plot, vdd, edges, marks):
+    """(bl - blb at sae in volts, column, clock edge, sae time) for every scored all-ones read and column."""
     time = plot.scale
     sae = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
     period = float(np.median(np.diff(edges)))
-    found = []
     for edge, score, ones in zip(edges, marks["mark_score"], marks["mark_ones"]):
         if not (score and ones):
             continue
@@ -36,8 +35,13 @@ def bitline_differential(plot, vdd, edges, marks):
             raise measure.MeasureError(f"no sense enable after the read at {edge * 1e9:.2f} ns")
         for column in range(COLUMNS):
             difference = measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire)
-            found.append((float(difference), f"column {column}, read at {edge * 1e9:.2f} ns"))
-    return measure.worst(found, "min")
+            yield float(difference), column, edge, fire
+
+
+def bitline_differential(plot, vdd, edges, marks):
+    """The smallest bl - blb at sae over every scored all-ones read and every column, in volts, with its place."""
+    return measure.worst(((difference, f"column {column}, read at {edge * 1e9:.2f} ns")
+                          for difference, column, edge, _ in differentials(plot, vdd, edges, marks)), "min")
 
 
 def access_time(plot, vdd, edges, marks):
@@ -69,7 +73,7 @@ def read_current(plot, edges, marks):
 
 
 def figures(plot, vdd):
-    edges, marks = _edges(plot, vdd)
+    edges, marks = edges_and_marks(plot, vdd)
     differential, where_differential = bitline_differential(plot, vdd, edges, marks)
     access, where_access = access_time(plot, vdd, edges, marks)
     current, reads = read_current(plot, edges, marks)

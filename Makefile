@@ -20,13 +20,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# Check that the committed array netlist is its generator's output
-array-check: $(BUILD)/bitcell_array.spice
-	cmp $< spice/bitcell_array.spice
+# Check that the committed array and core netlists are their generator's output
+array-check: $(BUILD)/gen/bitcell_array.spice
+	cmp $(BUILD)/gen/bitcell_array.spice spice/bitcell_array.spice
+	cmp $(BUILD)/gen/seisense_core.spice spice/seisense_core.spice
 
-$(BUILD)/bitcell_array.spice: scripts/gen_array.py
-	@mkdir -p $(@D)
-	$(PYTHON) scripts/gen_array.py --out $@
+$(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py --out $(@D)
 
 # Compile the macro bench's controller and host for d_cosim
 cosim: $(BUILD)/cosim/macro_cosim.vvp

@@ -1,6 +1,5 @@
 Bitcell array standby leakage
 
-.include spice/bitcell_array.spice
 
 * Supplies
 Varray vdd_array 0 {vdd}
@@ -9,25 +8,10 @@ Vdrive vdd_drive 0 {vdd}
 * Array and column row
 * The column row is counted with the array, because its precharge devices hold the bit lines
 * against cell leakage and its write stacks leak from them, and it is drawn with the core.
-xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
+xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_array 0 bitcell_array
-xcolumn0 bl0 blb0 pre_b wen din0 vdd_array 0 column_io
-xcolumn1 bl1 blb1 pre_b wen din1 vdd_array 0 column_io
-xcolumn2 bl2 blb2 pre_b wen din2 vdd_array 0 column_io
-xcolumn3 bl3 blb3 pre_b wen din3 vdd_array 0 column_io
-xcolumn4 bl4 blb4 pre_b wen din4 vdd_array 0 column_io
-xcolumn5 bl5 blb5 pre_b wen din5 vdd_array 0 column_io
-xcolumn6 bl6 blb6 pre_b wen din6 vdd_array 0 column_io
-xcolumn7 bl7 blb7 pre_b wen din7 vdd_array 0 column_io
-xcolumn8 bl8 blb8 pre_b wen din8 vdd_array 0 column_io
-xcolumn9 bl9 blb9 pre_b wen din9 vdd_array 0 column_io
-xcolumn10 bl10 blb10 pre_b wen din10 vdd_array 0 column_io
-xcolumn11 bl11 blb11 pre_b wen din11 vdd_array 0 column_io
-xcolumn12 bl12 blb12 pre_b wen din12 vdd_array 0 column_io
-xcolumn13 bl13 blb13 pre_b wen din13 vdd_array 0 column_io
-xcolumn14 bl14 blb14 pre_b wen din14 vdd_array 0 column_io
-xcolumn15 bl15 blb15 pre_b wen din15 vdd_array 0 column_io
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd_array 0 seisense_core
 
 * Wordlines held low
 xwordline0 vdd_drive 0 0 vdd_drive vdd_drive wl0 sky130_fd_sc_hd__inv_1
@@ -70,43 +54,53 @@ xdin14 vdd_drive 0 0 vdd_drive vdd_drive din14 sky130_fd_sc_hd__inv_1
 xdin15 0 0 0 vdd_drive vdd_drive din15 sky130_fd_sc_hd__inv_1
 
 * Checkerboard data
-.ic v(xarray.x0_0.q)=0 v(xarray.x0_1.q)={vdd} v(xarray.x0_2.q)=0 v(xarray.x0_3.q)={vdd} v(xarray.x0_4.q)=0 v(xarray.x0_5.q)={vdd} v(xarray.x0_6.q)=0 v(xarray.x0_7.q)={vdd}
-+ v(xarray.x0_8.q)=0 v(xarray.x0_9.q)={vdd} v(xarray.x0_10.q)=0 v(xarray.x0_11.q)={vdd} v(xarray.x0_12.q)=0 v(xarray.x0_13.q)={vdd} v(xarray.x0_14.q)=0 v(xarray.x0_15.q)={vdd}
-.ic v(xarray.x1_0.q)={vdd} v(xarray.x1_1.q)=0 v(xarray.x1_2.q)={vdd} v(xarray.x1_3.q)=0 v(xarray.x1_4.q)={vdd} v(xarray.x1_5.q)=0 v(xarray.x1_6.q)={vdd} v(xarray.x1_7.q)=0
-+ v(xarray.x1_8.q)={vdd} v(xarray.x1_9.q)=0 v(xarray.x1_10.q)={vdd} v(xarray.x1_11.q)=0 v(xarray.x1_12.q)={vdd} v(xarray.x1_13.q)=0 v(xarray.x1_14.q)={vdd} v(xarray.x1_15.q)=0
-.ic v(xarray.x2_0.q)=0 v(xarray.x2_1.q)={vdd} v(xarray.x2_2.q)=0 v(xarray.x2_3.q)={vdd} v(xarray.x2_4.q)=0 v(xarray.x2_5.q)={vdd} v(xarray.x2_6.q)=0 v(xarray.x2_7.q)={vdd}
-+ v(xarray.x2_8.q)=0 v(xarray.x2_9.q)={vdd} v(xarray.x2_10.q)=0 v(xarray.x2_11.q)={vdd} v(xarray.x2_12.q)=0 v(xarray.x2_13.q)={vdd} v(xarray.x2_14.q)=0 v(xarray.x2_15.q)={vdd}
-.ic v(xarray.x3_0.q)={vdd} v(xarray.x3_1.q)=0 v(xarray.x3_2.q)={vdd} v(xarray.x3_3.q)=0 v(xarray.x3_4.q)={vdd} v(xarray.x3_5.q)=0 v(xarray.x3_6.q)={vdd} v(xarray.x3_7.q)=0
-+ v(xarray.x3_8.q)={vdd} v(xarray.x3_9.q)=0 v(xarray.x3_10.q)={vdd} v(xarray.x3_11.q)=0 v(xarray.x3_12.q)={vdd} v(xarray.x3_13.q)=0 v(xarray.x3_14.q)={vdd} v(xarray.x3_15.q)=0
-.ic v(xarray.x4_0.q)=0 v(xarray.x4_1.q)={vdd} v(xarray.x4_2.q)=0 v(xarray.x4_3.q)={vdd} v(xarray.x4_4.q)=0 v(xarray.x4_5.q)={vdd} v(xarray.x4_6.q)=0 v(xarray.x4_7.q)={vdd}
-+ v(xarray.x4_8.q)=0 v(xarray.x4_9.q)={vdd} v(xarray.x4_10.q)=0 v(xarray.x4_11.q)={vdd} v(xarray.x4_12.q)=0 v(xarray.x4_13.q)={vdd} v(xarray.x4_14.q)=0 v(xarray.x4_15.q)={vdd}
-.ic v(xarray.x5_0.q)={vdd} v(xarray.x5_1.q)=0 v(xarray.x5_2.q)={vdd} v(xarray.x5_3.q)=0 v(xarray.x5_4.q)={vdd} v(xarray.x5_5.q)=0 v(xarray.x5_6.q)={vdd} v(xarray.x5_7.q)=0
-+ v(xarray.x5_8.q)={vdd} v(xarray.x5_9.q)=0 v(xarray.x5_10.q)={vdd} v(xarray.x5_11.q)=0 v(xarray.x5_12.q)={vdd} v(xarray.x5_13.q)=0 v(xarray.x5_14.q)={vdd} v(xarray.x5_15.q)=0
-.ic v(xarray.x6_0.q)=0 v(xarray.x6_1.q)={vdd} v(xarray.x6_2.q)=0 v(xarray.x6_3.q)={vdd} v(xarray.x6_4.q)=0 v(xarray.x6_5.q)={vdd} v(xarray.x6_6.q)=0 v(xarray.x6_7.q)={vdd}
-+ v(xarray.x6_8.q)=0 v(xarray.x6_9.q)={vdd} v(xarray.x6_10.q)=0 v(xarray.x6_11.q)={vdd} v(xarray.x6_12.q)=0 v(xarray.x6_13.q)={vdd} v(xarray.x6_14.q)=0 v(xarray.x6_15.q)={vdd}
-.ic v(xarray.x7_0.q)={vdd} v(xarray.x7_1.q)=0 v(xarray.x7_2.q)={vdd} v(xarray.x7_3.q)=0 v(xarray.x7_4.q)={vdd} v(xarray.x7_5.q)=0 v(xarray.x7_6.q)={vdd} v(xarray.x7_7.q)=0
-+ v(xarray.x7_8.q)={vdd} v(xarray.x7_9.q)=0 v(xarray.x7_10.q)={vdd} v(xarray.x7_11.q)=0 v(xarray.x7_12.q)={vdd} v(xarray.x7_13.q)=0 v(xarray.x7_14.q)={vdd} v(xarray.x7_15.q)=0
-.ic v(xarray.x8_0.q)=0 v(xarray.x8_1.q)={vdd} v(xarray.x8_2.q)=0 v(xarray.x8_3.q)={vdd} v(xarray.x8_4.q)=0 v(xarray.x8_5.q)={vdd} v(xarray.x8_6.q)=0 v(xarray.x8_7.q)={vdd}
-+ v(xarray.x8_8.q)=0 v(xarray.x8_9.q)={vdd} v(xarray.x8_10.q)=0 v(xarray.x8_11.q)={vdd} v(xarray.x8_12.q)=0 v(xarray.x8_13.q)={vdd} v(xarray.x8_14.q)=0 v(xarray.x8_15.q)={vdd}
-.ic v(xarray.x9_0.q)={vdd} v(xarray.x9_1.q)=0 v(xarray.x9_2.q)={vdd} v(xarray.x9_3.q)=0 v(xarray.x9_4.q)={vdd} v(xarray.x9_5.q)=0 v(xarray.x9_6.q)={vdd} v(xarray.x9_7.q)=0
-+ v(xarray.x9_8.q)={vdd} v(xarray.x9_9.q)=0 v(xarray.x9_10.q)={vdd} v(xarray.x9_11.q)=0 v(xarray.x9_12.q)={vdd} v(xarray.x9_13.q)=0 v(xarray.x9_14.q)={vdd} v(xarray.x9_15.q)=0
-.ic v(xarray.x10_0.q)=0 v(xarray.x10_1.q)={vdd} v(xarray.x10_2.q)=0 v(xarray.x10_3.q)={vdd} v(xarray.x10_4.q)=0 v(xarray.x10_5.q)={vdd} v(xarray.x10_6.q)=0 v(xarray.x10_7.q)={vdd}
-+ v(xarray.x10_8.q)=0 v(xarray.x10_9.q)={vdd} v(xarray.x10_10.q)=0 v(xarray.x10_11.q)={vdd} v(xarray.x10_12.q)=0 v(xarray.x10_13.q)={vdd} v(xarray.x10_14.q)=0 v(xarray.x10_15.q)={vdd}
-.ic v(xarray.x11_0.q)={vdd} v(xarray.x11_1.q)=0 v(xarray.x11_2.q)={vdd} v(xarray.x11_3.q)=0 v(xarray.x11_4.q)={vdd} v(xarray.x11_5.q)=0 v(xarray.x11_6.q)={vdd} v(xarray.x11_7.q)=0
-+ v(xarray.x11_8.q)={vdd} v(xarray.x11_9.q)=0 v(xarray.x11_10.q)={vdd} v(xarray.x11_11.q)=0 v(xarray.x11_12.q)={vdd} v(xarray.x11_13.q)=0 v(xarray.x11_14.q)={vdd} v(xarray.x11_15.q)=0
-.ic v(xarray.x12_0.q)=0 v(xarray.x12_1.q)={vdd} v(xarray.x12_2.q)=0 v(xarray.x12_3.q)={vdd} v(xarray.x12_4.q)=0 v(xarray.x12_5.q)={vdd} v(xarray.x12_6.q)=0 v(xarray.x12_7.q)={vdd}
-+ v(xarray.x12_8.q)=0 v(xarray.x12_9.q)={vdd} v(xarray.x12_10.q)=0 v(xarray.x12_11.q)={vdd} v(xarray.x12_12.q)=0 v(xarray.x12_13.q)={vdd} v(xarray.x12_14.q)=0 v(xarray.x12_15.q)={vdd}
-.ic v(xarray.x13_0.q)={vdd} v(xarray.x13_1.q)=0 v(xarray.x13_2.q)={vdd} v(xarray.x13_3.q)=0 v(xarray.x13_4.q)={vdd} v(xarray.x13_5.q)=0 v(xarray.x13_6.q)={vdd} v(xarray.x13_7.q)=0
-+ v(xarray.x13_8.q)={vdd} v(xarray.x13_9.q)=0 v(xarray.x13_10.q)={vdd} v(xarray.x13_11.q)=0 v(xarray.x13_12.q)={vdd} v(xarray.x13_13.q)=0 v(xarray.x13_14.q)={vdd} v(xarray.x13_15.q)=0
-.ic v(xarray.x14_0.q)=0 v(xarray.x14_1.q)={vdd} v(xarray.x14_2.q)=0 v(xarray.x14_3.q)={vdd} v(xarray.x14_4.q)=0 v(xarray.x14_5.q)={vdd} v(xarray.x14_6.q)=0 v(xarray.x14_7.q)={vdd}
-+ v(xarray.x14_8.q)=0 v(xarray.x14_9.q)={vdd} v(xarray.x14_10.q)=0 v(xarray.x14_11.q)={vdd} v(xarray.x14_12.q)=0 v(xarray.x14_13.q)={vdd} v(xarray.x14_14.q)=0 v(xarray.x14_15.q)={vdd}
-.ic v(xarray.x15_0.q)={vdd} v(xarray.x15_1.q)=0 v(xarray.x15_2.q)={vdd} v(xarray.x15_3.q)=0 v(xarray.x15_4.q)={vdd} v(xarray.x15_5.q)=0 v(xarray.x15_6.q)={vdd} v(xarray.x15_7.q)=0
-+ v(xarray.x15_8.q)={vdd} v(xarray.x15_9.q)=0 v(xarray.x15_10.q)={vdd} v(xarray.x15_11.q)=0 v(xarray.x15_12.q)={vdd} v(xarray.x15_13.q)=0 v(xarray.x15_14.q)={vdd} v(xarray.x15_15.q)=0
+.ic v(xcore.x0_0_q)=0 v(xcore.x0_1_q)={vdd} v(xcore.x0_2_q)=0 v(xcore.x0_3_q)={vdd} v(xcore.x0_4_q)=0 v(xcore.x0_5_q)={vdd} v(xcore.x0_6_q)=0 v(xcore.x0_7_q)={vdd}
++ v(xcore.x0_8_q)=0 v(xcore.x0_9_q)={vdd} v(xcore.x0_10_q)=0 v(xcore.x0_11_q)={vdd} v(xcore.x0_12_q)=0 v(xcore.x0_13_q)={vdd} v(xcore.x0_14_q)=0 v(xcore.x0_15_q)={vdd}
+.ic v(xcore.x1_0_q)={vdd} v(xcore.x1_1_q)=0 v(xcore.x1_2_q)={vdd} v(xcore.x1_3_q)=0 v(xcore.x1_4_q)={vdd} v(xcore.x1_5_q)=0 v(xcore.x1_6_q)={vdd} v(xcore.x1_7_q)=0
++ v(xcore.x1_8_q)={vdd} v(xcore.x1_9_q)=0 v(xcore.x1_10_q)={vdd} v(xcore.x1_11_q)=0 v(xcore.x1_12_q)={vdd} v(xcore.x1_13_q)=0 v(xcore.x1_14_q)={vdd} v(xcore.x1_15_q)=0
+.ic v(xcore.x2_0_q)=0 v(xcore.x2_1_q)={vdd} v(xcore.x2_2_q)=0 v(xcore.x2_3_q)={vdd} v(xcore.x2_4_q)=0 v(xcore.x2_5_q)={vdd} v(xcore.x2_6_q)=0 v(xcore.x2_7_q)={vdd}
++ v(xcore.x2_8_q)=0 v(xcore.x2_9_q)={vdd} v(xcore.x2_10_q)=0 v(xcore.x2_11_q)={vdd} v(xcore.x2_12_q)=0 v(xcore.x2_13_q)={vdd} v(xcore.x2_14_q)=0 v(xcore.x2_15_q)={vdd}
+.ic v(xcore.x3_0_q)={vdd} v(xcore.x3_1_q)=0 v(xcore.x3_2_q)={vdd} v(xcore.x3_3_q)=0 v(xcore.x3_4_q)={vdd} v(xcore.x3_5_q)=0 v(xcore.x3_6_q)={vdd} v(xcore.x3_7_q)=0
++ v(xcore.x3_8_q)={vdd} v(xcore.x3_9_q)=0 v(xcore.x3_10_q)={vdd} v(xcore.x3_11_q)=0 v(xcore.x3_12_q)={vdd} v(xcore.x3_13_q)=0 v(xcore.x3_14_q)={vdd} v(xcore.x3_15_q)=0
+.ic v(xcore.x4_0_q)=0 v(xcore.x4_1_q)={vdd} v(xcore.x4_2_q)=0 v(xcore.x4_3_q)={vdd} v(xcore.x4_4_q)=0 v(xcore.x4_5_q)={vdd} v(xcore.x4_6_q)=0 v(xcore.x4_7_q)={vdd}
++ v(xcore.x4_8_q)=0 v(xcore.x4_9_q)={vdd} v(xcore.x4_10_q)=0 v(xcore.x4_11_q)={vdd} v(xcore.x4_12_q)=0 v(xcore.x4_13_q)={vdd} v(xcore.x4_14_q)=0 v(xcore.x4_15_q)={vdd}
+.ic v(xcore.x5_0_q)={vdd} v(xcore.x5_1_q)=0 v(xcore.x5_2_q)={vdd} v(xcore.x5_3_q)=0 v(xcore.x5_4_q)={vdd} v(xcore.x5_5_q)=0 v(xcore.x5_6_q)={vdd} v(xcore.x5_7_q)=0
++ v(xcore.x5_8_q)={vdd} v(xcore.x5_9_q)=0 v(xcore.x5_10_q)={vdd} v(xcore.x5_11_q)=0 v(xcore.x5_12_q)={vdd} v(xcore.x5_13_q)=0 v(xcore.x5_14_q)={vdd} v(xcore.x5_15_q)=0
+.ic v(xcore.x6_0_q)=0 v(xcore.x6_1_q)={vdd} v(xcore.x6_2_q)=0 v(xcore.x6_3_q)={vdd} v(xcore.x6_4_q)=0 v(xcore.x6_5_q)={vdd} v(xcore.x6_6_q)=0 v(xcore.x6_7_q)={vdd}
++ v(xcore.x6_8_q)=0 v(xcore.x6_9_q)={vdd} v(xcore.x6_10_q)=0 v(xcore.x6_11_q)={vdd} v(xcore.x6_12_q)=0 v(xcore.x6_13_q)={vdd} v(xcore.x6_14_q)=0 v(xcore.x6_15_q)={vdd}
+.ic v(xcore.x7_0_q)={vdd} v(xcore.x7_1_q)=0 v(xcore.x7_2_q)={vdd} v(xcore.x7_3_q)=0 v(xcore.x7_4_q)={vdd} v(xcore.x7_5_q)=0 v(xcore.x7_6_q)={vdd} v(xcore.x7_7_q)=0
++ v(xcore.x7_8_q)={vdd} v(xcore.x7_9_q)=0 v(xcore.x7_10_q)={vdd} v(xcore.x7_11_q)=0 v(xcore.x7_12_q)={vdd} v(xcore.x7_13_q)=0 v(xcore.x7_14_q)={vdd} v(xcore.x7_15_q)=0
+.ic v(xcore.x8_0_q)=0 v(xcore.x8_1_q)={vdd} v(xcore.x8_2_q)=0 v(xcore.x8_3_q)={vdd} v(xcore.x8_4_q)=0 v(xcore.x8_5_q)={vdd} v(xcore.x8_6_q)=0 v(xcore.x8_7_q)={vdd}
++ v(xcore.x8_8_q)=0 v(xcore.x8_9_q)={vdd} v(xcore.x8_10_q)=0 v(xcore.x8_11_q)={vdd} v(xcore.x8_12_q)=0 v(xcore.x8_13_q)={vdd} v(xcore.x8_14_q)=0 v(xcore.x8_15_q)={vdd}
+.ic v(xcore.x9_0_q)={vdd} v(xcore.x9_1_q)=0 v(xcore.x9_2_q)={vdd} v(xcore.x9_3_q)=0 v(xcore.x9_4_q)={vdd} v(xcore.x9_5_q)=0 v(xcore.x9_6_q)={vdd} v(xcore.x9_7_q)=0
++ v(xcore.x9_8_q)={vdd} v(xcore.x9_9_q)=0 v(xcore.x9_10_q)={vdd} v(xcore.x9_11_q)=0 v(xcore.x9_12_q)={vdd} v(xcore.x9_13_q)=0 v(xcore.x9_14_q)={vdd} v(xcore.x9_15_q)=0
+.ic v(xcore.x10_0_q)=0 v(xcore.x10_1_q)={vdd} v(xcore.x10_2_q)=0 v(xcore.x10_3_q)={vdd} v(xcore.x10_4_q)=0 v(xcore.x10_5_q)={vdd} v(xcore.x10_6_q)=0 v(xcore.x10_7_q)={vdd}
++ v(xcore.x10_8_q)=0 v(xcore.x10_9_q)={vdd} v(xcore.x10_10_q)=0 v(xcore.x10_11_q)={vdd} v(xcore.x10_12_q)=0 v(xcore.x10_13_q)={vdd} v(xcore.x10_14_q)=0 v(xcore.x10_15_q)={vdd}
+.ic v(xcore.x11_0_q)={vdd} v(xcore.x11_1_q)=0 v(xcore.x11_2_q)={vdd} v(xcore.x11_3_q)=0 v(xcore.x11_4_q)={vdd} v(xcore.x11_5_q)=0 v(xcore.x11_6_q)={vdd} v(xcore.x11_7_q)=0
++ v(xcore.x11_8_q)={vdd} v(xcore.x11_9_q)=0 v(xcore.x11_10_q)={vdd} v(xcore.x11_11_q)=0 v(xcore.x11_12_q)={vdd} v(xcore.x11_13_q)=0 v(xcore.x11_14_q)={vdd} v(xcore.x11_15_q)=0
+.ic v(xcore.x12_0_q)=0 v(xcore.x12_1_q)={vdd} v(xcore.x12_2_q)=0 v(xcore.x12_3_q)={vdd} v(xcore.x12_4_q)=0 v(xcore.x12_5_q)={vdd} v(xcore.x12_6_q)=0 v(xcore.x12_7_q)={vdd}
++ v(xcore.x12_8_q)=0 v(xcore.x12_9_q)={vdd} v(xcore.x12_10_q)=0 v(xcore.x12_11_q)={vdd} v(xcore.x12_12_q)=0 v(xcore.x12_13_q)={vdd} v(xcore.x12_14_q)=0 v(xcore.x12_15_q)={vdd}
+.ic v(xcore.x13_0_q)={vdd} v(xcore.x13_1_q)=0 v(xcore.x13_2_q)={vdd} v(xcore.x13_3_q)=0 v(xcore.x13_4_q)={vdd} v(xcore.x13_5_q)=0 v(xcore.x13_6_q)={vdd} v(xcore.x13_7_q)=0
++ v(xcore.x13_8_q)={vdd} v(xcore.x13_9_q)=0 v(xcore.x13_10_q)={vdd} v(xcore.x13_11_q)=0 v(xcore.x13_12_q)={vdd} v(xcore.x13_13_q)=0 v(xcore.x13_14_q)={vdd} v(xcore.x13_15_q)=0
+.ic v(xcore.x14_0_q)=0 v(xcore.x14_1_q)={vdd} v(xcore.x14_2_q)=0 v(xcore.x14_3_q)={vdd} v(xcore.x14_4_q)=0 v(xcore.x14_5_q)={vdd} v(xcore.x14_6_q)=0 v(xcore.x14_7_q)={vdd}
++ v(xcore.x14_8_q)=0 v(xcore.x14_9_q)={vdd} v(xcore.x14_10_q)=0 v(xcore.x14_11_q)={vdd} v(xcore.x14_12_q)=0 v(xcore.x14_13_q)={vdd} v(xcore.x14_14_q)=0 v(xcore.x14_15_q)={vdd}
+.ic v(xcore.x15_0_q)={vdd} v(xcore.x15_1_q)=0 v(xcore.x15_2_q)={vdd} v(xcore.x15_3_q)=0 v(xcore.x15_4_q)={vdd} v(xcore.x15_5_q)=0 v(xcore.x15_6_q)={vdd} v(xcore.x15_7_q)=0
++ v(xcore.x15_8_q)={vdd} v(xcore.x15_9_q)=0 v(xcore.x15_10_q)={vdd} v(xcore.x15_11_q)=0 v(xcore.x15_12_q)={vdd} v(xcore.x15_13_q)=0 v(xcore.x15_14_q)={vdd} v(xcore.x15_15_q)=0
 
 .control
-save i(varray)
+save i(varray) v(xcore.x0_0_q) v(xcore.x0_1_q) v(xcore.x15_14_q) v(xcore.x15_15_q)
 echo "leakage: standby transient of 10 ns"
 tran 20p 10n
+
+* Check that the extracted cells took and held the checkerboard
+let q_low = vecmax(v(xcore.x0_0_q))
+let q_high = vecmin(v(xcore.x0_1_q))
+let q_low_far = vecmax(v(xcore.x15_15_q))
+let q_high_far = vecmin(v(xcore.x15_14_q))
+if q_low > 0.2 | q_low_far > 0.2 | q_high < 1.4 | q_high_far < 1.4
+  echo "error: the checkerboard did not hold ($&q_low $&q_high $&q_low_far $&q_high_far V)"
+  quit 1
+end
 
 * Average once the precharge and the cells have settled
 meas tran array_current avg i(varray) from=5n to=10n

@@ -1,6 +1,5 @@
 seisense macro bench with the calibrating controller
 
-.include spice/bitcell_array.spice
 .include spice/row_decoder.spice
 .include spice/seisense_macro.spice
 

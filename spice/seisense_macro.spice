@@ -12,28 +12,11 @@ xdelay rd sae_code0 sae_code1 sae_code2 sae_in vdd vss sae_delay
 xdecoder addr0 addr1 addr2 addr3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
-* core
-xarray
+* core: bitcell array and column row
+xcore
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss bitcell_array
-
-* column row
-xcolumn0 bl0 blb0 pre_b wen din0 vdd vss column_io
-xcolumn1 bl1 blb1 pre_b wen din1 vdd vss column_io
-xcolumn2 bl2 blb2 pre_b wen din2 vdd vss column_io
-xcolumn3 bl3 blb3 pre_b wen din3 vdd vss column_io
-xcolumn4 bl4 blb4 pre_b wen din4 vdd vss column_io
-xcolumn5 bl5 blb5 pre_b wen din5 vdd vss column_io
-xcolumn6 bl6 blb6 pre_b wen din6 vdd vss column_io
-xcolumn7 bl7 blb7 pre_b wen din7 vdd vss column_io
-xcolumn8 bl8 blb8 pre_b wen din8 vdd vss column_io
-xcolumn9 bl9 blb9 pre_b wen din9 vdd vss column_io
-xcolumn10 bl10 blb10 pre_b wen din10 vdd vss column_io
-xcolumn11 bl11 blb11 pre_b wen din11 vdd vss column_io
-xcolumn12 bl12 blb12 pre_b wen din12 vdd vss column_io
-xcolumn13 bl13 blb13 pre_b wen din13 vdd vss column_io
-xcolumn14 bl14 blb14 pre_b wen din14 vdd vss column_io
-xcolumn15 bl15 blb15 pre_b wen din15 vdd vss column_io
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd vss seisense_core
 
 * sense amplifiers
 xsense0 bl0 blb0 sae dout0 vdd vss sense_amp
@@ -53,9 +36,7 @@ xsense13 bl13 blb13 sae dout13 vdd vss sense_amp
 xsense14 bl14 blb14 sae dout14 vdd vss sense_amp
 xsense15 bl15 blb15 sae dout15 vdd vss sense_amp
 
-* Estimate the wires that cross all 16 columns until the core is drawn (40 um of metal 1 each)
+* Estimate the sae wire across the 16 sense amplifiers, which lie outside the drawn core (40 um of metal 1)
 cwire_sae sae vss 5f
-cwire_pre pre_b vss 5f
-cwire_wen wen vss 5f
 
 .ends seisense_macro

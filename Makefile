@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim array-check test clean
+.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep clean
 
 all: netlists cosim array-check
 
@@ -35,13 +35,41 @@ $(BUILD)/cosim/macro_cosim.vvp: rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/co
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Unit tests, then every signoff configuration
+# Unit tests, then every signoff configuration at once
+# Each run writes its own log, printed whole when both have ended, so that the two outputs do not interleave.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config (log in $(BUILD)/logs/$$name.log)"; \
+	    signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "==== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	done; \
+	exit $$status
+
+# Run the macro bench with three fixed-seed mismatch samples at ss and at sf
+macro-mismatch: all
+	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 6 --out $(BUILD)/macro_mismatch
+	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
+
+# Read the far words at every aggressor phase, in 0.1 ns steps, at tt and at ss
+# CODE_TT and CODE_SS are the codes that calibration settles on in the macro bench at those corners.
+CODE_TT ?= 4
+CODE_SS ?= 4
+PHASES := $(shell seq -s, 0 0.1 19.9)
+
+phase-sweep: all
+	signoff sim sweeps/phase.toml phase_sweep --corner tt --at phase=$(PHASES) --at code=$(CODE_TT) -j 8 --out $(BUILD)/phase_tt
+	signoff sim sweeps/phase.toml phase_sweep --corner ss --at phase=$(PHASES) --at code=$(CODE_SS) -j 8 --out $(BUILD)/phase_ss
+	$(PYTHON) scripts/plot_phase.py $(BUILD)/phase_tt $(BUILD)/phase_ss --png doc/figures/phase_sweep.png
 
 clean:
 	rm -rf $(BUILD)

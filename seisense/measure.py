@@ -66,6 +66,16 @@ def average(time, values, start, stop):
     return float(np.trapezoid(samples, points) / (stop - start))
 
 
+def minimum(time, values, start, stop):
+    """The lowest of values over [start, stop], counting the interpolated ends."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
+    inside = values[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, values)
+    return float(min(ends.min(), inside.min() if len(inside) else np.inf))
+
+
 def worst(labelled, pick="min"):
     """The worst (value, label) of labelled pairs: the smallest with pick=min, else the largest."""
     pairs = list(labelled)

@@ -31,6 +31,26 @@ def test_average_of_a_ramp():
     assert measure.average(time, 3 * time, 0.25, 1.25) == pytest.approx(2.25)
 
 
+def test_minimum_of_a_dip_inside_its_window():
+    time = np.linspace(0, 10, 101)
+    wave = np.interp(time, [0, 4, 5, 6, 8, 8.5, 9, 10], [2, 2, 1.2, 2, 2, 0.5, 2, 2])
+    assert measure.minimum(time, wave, 3, 7) == pytest.approx(1.2)
+    assert measure.minimum(time, wave, 3, 9.5) == pytest.approx(0.5)
+
+
+def test_minimum_counts_the_window_ends():
+    time = np.linspace(0, 4, 5)
+    assert measure.minimum(time, 4 - time, 0.5, 2.25) == pytest.approx(1.75)
+    assert measure.minimum(time, time, 1.5, 1.75) == pytest.approx(1.5)
+
+
+def test_minimum_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.minimum([0, 1, 2], [1, 1, 1], 1, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.minimum([0, 1, 2], [1, 1, 1], 1.5, 1.5)
+
+
 def test_worst_picks_the_same_in_either_order():
     best, worst = (0.30, "best pattern"), (0.12, "worst pattern")
     assert measure.worst([best, worst], "min") == worst

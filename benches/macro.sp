@@ -3,7 +3,6 @@ seisense macro bench with the calibrating controller
 .include spice/row_decoder.spice
 .include spice/seisense_macro.spice
 
-.param period=20n
 .param aggressor_start=2n
 
 * supplies
@@ -16,8 +15,8 @@ rreturn return 0 1.73
 cdecouple g 0 10p
 iaggressor 0 g pulse(0 20m {aggressor_start} 1n 1n 9.25n 20.5n)
 
-* clock
-vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p {period/2-100p} {period})
+* Take the clock from the host, which knows where each part of the sequence starts and ends.
+* It runs at 50 MHz over the back-to-back reads and faster elsewhere.
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
@@ -33,11 +32,11 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 d
 + [dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] data_in
 acontroller [clk_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 + [ce_d we_d addr3_d addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d sae_code2_d sae_code1_d sae_code0_d
-+ mark_score_d mark_ones_d mark_idd_d cal_done_d cal_fail_d finished_d] cosim
++ clock_d mark_score_d mark_idd_d cal_done_d cal_fail_d finished_d] cosim
 alaunch [ce_d we_d addr3_d addr2_d addr1_d addr0_d din15_d din14_d din13_d din12_d din11_d din10_d din9_d din8_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d sae_code2_d sae_code1_d sae_code0_d]
 + [ce_out we_out addr3_out addr2_out addr1_out addr0_out din15_out din14_out din13_out din12_out din11_out din10_out din9_out din8_out din7_out din6_out din5_out din4_out din3_out din2_out din1_out din0_out sae_code2_out sae_code1_out sae_code0_out] logic_out
-amarks [mark_score_d mark_ones_d mark_idd_d cal_done_d cal_fail_d finished_d]
-+ [mark_score mark_ones mark_idd cal_done cal_fail finished] logic_out
+amarks [clock_d mark_score_d mark_idd_d cal_done_d cal_fail_d finished_d]
++ [clock_source mark_score mark_idd cal_done cal_fail finished] logic_out
 
 * input buffers
 xdrive_ce ce_out 0 0 vio vio ce sky130_fd_sc_hd__buf_2
@@ -96,12 +95,14 @@ set filetype=binary
 save v(clk) v(xdut.sae) v(g) i(vmacro)
 + v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
 + v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
++ v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(mark_score) v(mark_ones) v(mark_idd) v(cal_done) v(cal_fail) v(finished)
++ v(mark_score) v(mark_idd) v(finished)
 option klu
 stop when v(finished) > 0.8
 * Cap the step so that the 919 MHz ring of the return keeps 20 points a period
-tran 50p 3.4u 0 50p
+tran 50p 1.5u 0 50p
 write macro.raw
 .endc
 

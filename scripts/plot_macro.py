@@ -13,18 +13,21 @@ from seisense import macro, raw
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", type=Path, help="macro.raw of a macro bench run")
+    parser.add_argument("raw", type=Path, help="macro.raw of a macro bench run, with the host's list of reads beside it")
     parser.add_argument("out", type=Path, help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
 
-    # Pick the scored all-ones read and column with the smallest differential
+    # Pick the scored read and column with the smallest differential
     print(f"plot_macro: reading {arguments.raw}", flush=True)
     plot = raw.read(arguments.raw)
     time = plot.scale
+    expected = macro.read_expected(arguments.raw.parent / macro.READS_FILE)
     edges, marks = macro.edges_and_marks(plot, arguments.vdd)
-    worst, column, edge, fire = min(macro.differentials(plot, arguments.vdd, edges, marks))
+    reads = macro.scored_reads(edges, marks, expected)
+    worst, column, read, fire = min(macro.differentials(plot, arguments.vdd, reads), key=lambda found: found[0])
+    edge = read.edge
 
     # Draw one access around it
     window = (time > edge - 0.5e-9) & (time < edge + 3e-9)
@@ -32,12 +35,15 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     upper.plot(shown, plot["v(clk)"][window], label="clk", color="0.6")
     upper.plot(shown, plot["v(xdut.sae)"][window], label="sae")
+    upper.plot(shown, plot[f"v(xdut.wl{read.word})"][window], label=f"wl{read.word}", color="0.3", linestyle="--")
     upper.plot(shown, plot[f"v(xdut.bl{column})"][window], label=f"bl{column}")
     upper.plot(shown, plot[f"v(xdut.blb{column})"][window], label=f"blb{column}")
     upper.plot(shown, plot[f"v(dout{column})"][window], label=f"dout{column}")
     upper.set_ylabel("V")
     upper.legend(loc="center right", fontsize=8)
-    upper.set_title(arguments.title or f"weakest all-ones read, {worst * 1e3:.0f} mV at sae")
+    stored = "1" if read.bit(column) else "0"
+    upper.set_title(arguments.title or f"weakest read, {worst * 1e3:.0f} mV at sae\n"
+                    f"column {column} storing {stored} in the {read.place()}", fontsize=9)
     lower.plot(shown, plot["v(g)"][window] * 1e3, color="C3", label="node G")
     lower.axvline((fire - edge) * 1e9, color="0.4", linestyle=":", label="sae 50%")
     lower.set_ylabel("mV")

@@ -1,5 +1,6 @@
 """Macro bench figures from its waveforms"""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -9,6 +10,53 @@ import numpy as np
 from . import measure, raw
 
 COLUMNS = 16
+WORDS = 16
+READS_FILE = "macro_reads.txt"
+RATED_PERIOD = 20e-9
+
+# The host lists each edge at its own 100 ps tick, which trails the waveform's crossing by up to one tick
+EDGE_TOLERANCE = 0.5e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Read:
+    """A scored read: its rising clock edge and the next one, in seconds, and the data the word holds."""
+    edge: float
+    next_edge: float
+    word: int
+    data: int
+    pattern: str
+
+    def bit(self, column):
+        return (self.data >> column) & 1
+
+    def place(self):
+        return f"{self.pattern} read of word {self.word} ({self.data:04x}) at {self.edge * 1e9:.2f} ns"
+
+
+def read_expected(path):
+    """The host's list of scored reads, as (edge in seconds, word, data, pattern) in issue order."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no list of expected reads")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise measure.MeasureError(f"{path}:{number}: expected edge, word, data and pattern, found '{line}'")
+        try:
+            edge, word, data = float(fields[0]) * 1e-9, int(fields[1]), int(fields[2], 16)
+        except ValueError:
+            raise measure.MeasureError(f"{path}:{number}: unreadable read '{line}'") from None
+        if not (np.isfinite(edge) and 0 <= word < WORDS and 0 <= data < 1 << COLUMNS):
+            raise measure.MeasureError(f"{path}:{number}: read out of range '{line}'")
+        found.append((edge, word, data, fields[3]))
+    if not found:
+        raise measure.MeasureError(f"{path}: lists no reads")
+    return found
 
 
 def edges_and_marks(plot, vdd):
@@ -18,70 +66,131 @@ def edges_and_marks(plot, vdd):
     if len(edges) < 2:
         raise measure.MeasureError("fewer than two clock edges")
     marks = {name: measure.value_at(time, plot[f"v({name})"], edges) > 0.5 * vdd
-             for name in ("mark_score", "mark_ones", "mark_idd")}
+             for name in ("mark_score", "mark_idd")}
     return edges, marks
 
 
-def differentials(plot, vdd, edges, marks):
-    """(bl - blb at sae in volts, column, clock edge, sae time) for every scored all-ones read and column."""
+def scored_reads(edges, marks, expected):
+    """Pair each scored edge of the waveform with the host's entry for it, which must agree in count and time."""
+    scored = np.flatnonzero(marks["mark_score"])
+    if len(scored) != len(expected):
+        raise measure.MeasureError(f"{len(scored)} scored reads in the waveform, {len(expected)} in the host's list")
+    reads = []
+    for index, (listed, word, data, pattern) in zip(scored, expected):
+        edge = edges[index]
+        if abs(edge - listed) > EDGE_TOLERANCE:
+            raise measure.MeasureError(f"the scored read at {edge * 1e9:.2f} ns is listed at {listed * 1e9:.2f} ns")
+        if index + 1 >= len(edges):
+            raise measure.MeasureError(f"no clock edge after the read at {edge * 1e9:.2f} ns")
+        reads.append(Read(float(edge), float(edges[index + 1]), word, data, pattern))
+    return reads
+
+
+def sense_enable(plot, vdd, read):
+    """The time at which sae rises through 50% in the read's cycle."""
+    rises = measure.crossings(plot.scale, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
+    fire = measure.first_after(rises, read.edge, read.next_edge)
+    if fire is None:
+        raise measure.MeasureError(f"no sense enable in the {read.place()}")
+    return fire
+
+
+def wordline_window(plot, vdd, read):
+    """The times at which the read's wordline rises and falls through 50% in its cycle."""
+    wordline = plot[f"v(xdut.wl{read.word})"]
+    rise = measure.first_after(measure.crossings(plot.scale, wordline, 0.5 * vdd, "rise"), read.edge, read.next_edge)
+    if rise is None:
+        raise measure.MeasureError(f"wordline {read.word} never rises in the {read.place()}")
+    fall = measure.first_after(measure.crossings(plot.scale, wordline, 0.5 * vdd, "fall"), rise, read.next_edge)
+    if fall is None:
+        raise measure.MeasureError(f"wordline {read.word} never falls in the {read.place()}")
+    return rise, fall
+
+
+def differentials(plot, vdd, reads):
+    """(differential at sae in the direction of the data in volts, column, read, sae time) for every read and column."""
     time = plot.scale
-    sae = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
-    period = float(np.median(np.diff(edges)))
-    for edge, score, ones in zip(edges, marks["mark_score"], marks["mark_ones"]):
-        if not (score and ones):
-            continue
-        fire = measure.first_after(sae, edge, edge + 0.5 * period)
-        if fire is None:
-            raise measure.MeasureError(f"no sense enable after the read at {edge * 1e9:.2f} ns")
+    for read in reads:
+        fire = sense_enable(plot, vdd, read)
         for column in range(COLUMNS):
             difference = measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire)
-            yield float(difference), column, edge, fire
+            yield float(difference if read.bit(column) else -difference), column, read, fire
 
 
-def bitline_differential(plot, vdd, edges, marks):
-    """The smallest bl - blb at sae over every scored all-ones read and every column, in volts, with its place."""
-    return measure.worst(((difference, f"column {column}, read at {edge * 1e9:.2f} ns")
-                          for difference, column, edge, _ in differentials(plot, vdd, edges, marks)), "min")
+def bitline_differential(plot, vdd, reads):
+    """The smallest differential at sae over every scored read and column, in volts, with its place."""
+    return measure.worst(((difference, f"column {column} of the {read.place()}")
+                          for difference, column, read, _ in differentials(plot, vdd, reads)), "min")
 
 
-def access_time(plot, vdd, edges, marks):
+def high_line_minimum(plot, vdd, reads):
+    """The lowest level of the high bit line of each column while the wordline is above 50%, in volts, with its place."""
+    found = []
+    for read in reads:
+        rise, fall = wordline_window(plot, vdd, read)
+        for column in range(COLUMNS):
+            line = f"bl{column}" if read.bit(column) else f"blb{column}"
+            level = measure.minimum(plot.scale, plot[f"v(xdut.{line})"], rise, fall)
+            found.append((level, f"{line} in the {read.place()}"))
+    return measure.worst(found, "min")
+
+
+def wordline_after_sae(plot, vdd, reads):
+    """The longest time from sae rising to the wordline falling, both through 50%, in seconds, with its place."""
+    found = []
+    for read in reads:
+        fire = sense_enable(plot, vdd, read)
+        _, fall = wordline_window(plot, vdd, read)
+        found.append((fall - fire, f"wordline {read.word} in the {read.place()}"))
+    return measure.worst(found, "max")
+
+
+def access_time(plot, vdd, reads):
     """The longest clock-to-dout time over every scored read, in seconds, with its place."""
     time = plot.scale
-    period = float(np.median(np.diff(edges)))
+    swings = [measure.crossings(time, plot[f"v(dout{column})"], 0.5 * vdd, "either") for column in range(COLUMNS)]
     found = []
-    for edge, score in zip(edges, marks["mark_score"]):
-        if not score:
-            continue
+    for read in reads:
         for column in range(COLUMNS):
-            swings = measure.crossings(time, plot[f"v(dout{column})"], 0.5 * vdd, "either")
-            last = measure.last_in(swings, edge, edge + 0.5 * period)
+            last = measure.last_in(swings[column], read.edge, read.next_edge)
             if last is not None:
-                found.append((last - edge, f"dout{column}, read at {edge * 1e9:.2f} ns"))
+                found.append((last - read.edge, f"dout{column} in the {read.place()}"))
     return measure.worst(found, "max")
 
 
 def read_current(plot, edges, marks):
-    """The mean supply current over the back-to-back read window, in amperes."""
+    """The mean supply current over the back-to-back read window, in amperes, and its number of reads."""
     tagged = [index for index, idd in enumerate(marks["mark_idd"]) if idd]
     if not tagged or tagged[-1] + 1 >= len(edges):
         raise measure.MeasureError("no complete back-to-back read window")
     if tagged != list(range(tagged[0], tagged[-1] + 1)):
         raise measure.MeasureError("the back-to-back read window has gaps")
     start, stop = edges[tagged[0]], edges[tagged[-1] + 1]
+    periods = np.diff(edges[tagged[0]:tagged[-1] + 2])
+    if np.any(np.abs(periods - RATED_PERIOD) > 0.005 * RATED_PERIOD):
+        raise measure.MeasureError(f"the back-to-back read window has clock periods of {periods.min() * 1e9:.2f} to "
+                                   f"{periods.max() * 1e9:.2f} ns, not {RATED_PERIOD * 1e9:g} ns")
     # Source current flows into the positive node, so the supply delivers its negative
     return -measure.average(plot.scale, plot["i(vmacro)"], start, stop), len(tagged)
 
 
-def figures(plot, vdd):
+def figures(plot, vdd, expected):
     edges, marks = edges_and_marks(plot, vdd)
-    differential, where_differential = bitline_differential(plot, vdd, edges, marks)
-    access, where_access = access_time(plot, vdd, edges, marks)
-    current, reads = read_current(plot, edges, marks)
+    reads = scored_reads(edges, marks, expected)
+    differential, where_differential = bitline_differential(plot, vdd, reads)
+    high, where_high = high_line_minimum(plot, vdd, reads)
+    after, where_after = wordline_after_sae(plot, vdd, reads)
+    access, where_access = access_time(plot, vdd, reads)
+    current, count = read_current(plot, edges, marks)
+    patterns = ", ".join(f"{sum(read.pattern == name for read in reads)} {name}"
+                         for name in dict.fromkeys(read.pattern for read in reads))
     return {
         "bl_diff_mv": (differential * 1e3, where_differential),
+        "bl_high_min_v": (high, where_high),
+        "wl_after_sae_ns": (after * 1e9, where_after),
         "access_ns": (access * 1e9, where_access),
-        "idd_ma": (current * 1e3, f"mean over {reads} back-to-back reads"),
-        "scored_reads": (int(np.sum(marks["mark_score"])), "reads scored at the calibrated code"),
+        "idd_ma": (current * 1e3, f"mean over {count} back-to-back reads at 50 MHz"),
+        "scored_reads": (len(reads), f"reads scored at the calibrated code ({patterns})"),
     }
 
 
@@ -90,11 +199,13 @@ def main(argv=None):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 2 else float(argv[1])
-        print(f"macro: reading {folder / 'macro.raw'} at vdd = {vdd:g} V", flush=True)
-        found = figures(raw.read(folder / "macro.raw"), vdd)
     except (KeyError, ValueError) as error:
         print(f"macro: no supply voltage given ({error})", file=sys.stderr)
         return 2
+    try:
+        print(f"macro: reading {folder / 'macro.raw'} and {folder / READS_FILE} at vdd = {vdd:g} V", flush=True)
+        expected = read_expected(folder / READS_FILE)
+        found = figures(raw.read(folder / "macro.raw"), vdd, expected)
     except (raw.RawError, measure.MeasureError) as error:
         print(f"macro: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,16 @@ module macro_cosim (
     localparam int WALK_READS = 42;
     localparam int SWEEP_CODES = 8;
 
+    // Clock halves in ticks of 100 ps
+    localparam int CLOCK_START = 30;
+    localparam int FAST_HIGH = 45;
+    localparam int FAST_LOW = 20;
+    localparam int RATED_HIGH = 100;
+    localparam int RATED_LOW = 100;
+
+    // Must match the aggressor pulse of the deck
+    localparam int AGGRESSOR_PERIOD = 205;
+
     logic        clk;
     logic [15:0] mem_dout;
     logic        rst_n;
@@ -35,19 +45,22 @@ module macro_cosim (
     logic [15:0] mem_din;
     logic [2:0]  mem_code;
 
+    logic        clock;
+    int          clock_high;
+    int          clock_low;
+    real         clock_rise;
+
     // Marks for the waveform measurements, launched with the access they tag
     logic        next_score;
-    logic        next_ones;
     logic        next_idd;
     logic        mark_score;
-    logic        mark_ones;
     logic        mark_idd;
     logic        finished;
 
     assign clk      = from_spice[16];
     assign mem_dout = from_spice[15:0];
     assign to_spice = {mem_ce, mem_we, mem_addr, mem_din, mem_code,
-                       mark_score, mark_ones, mark_idd, cal_done, cal_fail, finished};
+                       clock, mark_score, mark_idd, cal_done, cal_fail, finished};
 
     seisense_ctrl controller (
         .clk              (clk),
@@ -72,9 +85,48 @@ module macro_cosim (
         .mem_dout         (mem_dout)
     );
 
+    // Generate the bench clock. Both halves are taken at the rising edge, and the sequence below
+    // changes them on the returned edge, which lags this one, so a change starts with the next cycle.
+    initial begin
+        int high;
+        int low;
+
+        clock      = 1'b0;
+        clock_high = FAST_HIGH;
+        clock_low  = FAST_LOW;
+        #(CLOCK_START);
+        forever begin
+            high       = clock_high;
+            low        = clock_low;
+            clock_rise = $realtime;
+            clock      = 1'b1;
+            #(high);
+            clock = 1'b0;
+            #(low);
+        end
+    end
+
+    task automatic clock_period(input int high, input int low);
+        clock_high = high;
+        clock_low  = low;
+    endtask
+
+    // Walk periods in ticks. A block of six reads moves each word's aggressor phase on by 1 ns, and
+    // the three reads of a word in a block lie 7 ns of phase apart, so seven blocks take each word
+    // through a whole aggressor period in 1 ns steps with the other word's reads between them.
+    function automatic int walk_period(input int read);
+        case (read % 6)
+            0: return 75;
+            1: return 65;
+            2: return 70;
+            3: return 65;
+            4: return 75;
+            default: return 70;
+        endcase
+    endfunction
+
     always_ff @(negedge clk) begin
         mark_score <= next_score;
-        mark_ones  <= next_ones;
         mark_idd   <= next_idd;
     end
 
@@ -89,12 +141,16 @@ module macro_cosim (
     int          cycle;
     int          release_cycle;
     int          cal_cycles;
+    int          reads_file;
+    real         walk_edge [0:WALK_READS-1];
+    int          walked;
 
     initial begin
         issued  = 0;
         checked = 0;
         errors  = 0;
         cycle   = 0;
+        walked  = 0;
         for (int code = 0; code < SWEEP_CODES; code++)
             sweep_bad[code] = 0;
     end
@@ -118,17 +174,20 @@ module macro_cosim (
         end
     end
 
-    // Issue one access after this edge
+    // Issue one access after this edge. A scored read is listed with its rising edge in ns, word,
+    // data and pattern, for the post-processing.
     task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data,
-                          input logic score, input logic idd, input logic sweep, input logic [2:0] code);
+                          input string label, input logic idd, input logic sweep, input logic [2:0] code);
+        logic score;
+
+        score         = label != "" && !write;
         host_ce       <= 1'b1;
         host_we       <= write;
         host_addr     <= address;
         host_din      <= data;
         override_en   <= sweep;
         override_code <= code;
-        next_score    <= score && !write;
-        next_ones     <= !write && data == 16'hffff;
+        next_score    <= score;
         next_idd      <= idd;
         if (!write) begin
             expect_data[issued]  = data;
@@ -137,16 +196,12 @@ module macro_cosim (
             issued = issued + 1;
         end
         @(posedge clk);
-    endtask
-
-    task automatic idle(input int cycles);
-        host_ce     <= 1'b0;
-        host_we     <= 1'b0;
-        override_en <= 1'b0;
-        next_score  <= 1'b0;
-        next_ones   <= 1'b0;
-        next_idd    <= 1'b0;
-        repeat (cycles) @(posedge clk);
+        if (score)
+            $fdisplay(reads_file, "%0.1f %0d %h %s", $realtime / 10.0, address, data, label);
+        if (score && label == "walk") begin
+            walk_edge[walked] = clock_rise;
+            walked = walked + 1;
+        end
     endtask
 
     function automatic logic [15:0] pattern(input int word);
@@ -157,11 +212,41 @@ module macro_cosim (
         return word % 2 ? 16'h5555 : 16'haaaa;
     endfunction
 
+    // Largest step, in ns, between the aggressor phases of every step-th walk read from first
+    function automatic real phase_step(input int first, input int step);
+        real phase [0:WALK_READS-1];
+        int  count;
+        real largest;
+        real nearest;
+        real gap;
+
+        count = 0;
+        for (int read = first; read < walked; read += step) begin
+            phase[count] = walk_edge[read] - AGGRESSOR_PERIOD * $floor(walk_edge[read] / AGGRESSOR_PERIOD);
+            count++;
+        end
+        largest = 0.0;
+        for (int index = 0; index < count; index++) begin
+            nearest = AGGRESSOR_PERIOD;
+            for (int other = 0; other < count; other++) begin
+                gap = phase[other] - phase[index];
+                if (gap <= 0.0)
+                    gap += AGGRESSOR_PERIOD;
+                if (gap < nearest)
+                    nearest = gap;
+            end
+            if (nearest > largest)
+                largest = nearest;
+        end
+        return largest / 10.0;
+    endfunction
+
     initial begin
         int first_pass;
         int sweep_first;
         int sweep_code;
         int code_error;
+        int waited;
 
         rst_n    = 1'b0;
         finished = 1'b0;
@@ -172,14 +257,14 @@ module macro_cosim (
         override_en   = 1'b0;
         override_code = 3'd0;
         next_score = 1'b0;
-        next_ones  = 1'b0;
         next_idd   = 1'b0;
         mark_score = 1'b0;
-        mark_ones  = 1'b0;
         mark_idd   = 1'b0;
+        reads_file = $fopen("macro_reads.txt", "w");
+        $fdisplay(reads_file, "# edge_ns word data pattern");
 
-        // Release reset between edges
-        repeat (2) @(posedge clk);
+        // Release reset after one edge
+        @(posedge clk);
         @(negedge clk);
         rst_n = 1'b1;
         release_cycle = cycle;
@@ -195,28 +280,46 @@ module macro_cosim (
                  cal_cycles);
         first_pass = cal_fail ? 8 : cal_code - 2;
 
-        // Read back the calibration pattern, back to back
+        // Read back the calibration pattern, back to back at 50 MHz
+        clock_period(RATED_HIGH, RATED_LOW);
         for (int word = 0; word < 16; word++)
-            access(1'b0, word, pattern(word), 1'b1, 1'b1, 1'b0, 3'd0);
+            access(1'b0, word, pattern(word), "readback", 1'b1, 1'b0, 3'd0);
 
         // Write and read a checkerboard
+        clock_period(FAST_HIGH, FAST_LOW);
         for (int word = 0; word < 16; word++)
-            access(1'b1, word, checkerboard(word), 1'b0, 1'b0, 1'b0, 3'd0);
+            access(1'b1, word, checkerboard(word), "", 1'b0, 1'b0, 3'd0);
         for (int word = 0; word < 16; word++)
-            access(1'b0, word, checkerboard(word), 1'b1, 1'b0, 1'b0, 3'd0);
+            access(1'b0, word, checkerboard(word), "checkerboard", 1'b0, 1'b0, 3'd0);
 
         // Rewrite the far words, then walk the aggressor edges across their reads
-        access(1'b1, 4'd14, 16'hffff, 1'b0, 1'b0, 1'b0, 3'd0);
-        access(1'b1, 4'd15, 16'h0000, 1'b0, 1'b0, 1'b0, 3'd0);
-        for (int read = 0; read < WALK_READS; read++)
-            access(1'b0, 4'd14 + read % 2, pattern(14 + read % 2), 1'b1, 1'b0, 1'b0, 3'd0);
+        access(1'b1, 4'd14, 16'hffff, "", 1'b0, 1'b0, 3'd0);
+        access(1'b1, 4'd15, 16'h0000, "", 1'b0, 1'b0, 3'd0);
+        for (int read = 0; read < WALK_READS; read++) begin
+            clock_period(FAST_HIGH, walk_period(read) - FAST_HIGH);
+            access(1'b0, 4'd14 + read % 2, pattern(14 + read % 2), "walk", 1'b0, 1'b0, 3'd0);
+        end
 
         // Sweep every code on the far words
+        clock_period(FAST_HIGH, FAST_LOW);
         for (int code = 0; code < SWEEP_CODES; code++) begin
-            access(1'b0, 4'd14, 16'hffff, 1'b0, 1'b0, 1'b1, code);
-            access(1'b0, 4'd15, 16'h0000, 1'b0, 1'b0, 1'b1, code);
+            access(1'b0, 4'd14, 16'hffff, "", 1'b0, 1'b1, code);
+            access(1'b0, 4'd15, 16'h0000, "", 1'b0, 1'b1, code);
         end
-        idle(3);
+
+        // Wait for the last reads to be checked
+        host_ce     <= 1'b0;
+        host_we     <= 1'b0;
+        override_en <= 1'b0;
+        next_score  <= 1'b0;
+        next_idd    <= 1'b0;
+        waited = 0;
+        while (checked != issued && waited < 4) begin
+            @(posedge clk);
+            #1;
+            waited++;
+        end
+        $fclose(reads_file);
 
         // Apply the calibration rule to the sweep
         sweep_first = 8;
@@ -241,6 +344,8 @@ module macro_cosim (
         $display("sweep_first_code = %0d", sweep_first);
         $display("code_error = %0d", code_error);
         $display("code0_fail_bits = %0d", sweep_bad[0]);
+        $display("walk_word_step_ns = %0.2f", phase_step(0, 2) > phase_step(1, 2) ? phase_step(0, 2) : phase_step(1, 2));
+        $display("walk_step_ns = %0.2f", phase_step(0, 1));
         finished = 1'b1;
     end
 

@@ -14,7 +14,7 @@ WORDS = 16
 READS_FILE = "macro_reads.txt"
 RATED_PERIOD = 20e-9
 
-# The host lists each edge at its own 100 ps tick, which trails the waveform's crossing by up to one tick
+# The host stamps each edge on its 100 ps tick, up to one tick ahead of the crossing in the waveform
 EDGE_TOLERANCE = 0.5e-9
 
 

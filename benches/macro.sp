@@ -15,8 +15,8 @@ rreturn return 0 1.73
 cdecouple g 0 10p
 iaggressor 0 g pulse(0 20m {aggressor_start} 1n 1n 9.25n 20.5n)
 
-* Take the clock from the host, which knows where each part of the sequence starts and ends.
-* It runs at 50 MHz over the back-to-back reads and faster elsewhere.
+* Take the clock from the host, since the calibration's length depends on the corner and only the
+* host knows where the 50 MHz read window starts. Its bridge gives 100 ps edges into the kit buffers.
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 

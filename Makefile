@@ -45,3 +45,16 @@ test: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Draw the core (bitcell, column_io and the 16 x 16 array) in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := bitcell column_io seisense_core
+
+.PHONY: layout
+all: layout
+layout: $(BUILD)/layout/seisense_core.mag
+
+$(BUILD)/layout/seisense_core.mag: layout/seisense_core.tcl
+	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag) $(BUILD)/layout/seisense_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seisense_core.tcl < /dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.mag || exit 1; done

@@ -27,23 +27,6 @@ proc pin {name layer index x0 y0 x1 y1} {
     port make $index
 }
 
-# Stack from a licon-sized li pad up to a met2 bit line, via centred at (x, y)
-proc bitline_stack {x0 x1 y} {
-    rect mcon $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-    rect via 0.16 [expr {$y - 0.13}] 0.42 [expr {$y + 0.13}]
-    rect m1 0.16 [expr {$y - 0.16}] [expr {max($x1 + 0.03, 0.42)}] [expr {$y + 0.16}]
-}
-
-proc bitline_stack_pair {x0 x1 y} {
-    global pitch_x
-    bitline_stack $x0 $x1 $y
-    set y0 [expr {$y - 0.16}]
-    set y1 [expr {$y + 0.16}]
-    rect mcon [expr {$pitch_x - $x1}] [expr {$y - 0.085}] [expr {$pitch_x - $x0}] [expr {$y + 0.085}]
-    rect via [expr {$pitch_x - 0.42}] [expr {$y - 0.13}] [expr {$pitch_x - 0.16}] [expr {$y + 0.13}]
-    rect m1 [expr {min($pitch_x - $x1 - 0.03, $pitch_x - 0.42)}] $y0 [expr {$pitch_x - 0.16}] $y1
-}
-
 # Shared vss rail with its substrate tap, centred on y
 proc vss_rail {y} {
     global pitch_x
@@ -87,7 +70,11 @@ proc draw_bitcell {} {
     pair poly 0.43 0.6 0.93 1.49
     pair ndc 0.205 1.065 0.375 1.235
     pair li 0.205 0.985 0.375 1.315
-    bitline_stack_pair 0.205 0.375 1.15
+
+    # Bit-line contacts
+    pair mcon 0.205 1.065 0.375 1.235
+    pair m1 0.16 0.99 0.42 1.31
+    pair via 0.16 1.02 0.42 1.28
 
     # Pull-downs, W 1.0 L 0.15, sharing the vss contact
     rect ndiff 1.005 0.94 2.115 1.94
@@ -148,7 +135,9 @@ proc draw_column_io {} {
     pair ndc 0.205 -1.355 0.375 -0.475
     rect ndc 1.475 -1.355 1.645 -0.475
     pair li 0.205 -1.435 0.375 -0.395
-    bitline_stack_pair 0.205 0.375 -0.915
+    pair mcon 0.205 -1.0 0.375 -0.83
+    pair m1 0.16 -1.075 0.42 -0.755
+    pair via 0.16 -1.045 0.42 -0.785
     rect li 1.475 -2.9 1.645 0
 
     # Write enable gates to the wen line
@@ -198,7 +187,9 @@ proc draw_column_io {} {
     pair li 0.205 -6.1 0.375 -4.325
     pair pdc 0.635 -5.285 0.805 -4.405
     pair li 0.635 -5.365 0.805 -4.325
-    bitline_stack_pair 0.635 0.805 -4.745
+    pair mcon 0.635 -4.83 0.805 -4.66
+    pair m1 0.16 -4.905 0.835 -4.585
+    pair via 0.16 -4.875 0.42 -4.615
 
     # Precharge gates to the pre_b line
     rect poly 0 -5.83 $pitch_x -5.5

@@ -73,8 +73,8 @@ proc draw_bitcell {} {
 
     # Bit-line contacts
     pair mcon 0.205 1.065 0.375 1.235
-    pair m1 0.16 0.99 0.42 1.31
-    pair via 0.16 1.02 0.42 1.28
+    pair m1 0.16 0.99 0.91 1.31
+    pair via 0.65 1.02 0.91 1.28
 
     # Pull-downs, W 1.0 L 0.15, sharing the vss contact
     rect ndiff 1.005 0.94 2.115 1.94
@@ -97,6 +97,9 @@ proc draw_bitcell {} {
     rect li 1.045 0.92 1.215 2.3
     rect li 0.695 2.13 1.94 2.3
     rect li 0.695 2.13 0.865 3.38
+    rect mcon 0.695 2.13 0.865 2.3
+    rect mcon 0.695 3.13 0.865 3.3
+    rect m1 0.665 2.07 0.895 3.36
 
     # Node qb in met1, to the left gate
     rect poly 1.27 2.07 1.42 2.875
@@ -113,11 +116,11 @@ proc draw_bitcell {} {
     rect m1 2.225 2.54 2.455 3.36
 
     # Bit lines
-    pair m2 0.16 0 0.42 $pitch_y
+    pair m2 0.65 0 0.91 $pitch_y
 
     # Ports
-    pin bl m2 1 0.16 1.85 0.42 2.05
-    pin blb m2 2 [expr {$pitch_x - 0.42}] 1.85 [expr {$pitch_x - 0.16}] 2.05
+    pin bl m2 1 0.65 1.85 0.91 2.05
+    pin blb m2 2 [expr {$pitch_x - 0.91}] 1.85 [expr {$pitch_x - 0.65}] 2.05
     pin wl m1 3 0 0.35 0.2 0.58
     pin vdd m1 4 0 [expr {$pitch_y - 0.15}] 0.2 [expr {$pitch_y + 0.15}]
     pin vss m1 5 0 -0.15 0.2 0.15
@@ -136,8 +139,8 @@ proc draw_column_io {} {
     rect ndc 1.475 -1.355 1.645 -0.475
     pair li 0.205 -1.435 0.375 -0.395
     pair mcon 0.205 -1.0 0.375 -0.83
-    pair m1 0.16 -1.075 0.42 -0.755
-    pair via 0.16 -1.045 0.42 -0.785
+    pair m1 0.16 -1.075 0.91 -0.755
+    pair via 0.65 -1.045 0.91 -0.785
     rect li 1.475 -2.9 1.645 0
 
     # Write enable gates to the wen line
@@ -158,9 +161,9 @@ proc draw_column_io {} {
     rect pc 1.84 -2.235 2.01 -2.065
     rect li 1.84 -2.315 2.01 -1.985
     rect mcon 1.84 -2.235 2.01 -2.065
-    rect m1 1.795 -2.31 2.055 -1.99
-    rect via 1.795 -2.28 2.055 -2.02
-    rect m2 1.795 -6.25 2.055 -1.99
+    rect m1 1.43 -2.31 2.055 -1.99
+    rect via 1.43 -2.28 1.69 -2.02
+    rect m2 1.43 -6.25 1.69 -1.99
 
     # Data inverter, nfet W 0.42 L 0.15 and pfet W 0.42 L 0.5
     rect ndiff 1.415 -2.945 2.135 -2.525
@@ -188,8 +191,8 @@ proc draw_column_io {} {
     pair pdc 0.635 -5.285 0.805 -4.405
     pair li 0.635 -5.365 0.805 -4.325
     pair mcon 0.635 -4.83 0.805 -4.66
-    pair m1 0.16 -4.905 0.835 -4.585
-    pair via 0.16 -4.875 0.42 -4.615
+    pair m1 0.16 -4.905 0.91 -4.585
+    pair via 0.65 -4.875 0.91 -4.615
 
     # Precharge gates to the pre_b line
     rect poly 0 -5.83 $pitch_x -5.5
@@ -199,14 +202,14 @@ proc draw_column_io {} {
     rect m1 0 -5.81 $pitch_x -5.52
 
     # Bit lines
-    pair m2 0.16 -6.25 0.42 0
+    pair m2 0.65 -6.25 0.91 0
 
     # Ports
-    pin bl m2 1 0.16 -3.0 0.42 -2.8
-    pin blb m2 2 [expr {$pitch_x - 0.42}] -3.0 [expr {$pitch_x - 0.16}] -2.8
+    pin bl m2 1 0.65 -3.0 0.91 -2.8
+    pin blb m2 2 [expr {$pitch_x - 0.91}] -3.0 [expr {$pitch_x - 0.65}] -2.8
     pin pre_b m1 3 0 -5.81 0.2 -5.52
     pin wen m1 4 0 -1.835 0.2 -1.545
-    pin din m2 5 1.795 -3.0 2.055 -2.8
+    pin din m2 5 1.43 -3.0 1.69 -2.8
     pin vdd m1 6 0 -6.25 0.2 -5.95
     pin vss m1 7 0 -0.15 0.2 0.15
 }
@@ -278,14 +281,14 @@ proc draw_core {} {
     # Bit-line and data ports at the bottom edge
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
-        rect m2 [expr {$x + 0.16}] -6.25 [expr {$x + 0.42}] -6.05
-        box values [expr {$x + 0.16}]um -6.25um [expr {$x + 0.42}]um -6.05um
+        rect m2 [expr {$x + 0.65}] -6.25 [expr {$x + 0.91}] -6.05
+        box values [expr {$x + 0.65}]um -6.25um [expr {$x + 0.91}]um -6.05um
         label bl$column c m2
-        rect m2 [expr {$x + $pitch_x - 0.42}] -6.25 [expr {$x + $pitch_x - 0.16}] -6.05
-        box values [expr {$x + $pitch_x - 0.42}]um -6.25um [expr {$x + $pitch_x - 0.16}]um -6.05um
+        rect m2 [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
+        box values [expr {$x + $pitch_x - 0.91}]um -6.25um [expr {$x + $pitch_x - 0.65}]um -6.05um
         label blb$column c m2
-        rect m2 [expr {$x + 1.795}] -6.25 [expr {$x + 2.055}] -6.05
-        box values [expr {$x + 1.795}]um -6.25um [expr {$x + 2.055}]um -6.05um
+        rect m2 [expr {$x + 1.43}] -6.25 [expr {$x + 1.69}] -6.05
+        box values [expr {$x + 1.43}]um -6.25um [expr {$x + 1.69}]um -6.05um
         label din$column c m2
     }
 

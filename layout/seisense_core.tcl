@@ -14,7 +14,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Paint a rectangle and its mirror image about the column's centre line
+# Paint a rectangle and its mirror image about the column's center line
 proc pair {layer x0 y0 x1 y1} {
     global pitch_x
     rect $layer $x0 $y0 $x1 $y1
@@ -22,12 +22,12 @@ proc pair {layer x0 y0 x1 y1} {
 }
 
 proc pin {name layer index x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make $index
 }
 
-# Shared vss rail with its substrate tap, centred on y
+# Shared vss rail with its substrate tap, centered on y
 proc vss_rail {y} {
     global pitch_x
     rect psd 0 [expr {$y - 0.145}] $pitch_x [expr {$y + 0.145}]
@@ -38,8 +38,9 @@ proc vss_rail {y} {
     rect m1 0 [expr {$y - 0.15}] $pitch_x [expr {$y + 0.15}]
 }
 
-# Shared vdd rail with its well tap, centred on y; the tap stops short of the
-# column edges so that the taps of neighbouring columns stay apart
+# Shared vdd rail with its well tap, centered on y
+# The tap stops 0.18 um inside the column edges, where the cell's own n-well ends, so
+# that each cell passes DRC alone as well as in the array.
 proc vdd_rail {y contacts} {
     global pitch_x
     rect nsd 0.18 [expr {$y - 0.145}] [expr {$pitch_x - 0.18}] [expr {$y + 0.145}]
@@ -216,23 +217,18 @@ proc draw_column_io {} {
 
 proc place {cell name orientation x y} {
     select clear
-    if {$orientation eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
-    }
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
     identify $name
 }
 
 proc draw_core {} {
     global pitch_x pitch_y rows columns
     load seisense_core
-    set width [expr {$columns * $pitch_x}]
     set top [expr {$rows * $pitch_y}]
 
     # Column row below row 0
     for {set column 0} {$column < $columns} {incr column} {
-        place column_io xcolumn$column "" [expr {$column * $pitch_x}] 0
+        place column_io xcolumn$column 0 [expr {$column * $pitch_x}] 0
     }
 
     # Bitcells, odd rows mirrored onto the shared rails, columns by translation only
@@ -242,7 +238,7 @@ proc draw_core {} {
             if {$row % 2} {
                 place bitcell x${row}_$column v $x [expr {($row + 1) * $pitch_y}]
             } else {
-                place bitcell x${row}_$column "" $x [expr {$row * $pitch_y}]
+                place bitcell x${row}_$column 0 $x [expr {$row * $pitch_y}]
             }
         }
     }
@@ -264,67 +260,29 @@ proc draw_core {} {
     rect m1 -0.75 -6.25 0 -5.95
     rect via -0.68 -6.23 -0.42 -5.97
 
-    # Wordline ports
-    for {set row 0} {$row < $rows} {incr row} {
-        if {$row % 2} {
-            set y [expr {($row + 1) * $pitch_y}]
-            rect m1 0 [expr {$y - 0.58}] 0.2 [expr {$y - 0.35}]
-            box values 0um [expr {$y - 0.58}]um 0.2um [expr {$y - 0.35}]um
-        } else {
-            set y [expr {$row * $pitch_y}]
-            rect m1 0 [expr {$y + 0.35}] 0.2 [expr {$y + 0.58}]
-            box values 0um [expr {$y + 0.35}]um 0.2um [expr {$y + 0.58}]um
-        }
-        label wl$row c m1
-    }
-
-    # Bit-line and data ports at the bottom edge
+    # Ports, in the order of spice/seisense_core.spice
+    set index 0
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
-        rect m2 [expr {$x + 0.65}] -6.25 [expr {$x + 0.91}] -6.05
-        box values [expr {$x + 0.65}]um -6.25um [expr {$x + 0.91}]um -6.05um
-        label bl$column c m2
-        rect m2 [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
-        box values [expr {$x + $pitch_x - 0.91}]um -6.25um [expr {$x + $pitch_x - 0.65}]um -6.05um
-        label blb$column c m2
-        rect m2 [expr {$x + 1.43}] -6.25 [expr {$x + 1.69}] -6.05
-        box values [expr {$x + 1.43}]um -6.25um [expr {$x + 1.69}]um -6.05um
-        label din$column c m2
-    }
-
-    # Control and supply ports
-    rect m1 0 -1.835 0.2 -1.545
-    box values 0um -1.835um 0.2um -1.545um
-    label wen c m1
-    rect m1 0 -5.81 0.2 -5.52
-    box values 0um -5.81um 0.2um -5.52um
-    label pre_b c m1
-    box values -0.75um -6.25um -0.35um -6.05um
-    label vdd c m2
-    box values -1.4um -6.25um -1.0um -6.05um
-    label vss c m2
-
-    # Port order of spice/seisense_core.spice
-    set order {}
-    for {set column 0} {$column < $columns} {incr column} {
-        lappend order bl$column blb$column
+        pin bl$column m2 [incr index] [expr {$x + 0.65}] -6.25 [expr {$x + 0.91}] -6.05
+        pin blb$column m2 [incr index] [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
     }
     for {set row 0} {$row < $rows} {incr row} {
-        lappend order wl$row
+        if {$row % 2} {
+            set y [expr {($row + 1) * $pitch_y - 0.58}]
+        } else {
+            set y [expr {$row * $pitch_y + 0.35}]
+        }
+        pin wl$row m1 [incr index] 0 $y 0.2 [expr {$y + 0.23}]
     }
-    lappend order pre_b wen
+    pin pre_b m1 [incr index] 0 -5.81 0.2 -5.52
+    pin wen m1 [incr index] 0 -1.835 0.2 -1.545
     for {set column 0} {$column < $columns} {incr column} {
-        lappend order din$column
+        set x [expr {$column * $pitch_x}]
+        pin din$column m2 [incr index] [expr {$x + 1.43}] -6.25 [expr {$x + 1.69}] -6.05
     }
-    lappend order vdd vss
-    set index 1
-    foreach name $order {
-        select clear
-        box values 0 0 0 0
-        findlabel $name
-        port make $index
-        incr index
-    }
+    pin vdd m2 [incr index] -0.75 -6.25 -0.35 -6.05
+    pin vss m2 [incr index] -1.4 -6.25 -1.0 -6.05
 }
 
 proc build {} {

@@ -61,10 +61,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=mid_set}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=bl}
+C {lab_pin.sym} -20 300 0 0 {name=l18 lab=bl_in}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
-T {input on bl, 1.6 um2 for about 3.4 mV of Vt mismatch, short and wide for a low overdrive} -20 350 0 0 0.2 0.2 {}
+T {input on bl_in, 1.6 um2 for about 3.4 mV of Vt mismatch, short and wide for a low overdrive} -20 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M6 L=0.27 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,10 +73,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l21 lab=mid_reset}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=blb}
+C {lab_pin.sym} 380 300 0 0 {name=l22 lab=blb_in}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {input on blb, matches M5} 380 350 0 0 0.2 0.2 {}
+T {input on blb_in, matches M5} 380 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M7 L=0.15 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,9 +260,37 @@ C {lab_pin.sym} 2380 100 0 0 {name=l82 lab=qb}
 C {lab_pin.sym} 2420 130 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2420 100 0 1 {name=l84 lab=vss}
 T {drives a kit buffer input and 5 fF of wire} 2380 150 0 0 0.2 0.2 {}
+T {Input isolation} 2800 -300 0 0 0.4 0.4 {}
+T {iso rises at least one gate ahead of sae and stays high until the clock falls, so the kickback
+of the latch never reaches the bit lines.} 2800 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -100 0 0 {name=M22 L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 1 {name=l85 lab=bl}
+C {lab_pin.sym} 2780 -100 0 0 {name=l86 lab=iso}
+C {lab_pin.sym} 2820 -70 0 1 {name=l87 lab=bl_in}
+C {lab_pin.sym} 2820 -100 0 1 {name=l88 lab=vdd}
+T {pass device, 2 um tracks the bit line within about 30 ps and adds enough drain to bl_in that it follows the falling tail less} 2780 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 70 0 1 {name=l89 lab=blb}
+C {lab_pin.sym} 2780 100 0 0 {name=l90 lab=iso}
+C {lab_pin.sym} 2820 130 0 1 {name=l91 lab=blb_in}
+C {lab_pin.sym} 2820 100 0 1 {name=l92 lab=vdd}
+T {matches M22} 2780 150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=bl}
 C {ipin.sym} -400 -150 0 0 {name=p2 lab=blb}
-C {ipin.sym} -400 -100 0 0 {name=p3 lab=sae}
-C {opin.sym} -300 -200 0 0 {name=p4 lab=dout}
-C {iopin.sym} -300 -150 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 -100 0 0 {name=p3 lab=iso}
+C {ipin.sym} -400 -50 0 0 {name=p4 lab=sae}
+C {opin.sym} -300 -200 0 0 {name=p5 lab=dout}
+C {iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 -100 0 0 {name=p7 lab=vss}

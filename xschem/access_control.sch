@@ -13,9 +13,10 @@ C {opin.sym} 600 -300 0 0 {name=p5 lab=acc}
 C {opin.sym} 600 -250 0 0 {name=p6 lab=wen}
 C {opin.sym} 600 -200 0 0 {name=p7 lab=rd}
 C {opin.sym} 600 -150 0 0 {name=p8 lab=pre_b}
-C {opin.sym} 600 -100 0 0 {name=p9 lab=sae}
-C {iopin.sym} 600 -50 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 600 0 0 0 {name=p11 lab=vss}
+C {opin.sym} 600 -100 0 0 {name=p9 lab=iso}
+C {opin.sym} 600 -50 0 0 {name=p10 lab=sae}
+C {iopin.sym} 600 0 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 600 50 0 0 {name=p12 lab=vss}
 T {clock buffer} 0 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,8 +201,8 @@ C {lab_pin.sym} 1220 470 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1180 500 0 0 {name=l58 lab=acc_delay1}
 C {lab_pin.sym} 1220 530 0 1 {name=l59 lab=acc_delay2}
 C {lab_pin.sym} 1220 500 0 1 {name=l60 lab=vdd}
-T {minimum pair, only ends acc} 1260 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1
+T {minimum, the rising acc_delay2 only comes from accb at the end of a write} 1260 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -210,9 +211,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 620 0 1 {name=l61 lab=acc_delay2}
 C {lab_pin.sym} 1180 650 0 0 {name=l62 lab=acc_delay1}
-C {lab_pin.sym} 1220 680 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1220 680 0 1 {name=l63 lab=kill_stack}
 C {lab_pin.sym} 1220 650 0 1 {name=l64 lab=vss}
-T {minimum} 1260 660 0 0 0.2 0.2 {}
+T {stack with M64, twice minimum, slow on purpose as it raises acc} 1260 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M17 L=0.15 W=2.52 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -225,7 +226,7 @@ C {lab_pin.sym} 1180 800 0 0 {name=l66 lab=acc_delay2}
 C {lab_pin.sym} 1220 830 0 1 {name=l67 lab=acc}
 C {lab_pin.sym} 1220 800 0 1 {name=l68 lab=vdd}
 T {eight NAND3 inputs, the wen gate and wire, about 35 fF} 1260 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 950 0 0 {name=M18 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 950 0 0 {name=M18 L=0.15 W=3.78 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -236,7 +237,7 @@ C {lab_pin.sym} 1220 920 0 1 {name=l69 lab=acc}
 C {lab_pin.sym} 1180 950 0 0 {name=l70 lab=acc_delay2}
 C {lab_pin.sym} 1220 980 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 950 0 1 {name=l72 lab=vss}
-T {half the PMOS, ends every wordline at once} 1260 960 0 0 0.2 0.2 {}
+T {three times the first cut, a sharp falling acc shortens the wordline fall} 1260 960 0 0 0.2 0.2 {}
 T {read enable} 1800 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M19 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -359,8 +360,9 @@ C {lab_pin.sym} 2380 950 0 0 {name=l110 lab=wen_b}
 C {lab_pin.sym} 2420 980 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 2420 950 0 1 {name=l112 lab=vss}
 T {half the PMOS} 2460 960 0 0 0.2 0.2 {}
-T {sae buffer} 3000 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1
+T {sae gate} 3000 80 0 0 0.3 0.3 {}
+T {sae is iso gated by sae_in, so it can only rise after iso has isolated the inputs, and it falls when the delay line clears.} 3000 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -368,11 +370,11 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 170 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2980 200 0 0 {name=l114 lab=sae_in}
+C {lab_pin.sym} 2980 200 0 0 {name=l114 lab=iso}
 C {lab_pin.sym} 3020 230 0 1 {name=l115 lab=sae_b}
 C {lab_pin.sym} 3020 200 0 1 {name=l116 lab=vdd}
-T {fanout of four into the output stage} 3060 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 350 0 0 {name=M30 L=0.15 W=2 nf=1 mult=1
+T {NAND of iso and sae_in, sae_b rising only resets sae} 3060 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 350 0 0 {name=M30 L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -380,11 +382,11 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 320 0 1 {name=l117 lab=sae_b}
-C {lab_pin.sym} 2980 350 0 0 {name=l118 lab=sae_in}
-C {lab_pin.sym} 3020 380 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2980 350 0 0 {name=l118 lab=iso}
+C {lab_pin.sym} 3020 380 0 1 {name=l119 lab=sae_stack}
 C {lab_pin.sym} 3020 350 0 1 {name=l120 lab=vss}
-T {half the PMOS, this falling edge fires sae} 3060 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=M31 L=0.15 W=16 nf=4 mult=1
+T {iso at the top of the stack as it arrives last, wide because this edge fires sae} 3060 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 500 0 0 {name=M31 L=0.15 W=32 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -395,8 +397,8 @@ C {lab_pin.sym} 3020 470 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2980 500 0 0 {name=l122 lab=sae_b}
 C {lab_pin.sym} 3020 530 0 1 {name=l123 lab=sae}
 C {lab_pin.sym} 3020 500 0 1 {name=l124 lab=vdd}
-T {16 sense amplifiers and wire, about 190 fF} 3060 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 650 0 0 {name=M32 L=0.15 W=6 nf=2 mult=1
+T {16 sense amplifiers and wire, about 190 fF, fanout of four from sae_b} 3060 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 650 0 0 {name=M32 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -408,8 +410,33 @@ C {lab_pin.sym} 2980 650 0 0 {name=l126 lab=sae_b}
 C {lab_pin.sym} 3020 680 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3020 650 0 1 {name=l128 lab=vss}
 T {smaller than the PMOS, sae falling only resets the sense amplifiers} 3060 660 0 0 0.2 0.2 {}
-T {read timer} 3600 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1
+T {read end} 3600 80 0 0 0.3 0.3 {}
+T {acc falls three gates after sae, once the latch has resolved, and the done latch then holds it low.} 3600 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=M65 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 2980 800 0 0 {name=l258 lab=sae_in}
+C {lab_pin.sym} 3020 830 0 1 {name=l259 lab=sae_b}
+C {lab_pin.sym} 3020 800 0 1 {name=l260 lab=vdd}
+T {resets sae when the delay line clears} 3060 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 950 0 0 {name=M66 L=0.15 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 920 0 1 {name=l261 lab=sae_stack}
+C {lab_pin.sym} 2980 950 0 0 {name=l262 lab=sae_in}
+C {lab_pin.sym} 3020 980 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 3020 950 0 1 {name=l264 lab=vss}
+T {half of M30, keeps the load on sae_in light because it sets the code steps} 3060 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -420,8 +447,8 @@ C {lab_pin.sym} 3620 170 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 3580 200 0 0 {name=l130 lab=sae}
 C {lab_pin.sym} 3620 230 0 1 {name=l131 lab=read_ramp}
 C {lab_pin.sym} 3620 200 0 1 {name=l132 lab=vdd}
-T {unstarved reset, the timer is clear long before the next access} 3660 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 350 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1
+T {resets the read end when sae falls} 3660 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 350 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -430,33 +457,33 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 320 0 1 {name=l133 lab=read_ramp}
 C {lab_pin.sym} 3580 350 0 0 {name=l134 lab=sae}
-C {lab_pin.sym} 3620 380 0 1 {name=l135 lab=read_starve}
+C {lab_pin.sym} 3620 380 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3620 350 0 1 {name=l136 lab=vss}
-T {minimum switch} 3660 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M35 L=0.25 W=0.42 nf=1 mult=1
+T {sets the read end one gate after sae, no starving since acc must end right after the decision} 3660 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 500 0 0 {name=M63 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 470 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 3580 500 0 0 {name=l250 lab=read_ramp}
+C {lab_pin.sym} 3620 530 0 1 {name=l251 lab=acc_delay2}
+C {lab_pin.sym} 3620 500 0 1 {name=l252 lab=vdd}
+T {ends the read, wide as acc_delay2 drives the 6.3 um acc stage} 3660 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 470 0 1 {name=l137 lab=read_starve}
-C {lab_pin.sym} 3580 500 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 3620 530 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 3620 500 0 1 {name=l140 lab=vss}
-T {gate on vdd, L sets acc falling about 0.7 ns after sae at tt} 3660 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=M36 L=1 W=0.75 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 620 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 3580 650 0 0 {name=l142 lab=read_ramp}
-C {lab_pin.sym} 3620 680 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 3620 650 0 1 {name=l144 lab=vss}
-T {gate capacitor of about 6 fF} 3660 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 620 0 1 {name=l253 lab=kill_stack}
+C {lab_pin.sym} 3580 650 0 0 {name=l254 lab=read_ramp}
+C {lab_pin.sym} 3620 680 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 3620 650 0 1 {name=l256 lab=vss}
+T {same as M16} 3660 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 800 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -772,3 +799,77 @@ C {lab_pin.sym} 6580 650 0 0 {name=l246 lab=done}
 C {lab_pin.sym} 6620 680 0 1 {name=l247 lab=done_b}
 C {lab_pin.sym} 6620 650 0 1 {name=l248 lab=vdd}
 T {minimum} 6660 660 0 0 0.2 0.2 {}
+T {isolation drive} 7200 80 0 0 0.3 0.3 {}
+T {iso rises with sae_in and stays high until done clears at the falling clock, so the inputs reconnect in the precharge.} 7200 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 200 0 0 {name=M67 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 170 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 7180 200 0 0 {name=l266 lab=sae_in}
+C {lab_pin.sym} 7220 230 0 1 {name=l267 lab=iso_mid}
+C {lab_pin.sym} 7220 200 0 1 {name=l268 lab=vdd}
+T {two in series, only release iso when the clock falls} 7260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 350 0 0 {name=M68 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 320 0 1 {name=l269 lab=iso_mid}
+C {lab_pin.sym} 7180 350 0 0 {name=l270 lab=done}
+C {lab_pin.sym} 7220 380 0 1 {name=l271 lab=iso_b}
+C {lab_pin.sym} 7220 350 0 1 {name=l272 lab=vdd}
+T {same as M67, done falls last so it sits next to iso_b} 7260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 500 0 0 {name=M69 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 470 0 1 {name=l273 lab=iso_b}
+C {lab_pin.sym} 7180 500 0 0 {name=l274 lab=sae_in}
+C {lab_pin.sym} 7220 530 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 7220 500 0 1 {name=l276 lab=vss}
+T {this falling edge starts the isolation, fanout of four into M71} 7260 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 650 0 0 {name=M70 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 620 0 1 {name=l277 lab=iso_b}
+C {lab_pin.sym} 7180 650 0 0 {name=l278 lab=done}
+C {lab_pin.sym} 7220 680 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 7220 650 0 1 {name=l280 lab=vss}
+T {minimum, only holds iso once the read has ended} 7260 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 800 0 0 {name=M71 L=0.15 W=48 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 770 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 7180 800 0 0 {name=l282 lab=iso_b}
+C {lab_pin.sym} 7220 830 0 1 {name=l283 lab=iso}
+C {lab_pin.sym} 7220 800 0 1 {name=l284 lab=vdd}
+T {32 pass gates of 3 um, the sae gate and wire, about 140 fF} 7260 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 950 0 0 {name=M72 L=0.15 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 920 0 1 {name=l285 lab=iso}
+C {lab_pin.sym} 7180 950 0 0 {name=l286 lab=iso_b}
+C {lab_pin.sym} 7220 980 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 7220 950 0 1 {name=l288 lab=vss}
+T {an eighth of the PMOS, iso falls in the precharge} 7260 960 0 0 0.2 0.2 {}

@@ -112,7 +112,7 @@ C {lab_pin.sym} -20 250 0 0 {name=l30 lab=start}
 C {lab_pin.sym} 20 280 0 1 {name=l31 lab=starve}
 C {lab_pin.sym} 20 250 0 1 {name=l32 lab=vss}
 T {switch only, wide enough that M9 alone sets the current} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.3 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.3 W=0.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -123,7 +123,19 @@ C {lab_pin.sym} 20 370 0 1 {name=l33 lab=starve}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-T {gate on vdd, doubled L sets a 50 ps step at tt with the units below} 60 410 0 0 0.2 0.2 {}
+T {gate on vdd, doubled L sets a 55 ps step at tt with the units below} 60 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=M33 L=0.9 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 520 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} -20 550 0 0 {name=l130 lab=ramp}
+C {lab_pin.sym} 20 580 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 20 550 0 1 {name=l132 lab=vss}
+T {fixed gate capacitor of about 11 fF, holds code 0 back to the wordline threshold since iso samples ahead of sae} 60 560 0 0 0.2 0.2 {}
 T {load unit for c0} 300 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -391,7 +403,7 @@ C {lab_pin.sym} 2420 70 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2380 100 0 0 {name=l122 lab=ramp}
 C {lab_pin.sym} 2420 130 0 1 {name=l123 lab=out}
 C {lab_pin.sym} 2420 100 0 1 {name=l124 lab=vdd}
-T {drives the 9 fF sae buffer, kept small because its gate loads the ramp} 2460 110 0 0 0.2 0.2 {}
+T {drives about 14 fF of iso and sae gates, kept small because its gate loads the ramp} 2460 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 250 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

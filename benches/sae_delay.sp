@@ -1,6 +1,5 @@
 sae delay line against the selected wordline, one read per code
 
-.include spice/bitcell_array.spice
 .include spice/row_decoder.spice
 
 * supplies
@@ -38,66 +37,51 @@ xdrive_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
 xdrive_din low_source 0 0 vio vio din sky130_fd_sc_hd__buf_2
 
 * timing blocks
-xcontrol clk ce we sae_in acc wen rd pre_b sae vdd vss access_control
+xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
 xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
-* array as the wordline load
-xarray
+* core as the wordline, pre_b and wen load
+xcore
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss bitcell_array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
++ din din din din din din din din din din din din din din din din vdd vss seisense_core
 
-* column row as the pre_b and wen load
-xcolumn0 bl0 blb0 pre_b wen din vdd vss column_io
-xcolumn1 bl1 blb1 pre_b wen din vdd vss column_io
-xcolumn2 bl2 blb2 pre_b wen din vdd vss column_io
-xcolumn3 bl3 blb3 pre_b wen din vdd vss column_io
-xcolumn4 bl4 blb4 pre_b wen din vdd vss column_io
-xcolumn5 bl5 blb5 pre_b wen din vdd vss column_io
-xcolumn6 bl6 blb6 pre_b wen din vdd vss column_io
-xcolumn7 bl7 blb7 pre_b wen din vdd vss column_io
-xcolumn8 bl8 blb8 pre_b wen din vdd vss column_io
-xcolumn9 bl9 blb9 pre_b wen din vdd vss column_io
-xcolumn10 bl10 blb10 pre_b wen din vdd vss column_io
-xcolumn11 bl11 blb11 pre_b wen din vdd vss column_io
-xcolumn12 bl12 blb12 pre_b wen din vdd vss column_io
-xcolumn13 bl13 blb13 pre_b wen din vdd vss column_io
-xcolumn14 bl14 blb14 pre_b wen din vdd vss column_io
-xcolumn15 bl15 blb15 pre_b wen din vdd vss column_io
+* sense amplifiers as the iso and sae load
+xsense0 bl0 blb0 iso sae dout0 vdd vss sense_amp
+xsense1 bl1 blb1 iso sae dout1 vdd vss sense_amp
+xsense2 bl2 blb2 iso sae dout2 vdd vss sense_amp
+xsense3 bl3 blb3 iso sae dout3 vdd vss sense_amp
+xsense4 bl4 blb4 iso sae dout4 vdd vss sense_amp
+xsense5 bl5 blb5 iso sae dout5 vdd vss sense_amp
+xsense6 bl6 blb6 iso sae dout6 vdd vss sense_amp
+xsense7 bl7 blb7 iso sae dout7 vdd vss sense_amp
+xsense8 bl8 blb8 iso sae dout8 vdd vss sense_amp
+xsense9 bl9 blb9 iso sae dout9 vdd vss sense_amp
+xsense10 bl10 blb10 iso sae dout10 vdd vss sense_amp
+xsense11 bl11 blb11 iso sae dout11 vdd vss sense_amp
+xsense12 bl12 blb12 iso sae dout12 vdd vss sense_amp
+xsense13 bl13 blb13 iso sae dout13 vdd vss sense_amp
+xsense14 bl14 blb14 iso sae dout14 vdd vss sense_amp
+xsense15 bl15 blb15 iso sae dout15 vdd vss sense_amp
 
-* sense amplifiers as the sae load
-xsense0 bl0 blb0 sae dout0 vdd vss sense_amp
-xsense1 bl1 blb1 sae dout1 vdd vss sense_amp
-xsense2 bl2 blb2 sae dout2 vdd vss sense_amp
-xsense3 bl3 blb3 sae dout3 vdd vss sense_amp
-xsense4 bl4 blb4 sae dout4 vdd vss sense_amp
-xsense5 bl5 blb5 sae dout5 vdd vss sense_amp
-xsense6 bl6 blb6 sae dout6 vdd vss sense_amp
-xsense7 bl7 blb7 sae dout7 vdd vss sense_amp
-xsense8 bl8 blb8 sae dout8 vdd vss sense_amp
-xsense9 bl9 blb9 sae dout9 vdd vss sense_amp
-xsense10 bl10 blb10 sae dout10 vdd vss sense_amp
-xsense11 bl11 blb11 sae dout11 vdd vss sense_amp
-xsense12 bl12 blb12 sae dout12 vdd vss sense_amp
-xsense13 bl13 blb13 sae dout13 vdd vss sense_amp
-xsense14 bl14 blb14 sae dout14 vdd vss sense_amp
-xsense15 bl15 blb15 sae dout15 vdd vss sense_amp
-
-* estimated wire
+* Estimate the wires outside the core, which has its own from extraction
 csae_wire sae vss 10f
-cpre_wire pre_b vss 5f
-cwen_wire wen vss 5f
+ciso_wire iso vss 10f
 cacc_wire acc vss 5f
 
 .control
-save v(vdd) v(clk) v(acc) v(sae) v(wl15) v(pre_b)
+save v(vdd) v(clk) v(acc) v(iso) v(sae) v(wl14) v(wl15) v(pre_b)
+* Cap the step at 20 ps, because the figures lie a few picoseconds apart and a 50 ps step moved
+* single crossings by up to 7 ps
 echo "running 9 cycles"
-tran 50p 170n
+tran 20p 170n
 
 * Preset every measure, since a failed meas leaves the old value in place
 let half = vecmax(v(vdd))/2
+let nearly_high = 0.9*vecmax(v(vdd))
 let sae0 = -1
 let sae1 = -1
 let sae2 = -1
@@ -108,13 +92,13 @@ let sae6 = -1
 let sae7 = -1
 let wl_half = -1
 let wl_vt = -1
+let iso_code0 = -1
 let pre_high = -1
-let nearly_high = 0.9*vecmax(v(vdd))
 let acc_read = -1
 let acc_write = -1
 
 * sense enable per code
-echo "measuring"
+echo "measuring the delay of each code"
 meas tran sae0 trig v(clk) val=$&half rise=1 targ v(sae) val=$&half rise=1
 meas tran sae1 trig v(clk) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran sae2 trig v(clk) val=$&half rise=3 targ v(sae) val=$&half rise=3
@@ -128,6 +112,10 @@ meas tran sae7 trig v(clk) val=$&half rise=8 targ v(sae) val=$&half rise=8
 meas tran wl_half trig v(clk) val=$&half rise=1 targ v(wl15) val=$&half rise=1
 meas tran wl_vt trig v(clk) val=$&half rise=1 targ v(wl15) val=0.45 rise=1
 
+* Hold code 0 against the isolation, because the sense amplifier samples its inputs when iso turns
+* the pass devices off, some tens of picoseconds before sae
+meas tran iso_code0 trig v(clk) val=$&half rise=1 targ v(iso) val=$&nearly_high rise=1
+
 * precharge released
 meas tran pre_high trig v(clk) val=$&half rise=1 targ v(pre_b) val=$&nearly_high rise=1
 
@@ -135,12 +123,40 @@ meas tran pre_high trig v(clk) val=$&half rise=1 targ v(pre_b) val=$&nearly_high
 meas tran acc_read trig v(clk) val=$&half rise=8 targ v(acc) val=$&half fall=8
 meas tran acc_write trig v(clk) val=$&half rise=9 targ v(acc) val=$&half fall=9
 
-* check that every measure ran
+* Take the pass devices as off once iso passes 90% of vdd, and the tail as still off while sae is
+* below 0.4 V. By 100 nA*W/L the pass devices are off from 40 to 77% of vdd and the tail threshold
+* is 0.49 to 0.70 V over the corners and crossings, so both levels are on the safe side.
+echo "measuring the iso lead and the wordline after sae at each code"
+let lead = vector(8)
+let wl_after = vector(8)
 let ran = 1
+let code = 0
+while code < 8
+  let edge = code + 1
+  let t_iso = -1
+  let t_tail = -1
+  let t_wl = -1
+  meas tran t_iso when v(iso)=$&nearly_high rise=$&edge
+  meas tran t_tail when v(sae)=0.4 rise=$&edge
+  let wl_fall = floor(code/2) + 1
+  if code - 2*floor(code/2) = 0
+    meas tran t_wl trig v(sae) val=$&half rise=$&edge targ v(wl15) val=$&half fall=$&wl_fall
+  else
+    meas tran t_wl trig v(sae) val=$&half rise=$&edge targ v(wl14) val=$&half fall=$&wl_fall
+  end
+  if t_iso < 0 | t_tail < 0 | t_wl < 0
+    let ran = 0
+  end
+  let lead[code] = t_tail - t_iso
+  let wl_after[code] = t_wl
+  let code = code + 1
+end
+
+* check that every measure ran
 if sae0 < 0 | sae1 < 0 | sae2 < 0 | sae3 < 0 | sae4 < 0 | sae5 < 0 | sae6 < 0 | sae7 < 0
   let ran = 0
 end
-if wl_half < 0 | wl_vt < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0
+if wl_half < 0 | wl_vt < 0 | iso_code0 < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0
   let ran = 0
 end
 if ran = 0
@@ -169,15 +185,21 @@ let step_min_ps = vecmin(steps)*1e12
 let step_max_ps = vecmax(steps)*1e12
 let wl_ns = wl_half*1e9
 let wl_vt_ns = wl_vt*1e9
-let code0_margin_ps = (wl_vt - sae0)*1e12
+let iso_code0_ns = iso_code0*1e9
+let code0_margin_ps = (wl_vt - iso_code0)*1e12
 let acc_end_ns = acc_read*1e9
 let pre_b_ns = pre_high*1e9
 let acc_write_ns = acc_write*1e9
+let iso_lead_ps = vecmin(lead)*1e12
+let iso_lead_max_ps = vecmax(lead)*1e12
+let wl_after_sae_ns = vecmax(wl_after)*1e9
+let wl_after_sae_min_ns = vecmin(wl_after)*1e9
 print sae_code0_ns sae_code1_ns sae_code2_ns sae_code3_ns
 print sae_code4_ns sae_code5_ns sae_code6_ns sae_code7_ns
 print step_min_ps step_max_ps
-print wl_ns wl_vt_ns code0_margin_ps pre_b_ns
+print wl_ns wl_vt_ns iso_code0_ns code0_margin_ps pre_b_ns
 print acc_end_ns acc_write_ns
+print iso_lead_ps iso_lead_max_ps wl_after_sae_ns wl_after_sae_min_ns
 .endc
 
 .end

@@ -9,13 +9,19 @@ sense amplifier offset and decision time
 * Apply the supply
 vsupply vdd 0 {vdd}
 
-* Drive sae at 500 MHz through a kit buffer
-vclock clock_in 0 pulse(0 {vdd} 1n 50p 50p 0.95n 2n)
-xsae_buffer clock_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+* Drive iso and sae at 500 MHz through kit gates
+* As in the macro, sae is iso gated by a read enable, so iso leads sae by the two stages of the
+* and2. iso falls 0.2 ns after the enable, once sae has reset the latch, and the 1.1 ns until the
+* next edge lets bl and blb settle after the isolated inputs reconnect.
+viso iso_source 0 pulse(0 {vdd} 1n 50p 50p 0.85n 2n)
+venable enable_source 0 pulse(0 {vdd} 1n 50p 50p 0.65n 2n)
+xiso_buffer iso_source 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
+xenable_buffer enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
+xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 
 * Model the bit lines
 * Ramp the differential from -dmax to +dmax over 200 ns, then step it twice for two full-swing decisions.
-* The 5 kohm and 17 fF let the kickback of each decision show on bl and blb and settle within the reset half.
+* The 5 kohm and 17 fF let the charge of the isolated inputs show on bl and blb when they reconnect.
 vbl bl_source 0 pwl(0 {vcm-dmax/2} 10n {vcm-dmax/2} 210n {vcm+dmax/2} 220.2n {vcm+dmax/2}
 + 220.3n {vcm-dmax/2} 224.2n {vcm-dmax/2} 224.3n {vcm+dmax/2})
 vblb blb_source 0 pwl(0 {vcm+dmax/2} 10n {vcm+dmax/2} 210n {vcm-dmax/2} 220.2n {vcm-dmax/2}
@@ -26,7 +32,7 @@ cbl bl 0 {cbit}
 cblb blb 0 {cbit}
 
 * Load the amplifier with a kit buffer and wire
-xdut bl blb sae dout vdd 0 sense_amp
+xdut bl blb iso sae dout vdd 0 sense_amp
 xload dout 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 cwire dout 0 5f
 
@@ -38,7 +44,7 @@ cwire dout 0 5f
 .option reltol=1e-4
 
 .control
-save v(bl_source) v(blb_source) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
+save v(bl_source) v(blb_source) v(bl) v(blb) v(iso) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
 echo "running the 228 ns ramp"
 tran 5p 228n
 

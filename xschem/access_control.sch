@@ -201,7 +201,7 @@ C {lab_pin.sym} 1220 470 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1180 500 0 0 {name=l58 lab=acc_delay1}
 C {lab_pin.sym} 1220 530 0 1 {name=l59 lab=acc_delay2}
 C {lab_pin.sym} 1220 500 0 1 {name=l60 lab=vdd}
-T {minimum, the rising acc_delay2 only comes from accb at the end of a write} 1260 510 0 0 0.2 0.2 {}
+T {minimum, ends acc after a write or when the clock falls, M63 ends a read} 1260 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,7 +213,7 @@ C {lab_pin.sym} 1220 620 0 1 {name=l61 lab=acc_delay2}
 C {lab_pin.sym} 1180 650 0 0 {name=l62 lab=acc_delay1}
 C {lab_pin.sym} 1220 680 0 1 {name=l63 lab=kill_stack}
 C {lab_pin.sym} 1220 650 0 1 {name=l64 lab=vss}
-T {stack with M64, twice minimum, slow on purpose as it raises acc} 1260 660 0 0 0.2 0.2 {}
+T {stack with M64, twice minimum, its slow fall holds the rising wordline back} 1260 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M17 L=0.15 W=2.52 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1220 920 0 1 {name=l69 lab=acc}
 C {lab_pin.sym} 1180 950 0 0 {name=l70 lab=acc_delay2}
 C {lab_pin.sym} 1220 980 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 950 0 1 {name=l72 lab=vss}
-T {three times the first cut, a sharp falling acc shortens the wordline fall} 1260 960 0 0 0.2 0.2 {}
+T {wider than the PMOS, a sharp falling acc shortens the wordline fall} 1260 960 0 0 0.2 0.2 {}
 T {read enable} 1800 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M19 L=0.15 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -848,7 +848,7 @@ C {lab_pin.sym} 7220 620 0 1 {name=l277 lab=iso_b}
 C {lab_pin.sym} 7180 650 0 0 {name=l278 lab=done}
 C {lab_pin.sym} 7220 680 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 7220 650 0 1 {name=l280 lab=vss}
-T {minimum, only holds iso once the read has ended} 7260 660 0 0 0.2 0.2 {}
+T {minimum, holds iso high from the end of the access to the falling clock} 7260 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7200 800 0 0 {name=M71 L=0.15 W=48 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

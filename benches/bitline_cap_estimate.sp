@@ -1,11 +1,13 @@
 Bit-line capacitances of the core at read bias
 
-* Read bias: precharge off, write off, wordlines low, every bit line held at vdd by its own source.
+* Read bias: precharge off, write off, wordlines low, iso low so that the sense amplifiers load the lines,
+* and every bit line held at vdd by its own source.
 * The sources are ideal, since they only set the bias and carry the AC drive of the measurement.
 vsupply vdd 0 {vdd}
 vprecharge pre_b 0 {vdd}
 vwrite wen 0 0
 vsense sae 0 0
+viso iso 0 0
 
 vbl0 bl0 0 dc {vdd} ac 0
 vblb0 blb0 0 dc {vdd} ac 0
@@ -95,22 +97,22 @@ xcolumn12 bl12 blb12 pre_b wen din12 vdd 0 column_io
 xcolumn13 bl13 blb13 pre_b wen din13 vdd 0 column_io
 xcolumn14 bl14 blb14 pre_b wen din14 vdd 0 column_io
 xcolumn15 bl15 blb15 pre_b wen din15 vdd 0 column_io
-xsense0 bl0 blb0 sae dout0 vdd 0 sense_amp
-xsense1 bl1 blb1 sae dout1 vdd 0 sense_amp
-xsense2 bl2 blb2 sae dout2 vdd 0 sense_amp
-xsense3 bl3 blb3 sae dout3 vdd 0 sense_amp
-xsense4 bl4 blb4 sae dout4 vdd 0 sense_amp
-xsense5 bl5 blb5 sae dout5 vdd 0 sense_amp
-xsense6 bl6 blb6 sae dout6 vdd 0 sense_amp
-xsense7 bl7 blb7 sae dout7 vdd 0 sense_amp
-xsense8 bl8 blb8 sae dout8 vdd 0 sense_amp
-xsense9 bl9 blb9 sae dout9 vdd 0 sense_amp
-xsense10 bl10 blb10 sae dout10 vdd 0 sense_amp
-xsense11 bl11 blb11 sae dout11 vdd 0 sense_amp
-xsense12 bl12 blb12 sae dout12 vdd 0 sense_amp
-xsense13 bl13 blb13 sae dout13 vdd 0 sense_amp
-xsense14 bl14 blb14 sae dout14 vdd 0 sense_amp
-xsense15 bl15 blb15 sae dout15 vdd 0 sense_amp
+xsense0 bl0 blb0 iso sae dout0 vdd 0 sense_amp
+xsense1 bl1 blb1 iso sae dout1 vdd 0 sense_amp
+xsense2 bl2 blb2 iso sae dout2 vdd 0 sense_amp
+xsense3 bl3 blb3 iso sae dout3 vdd 0 sense_amp
+xsense4 bl4 blb4 iso sae dout4 vdd 0 sense_amp
+xsense5 bl5 blb5 iso sae dout5 vdd 0 sense_amp
+xsense6 bl6 blb6 iso sae dout6 vdd 0 sense_amp
+xsense7 bl7 blb7 iso sae dout7 vdd 0 sense_amp
+xsense8 bl8 blb8 iso sae dout8 vdd 0 sense_amp
+xsense9 bl9 blb9 iso sae dout9 vdd 0 sense_amp
+xsense10 bl10 blb10 iso sae dout10 vdd 0 sense_amp
+xsense11 bl11 blb11 iso sae dout11 vdd 0 sense_amp
+xsense12 bl12 blb12 iso sae dout12 vdd 0 sense_amp
+xsense13 bl13 blb13 iso sae dout13 vdd 0 sense_amp
+xsense14 bl14 blb14 iso sae dout14 vdd 0 sense_amp
+xsense15 bl15 blb15 iso sae dout15 vdd 0 sense_amp
 
 .control
 * Take every capacitance at 100 MHz, far below any RC corner of the lines

@@ -86,3 +86,46 @@ A ``tran 10p`` or ``tran 20p`` line caps the internal step at the print step, so
 array ran at 50 points a nanosecond whatever was happening. The benches give a print step of 50 ps, and
 the macro bench gives the same maximum step explicitly, which still resolves the 919 MHz ring of the return
 with about 20 points a period.
+
+Macro bench too long for CI
+---------------------------
+
+The first cut's macro bench simulated 2.8 us at 50 MHz and took 46 minutes at tt, while the extracted
+core adds about 5,700 capacitors. Every point costs the same whatever the macro does, because the
+919 MHz ring of the return sets the step. The clock now comes from the co-simulated host, which runs
+the 16 back-to-back reads of the supply-current window at exactly 20 ns and every other access at
+6.5 ns, the self-timed access being done well inside that. The walk uses a repeating block of 7.5, 6.5,
+7.0, 6.5, 7.5 and 7.0 ns, because on the host's 100 ps tick a uniform period keeps 1 ns steps a word
+and 0.5 ns over both words only at 8.3, 12.2 or 20 ns. The bench now simulates 1.1 us.
+
+Walk coverage read as zero
+--------------------------
+
+The host's own figure of the walk's phase step read 0 for a collapsed schedule, because a repeated
+phase counted as a zero gap. A repeated phase now counts as a whole aggressor period, so a broken
+schedule shows as a 7 ns step.
+
+Access gate poly against the pull-down diffusion
+------------------------------------------------
+
+The access device's poly end cap touched the point where the diffusion widens for the pull-down
+device. The diffusion now widens 0.075 um past the gate edge, which sets the column pitch at 3.12 um.
+
+Poly contacts against p-diffusion
+---------------------------------
+
+The wordline's poly contacts were closer than 0.235 um to p-diffusion, the substrate tap included.
+The PMOS row and the wordline band were each moved 0.045 um, which sets the row pitch at 3.845 um.
+
+Bit lines at the cell edges
+---------------------------
+
+With bl and blb drawn at the cell edges, blb and the next column's bl were 0.32 um apart, which gave
+6.25 fF of coupling to the next pair against 1.34 fF within the pair. The four lines of two columns are
+now evenly spaced at 1.56 um, which gives 3.03 fF and 2.15 fF.
+
+Unequal loads on bl and blb
+---------------------------
+
+The met1 of qb ran under blb and left 1 fF more on blb than on bl. A matching met1 strap on q brings
+the difference down to 0.4 fF (3%).

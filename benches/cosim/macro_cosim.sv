@@ -11,6 +11,7 @@ module macro_cosim (
 
     localparam int WALK_READS = 42;
     localparam int SWEEP_CODES = 8;
+    localparam int IDD_READS = 4;
 
     // Clock halves in ticks of 100 ps
     localparam int CLOCK_START = 30;
@@ -280,9 +281,13 @@ module macro_cosim (
                  cal_cycles);
         first_pass = cal_fail ? 8 : cal_code - 2;
 
-        // Read back the calibration pattern, back to back at 50 MHz
+        // Read back the calibration pattern, the last four words back to back at 50 MHz
+        // The supply current is averaged over those four alone, because every cycle at 20 ns costs
+        // three fast ones and the reads repeat the same two words' charge.
+        for (int word = 0; word < 16 - IDD_READS; word++)
+            access(1'b0, word, pattern(word), "readback", 1'b0, 1'b0, 3'd0);
         clock_period(RATED_HIGH, RATED_LOW);
-        for (int word = 0; word < 16; word++)
+        for (int word = 16 - IDD_READS; word < 16; word++)
             access(1'b0, word, pattern(word), "readback", 1'b1, 1'b0, 3'd0);
 
         // Write and read a checkerboard

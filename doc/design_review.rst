@@ -89,3 +89,98 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - cal_fail counts as an error, and code_error is 8 (a failure) when the sweep's first passing code is
        above 5 or no code passes.
      - ``macro`` bench (``errors``, ``code_error``)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as at a design review: its netlists, its benches and the waveforms of a
+macro run at tt, with the sense amplifier, the delay line and the bitcell at the corners and crossings.
+Each finding below was worked through on those runs before it was accepted, and a second reading of the
+changed plan added R7 to R11. No requirement was eased. The earlier findings 1, 2, 5, 6 and 8 stay
+covered by the runs named above, on the extracted core now, and finding 3's fixed-phase sweep is the
+``make phase-sweep`` target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On a read, acc ended 0.86 ns after sae at tt and 1.28 ns after it at ss 125 C, so the selected cells
+       pulled the low bit lines to ground and the latch's kickback pulled the high ones to about 1 V while
+       the wordline was still high.
+     - high
+     - The read ends three gates after sae, so the wordline falls within 0.6 ns of sae, and the sense
+       amplifier's inputs are isolated (R8).
+     - ``sae_delay`` bench (``wl_after_sae_ns`` at five corners), ``macro`` bench (``bl_high_min_v`` and
+       ``wl_after_sae_ns`` over every scored read); offset, access and first passing code measured again
+   * - R2
+     - The macro bench took 44.5 minutes at tt and the whole sign-off run 51 minutes, and the step cap and
+       device bypass save only 6% each.
+     - medium
+     - The sweep stays in the macro bench. Simulated time that checks nothing is cut (R10), and the bench's
+       time-out is at most twice its slowest corner.
+     - the whole ``.ci/run`` timed in the README
+   * - R3
+     - bl_diff_mv was taken on all-ones reads alone, so the worst pattern was assumed.
+     - medium
+     - Every scored read is measured, each column in the direction of its data, and the worst is printed
+       with its read, pattern and column.
+     - ``macro`` bench; pytest cases with unequal differentials in both orders and directions
+   * - R4
+     - The first passing code was 2 everywhere, because a matched latch resolves a few millivolts just past
+       the wordline threshold, and the macro bench has no mismatch.
+     - low
+     - Macro runs with three fixed mismatch seeds at ss and at sf record each sample's first passing code,
+       errors and worst differential.
+     - ``make macro-mismatch``, recorded in the README
+   * - R5
+     - The README timed the macro bench with a former logic time unit, so the figure belonged to no run.
+     - low
+     - Every time in the README names its run.
+     - README
+   * - R6
+     - Node G reaches -163 mV and +205 mV in the macro, past the aggressor's own peaks, so a model fitted
+       over the aggressor's range would extrapolate.
+     - medium
+     - The model's currents are fitted over the range of G that the transistors reach up to sae.
+     - ``model`` bench, to come (listed in ``signoff/pending``)
+   * - R7
+     - The model assumes a wordline that switches at once, while the calibrated sae fires 56 to 163 ps after
+       the wordline's 50% point.
+     - high
+     - The access currents are fitted at several wordline voltages and the model is driven by the
+       transistor read's wordline.
+     - ``model`` bench, to come (listed in ``signoff/pending``)
+   * - R8
+     - Only about 0.2 V of kickback is allowed while the wordline falls, an isolation device gated by sae
+       itself turns off after the tail conducts, and a smaller input pair would put the offset on its limit.
+     - medium
+     - PMOS isolation devices are driven by iso, which leads sae by at least one gate. The sense_offset
+       bench contains them. The input pair keeps its size.
+     - ``sae_delay`` bench (``iso_lead_ps``), ``sense_offset`` bench (offset and decision time), ``macro``
+       bench (``bl_high_min_v``)
+   * - R9
+     - Measured on the core alone with every other node at AC ground, C_BL would hold the couplings and miss
+       the sense amplifiers.
+     - medium
+     - The AC runs take the extracted core with its 16 sense amplifiers at read bias. C_BL is taken with
+       every bit line driven by one source, C_IB and C_XB as currents into the neighbouring lines.
+     - ``bitline_cap`` bench at five corners, in the README
+   * - R10
+     - Nothing in the plan shortened the macro bench, the extracted core adds cost to every point, and the
+       two configurations ran one after the other.
+     - medium
+     - The host clocks every access outside the supply-current window at 6.5 ns and the walk at a 7 ns
+       mean, the current is averaged over four reads at 50 MHz, and ``make test`` runs both configurations
+       at once.
+     - the whole ``.ci/run`` timed in the README
+   * - R11
+     - Mirrored columns would run bl0 blb0, blb1 bl1 and swap the best and worst patterns.
+     - low
+     - Rows are mirrored and columns placed by translation.
+     - LVS of the core; C_XB from the ``bitline_cap`` bench

@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep clean
+.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep crossings clean
 
 all: netlists cosim array-check
 
@@ -86,3 +86,20 @@ $(BUILD)/layout/seisense_core.mag: layout/seisense_core.tcl
 	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag) $(BUILD)/layout/seisense_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seisense_core.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.mag || exit 1; done
+
+# Run each block's shortest bench once at the crossings of the ranges: ss 125 C, ff -40 C, ff 1.62 V 125 C
+CROSSINGS := ss_hot:--corner=ss:--at=temp=125 ff_cold:--corner=ff:--at=temp=-40 ff_low_hot:--corner=ff:--at=vdd=1.62:--at=temp=125
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for crossing in $(CROSSINGS); do \
+	    name=$${crossing%%:*}; flags=$$(echo $${crossing#*:} | tr ':' ' '); \
+	    for bench in sense_offset bitcell_snm; do \
+	        echo "== $$bench at $$name"; \
+	        signoff sim sweeps/crossings.toml $$bench $$flags --samples 30 -j 2 --out $(BUILD)/crossings/$$name-$$bench | tail -4; \
+	    done; \
+	    for bench in leakage sae_delay write_read; do \
+	        echo "== $$bench at $$name"; \
+	        signoff sim sweeps/crossings.toml $$bench $$flags --out $(BUILD)/crossings/$$name-$$bench | tail -4; \
+	    done; \
+	done

@@ -129,3 +129,13 @@ Unequal loads on bl and blb
 
 The met1 of qb ran under blb and left 1 fF more on blb than on bl. A matching met1 strap on q brings
 the difference down to 0.4 fF (3%).
+
+Isolation released too late at ss
+---------------------------------
+
+On the extracted core at ss (-40 C, 1.62 V) the macro bench calibrated to code 2 after 19 cycles and
+then read garbage. The done latch of access_control was cleared by minimum devices through two
+series 1 um PMOS, so iso fell 2.1 ns after the falling clock, longer than the 2 ns low phase of the
+bench's fast cycles. The sense amplifiers' inputs stayed isolated from the bit lines at the next sae.
+The clearing devices M55, M56 and M61 are now 1 um, the series pair M67 and M68 4 um and the iso
+pull-down M72 12 um, which brings the release within 1 ns of the falling clock at ss.

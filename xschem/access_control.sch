@@ -703,7 +703,7 @@ C {lab_pin.sym} 5420 680 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 5420 650 0 1 {name=l216 lab=vss}
 T {same as M53} 5460 660 0 0 0.2 0.2 {}
 T {done latch} 6000 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 200 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 6000 200 0 0 {name=M55 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -714,8 +714,8 @@ C {lab_pin.sym} 6020 170 0 1 {name=l217 lab=done}
 C {lab_pin.sym} 5980 200 0 0 {name=l218 lab=done_b}
 C {lab_pin.sym} 6020 230 0 1 {name=l219 lab=done_stack}
 C {lab_pin.sym} 6020 200 0 1 {name=l220 lab=vss}
-T {minimum, the latch only holds a level} 6060 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 350 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1
+T {clears done at the falling clock, so it sets how soon iso releases} 6060 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 350 0 0 {name=M56 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -726,7 +726,7 @@ C {lab_pin.sym} 6020 320 0 1 {name=l221 lab=done_stack}
 C {lab_pin.sym} 5980 350 0 0 {name=l222 lab=set_b}
 C {lab_pin.sym} 6020 380 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 6020 350 0 1 {name=l224 lab=vss}
-T {minimum} 6060 360 0 0 0.2 0.2 {}
+T {same as M55} 6060 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 500 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -775,7 +775,7 @@ C {lab_pin.sym} 6580 350 0 0 {name=l238 lab=done}
 C {lab_pin.sym} 6620 380 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 6620 350 0 1 {name=l240 lab=vss}
 T {minimum} 6660 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6600 500 0 0 {name=M61 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 6600 500 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -786,7 +786,7 @@ C {lab_pin.sym} 6620 470 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 6580 500 0 0 {name=l242 lab=latch_clk}
 C {lab_pin.sym} 6620 530 0 1 {name=l243 lab=done_b}
 C {lab_pin.sym} 6620 500 0 1 {name=l244 lab=vdd}
-T {minimum, clk low clears the latch for the next cycle} 6660 510 0 0 0.2 0.2 {}
+T {clk low clears the latch, wider so iso releases early in a 2 ns low phase at ss} 6660 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6600 650 0 0 {name=M62 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -801,7 +801,7 @@ C {lab_pin.sym} 6620 650 0 1 {name=l248 lab=vdd}
 T {minimum} 6660 660 0 0 0.2 0.2 {}
 T {isolation drive} 7200 80 0 0 0.3 0.3 {}
 T {iso rises with sae_in and stays high until done clears at the falling clock, so the inputs reconnect in the precharge.} 7200 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 200 0 0 {name=M67 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 7200 200 0 0 {name=M67 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -812,8 +812,8 @@ C {lab_pin.sym} 7220 170 0 1 {name=l265 lab=vdd}
 C {lab_pin.sym} 7180 200 0 0 {name=l266 lab=sae_in}
 C {lab_pin.sym} 7220 230 0 1 {name=l267 lab=iso_mid}
 C {lab_pin.sym} 7220 200 0 1 {name=l268 lab=vdd}
-T {two in series, only release iso when the clock falls} 7260 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 350 0 0 {name=M68 L=0.15 W=1 nf=1 mult=1
+T {two in series, wide so iso falls within 1 ns of the clock at ss} 7260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 350 0 0 {name=M68 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -861,7 +861,7 @@ C {lab_pin.sym} 7180 800 0 0 {name=l282 lab=iso_b}
 C {lab_pin.sym} 7220 830 0 1 {name=l283 lab=iso}
 C {lab_pin.sym} 7220 800 0 1 {name=l284 lab=vdd}
 T {32 pass gates of 3 um, the sae gate and wire, about 140 fF} 7260 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 950 0 0 {name=M72 L=0.15 W=6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7200 950 0 0 {name=M72 L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -872,4 +872,4 @@ C {lab_pin.sym} 7220 920 0 1 {name=l285 lab=iso}
 C {lab_pin.sym} 7180 950 0 0 {name=l286 lab=iso_b}
 C {lab_pin.sym} 7220 980 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 7220 950 0 1 {name=l288 lab=vss}
-T {an eighth of the PMOS, iso falls in the precharge} 7260 960 0 0 0.2 0.2 {}
+T {a quarter of the PMOS, iso falls early in the precharge} 7260 960 0 0 0.2 0.2 {}

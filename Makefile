@@ -60,16 +60,22 @@ macro-mismatch: all
 	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 6 --out $(BUILD)/macro_mismatch
 	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
 
-# Read the far words at every aggressor phase, in 0.1 ns steps, at tt and at ss
-# CODE_TT and CODE_SS are the codes that calibration settles on in the macro bench at those corners.
-CODE_TT ?= 4
-CODE_SS ?= 4
-PHASES := $(shell seq -s, 0 0.1 19.9)
+# Read the far words at every aggressor phase, in 0.5 ns steps, at each corner's calibrated code
+# PHASE_CODES pairs each corner with the code that calibration settles on in its macro bench run.
+PHASE_CODES ?= tt:4 ss:4 ff:4 sf:4 fs:4
+PHASES := $(shell seq -s, 0 0.5 19.5)
+PHASE_JOBS ?= 8
+PHASE_FOLDERS := $(foreach pair,$(PHASE_CODES),$(BUILD)/phase_$(firstword $(subst :, ,$(pair))))
 
 phase-sweep: all
-	signoff sim sweeps/phase.toml phase_sweep --corner tt --at phase=$(PHASES) --at code=$(CODE_TT) -j 8 --out $(BUILD)/phase_tt
-	signoff sim sweeps/phase.toml phase_sweep --corner ss --at phase=$(PHASES) --at code=$(CODE_SS) -j 8 --out $(BUILD)/phase_ss
-	$(PYTHON) scripts/plot_phase.py $(BUILD)/phase_tt $(BUILD)/phase_ss --png doc/figures/phase_sweep.png
+	@for pair in $(PHASE_CODES); do \
+	    corner=$${pair%%:*}; code=$${pair#*:}; \
+	    echo "== phase sweep at $$corner, code $$code"; \
+	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at phase=$(PHASES) --at code=$$code -j $(PHASE_JOBS) \
+	        --out $(BUILD)/phase_$$corner > $(BUILD)/phase_$$corner.log 2>&1; \
+	    tail -3 $(BUILD)/phase_$$corner.log; \
+	done
+	$(PYTHON) scripts/plot_phase.py $(PHASE_FOLDERS) --png doc/figures/phase_sweep.png
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep clean
+.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep flow clean
 
 all: netlists cosim array-check
 
@@ -70,6 +70,10 @@ phase-sweep: all
 	signoff sim sweeps/phase.toml phase_sweep --corner tt --at phase=$(PHASES) --at code=$(CODE_TT) -j 8 --out $(BUILD)/phase_tt
 	signoff sim sweeps/phase.toml phase_sweep --corner ss --at phase=$(PHASES) --at code=$(CODE_SS) -j 8 --out $(BUILD)/phase_ss
 	$(PYTHON) scripts/plot_phase.py $(BUILD)/phase_tt $(BUILD)/phase_ss --png doc/figures/phase_sweep.png
+
+# Take the controller through the OpenROAD flow and time it at the slow and fast corners
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

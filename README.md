@@ -69,6 +69,24 @@ The waveform of the weakest all-ones read at the calibrated code is in `doc/figu
 drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
 sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
 
+The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
+50 MHz, with the flow repairing at the slow and fast views. It is timed after routing on the extracted
+parasitics, one Liberty view at a time, with a 5% derate (1.05 late, 0.95 early). The figures below come from
+`signoff sim signoff/seisense.toml flow --corner tt`, run twice on 2026-12-24 with the same result. Each run
+took about 2 minutes on two cores.
+
+| Row | Limit | Result |
+|---|---|---|
+| violations after detailed routing (DRC and antenna) | at most 0 | 0 |
+| setup slack at ss, -40 C, 1.60 V (ns) | at least 0 | 3.862 |
+| hold slack at ss, -40 C, 1.60 V (ns) | at least 0 | 0.437 |
+| setup slack at ff, -40 C, 1.95 V (ns) | at least 0 | 5.181 |
+| hold slack at ff, -40 C, 1.95 V (ns) | at least 0 | 0.209 |
+
+The routed block holds 408 cells (66 flip-flops) at 48% utilization. The timing script also times the worst
+register-to-register setup and hold paths again with the derates removed, and fails unless their delays
+scale by 1.05 and 0.95 to within 0.001.
+
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
 ## Running it
@@ -88,6 +106,12 @@ Pass the tests (unit tests, then `signoff run` on every configuration in `signof
 
 CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
+Take the controller through the OpenROAD flow (it needs `$FLOW_HOME` and uses two cores):
+
+    make flow
+
+The script starts from an empty `build/flow`, and reads the RTL from `rtl/` as it stands.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -98,5 +122,6 @@ CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 | `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` |
 | `seisense/` | measurements in Python |
 | `scripts/` | generators of regular netlists |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes and datasheet |

@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep crossings clean
+.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep crossings flow clean
 
 all: netlists cosim array-check
 
@@ -76,6 +76,10 @@ phase-sweep: all
 	    tail -3 $(BUILD)/phase_$$corner.log; \
 	done
 	$(PYTHON) scripts/plot_phase.py $(PHASE_FOLDERS) --png doc/figures/phase_sweep.png
+
+# Take the controller through the OpenROAD flow and time it at the slow and fast corners
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -20,6 +20,17 @@ earlier, and with a 1 ps time unit the shim reports every such step back. The lo
 the logic's own time. The d_cosim delay is 200 ps, longer than one tick, so no output falls due in the
 past. The launch still happens 10 ns before the rising edge that uses it.
 
+Word 0 skipped after a late reset release
+-----------------------------------------
+
+When reset was released between a falling and a rising clock edge, the calibration stepped to word 1 at
+that rising edge while the launch registers, still in reset at the falling edge, had sent no write of
+word 0. Word 0 then kept its power-up data, and the logic bench saw the write order broken in about half
+of its start-ups. The macro bench releases reset on a falling edge, the same instant at which the launch
+registers clock, so its result depended on Icarus's order of events. The controller now passes the reset
+release through two flip-flops on the rising edge, so calibration always starts with a falling edge, at
+the cost of two cycles of calibration after the release (35 at most).
+
 Bitcell read current too high
 -----------------------------
 

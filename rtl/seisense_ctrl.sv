@@ -41,9 +41,24 @@ module seisense_ctrl (
     logic        read_launched;
     logic        read_done;
 
+    logic [1:0]  reset_sync;
+    logic        core_rst_n;
+
+    // Synchronize the reset release to the rising edge
+    // A release between a falling and a rising edge would otherwise let the calibration step past
+    // word 0 before its write was launched.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign core_rst_n = reset_sync[1];
+
     sense_cal calibration (
         .clk      (clk),
-        .rst_n    (rst_n),
+        .rst_n    (core_rst_n),
         .mem_dout (mem_dout),
         .req_ce   (cal_ce),
         .req_we   (cal_we),
@@ -75,8 +90,8 @@ module seisense_ctrl (
     end
 
     // Launch on the falling edge, so the pins are stable across the rising edge
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
             mem_ce        <= 1'b0;
             mem_we        <= 1'b0;
             mem_addr      <= 4'd0;
@@ -94,8 +109,8 @@ module seisense_ctrl (
     end
 
     // Capture host read data one edge after its access
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
             read_done  <= 1'b0;
             host_valid <= 1'b0;
             host_dout  <= 16'h0000;

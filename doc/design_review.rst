@@ -41,13 +41,14 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - high
      - Code 0 fires before the access threshold. Calibration compares with ``!==``, and the bench's bridges
        turn a mid-rail dout into X.
-     - ``macro`` bench (``code0_fail_bits``); the logic bench case with an unknown dout is *to come*
+     - ``macro`` bench (``code0_fail_bits``); ``logic`` bench, with unknown bits forced into the far words
+       and undecided bits from the model
    * - A first passing code of 6 or 7 leaves one step of margin or none, yet cal_fail stays low.
      - medium
      - cal_fail is asserted above code 5 and counts as an error. The delay line is sized for a first passing
        code of 1 to 4.
-     - ``macro`` bench (``errors``, ``first_pass_code``); the logic bench case that forces the first pass at
-       6 is *to come*
+     - ``macro`` bench (``errors``, ``first_pass_code``); ``logic`` bench, with the first pass forced at 6,
+       at 7 and at none
    * - The reference sweep after the checkerboard would read checkerboard data in words 14 and 15.
      - low
      - Words 14 and 15 are rewritten with the calibration pattern before the sweep.

@@ -69,6 +69,35 @@ The waveform of the weakest all-ones read at the calibrated code is in `doc/figu
 drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
 sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
 
+The controller is judged in Icarus by the `logic` command bench (`benches/logic/`), which runs the reset
+test and then the self-checking bench of the calibration around the read-path model. The reset test drives
+every input unknown, releases eight controllers at points spread across the clock cycle and counts the
+output bits that are unknown at any edge after reset. The bench starts the controller 42 times with
+forced answers from the far words (every first passing code, none, and unknown bits) and 1,000 times at
+each corner on the model, with sense offsets of 12 mV sigma, random aggressor phases and random release
+points. Half of the forced start-ups and a quarter of the others get a second reset at a random cycle,
+which falls inside calibration in most of them. It checks the order of the calibration
+accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
+override. Until the fitted model is built, the bench runs on a stand-in
+(`benches/logic/read_path_stand_in.sv` with the parameters in `benches/logic/stand_in/`), whose parameters
+are estimates from the budgets and not fits, so the first passing codes that it prints describe the
+stand-in and not the macro. The figures below come from `signoff sim signoff/seisense.toml logic` on
+2026-12-24, which took 20 s on one thread.
+
+| Figure | Limit | Result |
+|---|---|---|
+| logic bench failures | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| start-ups | | 5,042 |
+| resets during calibration | | 989 |
+| aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
+| start-ups with sense offsets | | 4,375 |
+| longest calibration (cycles) | at most 40 | 35 |
+| calibrated code against a sweep through the override (steps) | | at most 1 |
+
+Note that the controller now starts calibrating two cycles after the reset release, so the macro bench's
+calibration cycles will read 2 more than in the table above when it is next run.
+
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
 ## Running it
@@ -95,7 +124,7 @@ CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | the levels above the leaves, and the generated array |
 | `rtl/` | the controller and calibration logic |
-| `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` |
+| `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` and the logic bench and reset test in `benches/logic/` |
 | `seisense/` | measurements in Python |
 | `scripts/` | generators of regular netlists |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |

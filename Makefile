@@ -60,10 +60,10 @@ macro-mismatch: all
 	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 6 --out $(BUILD)/macro_mismatch
 	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
 
-# Read the far words at every aggressor phase, in 0.5 ns steps, at each corner's calibrated code
+# Read the far words at every aggressor phase, in 0.1 ns steps over one period, at the calibrated code
 # PHASE_CODES pairs each corner with the code that calibration settles on in its macro bench run.
-PHASE_CODES ?= tt:4 ss:4 ff:4 sf:4 fs:4
-PHASES := $(shell seq -s, 0 0.5 19.5)
+PHASE_CODES ?= tt:5 ss:6
+PHASES := $(shell seq -s, 0 0.1 19.9)
 PHASE_JOBS ?= 8
 PHASE_FOLDERS := $(foreach pair,$(PHASE_CODES),$(BUILD)/phase_$(firstword $(subst :, ,$(pair))))
 

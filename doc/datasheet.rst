@@ -121,4 +121,19 @@ PLOTS
 What was not measured
 ---------------------
 
-NOT_MEASURED
+The figures above come from simulation. No silicon exists, so none of them is a measurement of a part.
+The following were not simulated at all, and you must not assume them:
+
+- the periphery drawn and extracted, since only the bitcell array and its column_io row are drawn, and
+  the row decoder, wordline drivers, access control, delay line and sense amplifiers are schematics with
+  no wire loads;
+- the hold and write static noise margins, and data retention at a lowered supply, since only the read
+  margin has a row;
+- mismatch in the macro beyond three fixed samples at ss and three at sf, since the other corners ran
+  without mismatch;
+- the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
+  standby current of the periphery and peak current are not given;
+- drift of supply or temperature after calibration, because the calibrated code is not tracked;
+- IR drop in the supply grid, ageing, electromigration, ESD and latch-up;
+- other aggressors than the single 20 mA square wave on node G, and other return networks than 3 nH with
+  1.73 ohm and 10 pF.

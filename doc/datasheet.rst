@@ -116,7 +116,34 @@ CHARACTERISTICS
 Plots
 -----
 
-PLOTS
+Each plot is drawn by a script in ``scripts/`` from the run named in its caption.
+
+.. figure:: figures/macro_read_tt.png
+
+   The weakest scored read at the calibrated code at tt, on the extracted core: wordline, iso, sae and the
+   bit-line pair of the column with the smallest differential. PLOT_READ
+
+.. figure:: figures/code_delay.png
+
+   The delay from clk to sae of each code at each corner, beside the wordline's 50% point. PLOT_DELAY
+
+.. figure:: figures/code_failures.png
+
+   The failing bits of words 14 and 15 at each code during calibration's reference sweep. PLOT_FAILURES
+
+.. figure:: figures/phase_sweep.png
+
+   The smallest bit-line differential at sae of words 14 and 15 against the phase of the aggressor's edges
+   after the clock edge, at the calibrated code. PLOT_PHASE
+
+.. figure:: figures/model_vs_transistors.png
+
+   The bit-line differential of the read-path model against the transistors at tt, for the best and the
+   worst pattern. PLOT_MODEL
+
+.. figure:: figures/core_layout.png
+
+   The drawn core: 16 x 16 bitcells above the column_io row. PLOT_LAYOUT
 
 What was not measured
 ---------------------

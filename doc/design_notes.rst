@@ -150,3 +150,13 @@ series 1 um PMOS, so iso fell 2.1 ns after the falling clock, longer than the 2 
 bench's fast cycles. The sense amplifiers' inputs stayed isolated from the bit lines at the next sae.
 The clearing devices M55, M56 and M61 are now 1 um, the series pair M67 and M68 4 um and the iso
 pull-down M72 12 um, which brings the release within 1 ns of the falling clock at ss.
+
+Wordline still high 0.7 ns after sae at ss
+------------------------------------------
+
+With the extracted core the macro bench measured 0.70 ns from sae to the wordline's fall at ss (-40 C,
+1.62 V), against 0.59 ns in the delay-line bench, whose wordline load is an estimate, and 0.35 to 0.51 ns
+at the other corners. The read ends through the done latch, the acc driver, the decoder and the wordline
+driver, which were not resized after the core was extracted. It is not mended. The high bit lines still stay at
+79% of vdd or above while the wordline is high, which is what the 0.6 ns target protects, so the miss
+stands in ``signoff/pending`` as a design target.

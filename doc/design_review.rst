@@ -5,8 +5,8 @@ The plan of the macro was reviewed before design work by reviewers who had no pa
 the requirements and the plan. Each finding was worked through as a concrete failing case, and the plan was
 fixed. A second reading of the plan added the cases at the end of the table. No requirement was eased.
 
-The runs named in the last column are listed in the README's table of results. A run marked *to come* belongs
-to a part that is not built yet, and stands in ``signoff/pending``.
+The benches and targets named in the last column are run as the README's results say, which give the
+command, commit and date of each run.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,8 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - medium
      - The aggressor period is 20.5 ns with a 50% duty, so both edges walk through every phase. Budgets use
        the 130 mV peak. A fixed-phase sweep at each corner is a make target.
-     - ``macro`` bench, aggressor walk over words 14 and 15; the fixed-phase sweep is *to come*
+     - ``macro`` bench, aggressor walk over words 14 and 15 at every corner; ``make phase-sweep``, 200
+       fixed phases in 0.1 ns steps at tt and at ss
    * - A sense enable at the wordline's 50% point passes code 0, and a metastable latch reaches the logic as
        X, which a ``!=`` compare does not count.
      - high
@@ -58,7 +59,7 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - high
      - The model integrates the bit-line and ground equations numerically with the linear currents, the
        aggressor's share of current and N*R in series with N*L0, fitted at each corner.
-     - ``model`` bench, *to come*
+     - ``model`` bench at five corners (``diff_error_pct``)
    * - An offset budget of exactly 12 mV fails the 30-sample sigma row about half the time.
      - medium
      - The target is 9 mV, with input devices of at least 1.6 um2 each.
@@ -68,7 +69,8 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - medium
      - The macro bench is timed at tt first. Planted faults aim at the short benches, and the layout fault
        is caught by LVS.
-     - the macro bench time in the README; the faults are *to come*
+     - the macro bench time in the README; the four planted faults (sense-amplifier latch, read-path
+       model, calibration rule, layout) in ``signoff/seisense.toml`` and ``signoff/seisense_core.toml``
    * - The aggressor's edges need 41 cycles to walk through all phases, while the scored reads come in two
        blocks of 16, so with an unlucky start no scored read at the calibrated code sees the +130 mV peak.
      - medium
@@ -149,14 +151,14 @@ covered by the runs named above, on the extracted core now, and finding 3's fixe
        over the aggressor's range would extrapolate.
      - medium
      - The model's currents are fitted over the range of G that the transistors reach up to sae.
-     - ``model`` bench, to come (listed in ``signoff/pending``)
+     - ``model`` bench at five corners (the range of G in its current sweeps)
    * - R7
      - The model assumes a wordline that switches at once, while the calibrated sae fires 56 to 163 ps after
        the wordline's 50% point.
      - high
      - The access currents are fitted at several wordline voltages and the model is driven by the
        transistor read's wordline.
-     - ``model`` bench, to come (listed in ``signoff/pending``)
+     - ``model`` bench at five corners (currents at wordline voltages from 0.45 V to vdd, ``a3``)
    * - R8
      - Only about 0.2 V of kickback is allowed while the wordline falls, an isolation device gated by sae
        itself turns off after the tail conducts, and a smaller input pair would put the offset on its limit.

@@ -25,96 +25,69 @@ error.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads on bit
-lines and wordlines), because the core is not drawn yet. The figures were made by one whole
-`signoff run signoff/seisense.toml` of commit 9f1fb89 on 2026-12-24, run by `.ci/run` in a fresh clone,
-which ended `SIGNOFF OPEN` with every row below met and only the rows of unbuilt parts open.
+The bitcell array and its column_io row form the drawn core. It is drawn in Magic by
+`layout/seisense_core.tcl`, extracted with its parasitic capacitances, and simulated in every macro and
+capacitance run below. The periphery (row decoder, wordline drivers, access control, delay line and
+sense amplifiers) is simulated from its schematics. signoff labels such a mixed run "on the schematic",
+but the core in it is the extracted one. The block benches (sense_offset, bitcell_snm, sae_delay) simulate
+their blocks' schematics.
+
+### Macro
+
+`signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs -j 5`, commit 1871132, 2026-12-24. The five
+corners ran at once and each took 30 to 37 minutes.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| bit-line differential at the calibrated sae (mV) | at least 60 | 153.5 | 116.9 | 223.5 | 174.7 | 124.1 |
-| access time, clk to dout (ns) | at most 5 | 0.94 | 1.36 | 0.75 | 1.16 | 0.75 |
-| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.142 | 0.122 | 0.187 | 0.126 | 0.161 |
-| calibration cycles | at most 40 | 23 | 23 | 23 | 23 | 23 |
+| smallest bit-line differential at the calibrated sae, every scored read (mV) | at least 60 | 508.1 | 584.8 | 533.1 | 445.9 | 560.3 |
+| access time, clk to dout (ns) | at most 5 | 1.210 | 1.804 | 0.964 | 1.487 | 0.964 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.189 | 0.163 | 0.264 | 0.171 | 0.209 |
+| calibration cycles | at most 40 | 27 | 29 | 27 | 27 | 27 |
 | calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| first passing code (calibrated code) | design: 1 to 4 | 2 (4) | 2 (4) | 2 (4) | 2 (4) | 2 (4) |
-| failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 16 | 16 | 16 |
-| sense-amplifier offset sigma, 30 samples (mV) | at most 12 | 6.41 | 5.63 | 7.12 | 6.77 | 6.37 |
+| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
+| failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 30 | 30 | 16 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.527 (85%) | 1.276 (79%) | 1.755 (89%) | 1.385 (85%) | 1.653 (84%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.456 | **0.699** | 0.347 | 0.513 | 0.381 |
 
-Only the supply current is held at tt alone, and the first passing code and the failing bits at code 0 are
-design figures that the macro bench prints beside its rows.
+Every scored read counts: the calibration read-back, the checkerboard, and the walk that reads words 14 and
+15 alternately while the aggressor's edges step across the access in 0.5 ns steps. The smallest
+differential came from a walk read of word 15 (all zeros) at tt, ff, sf and fs, and of word 14 (all ones)
+at ss. The wordline falls 0.70 ns after sae at ss, which misses the design target of 0.6 ns (see
+`signoff/pending`). The high bit lines still stay above 75% of vdd there, which is what the target
+protects.
 
-| Row | Limit | Result |
-|---|---|---|
-| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 at sf | 345.1 at sf |
-| array standby leakage (uA, stretch) | at most 2 at ff | 0.077 at ff |
+MACRO_MISMATCH
 
-The delay line's own figures come from `signoff sim signoff/seisense.toml sae_delay --corner C`, one run a
-corner on 2026-12-24, since no row uses that bench.
+PHASE_SWEEP
 
-| Figure | Design target | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| delay step (ps) | 30 to 60 at tt | 49.2 to 59.6 | 76.7 to 85.7 | 36.8 to 52.1 | 63.5 to 76.3 | 41.0 to 48.5 |
-| code-0 sae ahead of the wordline threshold (ps) | more than 0 | 90.6 | 152.4 | 63.4 | 101.6 | 86.5 |
-| clk to wordline 50% (ns) | 0.4 at tt, 1.0 worst | 0.514 | 0.734 | 0.415 | 0.607 | 0.428 |
+### Blocks
 
-The macro bench took 46 minutes at tt on one thread (`signoff sim signoff/seisense.toml macro --corner tt`
-on 2026-12-24, with the logic still on a 1 ps time unit, about 2.8 us of simulated time and 138 clock cycles), more than the 20 minutes at which the plan moves the
-code sweep to a bench of its own. The sweep stays in the macro bench because every locked row of the macro
-names that bench's figures. signoff runs the five corners in parallel, and the whole signoff run above took
-51 minutes of its spec check.
+SHORT_BENCHES
 
-The waveform of the weakest all-ones read at the calibrated code is in `doc/figures/macro_read_tt.png`. It was
-drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
-sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
+CAPACITANCES
 
-The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
-50 MHz, with the flow repairing at the slow and fast views. It is timed after routing on the extracted
-parasitics, one Liberty view at a time, with a 5% derate (1.05 late, 0.95 early). The figures below come from
-`signoff sim signoff/seisense.toml flow --corner tt`, run twice on 2026-12-24 with the same result. Each run
-took about 2 minutes on two cores.
+### Crossings
 
-| Row | Limit | Result |
-|---|---|---|
-| violations after detailed routing (DRC and antenna) | at most 0 | 0 |
-| setup slack at ss, -40 C, 1.60 V (ns) | at least 0 | 3.862 |
-| hold slack at ss, -40 C, 1.60 V (ns) | at least 0 | 0.437 |
-| setup slack at ff, -40 C, 1.95 V (ns) | at least 0 | 5.181 |
-| hold slack at ff, -40 C, 1.95 V (ns) | at least 0 | 0.209 |
+`make crossings` ran each block's shortest bench once at the crossings of the ranges, on commit 1871132
+on 2026-12-24 (log of `sweeps/crossings.toml`, two threads). The write and read goes through one bitcell
+and its column_io with the controller's timing (`benches/write_read.sp`).
 
-The routed block holds 408 cells (66 flip-flops) at 48% utilization. The timing script also times the worst
-register-to-register setup and hold paths again with the derates removed, and fails unless their delays
-scale by 1.05 and 0.95 to within 0.001.
+CROSSINGS
 
-The controller is judged in Icarus by the `logic` command bench (`benches/logic/`), which runs the reset
-test and then the self-checking bench of the calibration around the read-path model. The reset test drives
-every input unknown, releases eight controllers at points spread across the clock cycle and counts the
-output bits that are unknown at any edge after reset. The bench starts the controller 42 times with
-forced answers from the far words (every first passing code, none, and unknown bits) and 1,000 times at
-each corner on the model, with sense offsets of 12 mV sigma, random aggressor phases and random release
-points. Half of the forced start-ups and a quarter of the others get a second reset at a random cycle,
-which falls inside calibration in most of them. It checks the order of the calibration
-accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
-override. Until the fitted model is built, the bench runs on a stand-in
-(`benches/logic/read_path_stand_in.sv` with the parameters in `benches/logic/stand_in/`), whose parameters
-are estimates from the budgets and not fits, so the first passing codes that it prints describe the
-stand-in and not the macro. The figures below come from `signoff sim signoff/seisense.toml logic` on
-2026-12-24, which took 20 s on one thread.
+MODEL
 
-| Figure | Limit | Result |
-|---|---|---|
-| logic bench failures | 0 | 0 |
-| unknown outputs after reset | 0 | 0 |
-| start-ups | | 5,042 |
-| resets during calibration | | 989 |
-| aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
-| start-ups with sense offsets | | 4,375 |
-| longest calibration (cycles) | at most 40 | 35 |
-| calibrated code against a sweep through the override (steps) | | at most 1 |
+### Logic and flow
 
-Note that the controller now starts calibrating two cycles after the reset release, so the macro bench's
-calibration cycles will read 2 more than in the table above when it is next run.
+FLOW_LOGIC
+
+### Planted faults
+
+FAULTS
+
+### CI
+
+CI_TIME
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 

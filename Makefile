@@ -8,9 +8,9 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim array-check test macro-mismatch phase-sweep clean
+.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep clean
 
-all: netlists cosim array-check
+all: netlists cosim model array-check
 
 # Netlist leaf schematics
 netlists: $(NETLISTS)
@@ -32,6 +32,13 @@ $(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
 cosim: $(BUILD)/cosim/macro_cosim.vvp
 
 $(BUILD)/cosim/macro_cosim.vvp: rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/cosim/macro_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Compile the read-path model with the model bench's top
+model: $(BUILD)/model/read_path.vvp
+
+$(BUILD)/model/read_path.vvp: model/read_path.sv benches/model_read_path.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

@@ -3,11 +3,13 @@ Bit-line capacitances of the core at read bias
 * Read bias: precharge off, write off, wordlines low, iso low so that the sense amplifiers load the lines,
 * and every bit line held at vdd by its own source.
 * The sources are ideal, since they only set the bias and carry the AC drive of the measurement.
+* The model bench runs this deck again with iso_level at vdd, for the lines that the sense amplifiers have left.
+.param iso_level=0
 vsupply vdd 0 {vdd}
 vprecharge pre_b 0 {vdd}
 vwrite wen 0 0
 vsense sae 0 0
-viso iso 0 0
+viso iso 0 {iso_level}
 
 vbl0 bl0 0 dc {vdd} ac 0
 vblb0 blb0 0 dc {vdd} ac 0

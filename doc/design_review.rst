@@ -57,7 +57,7 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - high
      - The model integrates the bit-line and ground equations numerically with the linear currents, the
        aggressor's share of current and N*R in series with N*L0, fitted at each corner.
-     - ``model`` bench, *to come*
+     - ``model`` bench (``diff_error_pct`` at five corners)
    * - An offset budget of exactly 12 mV fails the 30-sample sigma row about half the time.
      - medium
      - The target is 9 mV, with input devices of at least 1.6 um2 each.
@@ -148,14 +148,14 @@ covered by the runs named above, on the extracted core now, and finding 3's fixe
        over the aggressor's range would extrapolate.
      - medium
      - The model's currents are fitted over the range of G that the transistors reach up to sae.
-     - ``model`` bench, to come (listed in ``signoff/pending``)
+     - ``model`` bench (``fit_g_low_mv``, ``fit_g_high_mv``)
    * - R7
      - The model assumes a wordline that switches at once, while the calibrated sae fires 56 to 163 ps after
        the wordline's 50% point.
      - high
      - The access currents are fitted at several wordline voltages and the model is driven by the
        transistor read's wordline.
-     - ``model`` bench, to come (listed in ``signoff/pending``)
+     - ``model`` bench (``access_residual_pct``, ``diff_error_pct`` at five corners)
    * - R8
      - Only about 0.2 V of kickback is allowed while the wordline falls, an isolation device gated by sae
        itself turns off after the tail conducts, and a smaller input pair would put the offset on its limit.

@@ -69,7 +69,54 @@ The waveform of the weakest all-ones read at the calibrated code is in `doc/figu
 drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
 sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
 
+The read-path model's figures come from `signoff sim signoff/seisense.toml model --corner C`, one run a
+corner on 2026-12-24 (tt alone, then ss with ff and sf with fs). Each run reads every code on the extracted
+core with the aggressor running, fits the bitcell's schematic currents, takes the capacitances from AC runs
+of the extracted core and the bitcell, and runs the model in Icarus. The transistor differential is that of
+column 7 at the calibrated sae, and the model is compared with the read of each far word at the aggressor
+phase and with the wordline and timing of that read.
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| model against transistors, differential at the calibrated sae (%) | at most 15 | 11.5 | 5.1 | 2.0 | 7.1 | 7.5 |
+| model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 10.8 | 9.1 | 12.3 | 11.5 | 10.9 |
+| first passing code (calibrated code) on the transistors | | 4 (6) | 4 (6) | 3 (5) | 4 (6) | 4 (6) |
+| transistor differential, words 14 and 15 (mV) | | 614, 605 | 537, 562 | 498, 489 | 531, 528 | 648, 633 |
+| model differential, worst pattern, words 14 and 15 (mV) | | 571, 536 | 510, 548 | 490, 479 | 493, 492 | 608, 586 |
+| a0 at the full wordline (uA) | | 88.1 | 70.1 | 100.0 | 59.8 | 123.1 |
+| a1, a2 and b1 (uA/V) | | 133, 20.9, 956 | 140, 22.6, 934 | 119, 18.7, 919 | 97.1, 15.2, 735 | 167, 26.8, 1190 |
+| largest access misfit of any wordline level, drive misfit (%) | | 0.78, 4.4 | 1.02, 6.0 | 0.63, 2.9 | 0.73, 4.5 | 0.83, 3.6 |
+| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.17, 3.5 | 4.75, 4.3 | 4.98, 1.8 | 4.40, 3.7 | 5.59, 2.8 |
+| node G up to the calibrated sae, fit range (mV) | | -36 to 165 | -49 to 139 | -28 to 161 | -32 to 135 | -30 to 171 |
+| C_BL attached and isolated (fF) | | 27.6, 16.3 | 28.0, 16.8 | 27.7, 16.1 | 27.9, 16.0 | 27.4, 16.4 |
+| C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.33 | 2.38, 3.03, 7.24 | 2.79, 3.03, 5.84 | 2.50, 3.03, 6.45 | 2.40, 3.03, 6.10 |
+| eta_xt, worst and best pattern | | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
+| eta_gb at the calibrated sae, word 14 | | 0.019 | 0.020 | 0.014 | 0.014 | 0.021 |
+| bench time (minutes) | 5 a corner | 3.4 | 2.9 | 2.9 | 3.2 | 4.0 |
+
+The model reads low at every corner, by 9 to 69 mV. In the tt runs its differential follows the
+transistors' to within about 10 mV until iso rises. The transistors then gain more while the isolation
+devices turn off, which the model's switch from the attached to the isolated capacitances does not
+reproduce. The pattern spread is
+over its stretch limit at four corners because C_XB is large against C_BL in this array.
+
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
+
+## Read-path model
+
+`model/read_path.sv` holds the real-number model `read_path_model`, which integrates the bit-line,
+storage-node and ground equations of the analysis of bit-line coupling and ground bounce in SRAM
+(Sections 2 and 3) for one cell of a 16-cell row. Compile it with `iverilog -g2012` beside your own top, and
+load the parameters of one corner from `model/params/`. The model bench writes these files at each corner.
+
+| Task | What it does |
+|---|---|
+| `load(path)` | reads a parameter file, and stops the simulation on a missing, unknown or garbled entry |
+| `read(code, phase_ns, worst, diff_v)` | gives the bit-line differential at the sae of `code`, with the aggressor's rising edge starting `phase_ns` after the clock edge, for the worst (1) or best (0) pattern |
+| `time_to(threshold_v, phase_ns, worst, time_ns)` | gives the time from the wordline's 50% point to a differential of `threshold_v` |
+
+After each read, `eta_xt`, `eta_gb`, `ground_low` and `ground_high` hold that read's degradation factors and
+the lowest and highest node G after the clock edge. A read takes about 0.5 s in Icarus.
 
 ## Running it
 
@@ -96,7 +143,8 @@ CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 | `spice/` | the levels above the leaves, and the generated array |
 | `rtl/` | the controller and calibration logic |
 | `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` |
-| `seisense/` | measurements in Python |
+| `seisense/` | measurements, the current fit and the model bench in Python |
+| `model/` | the real-number read-path model, and its parameters at each corner in `model/params/` |
 | `scripts/` | generators of regular netlists |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes and datasheet |

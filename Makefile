@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep clean
+.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep crossings flow clean
 
 all: netlists cosim model array-check
 
@@ -67,16 +67,26 @@ macro-mismatch: all
 	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 6 --out $(BUILD)/macro_mismatch
 	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
 
-# Read the far words at every aggressor phase, in 0.1 ns steps, at tt and at ss
-# CODE_TT and CODE_SS are the codes that calibration settles on in the macro bench at those corners.
-CODE_TT ?= 4
-CODE_SS ?= 4
-PHASES := $(shell seq -s, 0 0.1 19.9)
+# Read the far words at every aggressor phase, in 0.5 ns steps, at each corner's calibrated code
+# PHASE_CODES pairs each corner with the code that calibration settles on in its macro bench run.
+PHASE_CODES ?= tt:4 ss:4 ff:4 sf:4 fs:4
+PHASES := $(shell seq -s, 0 0.5 19.5)
+PHASE_JOBS ?= 8
+PHASE_FOLDERS := $(foreach pair,$(PHASE_CODES),$(BUILD)/phase_$(firstword $(subst :, ,$(pair))))
 
 phase-sweep: all
-	signoff sim sweeps/phase.toml phase_sweep --corner tt --at phase=$(PHASES) --at code=$(CODE_TT) -j 8 --out $(BUILD)/phase_tt
-	signoff sim sweeps/phase.toml phase_sweep --corner ss --at phase=$(PHASES) --at code=$(CODE_SS) -j 8 --out $(BUILD)/phase_ss
-	$(PYTHON) scripts/plot_phase.py $(BUILD)/phase_tt $(BUILD)/phase_ss --png doc/figures/phase_sweep.png
+	@for pair in $(PHASE_CODES); do \
+	    corner=$${pair%%:*}; code=$${pair#*:}; \
+	    echo "== phase sweep at $$corner, code $$code"; \
+	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at phase=$(PHASES) --at code=$$code -j $(PHASE_JOBS) \
+	        --out $(BUILD)/phase_$$corner > $(BUILD)/phase_$$corner.log 2>&1; \
+	    tail -3 $(BUILD)/phase_$$corner.log; \
+	done
+	$(PYTHON) scripts/plot_phase.py $(PHASE_FOLDERS) --png doc/figures/phase_sweep.png
+
+# Take the controller through the OpenROAD flow and time it at the slow and fast corners
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
@@ -93,3 +103,20 @@ $(BUILD)/layout/seisense_core.mag: layout/seisense_core.tcl
 	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag) $(BUILD)/layout/seisense_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seisense_core.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.mag || exit 1; done
+
+# Run each block's shortest bench once at the crossings of the ranges: ss 125 C, ff -40 C, ff 1.62 V 125 C
+CROSSINGS := ss_hot:--corner=ss:--at=temp=125 ff_cold:--corner=ff:--at=temp=-40 ff_low_hot:--corner=ff:--at=vdd=1.62:--at=temp=125
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for crossing in $(CROSSINGS); do \
+	    name=$${crossing%%:*}; flags=$$(echo $${crossing#*:} | tr ':' ' '); \
+	    for bench in sense_offset bitcell_snm; do \
+	        echo "== $$bench at $$name"; \
+	        signoff sim sweeps/crossings.toml $$bench $$flags --samples 30 -j 2 --out $(BUILD)/crossings/$$name-$$bench | tail -4; \
+	    done; \
+	    for bench in leakage sae_delay write_read; do \
+	        echo "== $$bench at $$name"; \
+	        signoff sim sweeps/crossings.toml $$bench $$flags --out $(BUILD)/crossings/$$name-$$bench | tail -4; \
+	    done; \
+	done

@@ -20,6 +20,17 @@ earlier, and with a 1 ps time unit the shim reports every such step back. The lo
 the logic's own time. The d_cosim delay is 200 ps, longer than one tick, so no output falls due in the
 past. The launch still happens 10 ns before the rising edge that uses it.
 
+Word 0 skipped after a late reset release
+-----------------------------------------
+
+When reset was released between a falling and a rising clock edge, the calibration stepped to word 1 at
+that rising edge while the launch registers, still in reset at the falling edge, had sent no write of
+word 0. Word 0 then kept its power-up data, and the logic bench saw the write order broken in about half
+of its start-ups. The macro bench releases reset on a falling edge, the same instant at which the launch
+registers clock, so its result depended on Icarus's order of events. The controller now passes the reset
+release through two flip-flops on the rising edge, so calibration always starts with a falling edge, at
+the cost of two cycles of calibration after the release (35 at most).
+
 Bitcell read current too high
 -----------------------------
 
@@ -129,3 +140,13 @@ Unequal loads on bl and blb
 
 The met1 of qb ran under blb and left 1 fF more on blb than on bl. A matching met1 strap on q brings
 the difference down to 0.4 fF (3%).
+
+Isolation released too late at ss
+---------------------------------
+
+On the extracted core at ss (-40 C, 1.62 V) the macro bench calibrated to code 2 after 19 cycles and
+then read garbage. The done latch of access_control was cleared by minimum devices through two
+series 1 um PMOS, so iso fell 2.1 ns after the falling clock, longer than the 2 ns low phase of the
+bench's fast cycles. The sense amplifiers' inputs stayed isolated from the bit lines at the next sae.
+The clearing devices M55, M56 and M61 are now 1 um, the series pair M67 and M68 4 um and the iso
+pull-down M72 12 um, which brings the release within 1 ns of the falling clock at ss.

@@ -69,6 +69,53 @@ The waveform of the weakest all-ones read at the calibrated code is in `doc/figu
 drawn by `scripts/plot_macro.py` (which needs matplotlib) from the raw file of that same tt run. Note the
 sense amplifier's kickback, which pulls both bit lines down after sae while the wordline is still on.
 
+The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
+50 MHz, with the flow repairing at the slow and fast views. It is timed after routing on the extracted
+parasitics, one Liberty view at a time, with a 5% derate (1.05 late, 0.95 early). The figures below come from
+`signoff sim signoff/seisense.toml flow --corner tt`, run twice on 2026-12-24 with the same result. Each run
+took about 2 minutes on two cores.
+
+| Row | Limit | Result |
+|---|---|---|
+| violations after detailed routing (DRC and antenna) | at most 0 | 0 |
+| setup slack at ss, -40 C, 1.60 V (ns) | at least 0 | 3.862 |
+| hold slack at ss, -40 C, 1.60 V (ns) | at least 0 | 0.437 |
+| setup slack at ff, -40 C, 1.95 V (ns) | at least 0 | 5.181 |
+| hold slack at ff, -40 C, 1.95 V (ns) | at least 0 | 0.209 |
+
+The routed block holds 408 cells (66 flip-flops) at 48% utilization. The timing script also times the worst
+register-to-register setup and hold paths again with the derates removed, and fails unless their delays
+scale by 1.05 and 0.95 to within 0.001.
+
+The controller is judged in Icarus by the `logic` command bench (`benches/logic/`), which runs the reset
+test and then the self-checking bench of the calibration around the read-path model. The reset test drives
+every input unknown, releases eight controllers at points spread across the clock cycle and counts the
+output bits that are unknown at any edge after reset. The bench starts the controller 42 times with
+forced answers from the far words (every first passing code, none, and unknown bits) and 1,000 times at
+each corner on the model, with sense offsets of 12 mV sigma, random aggressor phases and random release
+points. Half of the forced start-ups and a quarter of the others get a second reset at a random cycle,
+which falls inside calibration in most of them. It checks the order of the calibration
+accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
+override. Until the fitted model is built, the bench runs on a stand-in
+(`benches/logic/read_path_stand_in.sv` with the parameters in `benches/logic/stand_in/`), whose parameters
+are estimates from the budgets and not fits, so the first passing codes that it prints describe the
+stand-in and not the macro. The figures below come from `signoff sim signoff/seisense.toml logic` on
+2026-12-24, which took 20 s on one thread.
+
+| Figure | Limit | Result |
+|---|---|---|
+| logic bench failures | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| start-ups | | 5,042 |
+| resets during calibration | | 989 |
+| aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
+| start-ups with sense offsets | | 4,375 |
+| longest calibration (cycles) | at most 40 | 35 |
+| calibrated code against a sweep through the override (steps) | | at most 1 |
+
+Note that the controller now starts calibrating two cycles after the reset release, so the macro bench's
+calibration cycles will read 2 more than in the table above when it is next run.
+
 The read-path model's figures come from `signoff sim signoff/seisense.toml model --corner C`, one run a
 corner on 2026-12-24 (tt alone, then ss with ff and sf with fs). Each run reads every code on the extracted
 core with the aggressor running, fits the bitcell's schematic currents, takes the capacitances from AC runs
@@ -135,6 +182,12 @@ Pass the tests (unit tests, then `signoff run` on every configuration in `signof
 
 CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 
+Take the controller through the OpenROAD flow (it needs `$FLOW_HOME` and uses two cores):
+
+    make flow
+
+The script starts from an empty `build/flow`, and reads the RTL from `rtl/` as it stands.
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -142,9 +195,10 @@ CI runs `.ci/run`, which installs what the tests use and then calls `make test`.
 | `xschem/` | leaf cells as xschem schematics |
 | `spice/` | the levels above the leaves, and the generated array |
 | `rtl/` | the controller and calibration logic |
-| `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` |
+| `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` and the logic bench and reset test in `benches/logic/` |
 | `seisense/` | measurements, the current fit and the model bench in Python |
 | `model/` | the real-number read-path model, and its parameters at each corner in `model/params/` |
 | `scripts/` | generators of regular netlists |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes and datasheet |

@@ -6,7 +6,7 @@ module model_read_path;
 
     read_path_model model ();
 
-    string params;
+    string params, trace;
     integer code;
     real phase_ns, worst_v, best_v, worst_ns, best_ns;
 
@@ -15,16 +15,19 @@ module model_read_path;
         if (!$value$plusargs("code=%d", code)) $fatal(1, "model_read_path: no +code=N");
         if (!$value$plusargs("phase=%f", phase_ns)) $fatal(1, "model_read_path: no +phase=NS");
         model.load(params);
-        $display("model_read_path: %s, code %0d, aggressor %.3f ns after the clock edge", params, code, phase_ns);
+        $display("model_read_path: %s, code %0d, clock edge %.3f ns after the aggressor's rising edge", params, code, phase_ns);
 
-        // Read at sae, worst then best neighbours
-        model.read(code, phase_ns, 1, worst_v);
+        // Read at sae, worst then best neighbours, and trace both reads when asked
+        if (!$value$plusargs("trace=%s", trace)) trace = "";
+        if (trace.len() > 0) model.trace(code, phase_ns, 1, {trace, "_worst.txt"}, worst_v);
+        else model.read(code, phase_ns, 1, worst_v);
         $display("diff_worst_v = %.6e", worst_v);
         $display("eta_xt_worst = %.6e", model.eta_xt);
         $display("eta_gb = %.6e", model.eta_gb);
         $display("ground_low_v = %.6e", model.ground_low);
         $display("ground_high_v = %.6e", model.ground_high);
-        model.read(code, phase_ns, 0, best_v);
+        if (trace.len() > 0) model.trace(code, phase_ns, 0, {trace, "_best.txt"}, best_v);
+        else model.read(code, phase_ns, 0, best_v);
         $display("diff_best_v = %.6e", best_v);
         $display("eta_xt_best = %.6e", model.eta_xt);
 

@@ -8,10 +8,11 @@ module read_path_model;
     localparam integer MAX_POINTS = 4096;
     localparam integer CODES = 8;
 
-    // Integrate in 0.1 ps steps from the clock edge, well under the storage node's time constant of a few ps.
-    // Before the edge only the return rings and the storage node follows G, so 1 ps steps serve there.
-    localparam real STEP = 0.1e-12;
-    localparam real SETTLE_STEP = 1.0e-12;
+    // Settle the return in 10 ps steps, then integrate the access in 0.5 ps steps from the first wordline point.
+    // The storage node is stepped by its exact exponential, since its time constant is only a few ps.
+    localparam real STEP = 0.5e-12;
+    localparam real SETTLE_STEP = 10.0e-12;
+    localparam real TRACE_STEP = 2.0e-12;
 
     // Corner and return, in SI units
     real vdd;
@@ -148,10 +149,10 @@ module read_path_model;
             * (time_s - wordline_time[wordline_cursor]) / (wordline_time[wordline_cursor + 1] - wordline_time[wordline_cursor]);
     endfunction
 
-    // Trapezoidal pulse whose rising edge starts at phase after each clock edge
+    // Trapezoidal pulse whose rising edge starts phase before the clock edge
     function automatic real aggressor_at(input real time_s, input real phase);
         real into;
-        into = time_s - phase;
+        into = time_s + phase;
         into = into - aggressor_period * $floor(into / aggressor_period);
         if (into < aggressor_edge) return aggressor_amps * into / aggressor_edge;
         if (into < aggressor_edge + aggressor_width) return aggressor_amps;
@@ -204,12 +205,14 @@ module read_path_model;
 
     // Integrate one access from a whole aggressor period before the clock edge until stop, or until the
     // differential reaches threshold when threshold is positive. Times are in seconds from the clock edge.
+    integer trace_file = 0;
+
     task automatic integrate(input real phase, input integer worst, input real iso, input real stop, input real threshold,
                              output real difference, output real crossed);
-        real c_xt, c_line, inductance, capacitance, resistance, time_s;
-        real bit_line, bit_line_bar, storage, ground, current_l;
-        real a0, a1, a2, b1, access, drive, determinant;
-        real slope_bl, slope_blb, slope_storage, slope_ground, step;
+        real c_xt, c_line, inductance, capacitance, resistance, time_s, fine_from, next_trace;
+        real bit_line, bit_line_bar, storage, ground, current_l, wordline;
+        real a0, a1, a2, b1, access, drive, determinant, rate, settled;
+        real slope_bl, slope_blb, slope_ground, step;
 
         if (!loaded) $fatal(1, "read_path_model: read before load");
 
@@ -220,6 +223,8 @@ module read_path_model;
 
         // Start from the precharged lines and the return at rest
         time_s = -aggressor_period;
+        fine_from = wordline_time[0] < 0.0 ? wordline_time[0] : 0.0;
+        next_trace = fine_from;
         current_l = aggressor_at(time_s, phase) / cells;
         ground = resistance * current_l;
         storage = ground;
@@ -231,8 +236,10 @@ module read_path_model;
         wordline_cursor = 0;
 
         while (time_s < stop && crossed < 0) begin
-            step = time_s < 0 ? SETTLE_STEP : STEP;
-            coefficients(wordline_at(time_s), a0, a1, a2, b1);
+            step = time_s < fine_from ? SETTLE_STEP : STEP;
+            // Take the wordline at the middle of the step, so that its edge is not late by a whole step
+            wordline = wordline_at(time_s + 0.5 * step);
+            coefficients(wordline, a0, a1, a2, b1);
 
             // Linear currents, equations (8) and (9)
             access = a0 - a1 * storage + a2 * ground;
@@ -252,15 +259,16 @@ module read_path_model;
             slope_blb = -access * (c_line + c_xt) / determinant;
             slope_bl = -access * c_xt / determinant;
 
-            // Storage node, equation (3)
-            slope_storage = (access - drive) / c_storage;
-
             // Node G, equation (4) with the series resistance and the aggressor
             slope_ground = (drive + aggressor_at(time_s, phase) / cells - current_l) / capacitance;
 
+            // Storage node, equation (3), relaxing towards its level for the present G
+            rate = (a1 + b1) / c_storage;
+            settled = (a0 + (a2 + b1) * ground) / (a1 + b1);
+            storage = settled + (storage - settled) * $exp(-rate * step);
+
             bit_line = bit_line + step * slope_bl;
             bit_line_bar = bit_line_bar + step * slope_blb;
-            storage = storage + step * slope_storage;
             ground = ground + step * slope_ground;
 
             // Update the inductor from the new ground, which keeps the ring's energy
@@ -269,7 +277,14 @@ module read_path_model;
 
             if (time_s >= 0 && ground < ground_low) ground_low = ground;
             if (time_s >= 0 && ground > ground_high) ground_high = ground;
-            if (threshold > 0 && bit_line - bit_line_bar >= threshold) crossed = time_s;
+            // Place the crossing inside the step, so that the time does not jump by whole steps
+            if (threshold > 0 && bit_line - bit_line_bar >= threshold)
+                crossed = time_s - step * (bit_line - bit_line_bar - threshold) / (step * (slope_bl - slope_blb));
+            if (trace_file != 0 && time_s >= next_trace) begin
+                $fdisplay(trace_file, "%.6e %.6e %.6e %.6e %.6e", time_s * 1e9, bit_line - bit_line_bar,
+                          ground_bounce_factor(time_s), ground, wordline);
+                next_trace = next_trace + TRACE_STEP;
+            end
         end
 
         difference = bit_line - bit_line_bar;
@@ -282,6 +297,17 @@ module read_path_model;
         real crossed;
         if (code < 0 || code >= CODES) $fatal(1, "read_path_model: code %0d", code);
         integrate(phase_ns * 1e-9, worst, iso_time[code], sae_time[code], 0.0, diff_v, crossed);
+    endtask
+
+    // Read as above, and write time (ns), differential (V), eta_gb, node G (V) and wordline (V) to a file
+    task automatic trace(input integer code, input real phase_ns, input integer worst, input string path,
+                         output real diff_v);
+        trace_file = $fopen(path, "w");
+        if (trace_file == 0) $fatal(1, "read_path_model: cannot write %s", path);
+        $fdisplay(trace_file, "# time_ns diff_v eta_gb ground_v wordline_v");
+        read(code, phase_ns, worst, diff_v);
+        $fclose(trace_file);
+        trace_file = 0;
     endtask
 
     // Time from the wordline's 50% point to a differential of threshold_v, with the sense amplifier attached

@@ -125,10 +125,10 @@ def wordline(plot, access, start, stop, step):
 
 
 def aggressor_phase(edge, start, period):
-    """Time from a clock edge to the start of the next rising edge of the aggressor, from 0 up to period."""
+    """Time from the start of the aggressor's last rising edge to a clock edge, from 0 up to period."""
     if period <= 0:
         raise measure.MeasureError(f"aggressor period {period:g} s")
-    return float((start - edge) % period)
+    return float((edge - start) % period)
 
 
 def spread(first, second):

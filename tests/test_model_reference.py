@@ -161,6 +161,6 @@ def test_error_of_the_model_on_either_side():
 
 
 def test_aggressor_phase_wraps():
-    assert reference.aggressor_phase(84.66e-9, 17.8e-9, 20.5e-9) == pytest.approx(15.14e-9)
+    assert reference.aggressor_phase(84.66e-9, 17.8e-9, 20.5e-9) == pytest.approx(5.36e-9)
     assert reference.aggressor_phase(17.8e-9, 17.8e-9, 20.5e-9) == pytest.approx(0.0)
-    assert reference.aggressor_phase(10e-9, 17.8e-9, 20.5e-9) == pytest.approx(7.8e-9)
+    assert reference.aggressor_phase(10e-9, 17.8e-9, 20.5e-9) == pytest.approx(12.7e-9)

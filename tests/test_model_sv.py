@@ -93,7 +93,7 @@ def return_voltage(phase, stop, step=1e-12):
     amps, edge, width, period = model.AGGRESSOR.values()
 
     def aggressor(time):
-        into = (time - phase) % period
+        into = (time + phase) % period
         if into < edge:
             return amps * into / edge
         if into < edge + width:

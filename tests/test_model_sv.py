@@ -156,3 +156,15 @@ def test_committed_corner_reads(program, corner):
     assert 0.05 < found["diff_v"] < 1.8
     best = probe(program, ROOT / "model/params" / f"{corner}.txt", code=6, worst=0)
     assert best["diff_v"] > found["diff_v"]
+
+
+def test_trace_ends_at_the_read(program, tmp_path):
+    params = write_params(tmp_path / "constant.txt")
+    trace = tmp_path / "trace.txt"
+    found = probe(program, params, code=3, worst=1, trace=trace, ramp=0)
+    time_ns, diff_v, eta_gb, _, wordline_v = np.loadtxt(trace, comments="#", unpack=True)
+    assert found["diff_v"] == pytest.approx(probe(program, params, code=3, worst=1, ramp=0)["diff_v"], rel=1e-9)
+    assert time_ns[-1] * 1e-9 == pytest.approx(SAE + 0.15e-9, abs=3e-12)
+    assert diff_v[-1] == pytest.approx(found["diff_v"], abs=A0 * 3e-12 / C_BL_ISOLATED)
+    assert np.all(eta_gb >= 0)
+    assert wordline_v[0] == pytest.approx(0.0) and wordline_v[-1] == pytest.approx(VDD)

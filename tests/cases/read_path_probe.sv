@@ -6,7 +6,7 @@ module read_path_probe;
 
     read_path_model model ();
 
-    string params;
+    string params, trace;
     integer code, worst, ramp;
     real phase_ns, diff_v, time_ns;
 
@@ -18,8 +18,10 @@ module read_path_probe;
         if (!$value$plusargs("ramp=%d", ramp)) ramp = 1;
         model.load(params);
 
-        // Read, then time the differential to 100 mV
-        model.read(code, phase_ns, worst, diff_v);
+        // Read or trace, then time the differential to 100 mV
+        if (!$value$plusargs("trace=%s", trace)) trace = "";
+        if (trace.len() > 0) model.trace(code, phase_ns, worst, trace, diff_v);
+        else model.read(code, phase_ns, worst, diff_v);
         $display("diff_v = %.9e", diff_v);
         $display("eta_xt = %.9e", model.eta_xt);
         $display("eta_gb = %.9e", model.eta_gb);

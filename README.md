@@ -96,74 +96,126 @@ each corner on the model, with sense offsets of 12 mV sigma, random aggressor ph
 points. Half of the forced start-ups and a quarter of the others get a second reset at a random cycle,
 which falls inside calibration in most of them. It checks the order of the calibration
 accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
-override. Until the fitted model is built, the bench runs on a stand-in
-(`benches/logic/read_path_stand_in.sv` with the parameters in `benches/logic/stand_in/`), whose parameters
-are estimates from the budgets and not fits, so the first passing codes that it prints describe the
-stand-in and not the macro. The figures below come from `signoff sim signoff/seisense.toml logic` on
-2026-12-24, which took 20 s on one thread.
+override. It runs on the read-path model (`model/read_path.sv` with the fitted parameters in
+`model/params/`, see below). The figures below come from `signoff sim signoff/seisense.toml logic` with the
+files of commit 31c3bd9 on 2026-12-24, which took 3.6 minutes on one
+thread.
 
 | Figure | Limit | Result |
 |---|---|---|
 | logic bench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | start-ups | | 5,042 |
-| resets during calibration | | 989 |
+| resets during calibration | | 846 |
 | aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
 | start-ups with sense offsets | | 4,375 |
 | longest calibration (cycles) | at most 40 | 35 |
 | calibrated code against a sweep through the override (steps) | | at most 1 |
+| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 1, 2, 1, 1, 1 |
+
+The first passing codes on the model lie two to three codes below those of the transistor read in the model
+bench (3 at tt, 4 at ss). The model overestimates the differential at the early codes, and the transistor
+sense amplifiers still fail at code 2 with 119 to 143 mV on the bit lines, which the bench's decision on the
+differential less a 12 mV sigma offset does not represent. The bench therefore checks the controller against
+the rule, but its calibrated codes do not predict the macro's. This stands in `signoff/pending`.
 
 Note that the controller now starts calibrating two cycles after the reset release, so the macro bench's
 calibration cycles will read 2 more than in the table above when it is next run.
-
-The read-path model's figures come from `signoff sim signoff/seisense.toml model --corner C`, one run a
-corner on 2026-12-24 (tt alone, then ss with ff and sf with fs). Each run reads every code on the extracted
-core with the aggressor running, fits the bitcell's schematic currents, takes the capacitances from AC runs
-of the extracted core and the bitcell, and runs the model in Icarus. The transistor differential is that of
-column 7 at the calibrated sae, and the model is compared with the read of each far word at the aggressor
-phase and with the wordline and timing of that read.
-
-| Figure | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| model against transistors, differential at the calibrated sae (%) | at most 15 | 11.5 | 5.1 | 2.0 | 7.1 | 7.5 |
-| model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 10.8 | 9.1 | 12.3 | 11.5 | 10.9 |
-| first passing code (calibrated code) on the transistors | | 4 (6) | 4 (6) | 3 (5) | 4 (6) | 4 (6) |
-| transistor differential, words 14 and 15 (mV) | | 614, 605 | 537, 562 | 498, 489 | 531, 528 | 648, 633 |
-| model differential, worst pattern, words 14 and 15 (mV) | | 571, 536 | 510, 548 | 490, 479 | 493, 492 | 608, 586 |
-| a0 at the full wordline (uA) | | 88.1 | 70.1 | 100.0 | 59.8 | 123.1 |
-| a1, a2 and b1 (uA/V) | | 133, 20.9, 956 | 140, 22.6, 934 | 119, 18.7, 919 | 97.1, 15.2, 735 | 167, 26.8, 1190 |
-| largest access misfit of any wordline level, drive misfit (%) | | 0.78, 4.4 | 1.02, 6.0 | 0.63, 2.9 | 0.73, 4.5 | 0.83, 3.6 |
-| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.17, 3.5 | 4.75, 4.3 | 4.98, 1.8 | 4.40, 3.7 | 5.59, 2.8 |
-| node G up to the calibrated sae, fit range (mV) | | -36 to 165 | -49 to 139 | -28 to 161 | -32 to 135 | -30 to 171 |
-| C_BL attached and isolated (fF) | | 27.6, 16.3 | 28.0, 16.8 | 27.7, 16.1 | 27.9, 16.0 | 27.4, 16.4 |
-| C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.33 | 2.38, 3.03, 7.24 | 2.79, 3.03, 5.84 | 2.50, 3.03, 6.45 | 2.40, 3.03, 6.10 |
-| eta_xt, worst and best pattern | | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
-| eta_gb at the calibrated sae, word 14 | | 0.019 | 0.020 | 0.014 | 0.014 | 0.021 |
-| bench time (minutes) | 5 a corner | 3.4 | 2.9 | 2.9 | 3.2 | 4.0 |
-
-The model reads low at every corner, by 9 to 69 mV. In the tt runs its differential follows the
-transistors' to within about 10 mV until iso rises. The transistors then gain more while the isolation
-devices turn off, which the model's switch from the attached to the isolated capacitances does not
-reproduce. The pattern spread is
-over its stretch limit at four corners because C_XB is large against C_BL in this array.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
 ## Read-path model
 
 `model/read_path.sv` holds the real-number model `read_path_model`, which integrates the bit-line,
-storage-node and ground equations of the analysis of bit-line coupling and ground bounce in SRAM
-(Sections 2 and 3) for one cell of a 16-cell row. Compile it with `iverilog -g2012` beside your own top, and
-load the parameters of one corner from `model/params/`. The model bench writes these files at each corner.
+storage-node and ground equations (1) to (4) of the analysis of bit-line coupling and ground bounce in SRAM
+(Sections 2 and 3) for one cell of a 16-cell row. The row's return is scaled to one cell (C = C0/N, L = N*L0,
+N*R in series with the inductance, N = 16), and the cell sees 20 mA/N of aggressor current. The access and
+drive currents are the linear currents of equations (8) and (9), with a0, a1 and a2 fitted at nine wordline
+voltages from 0.45 V to vdd and interpolated along the wordline waveform of the transistor read. The bit
+lines switch from their attached to their isolated capacitances when iso rises.
+
+Compile the model with `iverilog -g2012` beside your own top, and load the parameters of one corner from
+`model/params/`. The model bench writes these files, and they are committed as it wrote them.
 
 | Task | What it does |
 |---|---|
 | `load(path)` | reads a parameter file, and stops the simulation on a missing, unknown or garbled entry |
-| `read(code, phase_ns, worst, diff_v)` | gives the bit-line differential at the sae of `code`, with the aggressor's rising edge starting `phase_ns` after the clock edge, for the worst (1) or best (0) pattern |
-| `time_to(threshold_v, phase_ns, worst, time_ns)` | gives the time from the wordline's 50% point to a differential of `threshold_v` |
+| `read(code, phase_ns, worst, diff_v)` | gives the bit-line differential at the sae of `code` for the worst (1) or best (0) pattern, with the clock edge `phase_ns` after the start of the aggressor's rising edge |
+| `trace(code, phase_ns, worst, path, diff_v)` | reads as above, and writes time, differential, eta_gb(t), node G and the wordline to `path` |
+| `time_to(threshold_v, phase_ns, worst, time_ns)` | gives the time from the wordline's 50% point to a differential of `threshold_v`, with the sense amplifiers attached |
 
 After each read, `eta_xt`, `eta_gb`, `ground_low` and `ground_high` hold that read's degradation factors and
-the lowest and highest node G after the clock edge. A read takes about 0.5 s in Icarus.
+the lowest and highest node G after the clock edge. A read takes about 50 ms in Icarus.
+
+### The model bench
+
+The `model` command bench (`python3 -m seisense.model`) simulates, at the corner that signoff gives it:
+
+- a read of words 14 and 15 at every code on the extracted core, with the wordline drivers, column row,
+  sense amplifiers, access control, delay line, the shared return and the aggressor. It finds the
+  calibrated code by the controller's rule (first code at which both words read without error, plus two)
+  and takes column 7's differential at that code's sae.
+- one bitcell's access and drive currents, with node G and the storage node swept over the range that the
+  transistor read reaches up to the calibrated sae, at each wordline level, and with the bit line pulled
+  down by up to the read's swing to give a3.
+- AC runs of the extracted core with the sense amplifiers attached and isolated for C_BL, C_IB and C_XB,
+  and of the bitcell for its storage node.
+
+It fits a0, a1, a2 and b1 by least squares, prints them with their residuals, writes the parameter file and
+runs the model on each far word's read with that read's wordline, timing and aggressor phase.
+`diff_error_pct` is the worse of the two model errors at the calibrated sae (row model_agreement), and
+`t100_spread_pct` is the model's time to 100 mV, worst against best pattern (stretch row pattern_spread).
+
+The figures below come from `signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2` with
+the files of commit 31c3bd9 on 2026-12-24, which took 9 minutes on two cores. The parameter files in `model/params/` are
+those of this run. `doc/figures/model_vs_transistors.png` shows the differential of word 14 at tt for the
+transistors and for both patterns of the model, with eta_gb(t), and was drawn from the same run by
+`python3 scripts/plot_model.py RUN_FOLDER --png doc/figures/model_vs_transistors.png` (which needs
+matplotlib).
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| model against transistors at the calibrated sae (%) | at most 15 | 7.9 | 7.8 | 3.5 | 8.1 | 4.8 |
+| model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 11.4 | 9.2 | 12.4 | 11.7 | 11.1 |
+| first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
+| transistor differential, words 14 and 15 (mV) | | 576, 577 | 623, 671 | 571, 553 | 505, 513 | 626, 630 |
+| model differential, worst pattern, words 14 and 15 (mV) | | 531, 542 | 581, 619 | 551, 538 | 464, 484 | 601, 600 |
+| a0 at the full wordline (uA) | | 88.2 | 70.1 | 100.0 | 59.8 | 123.2 |
+| a1, a2 and b1 (uA/V) | | 133, 21.0, 959 | 139, 22.5, 930 | 119, 18.6, 917 | 97.3, 15.2, 737 | 167, 26.9, 1194 |
+| access residual, largest of any level, and drive residual (%) | | 0.72, 4.2 | 0.97, 5.9 | 0.67, 3.1 | 0.68, 4.3 | 0.82, 3.6 |
+| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.01, 3.3 | 5.13, 5.7 | 5.12, 2.3 | 4.42, 3.5 | 5.62, 2.7 |
+| node G up to the calibrated sae, fit range (mV) | | -36 to 159 | -32 to 134 | -29 to 170 | -37 to 128 | -35 to 168 |
+| C_BL attached and isolated (fF) | | 27.6, 16.3 | 28.0, 16.8 | 27.7, 16.1 | 27.9, 16.0 | 27.4, 16.4 |
+| C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.33 | 2.38, 3.03, 7.25 | 2.79, 3.03, 5.85 | 2.50, 3.03, 6.44 | 2.40, 3.03, 6.11 |
+| eta_xt, worst and best pattern | | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
+| eta_gb at the calibrated sae, word 14 | | 0.018 | 0.020 | 0.015 | 0.014 | 0.020 |
+| bench time (minutes) | 5 a corner | 2.9 | 2.7 | 2.8 | 2.9 | 3.4 |
+
+The access residual is the RMS misfit in percent of the full-wordline access current, and the drive
+residual that of b1 alone. a3 stays at 2 to 6% of the access current over the swing, which supports the
+analysis's neglect of the bit line's effect on the access device.
+
+The model reads low at the calibrated sae at every corner, by 16 to 52 mV. Its differential follows the
+transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
+which the model's switch from the attached to the isolated capacitances does not reproduce. The pattern
+spread is over its stretch limit at four corners because C_XB is large against C_BL in this array.
+
+### Planted circuit fault
+
+`tests/faults/bitcell_access_default_length.patch` leaves the access devices of the schematic bitcell at the
+symbol's default length of 0.15 um, while the drawn core keeps 0.5 um. The model bench fits its currents to
+the schematic cell and reads the extracted core, so the model's differential leaves the transistors' and
+row model_agreement fails at every corner. The figures below come from signoff's faults check, run on
+2026-12-24 with the files of commit 31c3bd9 from a copy of `signoff/seisense.toml` that held this fault
+alone (`signoff run CONFIG --only faults -j 1`). The check's run of the clean copy reruns the whole
+specification, macro bench included, so it was stopped after 19 minutes and the check's own verdict was not
+seen. The clean figures are those of the table above.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| a0 at the full wordline, clean and faulted (uA) | 88.2, 173.9 | 70.1, 116.9 | 100.0, 229.7 | 59.8, 149.1 | 123.2, 200.7 |
+| model differential, word 14, clean and faulted (mV) | 531, 975 | 581, 894 | 551, 1182 | 464, 1051 | 601, 926 |
+| model against transistors, clean and faulted (%) | 7.9, 72.4 | 7.8, 43.5 | 3.5, 108.6 | 8.1, 112.7 | 4.8, 47.9 |
 
 ## Running it
 

@@ -156,8 +156,8 @@ Wrong reads with over 100 mV at the early codes
 
 In the model bench's transistor read on the extracted core at tt (6.5 ns cycles, words 14 and 15
 alternating), the sense amplifiers gave 1 for the all-zeros word at codes 1 and 2 with 42 mV and 119 mV on
-the bit lines at sae, and 0 for the all-ones word at code 1 with 47 mV. Fifteen of the 16 columns read wrong in each of those
-reads, so this is no offset, which is 6.4 mV sigma. Reads are right from code 3 (292 mV) at tt and from
-code 4 at ss. The cause is not found yet. Calibration still settles two codes past the first pass, at 5 or
-6 over the five corners, but the read-path model, which decides on the differential alone, passes two to
-three codes earlier. The item stands in ``signoff/pending`` as model_early_codes.
+the bit lines at sae, and 0 for the all-ones word at code 1 with 47 mV. Fifteen of the 16 columns read wrong
+in each of those reads, so this is no offset, which is 6.4 mV sigma. Reads are right from code 3 (292 mV) at
+tt and from code 4 at ss. The cause is not found yet. Calibration still settles two codes past the first
+pass, at 5 or 6 over the five corners, but the read-path model, which decides on the differential alone,
+passes two to three codes earlier. The item stands in ``signoff/pending`` as model_early_codes.

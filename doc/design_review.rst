@@ -68,7 +68,7 @@ to a part that is not built yet, and stands in ``signoff/pending``.
      - medium
      - The macro bench is timed at tt first. Planted faults aim at the short benches, and the layout fault
        is caught by LVS.
-     - the macro bench time in the README; the faults are *to come*
+     - the macro bench time in the README; the circuit faults on ``sense_offset`` and ``model``
    * - The aggressor's edges need 41 cycles to walk through all phases, while the scored reads come in two
        blocks of 16, so with an unlucky start no scored read at the calibrated code sees the +130 mV peak.
      - medium

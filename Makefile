@@ -44,7 +44,11 @@ $(BUILD)/model/read_path.vvp: model/read_path.sv benches/model_read_path.sv
 
 # Unit tests, then every signoff configuration at once
 # Each run writes its own log, printed whole when both have ended, so that the two outputs do not interleave.
+# Each ngspice run of the extracted core holds about 2 GB, so the core's own configuration gets two cores
+# beside the macro's eight to stay within the machine's memory.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS_seisense ?= 8
+JOBS_seisense_core ?= 2
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +57,8 @@ test: all
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config (log in $(BUILD)/logs/$$name.log)"; \
-	    signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    jobs=$(JOBS_seisense); [ $$name = seisense_core ] && jobs=$(JOBS_seisense_core); \
+	    signoff run $$config -j $$jobs > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

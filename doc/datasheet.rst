@@ -111,7 +111,100 @@ code 7, but its read margin is not guaranteed.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+The macro's figures come from one macro bench run at each of the five corners on the extracted core (run
+M: ``signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs``, commit 1871132, 2026-12-24). The
+block figures come from their own benches on the blocks' schematics, in the runs named. Typical is tt, and
+the minimum and maximum are over the five corners, with the corner in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 12 8 10 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View
+     - Run
+   * - Supply voltage vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+     -
+     -
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+     -
+     -
+   * - Clock frequency
+     -
+     - 50
+     -
+     - MHz
+     -
+     -
+   * - Access time, clk to dout
+     - 0.964 (ff)
+     - 1.210
+     - 1.804 (ss)
+     - ns
+     - extracted
+     - M
+   * - Supply current, back-to-back reads at 50 MHz
+     - 0.163 (ss)
+     - 0.189
+     - 0.264 (ff)
+     - mA
+     - extracted
+     - M
+   * - Calibration time after reset release
+     - 27
+     - 27
+     - 29 (ss)
+     - cycles
+     - extracted
+     - M
+   * - Calibrated code
+     - 5
+     - 5
+     - 6 (ss)
+     -
+     - extracted
+     - M
+   * - First passing code
+     - 3
+     - 3
+     - 4 (ss)
+     -
+     - extracted
+     - M
+   * - Smallest bit-line differential at the calibrated sae
+     - 445.9 (sf)
+     - 508.1
+     - 584.8 (ss)
+     - mV
+     - extracted
+     - M
+   * - Lowest high bit line while its wordline is high, fraction of vdd
+     - 79 (ss)
+     - 85
+     - 89 (ff)
+     - %
+     - extracted
+     - M
+   * - sae to the wordline's fall
+     - 0.347 (ff)
+     - 0.456
+     - 0.699 (ss)
+     - ns
+     - extracted
+     - M
+BLOCK_ROWS
 
 Plots
 -----

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sample_table import figures  # noqa: E402
 
-RUN = re.compile(r"^(?P<corner>[a-z]+)_phase_(?P<phase>[-0-9.eE]+)$")
+RUN = re.compile(r"^(?P<corner>[a-z]+)(?:_code_[-0-9.]+)?_phase_(?P<phase>[-0-9.eE]+)$")
 
 
 def collect(folder):
@@ -40,7 +40,8 @@ def main(argv=None):
     try:
         for folder in arguments.folders:
             print(f"plot_phase: reading {folder}", flush=True)
-            sweeps.update(collect(folder))
+            for corner, rows in collect(folder).items():
+                sweeps[corner] = sorted(sweeps.get(corner, []) + rows)
     except ValueError as error:
         print(f"plot_phase: {error}", file=sys.stderr)
         return 1

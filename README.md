@@ -70,10 +70,26 @@ CAPACITANCES
 ### Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the ranges, on commit 1871132
-on 2026-12-24 (log of `sweeps/crossings.toml`, two threads). The write and read goes through one bitcell
+on 2026-12-24, with `sweeps/crossings.toml` and two threads. Only leakage takes the extracted core. The other
+benches simulate their blocks' schematics, and the write then read uses code 5. The write and read goes through one bitcell
 and its column_io with the controller's timing (`benches/write_read.sp`).
 
-CROSSINGS
+| Figure | Limit or target | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ff, 1.62 V, 125 C |
+|---|---|---|---|---|
+| sense-amplifier offset sigma, 30 samples (mV) | at most 12 | 5.17 | 4.90 | 5.77 |
+| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | 406.4 | 461.4 | 374.8 |
+| array standby leakage, extracted core (uA) | at most 2 | 0.016 | 0.003 | 0.060 |
+| delay step (ps) | | 85.6 to 90.4 | 39.1 to 40.4 | 59.6 to 62.0 |
+| clk to sae at code 0 and code 7 (ns) | | 0.825, 1.437 | 0.399, 0.676 | 0.604, 1.028 |
+| code-0 sae ahead of the access threshold (ps) | more than 0 | 58.3 | 38.2 | 41.2 |
+| iso ahead of sae (ps) | at least one gate | 80.5 | 31.1 | 55.4 |
+| sae to the wordline's fall (ns) | at most 0.6 | 0.560 | 0.304 | 0.411 |
+| write of 0 and of 1 through column_io (ps) | | 290, 291 | 104, 104 | 204, 204 |
+| write slack to the end of the write pulse (ps) | more than 0 | 2469 | 1026 | 1565 |
+| read differential at sae after the write (mV) | at least 60 | 408.6 | 485.5 | 364.8 |
+| errors of the write then read | 0 | 0 | 0 | 0 |
+
+No block stopped working or missed a limit at the crossings, so none needs a row of its own.
 
 ### Logic and flow
 

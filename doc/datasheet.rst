@@ -214,7 +214,9 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 .. figure:: figures/macro_read_tt.png
 
    The weakest scored read at the calibrated code at tt, on the extracted core: wordline, iso, sae and the
-   bit-line pair of the column with the smallest differential. PLOT_READ
+   bit-line pair of the column with the smallest differential. Drawn by ``scripts/plot_macro.py`` from
+   the raw file of ``signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs -j 5`` on commit 1871132,
+   2026-12-24.
 
 .. figure:: figures/code_delay.png
 
@@ -232,11 +234,14 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 .. figure:: figures/model_vs_transistors.png
 
    The bit-line differential of the read-path model against the transistors at tt, for the best and the
-   worst pattern. PLOT_MODEL
+   worst pattern. Drawn by ``scripts/plot_model.py``
+   from ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2`` with the files of commit
+   31c3bd9, 2026-12-24.
 
 .. figure:: figures/core_layout.png
 
-   The drawn core: 16 x 16 bitcells above the column_io row. PLOT_LAYOUT
+   The drawn core: 16 x 16 bitcells above the column_io row. Drawn by ``scripts/plot_layout.py`` from the GDS
+   that ``layout/seisense_core.tcl`` writes at commit 820e55b, redrawn on 2026-12-24 with the same image.
 
 What was not measured
 ---------------------

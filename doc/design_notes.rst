@@ -171,3 +171,9 @@ in each of those reads, so this is no offset, which is 6.4 mV sigma. Reads are r
 tt and from code 4 at ss. The cause is not found yet. Calibration still settles two codes past the first
 pass, at 5 or 6 over the five corners, but the read-path model, which decides on the differential alone,
 passes two to three codes earlier. The item stands in ``signoff/pending`` as model_early_codes.
+
+One cause is proposed and not tested: the StrongARM decides on the differential at its own inputs when iso
+opens them from the bit lines, 52 ps before sae at tt and 80 ps at ss, and not on the bit lines at sae; with
+the output latch's bias, that input differential may be too small at codes 1 and 2. A model that decides
+at iso was started on the model branch (commit 264c2b3) but was not run at the five corners or merged, so
+the model still decides on the bit lines at sae.

@@ -83,9 +83,10 @@ command, commit and date of each run.
      - high
      - The differential at the calibrated sense enable is measured on every scored all-ones read and held to
        60 mV at every corner, with no mismatch in the macro bench, which is the pessimistic case since an
-       offset can only move the first passing code later. Fixed-seed mismatch of the macro's sense
-       amplifiers is not possible in a bench whose rows take no samples, and is listed as open.
-     - ``macro`` bench (``bl_diff_mv``); the mismatch part is open
+       offset can only move the first passing code later. The macro bench also runs with three
+       fixed-seed mismatch samples at ss and at sf.
+     - ``macro`` bench (``bl_diff_mv``); ``make macro-mismatch`` (smallest differential 399.8 mV over
+       the samples, no sample with a later code), recorded in the README
    * - A calibration that fails at code 6 selects 7, the sweep applies the same saturation, and every row
        passes with cal_fail set.
      - high

@@ -44,10 +44,12 @@ $(BUILD)/model/read_path.vvp: model/read_path.sv benches/model_read_path.sv
 
 # Unit tests, then every signoff configuration at once
 # Each run writes its own log, printed whole when both have ended, so that the two outputs do not interleave.
-# Each ngspice run of the extracted core holds about 2 GB, so the core's own configuration gets two cores
-# beside the macro's eight to stay within the machine's memory.
+# Each ngspice run of the extracted core holds about 2 GB and streams it from memory. With eight jobs the
+# model bench ran beside the five macro corners and passed its 5-minute limit at every corner (CI runs of
+# 2026-12-25), so the macro's configuration gets five jobs: the five macro corners then never share the
+# machine with the model bench. The core's own configuration gets two.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS_seisense ?= 8
+JOBS_seisense ?= 5
 JOBS_seisense_core ?= 2
 
 test: all

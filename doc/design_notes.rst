@@ -109,6 +109,21 @@ the 16 back-to-back reads of the supply-current window at exactly 20 ns and ever
 7.0, 6.5, 7.5 and 7.0 ns, because on the host's 100 ps tick a uniform period keeps 1 ns steps a word
 and 0.5 ns over both words only at 8.3, 12.2 or 20 ns. The bench now simulates 1.1 us.
 
+Macro runs past their time-out on a shared machine
+--------------------------------------------------
+
+Each macro run with the extracted core holds about 2.1 GB and streams it at every time point, and the
+machine's eight cores share 8 MB of cache. With eight macro runs at once (``make macro-mismatch`` at
+``-j 8``) the sf runs took about 61 minutes, and the nominal ss run and ss sample 1 passed the bench's
+65-minute time-out. In the first CI run on 2026-12-25 (commit 490cf7a) the five corners ran beside the
+block benches and took 54 to 63 minutes, and fs passed 65 minutes at its last sweep read. The five-corner
+run of commit 1871132 had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran
+beside the five macro corners and passed its 5-minute limit at every corner, in its transistor read. The
+mismatch target now runs four at a time, the macro bench's time-out is 130 minutes, twice its slowest
+corner, and the macro's configuration runs five jobs with the model bench listed first, so that the model
+never shares the machine with the macro corners. The whole CI run still takes longer than
+45 minutes, which stands in ``signoff/pending``.
+
 Walk coverage read as zero
 --------------------------
 

@@ -229,7 +229,9 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 .. figure:: figures/phase_sweep.png
 
    The smallest bit-line differential at sae of words 14 and 15 against the phase of the aggressor's edges
-   after the clock edge, at the calibrated code. PLOT_PHASE
+   after the clock edge, at the calibrated code (5 at tt, 6 at ss). Drawn by ``scripts/plot_phase.py`` from
+   ``signoff sim sweeps/phase.toml phase_sweep`` runs of 30 phases at tt and 22 at ss, in 1 ns steps with
+   some 0.5 ns points, with the files of commit 6b20d7d on 2026-12-25. The 0.1 ns sweep was not run whole.
 
 .. figure:: figures/model_vs_transistors.png
 

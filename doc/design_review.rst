@@ -35,8 +35,9 @@ command, commit and date of each run.
      - medium
      - The aggressor period is 20.5 ns with a 50% duty, so both edges walk through every phase. Budgets use
        the 130 mV peak. A fixed-phase sweep at each corner is a make target.
-     - ``macro`` bench, aggressor walk over words 14 and 15 at every corner; ``make phase-sweep``, 200
-       fixed phases in 0.1 ns steps at tt and at ss
+     - ``macro`` bench, aggressor walk over words 14 and 15 at every corner; ``make phase-sweep`` (200
+       fixed phases in 0.1 ns steps at tt and at ss) ran in part, 30 phases at tt and 22 at ss with no
+       error, recorded in the README; the rest is open
    * - A sense enable at the wordline's 50% point passes code 0, and a metastable latch reaches the logic as
        X, which a ``!=`` compare does not count.
      - high
@@ -102,7 +103,7 @@ macro run at tt, with the sense amplifier, the delay line and the bitcell at the
 Each finding below was worked through on those runs before it was accepted, and a second reading of the
 changed plan added R7 to R11. No requirement was eased. The earlier findings 1, 2, 5, 6 and 8 stay
 covered by the runs named above, on the extracted core now, and finding 3's fixed-phase sweep is the
-``make phase-sweep`` target.
+``make phase-sweep`` target, which ran in part.
 
 .. list-table::
    :header-rows: 1

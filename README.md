@@ -83,7 +83,27 @@ leaves it over six times the 60 mV limit, and at sf it cut the failing bits at c
 which is still far from none. At ss the wordline falls 0.71 to 0.72 ns after sae in the samples, later
 than the 0.699 ns of the nominal run, against the design target of 0.6 ns (see `signoff/pending`).
 
-PHASE_SWEEP
+### Aggressor phase
+
+`benches/phase_sweep.sp` reads words 14 and 15 at the calibrated code (5 at tt, 6 at ss) on the extracted
+core with the aggressor locked to the clock, its rising edge a fixed phase after each rising clock edge.
+`make phase-sweep` steps that phase by 0.1 ns through the whole 20 ns period at tt and at ss, 400 runs in
+all. At about 2.7 minutes a run on this machine beside other runs, the whole sweep needs about 18
+core-hours, and it was not run whole. What ran, on 2026-12-25 with the files of commit 6b20d7d (the deck,
+the sweep configuration and its post-processing unchanged since commit b7715c7), with `signoff sim
+sweeps/phase.toml phase_sweep --corner C --at phase=LIST --at code=K -j 2` (one set at -j 1), one folder for each set of
+phases:
+
+| Corner, code | Phases run | Errors | Smallest differential (mV) | at phase (ns) | Largest (mV) |
+|---|---|---|---|---|---|
+| tt, 5 | 30: 0 to 19 ns in 1 ns steps, and 0.5 to 9.5 ns in 1 ns steps | 0 | 494.8 | 19 | 602.4 |
+| ss, 6 | 22: 0 to 19 ns in 1 ns steps, and 0.5 and 1.5 ns | 0 | 621.2 | 10 | 685.8 |
+
+No phase gave an error, and the smallest differential stays over eight times the 60 mV limit.
+`doc/figures/phase_sweep.png` was drawn from these folders by `python3 scripts/plot_phase.py FOLDERS --png
+doc/figures/phase_sweep.png`. The other 348 phases of the 0.1 ns sweep were not run, and the item stays in
+`signoff/pending`. The macro bench's walk, which steps the aggressor's edges across the reads of words 14
+and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 ### Blocks
 

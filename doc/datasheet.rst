@@ -256,8 +256,8 @@ The following were not simulated at all, and you must not assume them:
   no wire loads;
 - the hold and write static noise margins, and data retention at a lowered supply, since only the read
   margin has a row;
-- mismatch in the macro beyond three fixed samples at ss and three at sf, since the other corners ran
-  without mismatch;
+- mismatch in the macro beyond two fixed samples at ss and three at sf (a third ss sample ran past its
+  time-out), since the other corners ran without mismatch;
 - the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
   standby current of the periphery and peak current are not given;
 - drift of supply or temperature after calibration, because the calibrated code is not tracked;

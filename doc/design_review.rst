@@ -87,7 +87,7 @@ command, commit and date of each run.
        offset can only move the first passing code later. The macro bench also runs with three
        fixed-seed mismatch samples at ss and at sf.
      - ``macro`` bench (``bl_diff_mv``); ``make macro-mismatch`` (smallest differential 399.8 mV over
-       the samples, no sample with a later code), recorded in the README
+       the five samples that ran, none with a later code; ss sample 1 ran past its time-out), recorded in the README
    * - A calibration that fails at code 6 selects 7, the sweep applies the same saturation, and every row
        passes with cal_fail set.
      - high

@@ -65,20 +65,22 @@ runs hold fixed-seed mismatch of every device of the periphery and of the extrac
 sample. With all eight runs at once they share the memory bus: the sf runs took about 61 minutes, and the
 nominal ss run and ss sample 1 passed the macro bench's 65-minute time-out and gave no figures. The target
 now runs four at a time. The nominal ss figures are those of the five-corner run above (commit 1871132,
-the same circuit). SS_SAMPLE_1
+the same circuit). ss sample 1 was not run again, because the machine was taken by the CI runs, so it has no figures, and the
+item stays in `signoff/pending`.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss, no mismatch (five-corner run) | 0 | 6 | 4 | 0 | 16 | 584.8 | 1.804 | 0.699 | 1.276 |
-SS_SAMPLE_1_ROW| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 508.1 | 1.784 | 0.709 | 1.274 |
+| ss, sample 1 | no figures: past the 65-minute time-out | | | | | | | | |
+| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 508.1 | 1.784 | 0.709 | 1.274 |
 | ss, sample 3 | 0 | 6 | 4 | 0 | 16 | 525.3 | 1.780 | 0.722 | 1.276 |
 | sf, no mismatch | 0 | 5 | 3 | 0 | 30 | 445.9 | 1.486 | 0.513 | 1.385 |
 | sf, sample 1 | 0 | 5 | 3 | 0 | 21 | 429.2 | 1.505 | 0.513 | 1.381 |
 | sf, sample 2 | 0 | 5 | 3 | 0 | 20 | 399.8 | 1.480 | 0.508 | 1.382 |
 | sf, sample 3 | 0 | 5 | 3 | 0 | 22 | 422.6 | 1.471 | 0.528 | 1.385 |
 
-Mismatch moved neither the first passing code nor the calibrated code in any sample, and every sample read
-back without error. It lowered the smallest differential by up to 77 mV at ss and 46 mV at sf, which still
+Mismatch moved neither the first passing code nor the calibrated code in any sample that ran, and each
+read back without error. It lowered the smallest differential by up to 77 mV at ss and 46 mV at sf, which still
 leaves it over six times the 60 mV limit, and at sf it cut the failing bits at code 0 from 30 to 20 to 22,
 which is still far from none. At ss the wordline falls 0.71 to 0.72 ns after sae in the samples, later
 than the 0.699 ns of the nominal run, against the design target of 0.6 ns (see `signoff/pending`).

@@ -111,7 +111,34 @@ and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 SHORT_BENCHES
 
-CAPACITANCES
+### Capacitances and areas
+
+`benches/bitline_cap.sp` takes the capacitances of column 7 of the extracted core at read bias (precharge
+off, wordlines low, every bit line held at vdd, the 16 sense amplifiers attached) at 100 MHz, as the
+analysis of bit-line coupling and ground bounce in SRAM defines them: C_BL from every line driven together,
+C_IB between bl7 and blb7, C_XB between blb7 and the next column's bl. eta_xt is taken for the worst
+pattern (C_XT = C_IB + C_XB) and the best (C_XT = C_IB). `benches/bitline_cap_estimate.sp` runs the same
+measurement on the schematic array with the estimated wire loads that the first cut used. Both ran with
+`signoff sim signoff/seisense.toml bitline_cap bitline_cap_estimate --corner C -j 1` with the files of
+commit 52852f4 on 2026-12-25 (tt in one run, the other four corners in a second).
+
+| Figure, extracted core (schematic estimate) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| C_BL on bl7 (fF) | 27.59 (23.77) | 28.05 (24.24) | 27.69 (23.86) | 27.86 (24.22) | 27.41 (23.62) |
+| C_BL on blb7 (fF) | 27.93 (23.77) | 28.43 (24.24) | 27.70 (23.86) | 28.23 (24.22) | 27.79 (23.62) |
+| C_IB (fF) | 2.41 (1.37) | 2.38 (1.35) | 2.79 (1.43) | 2.50 (1.46) | 2.40 (1.36) |
+| C_XB (fF) | 3.03 (2.56) | 3.03 (2.56) | 3.03 (2.56) | 3.03 (2.56) | 3.03 (2.56) |
+| eta_xt, worst pattern | 0.394 (0.331) | 0.386 (0.322) | 0.420 (0.335) | 0.396 (0.332) | 0.396 (0.332) |
+| eta_xt, best pattern | 0.174 (0.115) | 0.170 (0.111) | 0.201 (0.120) | 0.179 (0.121) | 0.175 (0.115) |
+
+The drawn lines carry 15 to 17% more capacitance than the estimate, C_IB is 71 to 95% more and C_XB 18%
+more, so eta_xt is larger on the drawn core. The macro's figures above were all taken
+on the extracted core. blb7 carries up to 0.4 fF (1.4%) more than bl7; the cause was not looked into.
+
+The areas come from signoff's LVS check of `signoff run signoff/seisense_core.toml` in the CI run below.
+The core (16 x 16 bitcells above the column_io row) is 51.52 x 68.22 um, 3514.4 um2. The bitcell repeats
+at 3.12 x 3.845 um, 12.0 um2 a bit; its drawn cell reaches 14.96 um2, because its n-well and rails run
+past the shared edges. The column_io cell is 23.57 um2 on the bitcell's 3.12 um pitch.
 
 ### Crossings
 

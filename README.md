@@ -109,7 +109,32 @@ and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 ### Blocks
 
-SHORT_BENCHES
+The block rows come from the CI run below (`signoff run`, commit 52852f4): the sense amplifier's offset and
+the bitcell's read margin simulate their blocks' schematics, and the standby leakage the extracted core in
+its own configuration.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | OFF_tt | OFF_ss | OFF_ff | OFF_sf | OFF_fs |
+| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | SNM_sf | |
+| array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
+
+The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 3`
+with the files of commit 52852f4 on 2026-12-25. It simulates the access control, the delay line and one
+wordline with its drivers at every code, with the extracted core on the wordline. Only tt, ss and ff ran:
+the run at sf and fs was stopped before it began, so that it would not share the machine with the CI
+run's model bench, and sf and fs were not simulated in this bench. Their codes are judged in the macro
+runs above and in the crossings below.
+
+| Figure | Target | tt | ss | ff |
+|---|---|---|---|---|
+| delay step (ps) | | 56.0 to 59.9 | 77.8 to 81.3 | 48.5 to 50.4 |
+| clk to sae at code 0 and code 7 (ns) | | 0.563, 0.970 | 0.779, 1.337 | 0.462, 0.806 |
+| clk to the wordline's 50% point (ns) | | 0.571 | 0.831 | 0.461 |
+| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.6 | 105.4 | 23.4 |
+| iso ahead of sae (ps) | at least one gate | 51.7 to 55.5 | 79.5 to 82.7 | 33.4 to 37.5 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.398 to 0.403 | 0.584 to 0.591 | 0.317 to 0.321 |
+| end of the read access and of the write access (ns) | | 1.082, 2.162 | 1.491, 3.242 | 0.897, 1.749 |
 
 ### Capacitances and areas
 

@@ -241,11 +241,36 @@ cores.
 
 ### Planted faults
 
-FAULTS
+Each planted fault is a patch that signoff applies to a copy of the project (`[[fault]]` in the two
+configurations). Its first lines say that it is a deliberate test bug. signoff's faults check reruns the
+row that the fault must fail at every corner, and the fault counts as caught only when that row fails
+where it passes on the clean project. The verdicts below come from the CI run below.
+
+| Fault | The slip | Row it must fail | CI run |
+|---|---|---|---|
+| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | FV_latch |
+| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | FV_access |
+| `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | FV_clamp |
+| `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell finds 8 nets in the layout against 7, with port blb one source/drain short |
 
 ### CI
 
-CI_TIME
+`.ci/run` ran on a clean clone of commit 52852f4 with an empty HOME on 2026-12-25 from 02:22, on this
+8-core machine, with three delay-line runs and the capacitance runs above beside it from 02:28 to 02:57. It
+took CI3_TIME (the shell's `time`, real) and ended CI3_VERDICT. That is over the 45 minutes that the
+project aims at, and the gap stands in `signoff/pending` as ci_time.
+
+Two earlier CI runs of that day did not end green, and they set the configuration that this run used:
+
+| Run | Commit | What happened |
+|---|---|---|
+| first | 490cf7a | the five macro corners ran beside the block benches and took 54 to 63 minutes, and fs passed the bench's 65-minute time-out at its last sweep read; the model bench, beside them, passed its 5-minute limit at every corner in its transistor read. Stopped after 66 minutes in the faults check. |
+| second | 6b20d7d | the macro bench's time-out set to 130 minutes, twice its slowest corner; the model bench again passed its 5-minute limit beside the macro corners and two phase-sweep runs, so the run was stopped after 70 minutes |
+| third | 52852f4 | the macro's configuration at five jobs, so that the macro corners fill the machine alone and the model bench runs after them |
+
+The macro bench takes most of the time: each corner simulates 1.5 us of the macro with the extracted core,
+and the five corners at once took 30 to 37 minutes in the run of commit 1871132 and about an hour in these
+runs, because each holds about 2.1 GB that every time point streams.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 

@@ -220,11 +220,15 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
 .. figure:: figures/code_delay.png
 
-   The delay from clk to sae of each code at each corner, beside the wordline's 50% point. PLOT_DELAY
+   The delay from clk to sae of each code at each corner, beside the wordline's 50% point. Drawn by
+   ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the
+   files of commit 52852f4, 2026-12-25; sf and fs were not simulated in this bench.
 
 .. figure:: figures/code_failures.png
 
-   The failing bits of words 14 and 15 at each code during calibration's reference sweep. PLOT_FAILURES
+   The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
+   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit 52852f4,
+   2026-12-25, at the five corners.
 
 .. figure:: figures/phase_sweep.png
 

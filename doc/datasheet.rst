@@ -228,7 +228,8 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
    extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit 52852f4,
-   2026-12-25, at the five corners.
+   2026-12-25, at tt, ss, ff and sf; its fs run was still going when the plot was drawn, so fs is not
+   shown.
 
 .. figure:: figures/phase_sweep.png
 

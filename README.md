@@ -109,9 +109,10 @@ and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 ### Blocks
 
-The block rows come from the CI run below (`signoff run`, commit 52852f4): the sense amplifier's offset and
-the bitcell's read margin simulate their blocks' schematics, and the standby leakage the extracted core in
-its own configuration.
+The offset and the read margin come from `signoff sim signoff/seisense.toml sense_offset bitcell_snm -j 3`
+with the files of commit 52852f4 on 2026-12-25, on the blocks' schematics with 30 fixed-seed mismatch
+samples. The standby leakage comes from the CI run's `signoff run signoff/seisense_core.toml` below, on the
+extracted core.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -244,21 +245,28 @@ cores.
 Each planted fault is a patch that signoff applies to a copy of the project (`[[fault]]` in the two
 configurations). Its first lines say that it is a deliberate test bug. signoff's faults check reruns the
 row that the fault must fail at every corner, and the fault counts as caught only when that row fails
-where it passes on the clean project. The verdicts below come from the CI run below.
+where it passes on the clean project. The verdicts below are those of the CI run below, which reached the
+faults check of the core's configuration but not that of the macro's before this session ended.
 
 | Fault | The slip | Row it must fail | CI run |
 |---|---|---|---|
-| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | FV_latch |
-| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | FV_access |
-| `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | FV_clamp |
+| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | not seen |
+| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | not seen in CI; in a faults run of commit 31c3bd9 the row failed at every corner (see Planted circuit fault below) |
+| `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | not seen |
 | `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell finds 8 nets in the layout against 7, with port blb one source/drain short |
 
 ### CI
 
-`.ci/run` ran on a clean clone of commit 52852f4 with an empty HOME on 2026-12-25 from 02:22, on this
-8-core machine, with three delay-line runs and the capacitance runs above beside it from 02:28 to 02:57. It
-took CI3_TIME (the shell's `time`, real) and ended CI3_VERDICT. That is over the 45 minutes that the
-project aims at, and the gap stands in `signoff/pending` as ci_time.
+`.ci/run` was started on a clean clone of commit 52852f4 with an empty HOME on 2026-12-25 at 02:22, on this
+8-core machine, with three delay-line runs and the capacitance runs above beside it from 02:28 to 02:57 and
+the offset and SNM runs from 03:20. Its run of `signoff/seisense_core.toml` ended SIGNOFF PASS within the
+first minutes: DRC with no violation in KLayout and Magic, LVS matching the bitcell, the column_io cell and
+the core (1,680 devices and 68 ports), the standby leakage 0.075 uA at ff, and the layout fault caught. In
+its run of `signoff/seisense.toml` the five macro corners took 53 minutes (sf) to over 64 minutes (fs),
+and tt, ss, ff and sf gave the figures of the macro table above to the printed digits. That run was still
+going, with fs and the block benches, when this session ended before 03:56, so its verdict, its whole time
+and the verdicts of the three faults of the macro's configuration were not seen. The whole CI run takes
+over an hour here, against the 45 minutes asked for, and the gap stands in `signoff/pending` as ci_time.
 
 Two earlier CI runs of that day did not end green, and they set the configuration that this run used:
 

@@ -204,7 +204,91 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - ns
      - extracted
      - M
-BLOCK_ROWS
+   * - Array standby leakage at ff, 125 C
+     -
+     -
+     - 0.075
+     - uA
+     - extracted
+     - C
+   * - Delay step of the sense enable (tt, ss and ff)
+     - 48.5
+     - 56.0 to 59.9
+     - 81.3
+     - ps
+     - schematic
+     - D
+   * - clk to sae at code 0 (tt, ss and ff)
+     - 0.462 (ff)
+     - 0.563
+     - 0.779 (ss)
+     - ns
+     - schematic
+     - D
+   * - clk to sae at code 7 (tt, ss and ff)
+     - 0.806 (ff)
+     - 0.970
+     - 1.337 (ss)
+     - ns
+     - schematic
+     - D
+   * - Bit-line capacitance C_BL, bl7
+     - 27.41 (fs)
+     - 27.59
+     - 28.05 (ss)
+     - fF
+     - extracted
+     - K
+   * - Capacitance between the lines of a pair, C_IB
+     - 2.38 (ss)
+     - 2.41
+     - 2.79 (ff)
+     - fF
+     - extracted
+     - K
+   * - Capacitance to the next column, C_XB
+     - 3.03 (tt)
+     - 3.03
+     - 3.03 (tt)
+     - fF
+     - extracted
+     - K
+   * - eta_xt, worst pattern
+     - 0.386 (ss)
+     - 0.394
+     - 0.420 (ff)
+     -
+     - extracted
+     - K
+   * - eta_xt, best pattern
+     - 0.170 (ss)
+     - 0.174
+     - 0.201 (ff)
+     -
+     - extracted
+     - K
+   * - Core area, 16 x 16 bitcells and the column_io row
+     -
+     - 3514.4
+     -
+     - um2
+     - layout
+     - C
+   * - Bitcell area on its 3.12 x 3.845 um pitch
+     -
+     - 12.0
+     -
+     - um2
+     - layout
+     -
+
+Run C is the CI run of commit 52852f4 on 2026-12-25 (``signoff run signoff/seisense_core.toml``): the
+leakage and the area of the extracted core. Run S is ``signoff sim signoff/seisense.toml sense_offset
+bitcell_snm`` with the files of commit 52852f4, 2026-12-25: the sense amplifier and the bitcell on their
+schematics with 30 fixed-seed mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay``
+with the same files, at tt, ss and ff only (sf and fs were not simulated in this bench). Run K is
+``signoff sim signoff/seisense.toml bitline_cap`` at the five corners with the same files: column 7 of the
+extracted core at read bias with the sense amplifiers attached. The README gives each of these runs whole.
 
 Plots
 -----

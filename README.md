@@ -121,8 +121,8 @@ extracted core.
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 
 The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 3`
-with the files of commit 52852f4 on 2026-12-25. It simulates the access control, the delay line and one
-wordline with its drivers at every code, with the extracted core on the wordline. Only tt, ss and ff ran:
+with the files of commit 52852f4 on 2026-12-25. It simulates the access control, the delay line, the row decoder
+with its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each code. Only tt, ss and ff ran:
 the run at sf and fs was stopped before it began, so that it would not share the machine with the CI
 run's model bench, and sf and fs were not simulated in this bench. Their codes are judged in the macro
 runs above and in the crossings below.

@@ -216,21 +216,21 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - 56.0 to 59.9
      - 81.3
      - ps
-     - schematic
+     - extracted
      - D
    * - clk to sae at code 0 (tt, ss and ff)
      - 0.462 (ff)
      - 0.563
      - 0.779 (ss)
      - ns
-     - schematic
+     - extracted
      - D
    * - clk to sae at code 7 (tt, ss and ff)
      - 0.806 (ff)
      - 0.970
      - 1.337 (ss)
      - ns
-     - schematic
+     - extracted
      - D
    * - Bit-line capacitance C_BL, bl7
      - 27.41 (fs)

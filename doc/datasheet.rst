@@ -204,6 +204,20 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - ns
      - extracted
      - M
+   * - Sense-amplifier input offset, sigma of 30 fixed-seed samples
+     - 4.63 (ss)
+     - 4.98
+     - 6.49 (ff)
+     - mV
+     - schematic
+     - S
+   * - Bitcell read static noise margin at sf, mean minus 3 sigma of 30 samples
+     - 345.1
+     -
+     -
+     - mV
+     - schematic
+     - S
    * - Array standby leakage at ff, 125 C
      -
      -

@@ -116,8 +116,8 @@ extracted core.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | OFF_tt | OFF_ss | OFF_ff | OFF_sf | OFF_fs |
-| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | SNM_sf | |
+| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | 4.98 | 4.63 | 6.49 | 5.40 | 4.86 |
+| bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | 345.1 | |
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 
 The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 3`

@@ -263,9 +263,12 @@ the offset and SNM runs from 03:20. Its run of `signoff/seisense_core.toml` ende
 first minutes: DRC with no violation in KLayout and Magic, LVS matching the bitcell, the column_io cell and
 the core (1,680 devices and 68 ports), the standby leakage 0.075 uA at ff, and the layout fault caught. In
 its run of `signoff/seisense.toml` the five macro corners took 53 minutes (sf) to over 64 minutes (fs),
-and tt, ss, ff and sf gave the figures of the macro table above to the printed digits. That run was still
-going, with fs and the block benches, when this session ended before 03:56, so its verdict, its whole time
-and the verdicts of the three faults of the macro's configuration were not seen. The whole CI run takes
+and every corner gave the figures of the macro table above to the printed digits. The model bench then ran
+its five corners at once from 03:32, beside the offset and SNM runs above: tt and ss ended within 5
+minutes with the figures of the model table, and ff and sf passed the bench's 5-minute limit, so this run
+too ends with its model rows unmeasured at those corners and is not green. It was still going, in its
+logic bench, when this session ended before 03:56, so its verdict, its whole time and the verdicts of the
+three faults of the macro's configuration were not seen. The whole CI run takes
 over an hour here, against the 45 minutes asked for, and the gap stands in `signoff/pending` as ci_time.
 
 Two earlier CI runs of that day did not end green, and they set the configuration that this run used:

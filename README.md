@@ -267,7 +267,8 @@ and every corner gave the figures of the macro table above to the printed digits
 its five corners at once from 03:32, beside the offset and SNM runs above: tt and ss ended within 5
 minutes with the figures of the model table, and ff and sf passed the bench's 5-minute limit, so this run
 too ends with its model rows unmeasured at those corners and is not green. It was still going, in its
-logic bench, when this session ended before 03:56, so its verdict, its whole time and the verdicts of the
+logic bench, when this session ended before 03:56 (the model row now stands in `signoff/pending` under its
+signoff key, with the reason), so its verdict, its whole time and the verdicts of the
 three faults of the macro's configuration were not seen. The whole CI run takes
 over an hour here, against the 45 minutes asked for, and the gap stands in `signoff/pending` as ci_time.
 

@@ -120,9 +120,9 @@ block benches and took 54 to 63 minutes, and fs passed 65 minutes at its last sw
 run of commit 1871132 had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran
 beside the five macro corners and passed its 5-minute limit at every corner, in its transistor read. The
 mismatch target now runs four at a time, the macro bench's time-out is 130 minutes, twice its slowest
-corner, and the macro's configuration runs five jobs with the model bench listed first, so that the model
-never shares the machine with the macro corners. In the CI run of commit 52852f4 signoff still ran the macro
-corners first, and the model after them, five corners at once: tt and ss ended within 5 minutes and ff
+corner, and the macro's configuration runs five jobs, so that the model never shares the machine with the macro
+corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows,
+and the model after them, five corners at once: tt and ss ended within 5 minutes and ff
 and sf passed the limit, with three offset runs beside them. The model bench's time is not mended and
 stands in ``signoff/pending``. The whole CI run still takes longer than
 45 minutes, which stands in ``signoff/pending``.

@@ -60,9 +60,9 @@ protects.
 ### Macro with mismatch
 
 `signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out build/macro_mismatch` (the
-`make macro-mismatch` target, then with eight at a time), commit 7eefe50, 2026-12-24, 22:57 to 00:02. The
-runs hold fixed-seed mismatch of every device of the periphery and of the extracted core, one draw a
-sample. With all eight runs at once they share the memory bus: the sf runs took about 61 minutes, and the
+`make macro-mismatch` target, then with eight at a time), commit 7eefe50, 2026-12-24, 22:57 to 00:02. Each
+sample is one fixed-seed mismatch draw as signoff makes it; which devices of the extracted core it
+reaches was not checked. With all eight runs at once they share the memory bus: the sf runs took about 61 minutes, and the
 nominal ss run and ss sample 1 passed the macro bench's 65-minute time-out and gave no figures. The target
 now runs four at a time. The nominal ss figures are those of the five-corner run above (commit 1871132,
 the same circuit). ss sample 1 was not run again, because the machine was taken by the CI runs, so it has no figures, and the

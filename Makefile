@@ -44,12 +44,12 @@ $(BUILD)/model/read_path.vvp: model/read_path.sv benches/model_read_path.sv
 
 # Unit tests, then every signoff configuration at once
 # Each run writes its own log, printed whole when both have ended, so that the two outputs do not interleave.
-# Each ngspice run of the extracted core holds about 2 GB and streams it from memory. With eight jobs the
-# model bench ran beside the five macro corners and passed its 5-minute limit at every corner (CI runs of
-# 2026-12-25), so the macro's configuration gets five jobs: the five macro corners then never share the
-# machine with the model bench. The core's own configuration gets two.
+# Each ngspice run of the extracted core holds about 2 GB and streams it from memory. signoff runs the benches
+# in the order of the rows, so the five macro corners start first. The macro's configuration gets six jobs:
+# the five macro corners, and one slot in which the block benches, the model, the logic and the flow run one
+# after another beside them. The core's own configuration gets two.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS_seisense ?= 5
+JOBS_seisense ?= 6
 JOBS_seisense_core ?= 2
 
 test: all

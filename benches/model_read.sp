@@ -2,8 +2,9 @@ seisense model bench, far words read at every code on the extracted core
 
 * The model bench puts the corner's models and cells ahead of this body. It also sets the aggressor's shape
 * and the start of its first rising edge, and repeats them in the model.
-.param aggressor_amps=20m aggressor_edge=1n aggressor_width=9.25n aggressor_period=20.5n start=17.8n
-.param period=6.5n
+.param aggressor_amps=20m aggressor_edge=1n aggressor_width=9.25n aggressor_period=20.5n start=4.25n
+* A read needs a 3 ns high half and a 2 ns low half at every corner (the macro bench's read cycle)
+.param high=3n low=2n period={high+low}
 
 * supplies
 vmacro vdd 0 {vdd}
@@ -17,15 +18,15 @@ iaggressor 0 g pulse(0 {aggressor_amps} {start} {aggressor_edge} {aggressor_edge
 
 * Clock the reads fast, because the access times itself
 * Cycle k reads word 14 + k%2 at code k/2, and every input changes on a falling edge.
-vclock clock_source 0 pulse(0 {vdd} {period - 50p} 100p 100p {period/2 - 100p} {period})
+vclock clock_source 0 pulse(0 {vdd} {period - 50p} 100p 100p {high - 100p} {period})
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
 * address and code sequence
-vaddr0 addr0_source 0 pulse(0 {vdd} {1.5*period - 50p} 100p 100p {period - 100p} {2*period})
-vcode0 code0_source 0 pulse(0 {vdd} {2.5*period - 50p} 100p 100p {2*period - 100p} {4*period})
-vcode1 code1_source 0 pulse(0 {vdd} {4.5*period - 50p} 100p 100p {4*period - 100p} {8*period})
-vcode2 code2_source 0 pulse(0 {vdd} {8.5*period - 50p} 100p 100p {16*period} {32*period})
+vaddr0 addr0_source 0 pulse(0 {vdd} {period + high - 50p} 100p 100p {period - 100p} {2*period})
+vcode0 code0_source 0 pulse(0 {vdd} {2*period + high - 50p} 100p 100p {2*period - 100p} {4*period})
+vcode1 code1_source 0 pulse(0 {vdd} {4*period + high - 50p} 100p 100p {4*period - 100p} {8*period})
+vcode2 code2_source 0 pulse(0 {vdd} {8*period + high - 50p} 100p 100p {16*period} {32*period})
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
@@ -110,7 +111,7 @@ save v(clk) v(xdut.iso) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.xcore.x14_7_qb) v(xdut.xcore.x15_7_q)
 option klu
 * Run past the 17th clock edge, which takes the last read's data, and cap the step so that the 919 MHz ring of the return keeps 20 points a period
-tran 50p 111n 0 50p
+tran 50p 85.5n 0 50p
 write model_read.raw
 .endc
 

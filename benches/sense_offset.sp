@@ -20,12 +20,14 @@ xenable_buffer enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 
 * Model the bit lines
-* Ramp the differential from -dmax to +dmax over 200 ns, then step it twice for two full-swing decisions.
+* Ramp the differential from -dmax to +dmax over 100 ns, then step it twice for two full-swing decisions.
+* With 50 decisions on the ramp each reads 1.6 mV more than the last, which adds 0.46 mV rms to a sigma of
+* about 5 mV.
 * The 5 kohm and 17 fF let the charge of the isolated inputs show on bl and blb when they reconnect.
-vbl bl_source 0 pwl(0 {vcm-dmax/2} 10n {vcm-dmax/2} 210n {vcm+dmax/2} 220.2n {vcm+dmax/2}
-+ 220.3n {vcm-dmax/2} 224.2n {vcm-dmax/2} 224.3n {vcm+dmax/2})
-vblb blb_source 0 pwl(0 {vcm+dmax/2} 10n {vcm+dmax/2} 210n {vcm-dmax/2} 220.2n {vcm-dmax/2}
-+ 220.3n {vcm+dmax/2} 224.2n {vcm+dmax/2} 224.3n {vcm-dmax/2})
+vbl bl_source 0 pwl(0 {vcm-dmax/2} 10n {vcm-dmax/2} 110n {vcm+dmax/2} 120.2n {vcm+dmax/2}
++ 120.3n {vcm-dmax/2} 124.2n {vcm-dmax/2} 124.3n {vcm+dmax/2})
+vblb blb_source 0 pwl(0 {vcm+dmax/2} 10n {vcm+dmax/2} 110n {vcm-dmax/2} 120.2n {vcm-dmax/2}
++ 120.3n {vcm+dmax/2} 124.2n {vcm+dmax/2} 124.3n {vcm-dmax/2})
 rbl bl_source bl {rbit}
 rblb blb_source blb {rbit}
 cbl bl 0 {cbit}
@@ -45,8 +47,10 @@ cwire dout 0 5f
 
 .control
 save v(bl_source) v(blb_source) v(bl) v(blb) v(iso) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
-echo "running the 228 ns ramp"
-tran 5p 228n
+echo "running the 128 ns ramp"
+* A bare tran 5p would cap the step at 5 ps through the quiet half-cycles, at 2.4 times the run time for the
+* same offsets (30 samples at tt agreed within 0.001 mV), so the cap is 25 ps.
+tran 5p 128n 0 25p
 
 * Find the first rising dout edge of the ramp
 echo "finding the offset"
@@ -78,15 +82,15 @@ echo "timing the decisions at +-dmax"
 let t_fall_sae = 0
 let t_fall_out = 0
 let t_fall_latch = 0
-meas tran t_fall_sae when v(sae)=$&half rise=1 td=220.5n
-meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=220.5n
-meas tran t_fall_out when v(dout)=$&half fall=1 td=220.5n
+meas tran t_fall_sae when v(sae)=$&half rise=1 td=120.5n
+meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=120.5n
+meas tran t_fall_out when v(dout)=$&half fall=1 td=120.5n
 let t_rise_sae = 0
 let t_rise_out = 0
 let t_rise_latch = 0
-meas tran t_rise_sae when v(sae)=$&half rise=1 td=224.5n
-meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=224.5n
-meas tran t_rise_out when v(dout)=$&half rise=1 td=224.5n
+meas tran t_rise_sae when v(sae)=$&half rise=1 td=124.5n
+meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=124.5n
+meas tran t_rise_out when v(dout)=$&half rise=1 td=124.5n
 if t_fall_out > t_fall_sae and t_fall_sae > 0 and t_rise_out > t_rise_sae and t_rise_sae > 0
   let fall_ps = (t_fall_out - t_fall_sae) * 1e12
   let rise_ps = (t_rise_out - t_rise_sae) * 1e12

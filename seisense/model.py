@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,7 @@ CAPACITANCE = 10e-12
 RESISTANCE = 1.73
 AGGRESSOR = {"aggressor_amps": 20e-3, "aggressor_edge": 1e-9, "aggressor_width": 9.25e-9, "aggressor_period": 20.5e-9}
 # Start the aggressor so that the code-4 read of word 14 meets a rising edge 0.3 ns after its clock edge
-AGGRESSOR_START = 17.8e-9
+AGGRESSOR_START = 4.25e-9
 
 # Current sweeps: wordline levels, grid and the margin around the ranges that the read reached
 WORDLINE_LOW = 0.45
@@ -201,8 +202,12 @@ def bench(folder, environment):
     corner = environment["SIGNOFF_CORNER"]
     vdd = float(environment["SIGNOFF_VDD"])
 
-    # Read every code on the transistors
-    plot = transistor_read(folder, environment)
+    # Read every code on the transistors, with the AC runs of the capacitances beside it, since they need
+    # nothing from the read and would otherwise add about half a minute after it
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        pending_caps = beside.submit(capacitances, folder, environment, vdd)
+        plot = transistor_read(folder, environment)
+        caps = pending_caps.result()
     accesses = reference.sweep(plot, vdd)
     for code in range(reference.CODES):
         reads = reference.at_code(accesses, code)
@@ -244,7 +249,6 @@ def bench(folder, environment):
     figure("bitline_fit_residual_pct", 100 * residual)
 
     # Capacitances of the extracted core and the bitcell
-    caps = capacitances(folder, environment, vdd)
     for key in ("c_bl", "c_ib", "c_xb"):
         figure(f"{key}_ff", 1e15 * caps["attached"][key])
     figure("c_bl_isolated_ff", 1e15 * caps["isolated"]["c_bl"])

@@ -11,11 +11,16 @@ module macro_cosim (
 
     localparam int WALK_READS = 42;
     localparam int SWEEP_CODES = 8;
-    localparam int IDD_READS = 4;
+    localparam int IDD_READS = 2;
 
     // Clock halves in ticks of 100 ps
+    // Outside the 50 MHz window the high half follows the access that the controller launched: the
+    // wordline fell at most 2.0 ns after the rising edge on a read and 3.9 ns after it on a write, both
+    // at ss, in the CI run of commit 52852f4. The low half holds the precharge, done within 2 ns at ss.
     localparam int CLOCK_START = 30;
-    localparam int FAST_HIGH = 45;
+    localparam int BY_ACCESS = 0;
+    localparam int READ_HIGH = 30;
+    localparam int WRITE_HIGH = 45;
     localparam int FAST_LOW = 20;
     localparam int RATED_HIGH = 100;
     localparam int RATED_LOW = 100;
@@ -93,11 +98,16 @@ module macro_cosim (
         int low;
 
         clock      = 1'b0;
-        clock_high = FAST_HIGH;
+        clock_high = BY_ACCESS;
         clock_low  = FAST_LOW;
         #(CLOCK_START);
         forever begin
-            high       = clock_high;
+            if (clock_high != BY_ACCESS)
+                high = clock_high;
+            else if (mem_ce && mem_we)
+                high = WRITE_HIGH;
+            else
+                high = READ_HIGH;
             low        = clock_low;
             clock_rise = $realtime;
             clock      = 1'b1;
@@ -112,18 +122,18 @@ module macro_cosim (
         clock_low  = low;
     endtask
 
-    // Walk periods in ticks. A block of six reads moves each word's aggressor phase on by 1 ns, and
-    // the three reads of a word in a block lie 7 ns of phase apart, so seven blocks take each word
-    // through a whole aggressor period in 1 ns steps with the other word's reads between them.
+    // Walk periods in ticks: the time from each walk read to the next. Read r reads word 14 + r%2. In
+    // 0.5 ns units the 42 reads land on all 41 phases of the 20.5 ns aggressor period, word 14 on every
+    // other phase and word 15 on the phases between, so each word steps by 1 ns and the two by 0.5 ns.
+    // The list is the output of scripts/walk_schedule.py, a search over periods of 5.0 to 7.0 ns for the
+    // shortest such walk (226 ns).
+    int walk_units [0:WALK_READS-2];
+    initial walk_units = '{11, 11, 11, 10, 11, 11, 11, 12, 11, 11, 11, 10, 11, 11,
+                           12, 11, 11, 11, 10, 11, 11, 11, 10, 11, 11, 11, 10, 11,
+                           11, 11, 10, 11, 11, 14, 11, 11, 11, 14, 11, 11, 10};
+
     function automatic int walk_period(input int read);
-        case (read % 6)
-            0: return 75;
-            1: return 65;
-            2: return 70;
-            3: return 65;
-            4: return 75;
-            default: return 70;
-        endcase
+        return read < WALK_READS - 1 ? 5 * walk_units[read] : READ_HIGH + FAST_LOW;
     endfunction
 
     always_ff @(negedge clk) begin
@@ -281,9 +291,9 @@ module macro_cosim (
                  cal_cycles);
         first_pass = cal_fail ? 8 : cal_code - 2;
 
-        // Read back the calibration pattern, the last four words back to back at 50 MHz
-        // The supply current is averaged over those four alone, because every cycle at 20 ns costs
-        // three fast ones and the reads repeat the same two words' charge.
+        // Read back the calibration pattern, the last two words back to back at 50 MHz
+        // The supply current is averaged over those two alone, one word of ones and one of zeros,
+        // because every cycle at 20 ns costs four fast ones and further reads repeat the same charge.
         for (int word = 0; word < 16 - IDD_READS; word++)
             access(1'b0, word, pattern(word), "readback", 1'b0, 1'b0, 3'd0);
         clock_period(RATED_HIGH, RATED_LOW);
@@ -291,7 +301,7 @@ module macro_cosim (
             access(1'b0, word, pattern(word), "readback", 1'b1, 1'b0, 3'd0);
 
         // Write and read a checkerboard
-        clock_period(FAST_HIGH, FAST_LOW);
+        clock_period(BY_ACCESS, FAST_LOW);
         for (int word = 0; word < 16; word++)
             access(1'b1, word, checkerboard(word), "", 1'b0, 1'b0, 3'd0);
         for (int word = 0; word < 16; word++)
@@ -301,12 +311,12 @@ module macro_cosim (
         access(1'b1, 4'd14, 16'hffff, "", 1'b0, 1'b0, 3'd0);
         access(1'b1, 4'd15, 16'h0000, "", 1'b0, 1'b0, 3'd0);
         for (int read = 0; read < WALK_READS; read++) begin
-            clock_period(FAST_HIGH, walk_period(read) - FAST_HIGH);
+            clock_period(READ_HIGH, walk_period(read) - READ_HIGH);
             access(1'b0, 4'd14 + read % 2, pattern(14 + read % 2), "walk", 1'b0, 1'b0, 3'd0);
         end
 
         // Sweep every code on the far words
-        clock_period(FAST_HIGH, FAST_LOW);
+        clock_period(BY_ACCESS, FAST_LOW);
         for (int code = 0; code < SWEEP_CODES; code++) begin
             access(1'b0, 4'd14, 16'hffff, "", 1'b0, 1'b1, code);
             access(1'b0, 4'd15, 16'h0000, "", 1'b0, 1'b1, code);

@@ -205,12 +205,12 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - M
    * - Sense-amplifier input offset, sigma of 30 fixed-seed samples
-     - 4.63 (ss)
-     - 4.98
-     - 6.49 (ff)
+     - 4.37 (ss)
+     - 5.11
+     - 6.30 (ff)
      - mV
      - schematic
-     - S
+     - O
    * - Bitcell read static noise margin at sf, mean minus 3 sigma of 30 samples
      - 345.1
      -
@@ -297,9 +297,11 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
 
 Run C is the CI run of commit 52852f4 on 2026-12-25 (``signoff run signoff/seisense_core.toml``): the
-leakage and the area of the extracted core. Run S is ``signoff sim signoff/seisense.toml sense_offset
-bitcell_snm`` with the files of commit 52852f4, 2026-12-25: the sense amplifier and the bitcell on their
-schematics with 30 fixed-seed mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay``
+leakage and the area of the extracted core. Run O is ``signoff sim signoff/seisense.toml sense_offset``
+at the five corners with the files of commit 0e8dfca, 2026-12-25, and run S is ``signoff sim
+signoff/seisense.toml sense_offset bitcell_snm`` with the files of commit 52852f4, 2026-12-25, whose bitcell
+bench has not changed since: the sense amplifier and the bitcell on their schematics with 30 fixed-seed
+mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay``
 with the same files, at tt, ss and ff only (sf and fs were not simulated in this bench). Run K is
 ``signoff sim signoff/seisense.toml bitline_cap`` at the five corners with the same files: column 7 of the
 extracted core at read bias with the sense amplifiers attached. The README gives each of these runs whole.

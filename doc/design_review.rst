@@ -180,9 +180,10 @@ covered by the runs named above, on the extracted core now, and finding 3's fixe
      - Nothing in the plan shortened the macro bench, the extracted core adds cost to every point, and the
        two configurations ran one after the other.
      - medium
-     - The host clocks every access outside the supply-current window at 6.5 ns and the walk at a 7 ns
-       mean, the current is averaged over four reads at 50 MHz, and ``make test`` runs both configurations
-       at once.
+     - Outside the supply-current window the host gives a read a 3 ns high half and a write 4.5 ns, each
+       with a 2 ns low half, the walk follows the shortest schedule that keeps its phase steps (225 ns,
+       ``scripts/walk_schedule.py``), the current is averaged over two reads at 50 MHz, and ``make test``
+       runs both configurations at once, with the block benches beside the macro corners.
      - the whole ``.ci/run`` timed in the README
    * - R11
      - Mirrored columns would run bl0 blb0, blb1 bl1 and swap the best and worst patterns.

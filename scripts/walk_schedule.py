@@ -2,8 +2,8 @@
 is this script's output.
 
 The walk reads word 14 and word 15 alternately, 42 reads. In units of 0.5 ns the aggressor's period is
-41 units, so the reads must land on all 41 phases, and each word on every other phase, which steps each
-word by 1 ns and the two words together by 0.5 ns. Each period between reads is 10 to 14 units (5.0 to
+41 units. Word 14 lands on the even phases 0 to 40 and word 15 on the odd phases and on 40 or 0, so
+each word steps by 1 ns and the two words together by 0.5 ns. Each period between reads is 10 to 14 units (5.0 to
 7.0 ns), because a read needs its 3 ns high half and the 2 ns precharge. A depth-first search tries the
 shortest periods first and keeps the shortest whole walk.
 
@@ -32,20 +32,19 @@ def search():
             return
         read = depth + 1
         target, seen = (word14, seen14) if read % 2 == 0 else (word15, seen15)
+        # The odd phases leave word 15 a 1.5 ns step across phase 0, so its last read goes into that step,
+        # onto a phase that word 14 also reads
+        if read == READS - 1:
+            target = {PERIOD_UNITS - 1, 0}
         for units in range(SHORTEST, LONGEST + 1):
             landing = (phase + units) % PERIOD_UNITS
-            if landing not in target:
-                continue
-            # The last read of word 15 has no phase left of its own, so it may repeat one
-            repeat = landing in seen
-            if repeat and read != READS - 1:
+            if landing not in target or landing in seen:
                 continue
             seen.add(landing)
             periods.append(units)
             step(periods, landing, seen14, seen15, total + units)
             periods.pop()
-            if not repeat:
-                seen.discard(landing)
+            seen.discard(landing)
 
     sys.setrecursionlimit(10 * READS)
     step([], 0, {0}, set(), 0)

@@ -122,15 +122,15 @@ module macro_cosim (
         clock_low  = low;
     endtask
 
-    // Walk periods in ticks: the time from each walk read to the next. Read r reads word 14 + r%2. In
-    // 0.5 ns units the 42 reads land on all 41 phases of the 20.5 ns aggressor period, word 14 on every
-    // other phase and word 15 on the phases between, so each word steps by 1 ns and the two by 0.5 ns.
-    // The list is the output of scripts/walk_schedule.py, a search over periods of 5.0 to 7.0 ns for the
-    // shortest such walk (226 ns).
+    // Walk periods in units of 0.5 ns: the time from each walk read to the next. Read r reads word 14 + r%2.
+    // The 42 reads land on all 41 phases of the 20.5 ns aggressor period, word 14 on the even phases and
+    // word 15 on the odd ones and phase 40, so each word steps by 1 ns and the two together by 0.5 ns. The
+    // list is the output of scripts/walk_schedule.py, a search over periods of 5.0 to 7.0 ns for the
+    // shortest such walk (225 ns).
     int walk_units [0:WALK_READS-2];
-    initial walk_units = '{11, 11, 11, 10, 11, 11, 11, 12, 11, 11, 11, 10, 11, 11,
-                           12, 11, 11, 11, 10, 11, 11, 11, 10, 11, 11, 11, 10, 11,
-                           11, 11, 10, 11, 11, 14, 11, 11, 11, 14, 11, 11, 10};
+    initial walk_units = '{11, 11, 11, 10, 11, 11, 11, 12, 11, 11, 11, 12, 11, 11,
+                           10, 11, 11, 11, 10, 11, 11, 11, 10, 11, 11, 11, 10, 11,
+                           11, 11, 10, 11, 11, 14, 11, 11, 11, 12, 11, 11, 10};
 
     function automatic int walk_period(input int read);
         return read < WALK_READS - 1 ? 5 * walk_units[read] : READ_HIGH + FAST_LOW;

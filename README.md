@@ -109,14 +109,16 @@ and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 ### Blocks
 
-The offset and the read margin come from `signoff sim signoff/seisense.toml sense_offset bitcell_snm -j 3`
-with the files of commit 52852f4 on 2026-12-25, on the blocks' schematics with 30 fixed-seed mismatch
-samples. The standby leakage comes from the CI run's `signoff run signoff/seisense_core.toml` below, on the
-extracted core.
+The offset comes from `signoff sim signoff/seisense.toml sense_offset --corner tt,ss,ff,sf,fs -j 2` with
+the files of commit 0e8dfca on 2026-12-25 (its 100 ns ramp reads 1.6 mV a decision), and the read margin
+from `signoff sim signoff/seisense.toml sense_offset bitcell_snm -j 3` with the files of commit 52852f4 on
+2026-12-25 (the bitcell bench has not changed since), both on the blocks' schematics with 30 fixed-seed
+mismatch samples. The standby leakage comes from the CI run's `signoff run signoff/seisense_core.toml`
+below, on the extracted core.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | 4.98 | 4.63 | 6.49 | 5.40 | 4.86 |
+| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | 5.11 | 4.37 | 6.30 | 5.28 | 4.79 |
 | bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | 345.1 | |
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 

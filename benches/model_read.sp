@@ -1,10 +1,15 @@
 seisense model bench, far words read at every code on the extracted core
 
 * The model bench puts the corner's models and cells ahead of this body. It also sets the aggressor's shape
-* and the start of its first rising edge, and repeats them in the model.
-.param aggressor_amps=20m aggressor_edge=1n aggressor_width=9.25n aggressor_period=20.5n start=4.25n
-* A read needs a 3 ns high half and a 2 ns low half at every corner (the macro bench's read cycle)
-.param high=3n low=2n period={high+low}
+* and the start of its first rising edge, and repeats them in the model. It reads the codes in four runs, two
+* codes a run: code bits bit1 and bit2 are fixed in a run and bit0 steps from 0 to 1. Each run starts with a
+* read of word 15 at its first code that is not scored, because the first access after the operating point
+* fired sae 40 to 50 ps late at fs, and each run starts the aggressor so that every scored read meets it at
+* the phase it would meet in one run of all eight codes.
+.param aggressor_amps=20m aggressor_edge=1n aggressor_width=9.25n aggressor_period=20.5n start=1.25n bit1=0 bit2=0
+* A read needs a 3 ns high half and a 2 ns low half at every corner (the macro bench's read cycle). The first
+* rising edge comes after one low half, since the operating point starts with the bit lines precharged.
+.param high=3n low=2n period={high+low} first={low - 50p}
 
 * supplies
 vmacro vdd 0 {vdd}
@@ -17,16 +22,19 @@ cdecouple g 0 10p
 iaggressor 0 g pulse(0 {aggressor_amps} {start} {aggressor_edge} {aggressor_edge} {aggressor_width} {aggressor_period})
 
 * Clock the reads fast, because the access times itself
-* Cycle k reads word 14 + k%2 at code k/2, and every input changes on a falling edge.
-vclock clock_source 0 pulse(0 {vdd} {period - 50p} 100p 100p {high - 100p} {period})
+* After the first read, cycle k reads word 14 + k%2 at code 4*bit2 + 2*bit1 + k/2, and every input changes on
+* a falling edge.
+vclock clock_source 0 pulse(0 {vdd} {first} 100p 100p {high - 100p} {period})
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
 * address and code sequence
-vaddr0 addr0_source 0 pulse(0 {vdd} {period + high - 50p} 100p 100p {period - 100p} {2*period})
-vcode0 code0_source 0 pulse(0 {vdd} {2*period + high - 50p} 100p 100p {2*period - 100p} {4*period})
-vcode1 code1_source 0 pulse(0 {vdd} {4*period + high - 50p} 100p 100p {4*period - 100p} {8*period})
-vcode2 code2_source 0 pulse(0 {vdd} {8*period + high - 50p} 100p 100p {16*period} {32*period})
+vaddr0 addr0_source 0 pulse({vdd} 0 {first + high} 100p 100p {period - 100p} {2*period})
+vcode0 code0_source 0 pulse(0 {vdd} {first + 2*period + high} 100p 100p {2*period - 100p} {4*period})
+* Code bit 1 starts high in every run and takes its value 1 ns before the first edge: at fs the operating
+* point with every code bit low took about 80 s, three times that with bit 1 high.
+vcode1 code1_source 0 pwl(0 {vdd} {first - 1n} {vdd} {first - 0.9n} {bit1*vdd})
+vcode2 code2_source 0 {bit2*vdd}
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
@@ -110,8 +118,9 @@ save v(clk) v(xdut.iso) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xcore.x14_7_qb) v(xdut.xcore.x15_7_q)
 option klu
-* Run past the 17th clock edge, which takes the last read's data, and cap the step so that the 919 MHz ring of the return keeps 20 points a period
-tran 50p 85.5n 0 50p
+* Run past the sixth clock edge, which takes the last read's data, and cap the step so that the 919 MHz ring of the return keeps 20 points a period
+* (a 200 ps cap took as long at fs and moved the differential at sae by 8%)
+tran 50p 27.5n 0 50p
 write model_read.raw
 .endc
 

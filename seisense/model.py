@@ -26,7 +26,17 @@ CAPACITANCE = 10e-12
 RESISTANCE = 1.73
 AGGRESSOR = {"aggressor_amps": 20e-3, "aggressor_edge": 1e-9, "aggressor_width": 9.25e-9, "aggressor_period": 20.5e-9}
 # Start the aggressor so that the code-4 read of word 14 meets a rising edge 0.3 ns after its clock edge
-AGGRESSOR_START = 4.25e-9
+AGGRESSOR_START = 1.25e-9
+
+# The transistor read clocks each read at 5 ns, and reads the codes in four runs of two codes
+READ_HIGH = 3e-9
+READ_LOW = 2e-9
+READ_RUNS = 4
+CYCLES_PER_RUN = 2 * reference.CODES // READ_RUNS
+# Each run starts with one read that is not scored
+LEAD_READS = 1
+# At most this many simulations at once: the runs of the read, and the capacitances' AC runs one after the other
+AT_ONCE = 4
 
 # Current sweeps: wordline levels, grid and the margin around the ranges that the read reached
 WORDLINE_LOW = 0.45
@@ -100,16 +110,28 @@ def printed(text, name, where):
     return value
 
 
-def transistor_read(folder, environment):
-    """The sweep of every code on the extracted core, and the code that the controller's rule picks."""
+def run_start(run):
+    """The start of the aggressor's first rising edge in a run of the transistor read. It moves by the cycles
+    that the run leaves out and the reads that it adds, so that each scored read meets it at the phase of a
+    single run of all the codes."""
+    shift = (LEAD_READS - run * CYCLES_PER_RUN) * (READ_HIGH + READ_LOW)
+    return (AGGRESSOR_START + shift) % AGGRESSOR["aggressor_period"]
+
+
+def transistor_read(folder, environment, run):
+    """One run of the sweep on the extracted core, in a folder of its own: codes 2*run and 2*run + 1."""
     cells = Path(environment["PDK_ROOT"], STANDARD_CELLS)
     includes = [cells] + [ROOT / path for path in LEVELS_ABOVE]
-    params = [*AGGRESSOR.items(), ("start", AGGRESSOR_START)]
-    deck = compose(folder, "read", ROOT / "benches/model_read.sp", environment["SIGNOFF_HEADER"],
+    params = [*AGGRESSOR.items(), ("start", run_start(run)), ("high", READ_HIGH), ("low", READ_LOW),
+              ("bit1", run % 2), ("bit2", run // 2)]
+    place = folder / f"read{run}"
+    place.mkdir(exist_ok=True)
+    deck = compose(place, "read", ROOT / "benches/model_read.sp", environment["SIGNOFF_HEADER"],
                    environment["SIGNOFF_NETLIST"], includes, params)
-    say(f"transistor read of words 14 and 15 at every code ({deck.name})")
+    codes = range(run * CYCLES_PER_RUN // 2, (run + 1) * CYCLES_PER_RUN // 2)
+    say(f"transistor read of words 14 and 15 at codes {codes[0]} to {codes[-1]} ({place.name}/{deck.name})")
     simulate(deck)
-    return raw.read(folder / "model_read.raw")
+    return raw.read(place / "model_read.raw")
 
 
 def current_sweeps(folder, environment, vdd, ground_low, ground_high, storage_high, swing):
@@ -202,13 +224,19 @@ def bench(folder, environment):
     corner = environment["SIGNOFF_CORNER"]
     vdd = float(environment["SIGNOFF_VDD"])
 
-    # Read every code on the transistors, with the AC runs of the capacitances beside it, since they need
-    # nothing from the read and would otherwise add about half a minute after it
-    with ThreadPoolExecutor(max_workers=1) as beside:
+    # Read every code on the transistors in runs at once, with the AC runs of the capacitances beside them,
+    # since they need nothing from the reads. One run of all the codes took 4.3 minutes at fs, where the
+    # latches that decide on a few millivolts at the low codes take the most steps.
+    with ThreadPoolExecutor(max_workers=AT_ONCE) as beside:
         pending_caps = beside.submit(capacitances, folder, environment, vdd)
-        plot = transistor_read(folder, environment)
+        pending_reads = [beside.submit(transistor_read, folder, environment, run) for run in range(READ_RUNS)]
+        plots = [pending.result() for pending in pending_reads]
         caps = pending_caps.result()
-    accesses = reference.sweep(plot, vdd)
+    accesses, plot_of = [], {}
+    for run, plot in enumerate(plots):
+        found = reference.sweep(plot, vdd, first=run * CYCLES_PER_RUN, cycles=CYCLES_PER_RUN, lead=LEAD_READS)
+        accesses += found
+        plot_of.update((access.cycle, plot) for access in found)
     for code in range(reference.CODES):
         reads = reference.at_code(accesses, code)
         say(f"code {code}: " + ", ".join(f"word {read.word} {read.errors} errors, sae {1e12 * (read.sae - read.edge):.0f} ps, "
@@ -221,7 +249,11 @@ def bench(folder, environment):
 
     # Take the ranges up to the calibrated sae in every read
     delay = max(read.sae - read.edge for read in reads)
-    ground_low, ground_high, storage_high = reference.ranges(plot, accesses, delay)
+    found = [reference.ranges(plot, [access for access in accesses if plot_of[access.cycle] is plot], delay)
+             for plot in plots]
+    ground_low = min(low for low, _, _ in found)
+    ground_high = max(high for _, high, _ in found)
+    storage_high = max(above for _, _, above in found)
     swing = max(vdd - read.falling_line for read in reads)
     figure("fit_g_low_mv", 1e3 * ground_low, "lowest node G up to the calibrated sae")
     figure("fit_g_high_mv", 1e3 * ground_high, "highest node G up to the calibrated sae")
@@ -262,7 +294,7 @@ def bench(folder, environment):
         timing[each] = (float(np.mean([read.iso - read.edge for read in pair])),
                         float(np.mean([read.sae - read.edge for read in pair])))
     stop = max(read.sae - read.edge for read in accesses) + WORDLINE_AFTER_SAE
-    shape = reference.wordline(plot, reads[0], WORDLINE_START, stop, WORDLINE_STEP)
+    shape = reference.wordline(plot_of[reads[0].cycle], reads[0], WORDLINE_START, stop, WORDLINE_STEP)
     (folder / PARAMS_NAME).write_text(parameter_lines(corner, vdd, levels, caps, storage, timing, shape))
     say(f"parameters written to {folder / PARAMS_NAME}")
 
@@ -271,13 +303,13 @@ def bench(folder, environment):
     for read in reads:
         own = dict(timing)
         own[code] = (read.iso - read.edge, read.sae - read.edge)
-        shape = reference.wordline(plot, read, WORDLINE_START, stop, WORDLINE_STEP)
+        shape = reference.wordline(plot_of[read.cycle], read, WORDLINE_START, stop, WORDLINE_STEP)
         path = folder / f"reference_word{read.word}.txt"
         path.write_text(parameter_lines(corner, vdd, levels, caps, storage, own, shape))
-        phase = reference.aggressor_phase(read.edge, AGGRESSOR_START, AGGRESSOR["aggressor_period"])
+        phase = reference.aggressor_phase(read.edge, run_start(read.cycle // CYCLES_PER_RUN), AGGRESSOR["aggressor_period"])
         say(f"model of the read of {read.place()}, clock edge {1e9 * phase:.2f} ns after the aggressor's rising edge")
         found = run_model(folder, path, code, phase, trace=folder / f"model_word{read.word}")
-        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot, read, WORDLINE_START, stop)
+        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot_of[read.cycle], read, WORDLINE_START, stop)
         errors.append(reference.error_pct(found["diff_worst_v"], read.difference))
         figure(f"t_diff_word{read.word}_mv", 1e3 * read.difference, "transistors, column 7 at sae")
         figure(f"m_diff_word{read.word}_mv", 1e3 * found["diff_worst_v"], "model, worst pattern at sae")

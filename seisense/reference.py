@@ -42,19 +42,21 @@ def schedule(cycle):
     return cycle // 2, word, 1 if word == WORDS[0] else 0
 
 
-def sweep(plot, vdd, column=COLUMN):
-    """Every access of the sweep, with its timing, read errors and the column's differential at sae."""
+def sweep(plot, vdd, column=COLUMN, first=0, cycles=2 * CODES, lead=0):
+    """The accesses of a plot that holds, after lead accesses that are not scored, cycles reads of the sweep from
+    cycle first, with their timing, read errors and the column's differential at sae."""
     time = plot.scale
-    edges = measure.crossings(time, plot["v(clk)"], 0.5 * vdd, "rise")
-    if len(edges) != 2 * CODES + 1:
-        raise measure.MeasureError(f"{len(edges)} rising clock edges, {2 * CODES + 1} expected")
+    edges = measure.crossings(time, plot["v(clk)"], 0.5 * vdd, "rise")[lead:]
+    if len(edges) != cycles + 1:
+        raise measure.MeasureError(f"{len(edges) + lead} rising clock edges, {cycles + 1 + lead} expected")
     iso_edges = measure.crossings(time, plot["v(xdut.iso)"], 0.5 * vdd, "rise")
     sae_edges = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
 
     found = []
-    for cycle in range(2 * CODES):
+    for index in range(cycles):
+        cycle = first + index
         code, word, bit = schedule(cycle)
-        edge, next_edge = edges[cycle], edges[cycle + 1]
+        edge, next_edge = edges[index], edges[index + 1]
         wordline = measure.crossings(time, plot[f"v(xdut.wl{word})"], 0.5 * vdd, "rise")
         half = measure.first_after(wordline, edge, next_edge)
         sae = measure.first_after(sae_edges, edge, next_edge)

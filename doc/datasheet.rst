@@ -225,22 +225,22 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - uA
      - extracted
      - C
-   * - Delay step of the sense enable (tt, ss and ff)
-     - 48.5
+   * - Delay step of the sense enable
+     - 43.8 (fs)
      - 56.0 to 59.9
-     - 81.3
+     - 81.3 (ss)
      - ps
      - extracted
      - D
-   * - clk to sae at code 0 (tt, ss and ff)
-     - 0.462 (ff)
+   * - clk to sae at code 0
+     - 0.458 (fs)
      - 0.563
      - 0.779 (ss)
      - ns
      - extracted
      - D
-   * - clk to sae at code 7 (tt, ss and ff)
-     - 0.806 (ff)
+   * - clk to sae at code 7
+     - 0.781 (fs)
      - 0.970
      - 1.337 (ss)
      - ns
@@ -297,14 +297,15 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
 
 Run C is the CI run of commit 52852f4 on 2026-12-25 (``signoff run signoff/seisense_core.toml``): the
-leakage and the area of the extracted core. Run O is ``signoff sim signoff/seisense.toml sense_offset``
-at the five corners with the files of commit 0e8dfca, 2026-12-25, and run S is ``signoff sim
+leakage and the area of the extracted core. Run O is ``signoff sim signoff/seisense.toml sense_offset`` at
+the five corners with the files of commit 0e8dfca, 2026-12-25, and run S is ``signoff sim
 signoff/seisense.toml sense_offset bitcell_snm`` with the files of commit 52852f4, 2026-12-25, whose bitcell
 bench has not changed since: the sense amplifier and the bitcell on their schematics with 30 fixed-seed
-mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay``
-with the same files, at tt, ss and ff only (sf and fs were not simulated in this bench). Run K is
-``signoff sim signoff/seisense.toml bitline_cap`` at the five corners with the same files: column 7 of the
-extracted core at read bias with the sense amplifiers attached. The README gives each of these runs whole.
+mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the files
+of commit 52852f4, 2026-12-25, and at sf and fs with the files of commit 0e8dfca, 2026-12-25 (the bench
+and the circuits had not changed). Run K is ``signoff sim signoff/seisense.toml bitline_cap`` at the five
+corners with the files of commit 52852f4: column 7 of the extracted core at read bias with the sense
+amplifiers attached. The README gives each of these runs whole.
 
 Plots
 -----
@@ -343,7 +344,7 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    The bit-line differential of the read-path model against the transistors at tt, for the best and the
    worst pattern. Drawn by ``scripts/plot_model.py``
    from ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2`` with the files of commit
-   31c3bd9, 2026-12-24.
+   f1b258f, 2026-12-25.
 
 .. figure:: figures/core_layout.png
 

@@ -127,6 +127,32 @@ and sf passed the limit, with three offset runs beside them. The model bench's t
 stands in ``signoff/pending``. The whole CI run still takes longer than
 45 minutes, which stands in ``signoff/pending``.
 
+CI past its two-hour limit
+--------------------------
+
+The CI run of commit 2315ca7 did not end within the 7,200 s that CI allows. Its macro corners took about an
+hour (52 to 64 minutes in the CI run of commit 52852f4), the block benches and the model waited for them, and
+signoff's faults check then reran each fault's row at every corner on one job: 150 runs of the sense_offset
+bench at about 18 s each, and five model runs one after another. Four things were changed:
+
+- The sense_offset bench gave ``tran 5p 228n``, which caps the step at 5 ps through the quiet half-cycles.
+  A 25 ps cap gave the same offsets within 0.001 mV over 30 samples at tt in 2.4 times less time, and a
+  100 ns ramp in place of 200 ns reads 1.6 mV a decision in place of 0.8 mV (0.46 mV rms beside a sigma of
+  about 5 mV). A run now takes about 4.5 s beside the macro corners.
+- The macro bench's host gave every access a 4.5 ns high half, which only the writes need (in the CI run
+  of commit 52852f4 the wordline fell 3.9 ns after the edge on a write at ss and 2.0 ns after it on a
+  read). A read now gets 3 ns, the walk
+  follows the shortest schedule of 5.0 to 7.0 ns periods that keeps each far word's 1 ns steps
+  (``scripts/walk_schedule.py``, 225 ns in place of 294 ns), and the supply current is averaged over two
+  reads at 50 MHz in place of four. The bench simulates about 820 ns at tt in place of about 1 us, but
+  the short cycles are denser in edges, so a corner takes 11% fewer points (28,158 at tt). The five corners
+  at once, beside two delay-line runs, took 39 to 51 minutes (fs) with the files of commit 0e8dfca.
+- The model bench's transistor read clocks at 5 ns in place of 6.5 ns (85.5 ns in place of 111 ns), and
+  its two AC runs go beside the read, which they do not need.
+- The macro's configuration runs six jobs, so that the block benches, the model, the logic and the flow
+  run one after another beside the five macro corners, and the faults check starts when the macro
+  corners end.
+
 Walk coverage read as zero
 --------------------------
 

@@ -122,22 +122,22 @@ below, on the extracted core.
 | bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | 345.1 | |
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 
-The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 3`
-with the files of commit 52852f4 on 2026-12-25. It simulates the access control, the delay line, the row decoder
-with its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each code. Only tt, ss and ff ran:
-the run at sf and fs was stopped before it began, so that it would not share the machine with the CI
-run's model bench, and sf and fs were not simulated in this bench. Their codes are judged in the macro
-runs above and in the crossings below.
+The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff -j 3`
+with the files of commit 52852f4 on 2026-12-25, and from `signoff sim signoff/seisense.toml sae_delay
+--corner sf,fs -j 2` with the files of commit 0e8dfca on 2026-12-25 (the bench and the circuits had not
+changed), beside the macro run of that commit. It simulates the access control, the delay line, the row
+decoder with its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each
+code.
 
-| Figure | Target | tt | ss | ff |
-|---|---|---|---|---|
-| delay step (ps) | | 56.0 to 59.9 | 77.8 to 81.3 | 48.5 to 50.4 |
-| clk to sae at code 0 and code 7 (ns) | | 0.563, 0.970 | 0.779, 1.337 | 0.462, 0.806 |
-| clk to the wordline's 50% point (ns) | | 0.571 | 0.831 | 0.461 |
-| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.6 | 105.4 | 23.4 |
-| iso ahead of sae (ps) | at least one gate | 51.7 to 55.5 | 79.5 to 82.7 | 33.4 to 37.5 |
-| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.398 to 0.403 | 0.584 to 0.591 | 0.317 to 0.321 |
-| end of the read access and of the write access (ns) | | 1.082, 2.162 | 1.491, 3.242 | 0.897, 1.749 |
+| Figure | Target | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| delay step (ps) | | 56.0 to 59.9 | 77.8 to 81.3 | 48.5 to 50.4 | 71.4 to 75.3 | 43.8 to 48.7 |
+| clk to sae at code 0 and code 7 (ns) | | 0.563, 0.970 | 0.779, 1.337 | 0.462, 0.806 | 0.690, 1.203 | 0.458, 0.781 |
+| clk to the wordline's 50% point (ns) | | 0.571 | 0.831 | 0.461 | 0.692 | 0.469 |
+| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.6 | 105.4 | 23.4 | 51.9 | 36.3 |
+| iso ahead of sae (ps) | at least one gate | 51.7 to 55.5 | 79.5 to 82.7 | 33.4 to 37.5 | 65.9 to 70.4 | 37.8 to 42.4 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.398 to 0.403 | 0.584 to 0.591 | 0.317 to 0.321 | 0.463 to 0.468 | 0.338 to 0.343 |
+| end of the read access and of the write access (ns) | | 1.082, 2.162 | 1.491, 3.242 | 0.897, 1.749 | 1.335, 2.681 | 0.875, 1.742 |
 
 ### Capacitances and areas
 
@@ -205,24 +205,24 @@ which falls inside calibration in most of them. It checks the order of the calib
 accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
 override. It runs on the read-path model (`model/read_path.sv` with the fitted parameters in
 `model/params/`, see below). The figures below come from `signoff sim signoff/seisense.toml logic` with the
-files of commit 31c3bd9 on 2026-12-24, which took 3.6 minutes on one
-thread.
+files of commit f1b258f and the parameter files of the model run below, on 2026-12-25, which took 5.3
+minutes on one thread.
 
 | Figure | Limit | Result |
 |---|---|---|
 | logic bench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | start-ups | | 5,042 |
-| resets during calibration | | 846 |
+| resets during calibration | | 876 |
 | aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
 | start-ups with sense offsets | | 4,375 |
 | longest calibration (cycles) | at most 40 | 35 |
 | calibrated code against a sweep through the override (steps) | | at most 1 |
-| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 1, 2, 1, 1, 1 |
+| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 2, 2, 1, 1, 1 |
 
-The first passing codes on the model lie two to three codes below those of the transistor read in the model
-bench (3 at tt, 4 at ss). The model overestimates the differential at the early codes, and the transistor
-sense amplifiers still fail at code 2 with 119 to 143 mV on the bit lines, which the bench's decision on the
+The first passing codes on the model lie one to three codes below those of the transistor read in the model
+bench (3 at tt, ff and sf, 4 at ss and fs). The model overestimates the differential at the early codes, and the transistor
+sense amplifiers still fail at code 2 with 142 to 159 mV on the bit lines at tt, which the bench's decision on the
 differential less a 12 mV sigma offset does not represent. The bench therefore checks the controller against
 the rule, but its calibrated codes do not predict the macro's. This stands in `signoff/pending`.
 
@@ -331,36 +331,39 @@ runs the model on each far word's read with that read's wordline, timing and agg
 `t100_spread_pct` is the model's time to 100 mV, worst against best pattern (stretch row pattern_spread).
 
 The figures below come from `signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2` with
-the files of commit 31c3bd9 on 2026-12-24, which took 9 minutes on two cores. The parameter files in `model/params/` are
-those of this run. `doc/figures/model_vs_transistors.png` shows the differential of word 14 at tt for the
-transistors and for both patterns of the model, with eta_gb(t), and was drawn from the same run by
-`python3 scripts/plot_model.py RUN_FOLDER --png doc/figures/model_vs_transistors.png` (which needs
+the files of commit f1b258f on 2026-12-25, which took 6.9 minutes. The transistor read clocks each read at
+5 ns and runs in four simulations at once, two codes each, each after one read that is not scored (the
+first access after the operating point fired sae 40 to 50 ps late at fs), with the aggressor started so that
+every scored read meets it at the phase of one run of all eight codes. The parameter files in
+`model/params/` are those of this run. `doc/figures/model_vs_transistors.png` shows the differential of word
+14 at tt for the transistors and for both patterns of the model, with eta_gb(t), and was drawn from the same
+run by `python3 scripts/plot_model.py RUN_FOLDER --png doc/figures/model_vs_transistors.png` (which needs
 matplotlib).
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model against transistors at the calibrated sae (%) | at most 15 | 7.9 | 7.8 | 3.5 | 8.1 | 4.8 |
-| model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 11.4 | 9.2 | 12.4 | 11.7 | 11.1 |
-| first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
-| transistor differential, words 14 and 15 (mV) | | 576, 577 | 623, 671 | 571, 553 | 505, 513 | 626, 630 |
-| model differential, worst pattern, words 14 and 15 (mV) | | 531, 542 | 581, 619 | 551, 538 | 464, 484 | 601, 600 |
-| a0 at the full wordline (uA) | | 88.2 | 70.1 | 100.0 | 59.8 | 123.2 |
-| a1, a2 and b1 (uA/V) | | 133, 21.0, 959 | 139, 22.5, 930 | 119, 18.6, 917 | 97.3, 15.2, 737 | 167, 26.9, 1194 |
-| access residual, largest of any level, and drive residual (%) | | 0.72, 4.2 | 0.97, 5.9 | 0.67, 3.1 | 0.68, 4.3 | 0.82, 3.6 |
-| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.01, 3.3 | 5.13, 5.7 | 5.12, 2.3 | 4.42, 3.5 | 5.62, 2.7 |
-| node G up to the calibrated sae, fit range (mV) | | -36 to 159 | -32 to 134 | -29 to 170 | -37 to 128 | -35 to 168 |
+| model against transistors at the calibrated sae (%) | at most 15 | 3.3 | 6.9 | 1.0 | 3.3 | 12.1 |
+| model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 11.3 | 9.4 | 12.3 | 12.0 | 11.3 |
+| first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 4 (6) |
+| transistor differential, words 14 and 15 (mV) | | 539, 570 | 605, 499 | 528, 523 | 483, 506 | 721, 779 |
+| model differential, worst pattern, words 14 and 15 (mV) | | 524, 552 | 598, 534 | 534, 522 | 481, 489 | 664, 684 |
+| a0 at the full wordline (uA) | | 88.3 | 70.3 | 100.1 | 59.9 | 123.3 |
+| a1, a2 and b1 (uA/V) | | 134, 21.1, 974 | 141, 22.7, 953 | 119, 18.7, 929 | 97.7, 15.2, 742 | 168, 26.9, 1207 |
+| access residual, largest of any level, and drive residual (%) | | 1.03, 5.1 | 1.57, 7.6 | 1.19, 4.4 | 1.04, 5.6 | 1.49, 5.2 |
+| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.30, 3.4 | 5.06, 5.0 | 5.06, 1.8 | 4.46, 3.6 | 6.23, 3.7 |
+| node G up to the calibrated sae, fit range (mV) | | -106 to 153 | -116 to 141 | -131 to 209 | -85 to 146 | -140 to 201 |
 | C_BL attached and isolated (fF) | | 27.6, 16.3 | 28.0, 16.8 | 27.7, 16.1 | 27.9, 16.0 | 27.4, 16.4 |
-| C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.33 | 2.38, 3.03, 7.25 | 2.79, 3.03, 5.85 | 2.50, 3.03, 6.44 | 2.40, 3.03, 6.11 |
+| C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.38 | 2.38, 3.03, 7.32 | 2.79, 3.03, 5.84 | 2.50, 3.03, 6.51 | 2.40, 3.03, 6.10 |
 | eta_xt, worst and best pattern | | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
-| eta_gb at the calibrated sae, word 14 | | 0.018 | 0.020 | 0.015 | 0.014 | 0.020 |
-| bench time (minutes) | 5 a corner | 2.9 | 2.7 | 2.8 | 2.9 | 3.4 |
+| eta_gb at the calibrated sae, word 14 | | 0.017 | 0.018 | 0.015 | 0.014 | 0.021 |
+| bench time (minutes) | 5 a corner | 2.0 | 2.5 | 2.5 | 2.3 | 2.3 |
 
 The access residual is the RMS misfit in percent of the full-wordline access current, and the drive
 residual that of b1 alone. a3 stays at 2 to 6% of the access current over the swing, which supports the
 analysis's neglect of the bit line's effect on the access device.
 
-The model reads low at the calibrated sae at every corner, by 16 to 52 mV. Its differential follows the
-transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
+The model reads within 35 mV of the transistors at the calibrated sae at tt, ss, ff and sf, and 57 to 94 mV
+low at fs. Its differential follows the transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
 which the model's switch from the attached to the isolated capacitances does not reproduce. The pattern
 spread is over its stretch limit at four corners because C_XB is large against C_BL in this array.
 
@@ -373,7 +376,8 @@ row model_agreement fails at every corner. The figures below come from signoff's
 2026-12-24 with the files of commit 31c3bd9 from a copy of `signoff/seisense.toml` that held this fault
 alone (`signoff run CONFIG --only faults -j 1`). The check's run of the clean copy reruns the whole
 specification, macro bench included, so it was stopped after 19 minutes and the check's own verdict was not
-seen. The clean figures are those of the table above.
+seen. The clean figures are those of the model run of the same commit, before the model bench's read
+was split into four runs at 5 ns cycles.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

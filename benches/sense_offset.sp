@@ -1,7 +1,7 @@
 sense amplifier offset and decision time
 
 .param vcm={vdd-0.05}
-.param dmax=0.04
+.param dmax=0.04 dwide=0.12
 .param rbit=5k
 .param cbit=17f
 .csparam half={vdd/2}
@@ -22,12 +22,13 @@ xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 * Model the bit lines
 * Ramp the differential from -dmax to +dmax over 100 ns, then step it twice for two full-swing decisions.
 * With 50 decisions on the ramp each reads 1.6 mV more than the last, which adds 0.46 mV rms to a sigma of
-* about 5 mV.
+* about 5 mV. Outside it the ramp runs on to +-dwide in 16 mV steps, so that a latch with more than 40 mV of
+* offset still gives a figure (one sample of the planted latch fault read over 40 mV at ff).
 * The 5 kohm and 17 fF let the charge of the isolated inputs show on bl and blb when they reconnect.
-vbl bl_source 0 pwl(0 {vcm-dmax/2} 10n {vcm-dmax/2} 110n {vcm+dmax/2} 120.2n {vcm+dmax/2}
-+ 120.3n {vcm-dmax/2} 124.2n {vcm-dmax/2} 124.3n {vcm+dmax/2})
-vblb blb_source 0 pwl(0 {vcm+dmax/2} 10n {vcm+dmax/2} 110n {vcm-dmax/2} 120.2n {vcm-dmax/2}
-+ 120.3n {vcm+dmax/2} 124.2n {vcm+dmax/2} 124.3n {vcm-dmax/2})
+vbl bl_source 0 pwl(0 {vcm-dwide/2} 10n {vcm-dwide/2} 20n {vcm-dmax/2} 120n {vcm+dmax/2} 130n {vcm+dwide/2}
++ 140.2n {vcm+dwide/2} 140.3n {vcm-dwide/2} 144.2n {vcm-dwide/2} 144.3n {vcm+dwide/2})
+vblb blb_source 0 pwl(0 {vcm+dwide/2} 10n {vcm+dwide/2} 20n {vcm+dmax/2} 120n {vcm-dmax/2} 130n {vcm-dwide/2}
++ 140.2n {vcm-dwide/2} 140.3n {vcm+dwide/2} 144.2n {vcm+dwide/2} 144.3n {vcm-dwide/2})
 rbl bl_source bl {rbit}
 rblb blb_source blb {rbit}
 cbl bl 0 {cbit}
@@ -47,10 +48,10 @@ cwire dout 0 5f
 
 .control
 save v(bl_source) v(blb_source) v(bl) v(blb) v(iso) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
-echo "running the 128 ns ramp"
+echo "running the 148 ns ramp"
 * A bare tran 5p would cap the step at 5 ps through the quiet half-cycles, at 2.4 times the run time for the
 * same offsets (30 samples at tt agreed within 0.001 mV), so the cap is 25 ps.
-tran 5p 128n 0 25p
+tran 5p 148n 0 25p
 
 * Find the first rising dout edge of the ramp
 echo "finding the offset"
@@ -78,19 +79,19 @@ else
 end
 
 * Time the two full-swing decisions
-echo "timing the decisions at +-dmax"
+echo "timing the decisions at +-dwide"
 let t_fall_sae = 0
 let t_fall_out = 0
 let t_fall_latch = 0
-meas tran t_fall_sae when v(sae)=$&half rise=1 td=120.5n
-meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=120.5n
-meas tran t_fall_out when v(dout)=$&half fall=1 td=120.5n
+meas tran t_fall_sae when v(sae)=$&half rise=1 td=140.5n
+meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=140.5n
+meas tran t_fall_out when v(dout)=$&half fall=1 td=140.5n
 let t_rise_sae = 0
 let t_rise_out = 0
 let t_rise_latch = 0
-meas tran t_rise_sae when v(sae)=$&half rise=1 td=124.5n
-meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=124.5n
-meas tran t_rise_out when v(dout)=$&half rise=1 td=124.5n
+meas tran t_rise_sae when v(sae)=$&half rise=1 td=144.5n
+meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=144.5n
+meas tran t_rise_out when v(dout)=$&half rise=1 td=144.5n
 if t_fall_out > t_fall_sae and t_fall_sae > 0 and t_rise_out > t_rise_sae and t_rise_sae > 0
   let fall_ps = (t_fall_out - t_fall_sae) * 1e12
   let rise_ps = (t_rise_out - t_rise_sae) * 1e12

@@ -112,7 +112,7 @@ Electrical characteristics
 --------------------------
 
 The macro's figures come from one macro bench run at each of the five corners on the extracted core (run
-M: ``signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs``, commit 1871132, 2026-12-24). The
+M: the macro bench in the CI run of commit 8bf191d, 2026-12-25, ``signoff run signoff/seisense.toml``). The
 block figures come from their own benches on the blocks' schematics, in the runs named. Typical is tt, and
 the minimum and maximum are over the five corners, with the corner in parentheses.
 
@@ -149,58 +149,58 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
      -
    * - Access time, clk to dout
-     - 0.964 (ff)
+     - 0.932 (ff)
      - 1.210
-     - 1.804 (ss)
+     - 1.806 (ss)
      - ns
      - extracted
      - M
    * - Supply current, back-to-back reads at 50 MHz
      - 0.163 (ss)
      - 0.189
-     - 0.264 (ff)
+     - 0.256 (ff)
      - mA
      - extracted
      - M
    * - Calibration time after reset release
-     - 27
+     - 25 (ff)
      - 27
      - 29 (ss)
      - cycles
      - extracted
      - M
    * - Calibrated code
-     - 5
+     - 4 (ff)
      - 5
      - 6 (ss)
      -
      - extracted
      - M
    * - First passing code
-     - 3
+     - 2 (ff)
      - 3
      - 4 (ss)
      -
      - extracted
      - M
    * - Smallest bit-line differential at the calibrated sae
-     - 445.9 (sf)
-     - 508.1
-     - 584.8 (ss)
+     - 387.1 (ff)
+     - 495.0
+     - 545.5 (fs)
      - mV
      - extracted
      - M
    * - Lowest high bit line while its wordline is high, fraction of vdd
-     - 79 (ss)
+     - 75.1 (ss)
      - 85
      - 89 (ff)
      - %
      - extracted
      - M
    * - sae to the wordline's fall
-     - 0.347 (ff)
+     - 0.357 (ff)
      - 0.456
-     - 0.699 (ss)
+     - 0.706 (ss)
      - ns
      - extracted
      - M
@@ -298,7 +298,7 @@ the minimum and maximum are over the five corners, with the corner in parenthese
 
 Run C is the CI run of commit 52852f4 on 2026-12-25 (``signoff run signoff/seisense_core.toml``): the
 leakage and the area of the extracted core. Run O is ``signoff sim signoff/seisense.toml sense_offset`` at
-the five corners with the files of commit 0e8dfca, 2026-12-25, and run S is ``signoff sim
+the five corners with the files of commit 1dbf529, 2026-12-25, and run S is ``signoff sim
 signoff/seisense.toml sense_offset bitcell_snm`` with the files of commit 52852f4, 2026-12-25, whose bitcell
 bench has not changed since: the sense amplifier and the bitcell on their schematics with 30 fixed-seed
 mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the files
@@ -316,21 +316,19 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
    The weakest scored read at the calibrated code at tt, on the extracted core: wordline, iso, sae and the
    bit-line pair of the column with the smallest differential. Drawn by ``scripts/plot_macro.py`` from
-   the raw file of ``signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs -j 5`` on commit 1871132,
-   2026-12-24.
+   the raw file of the tt macro run in the CI run of commit 8bf191d, 2026-12-25.
 
 .. figure:: figures/code_delay.png
 
    The delay from clk to sae of each code at each corner, beside the wordline's 50% point. Drawn by
    ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the
-   files of commit 52852f4, 2026-12-25; sf and fs were not simulated in this bench.
+   files of commit 52852f4 and at sf and fs with the files of commit 0e8dfca, 2026-12-25 (run D).
 
 .. figure:: figures/code_failures.png
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
-   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit 52852f4,
-   2026-12-25, at tt, ss, ff and sf; its fs run was still going when the plot was drawn, so fs is not
-   shown.
+   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit 8bf191d,
+   2026-12-25, at the five corners.
 
 .. figure:: figures/phase_sweep.png
 
@@ -363,7 +361,8 @@ The following were not simulated at all, and you must not assume them:
 - the hold and write static noise margins, and data retention at a lowered supply, since only the read
   margin has a row;
 - mismatch in the macro beyond two fixed samples at ss and three at sf (a third ss sample ran past its
-  time-out), since the other corners ran without mismatch;
+  time-out), run with the host's earlier 6.5 ns cycles of commit 7eefe50, since the other corners ran
+  without mismatch;
 - the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
   standby current of the periphery and peak current are not given;
 - drift of supply or temperature after calibration, because the calibrated code is not tracked;

@@ -119,13 +119,12 @@ machine's eight cores share 8 MB of cache. With eight macro runs at once (``make
 block benches and took 54 to 63 minutes, and fs passed 65 minutes at its last sweep read. The five-corner
 run of commit 1871132 had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran
 beside the five macro corners and passed its 5-minute limit at every corner, in its transistor read. The
-mismatch target now runs four at a time, the macro bench's time-out is 130 minutes, twice its slowest
-corner, and the macro's configuration runs five jobs, so that the model never shares the machine with the macro
-corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows,
+mismatch target now runs four at a time, the macro bench's time-out was set to 130 minutes, twice its
+slowest corner (100 minutes since the next note), and the macro's configuration ran five jobs, so that
+the model never shared the machine with the macro corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows,
 and the model after them, five corners at once: tt and ss ended within 5 minutes and ff
-and sf passed the limit, with three offset runs beside them. The model bench's time is not mended and
-stands in ``signoff/pending``. The whole CI run still takes longer than
-45 minutes, which stands in ``signoff/pending``.
+and sf passed the limit, with three offset runs beside them. The next note mends the model bench's
+time. The whole CI run still takes longer than 45 minutes, which stands in ``signoff/pending``.
 
 CI past its two-hour limit
 --------------------------
@@ -152,6 +151,27 @@ bench at about 18 s each, and five model runs one after another. Four things wer
 - The macro's configuration runs six jobs, so that the block benches, the model, the logic and the flow
   run one after another beside the five macro corners, and the faults check starts when the macro
   corners end.
+
+The model bench then took over 5 minutes at fs with its five corners at once. Its time went to the
+operating point with every code bit low (about 80 s at fs, a third of that with bit 1 high) and to the
+latches that decide on a few millivolts at the low codes. Its read now runs in four simulations at once,
+two codes each, each after one read that is not scored (the first access after the operating point fired
+sae 40 to 50 ps late at fs), with code bit 1 high for the operating point and the aggressor started so
+that every scored read meets it at the phase of one run of all eight codes. A 200 ps step cap was tried
+and dropped: it took as long at fs and moved the differential at sae by 8%. The bench took 1.9 to 3.3
+minutes a corner beside the macro corners in the CI run of commit 8bf191d, which took 59 minutes 40
+seconds in all.
+
+Planted latch fault gave no figure
+----------------------------------
+
+In the CI run of commit 8bf191d the planted latch fault (the cross-coupled NMOS pair at the symbol's
+default size) was not caught. Two of its 150 offset runs, ff samples 12 and 25, had more than 40 mV of
+offset, so dout never rose on the sense_offset bench's ramp, which ended at 40 mV, and the full-swing
+decisions at 40 mV did not reach dout either. The runs gave no figure, and signoff took the row as an
+error rather than a failure. The ramp now runs on to 120 mV in 16 mV steps beyond its fine span, and the
+full-swing decisions are taken at 120 mV. The faulted copy then gave a figure in every sample and a sigma
+of 18.3 mV at ff, and the clean bench the same sigmas as before.
 
 Walk coverage read as zero
 --------------------------
@@ -202,7 +222,8 @@ With the extracted core the macro bench measured 0.70 ns from sae to the wordlin
 1.62 V), against 0.59 ns in the delay-line bench, whose wordline load is an estimate, and 0.35 to 0.51 ns
 at the other corners. The read ends through the done latch, the acc driver, the decoder and the wordline
 driver, which were not resized after the core was extracted. It is not mended. The high bit lines still stay at
-79% of vdd or above while the wordline is high, which is what the 0.6 ns target protects, so the miss
+79% of vdd or above while the wordline is high (75.1% with the 3 ns read cycles of commit 0e8dfca), which
+is what the 0.6 ns target protects, so the miss
 stands in ``signoff/pending`` as a design target.
 
 Wrong reads with over 100 mV at the early codes

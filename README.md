@@ -34,28 +34,34 @@ their blocks' schematics.
 
 ### Macro
 
-`signoff sim signoff/seisense.toml macro --corner tt,ss,ff,sf,fs -j 5`, commit 1871132, 2026-12-24. The five
-corners ran at once and each took 30 to 37 minutes.
+From the CI run of commit 8bf191d on 2026-12-25 (`signoff run signoff/seisense.toml -j 6`, see CI below).
+The five corners ran at once, beside the block benches, the model, the logic and the flow one after another,
+and took 39 minutes (sf) to 49.5 minutes (fs). The host clocks each read with a 3 ns high half and each
+write with 4.5 ns, with a 2 ns low half, and the two reads of the supply-current window at 20 ns.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest bit-line differential at the calibrated sae, every scored read (mV) | at least 60 | 508.1 | 584.8 | 533.1 | 445.9 | 560.3 |
-| access time, clk to dout (ns) | at most 5 | 1.210 | 1.804 | 0.964 | 1.487 | 0.964 |
-| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.189 | 0.163 | 0.264 | 0.171 | 0.209 |
-| calibration cycles | at most 40 | 27 | 29 | 27 | 27 | 27 |
+| smallest bit-line differential at the calibrated sae, every scored read (mV) | at least 60 | 495.0 | 481.6 | 387.1 | 439.6 | 545.5 |
+| access time, clk to dout (ns) | at most 5 | 1.210 | 1.806 | 0.932 | 1.479 | 0.989 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.189 | 0.163 | 0.256 | 0.172 | 0.209 |
+| calibration cycles | at most 40 | 27 | 29 | 25 | 27 | 27 |
 | calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
-| failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 30 | 30 | 16 |
-| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.527 (85%) | 1.276 (79%) | 1.755 (89%) | 1.385 (85%) | 1.653 (84%) |
-| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.456 | **0.699** | 0.347 | 0.513 | 0.381 |
+| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 2 (4) | 3 (5) | 3 (5) |
+| failing bits at code 0 (of 32) | design: more than 0 | 16 | 30 | 16 | 30 | 16 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.526 (85%) | 1.216 (75.1%) | 1.759 (89%) | 1.389 (86%) | 1.655 (84%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.456 | **0.706** | 0.357 | 0.517 | 0.387 |
 
 Every scored read counts: the calibration read-back, the checkerboard, and the walk that reads words 14 and
-15 alternately while the aggressor's edges step across the access in 0.5 ns steps. The smallest
-differential came from a walk read of word 15 (all zeros) at tt, ff, sf and fs, and of word 14 (all ones)
-at ss. The wordline falls 0.70 ns after sae at ss, which misses the design target of 0.6 ns (see
-`signoff/pending`). The high bit lines still stay above 75% of vdd there, which is what the target
-protects.
+15 alternately while the aggressor's edges step across the access in 0.5 ns steps, each word in 1 ns steps
+(the host printed `walk_step_ns = 0.50` and `walk_word_step_ns = 1.00` at every corner). The smallest
+differential came from a walk read of word 14 (all ones) at tt and sf, and from read-back reads at ss (word
+11, all zeros), ff (word 6, all ones) and fs (word 10, all ones). At ff the calibration now settles at code 4
+(first pass at code 2, as in the sweep), one code lower than in the earlier runs with 6.5 ns cycles, and the
+smallest differential there is 387 mV. The wordline falls 0.71 ns after sae at ss, which misses the design
+target of 0.6 ns (see `signoff/pending`). The lowest high bit line at ss, 1.216 V in a read-back read of word
+6, is 75.1% of vdd, just above the 75% that the target protects; it was 79% with the 6.5 ns cycles of the run
+of commit 1871132.
 
 ### Macro with mismatch
 
@@ -64,9 +70,11 @@ protects.
 sample is one fixed-seed mismatch draw as signoff makes it; which devices of the extracted core it
 reaches was not checked. With all eight runs at once they share the memory bus: the sf runs took about 61 minutes, and the
 nominal ss run and ss sample 1 passed the macro bench's 65-minute time-out and gave no figures. The target
-now runs four at a time. The nominal ss figures are those of the five-corner run above (commit 1871132,
-the same circuit). ss sample 1 was not run again, because the machine was taken by the CI runs, so it has no figures, and the
-item stays in `signoff/pending`.
+now runs four at a time. These runs used the host of that commit, with 6.5 ns cycles outside the
+supply-current window, and were not run again with the shorter read cycles of commit 0e8dfca. The nominal
+ss figures are those of the five-corner run of commit 1871132 (the same circuit and bench). ss sample 1 was
+not run again, because the machine was taken by the CI runs, so it has no figures, and the item stays in
+`signoff/pending`.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -109,8 +117,9 @@ and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
 
 ### Blocks
 
-The offset comes from `signoff sim signoff/seisense.toml sense_offset --corner tt,ss,ff,sf,fs -j 2` with
-the files of commit 0e8dfca on 2026-12-25 (its 100 ns ramp reads 1.6 mV a decision), and the read margin
+The offset comes from `signoff sim signoff/seisense.toml sense_offset --corner tt,ss,ff,sf,fs -j 4` with
+the files of commit 1dbf529 on 2026-12-25 (its ramp reads 1.6 mV a decision within 40 mV and 16 mV a decision
+out to 120 mV; the run of commit 0e8dfca, whose ramp stopped at 40 mV, gave the same sigmas), and the read margin
 from `signoff sim signoff/seisense.toml sense_offset bitcell_snm -j 3` with the files of commit 52852f4 on
 2026-12-25 (the bitcell bench has not changed since), both on the blocks' schematics with 30 fixed-seed
 mismatch samples. The standby leakage comes from the CI run's `signoff run signoff/seisense_core.toml`
@@ -247,44 +256,45 @@ cores.
 Each planted fault is a patch that signoff applies to a copy of the project (`[[fault]]` in the two
 configurations). Its first lines say that it is a deliberate test bug. signoff's faults check reruns the
 row that the fault must fail at every corner, and the fault counts as caught only when that row fails
-where it passes on the clean project. The verdicts below are those of the CI run below, which reached the
-faults check of the core's configuration but not that of the macro's before this session ended.
+where it passes on the clean project. The verdicts below are those of the CI run of commit 8bf191d (see CI
+below) and of the offset runs named.
 
-| Fault | The slip | Row it must fail | CI run |
+| Fault | The slip | Row it must fail | Verdict |
 |---|---|---|---|
-| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | not seen |
-| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | not seen in CI; in a faults run of commit 31c3bd9 the row failed at every corner (see Planted circuit fault below) |
-| `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | not seen |
+| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | not caught in the CI run of commit 8bf191d: two of its 150 runs (ff samples 12 and 25) had more than 40 mV of offset, past the end of the bench's ramp, so they gave no figure and the row was an error, not a failure. The ramp now runs on to 120 mV (commit 1dbf529); with it the faulted copy gave a sigma of 18.3 mV at ff and 13.8 mV at tt, against the limit of 12 mV, and every sample a figure (`signoff sim signoff/seisense.toml sense_offset --corner ff,tt --samples 30` on a copy with the patch applied). |
+| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | caught: the model's error rose to 78, 65, 116, 123 and 41% at tt, ss, ff, sf and fs (3.3, 6.9, 1.0, 3.3 and 12.1% clean), as the fitted a0 at the full wordline rose from 88 to 174 uA at tt |
+| `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | caught: the logic bench counted 12 failures, in the forced start-ups whose first pass is 6 or 7, where the code wrapped to 0 or 1 in place of 7 |
 | `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell finds 8 nets in the layout against 7, with port blb one source/drain short |
 
 ### CI
 
-`.ci/run` was started on a clean clone of commit 52852f4 with an empty HOME on 2026-12-25 at 02:22, on this
-8-core machine, with three delay-line runs and the capacitance runs above beside it from 02:28 to 02:57 and
-the offset and SNM runs from 03:20. Its run of `signoff/seisense_core.toml` ended SIGNOFF PASS within the
-first minutes: DRC with no violation in KLayout and Magic, LVS matching the bitcell, the column_io cell and
-the core (1,680 devices and 68 ports), the standby leakage 0.075 uA at ff, and the layout fault caught. In
-its run of `signoff/seisense.toml` the five macro corners took 53 minutes (sf) to over 64 minutes (fs),
-and every corner gave the figures of the macro table above to the printed digits. The model bench then ran
-its five corners at once from 03:32, beside the offset and SNM runs above: tt and ss ended within 5
-minutes with the figures of the model table, and ff and sf passed the bench's 5-minute limit, so this run
-too ends with its model rows unmeasured at those corners and is not green. It was still going, in its
-logic bench, when this session ended before 03:56 (the model row now stands in `signoff/pending` under its
-signoff key, with the reason), so its verdict, its whole time and the verdicts of the
-three faults of the macro's configuration were not seen. The whole CI run takes
-over an hour here, against the 45 minutes asked for, and the gap stands in `signoff/pending` as ci_time.
+`.ci/run` was started on a clean clone of commit 8bf191d with an empty HOME on 2026-12-25 at 08:15, on this
+8-core machine with nothing else running, and took 59 minutes 40 seconds. Its run of
+`signoff/seisense_core.toml` ended SIGNOFF PASS: DRC with no violation in KLayout and Magic, LVS matching
+the bitcell, the column_io cell and the core (1,680 devices and 68 ports), the standby leakage 0.075 uA at
+ff, and the layout fault caught. In its run of `signoff/seisense.toml` (six jobs) the spec check passed all
+17 items in 50.3 minutes: the five macro corners took 39 minutes (sf) to 49.5 minutes (fs) and gave the
+figures of the macro table above, and the block benches, the model (1.9 to 3.3 minutes a corner beside the
+macro corners, fs the longest), the logic bench and the flow ran one after another beside them. The faults
+check then took 9.2 minutes and caught two of its three faults; the latch fault was not caught (see
+Planted faults above), so the run ended SIGNOFF FAIL. The sense_offset bench was mended in commit 1dbf529.
 
-Two earlier CI runs of that day did not end green, and they set the configuration that this run used:
+CI_RUN_OF_1DBF529
+
+Earlier CI runs of 2026-12-25 did not end green:
 
 | Run | Commit | What happened |
 |---|---|---|
 | first | 490cf7a | the five macro corners ran beside the block benches and took 54 to 63 minutes, and fs passed the bench's 65-minute time-out at its last sweep read; the model bench, beside them, passed its 5-minute limit at every corner in its transistor read. Stopped after 66 minutes in the faults check. |
 | second | 6b20d7d | the macro bench's time-out set to 130 minutes, twice its slowest corner; the model bench again passed its 5-minute limit beside the macro corners and two phase-sweep runs, so the run was stopped after 70 minutes |
-| third | 52852f4 | the macro's configuration at five jobs, so that the macro corners fill the machine alone and the model bench runs after them |
+| third | 52852f4 | the macro's configuration at five jobs; the macro corners took 53 to over 64 minutes, and the model bench, five corners at once after them, passed its limit at ff and sf; still running when that session stopped |
+| fourth | 2315ca7 | the CI of record did not end within its 7,200 s: after the macro corners, the faults check reran the 150 offset runs of 18 s each and five model runs one after another on one job (see the design note "CI past its two-hour limit") |
+| fifth | 8bf191d | described above: 59 minutes 40 seconds, the latch fault not caught |
 
-The macro bench takes most of the time: each corner simulates 1.5 us of the macro with the extracted core,
-and the five corners at once took 30 to 37 minutes in the run of commit 1871132 and about an hour in these
-runs, because each holds about 2.1 GB that every time point streams.
+Each macro corner simulates about 820 ns of the macro with the extracted core. Every ngspice run of the
+whole macro holds about 2.1 GB (its cause was not traced), and the five corners at once share the memory
+bus. The 45 minutes asked for are not reached, and the gap
+stands in `signoff/pending` as ci_time.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -418,7 +428,7 @@ The script starts from an empty `build/flow`, and reads the RTL from `rtl/` as i
 | `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` and the logic bench and reset test in `benches/logic/` |
 | `seisense/` | measurements, the current fit and the model bench in Python |
 | `model/` | the real-number read-path model, and its parameters at each corner in `model/params/` |
-| `scripts/` | generators of regular netlists |
+| `scripts/` | generators of regular netlists and of the macro bench's walk schedule (`walk_schedule.py`), and the plot and table scripts |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes and datasheet |

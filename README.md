@@ -280,10 +280,12 @@ check then took 9.2 minutes and caught two of its three faults; the latch fault 
 Planted faults above), so the run ended SIGNOFF FAIL. The sense_offset bench was mended in commit 1dbf529.
 
 `.ci/run` was started again on a clean clone of commit 1dbf529, the commit that mends the offset bench,
-with an empty HOME on 2026-12-25 at 09:26. Its run of `signoff/seisense_core.toml` ended SIGNOFF PASS, and
-its model bench took 2.2 to 3.3 minutes a corner beside the macro corners. Its macro corners ran slower
-than in the run above, and were still running after 46 minutes, at 10:14, when this section was written;
-its verdict and whole time are not recorded here.
+with an empty HOME on 2026-12-25 at 09:26, and ended green after 66 minutes 21 seconds: both
+configurations ended SIGNOFF PASS. In `signoff/seisense.toml` the spec check passed all 17 items in 56
+minutes (the macro corners took 47 minutes at sf to 56 minutes at fs, slower than in the run above, with the
+same figures to the printed digits; the model took 2.2 to 3.3 minutes a corner), and the faults check
+caught all three faults in 10 minutes. `signoff/seisense_core.toml` passed DRC, LVS, extraction, the
+leakage row and its layout fault.
 
 Earlier CI runs of 2026-12-25 did not end green:
 

@@ -261,7 +261,7 @@ below) and of the offset runs named.
 
 | Fault | The slip | Row it must fail | Verdict |
 |---|---|---|---|
-| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | not caught in the CI run of commit 8bf191d: two of its 150 runs (ff samples 12 and 25) had more than 40 mV of offset, past the end of the bench's ramp, so they gave no figure and the row was an error, not a failure. The ramp now runs on to 120 mV (commit 1dbf529); with it the faulted copy gave a sigma of 18.3 mV at ff and 13.8 mV at tt, against the limit of 12 mV, and every sample a figure (`signoff sim signoff/seisense.toml sense_offset --corner ff,tt --samples 30` on a copy with the patch applied). |
+| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | caught in the CI run of commit 1dbf529; not caught in that of commit 8bf191d: two of its 150 runs (ff samples 12 and 25) had more than 40 mV of offset, past the end of the bench's ramp, so they gave no figure and the row was an error, not a failure. The ramp now runs on to 120 mV (commit 1dbf529); with it the faulted copy gave a sigma of 18.3 mV at ff and 13.8 mV at tt, against the limit of 12 mV, and every sample a figure (`signoff sim signoff/seisense.toml sense_offset --corner ff,tt --samples 30` on a copy with the patch applied). |
 | `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | caught: the model's error rose to 78, 65, 116, 123 and 41% at tt, ss, ff, sf and fs (3.3, 6.9, 1.0, 3.3 and 12.1% clean), as the fitted a0 at the full wordline rose from 88 to 174 uA at tt |
 | `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | caught: the logic bench counted 12 failures, in the forced start-ups whose first pass is 6 or 7, where the code wrapped to 0 or 1 in place of 7 |
 | `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell finds 8 nets in the layout against 7, with port blb one source/drain short |

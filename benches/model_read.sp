@@ -32,7 +32,7 @@ xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 vaddr0 addr0_source 0 pulse({vdd} 0 {first + high} 100p 100p {period - 100p} {2*period})
 vcode0 code0_source 0 pulse(0 {vdd} {first + 2*period + high} 100p 100p {2*period - 100p} {4*period})
 * Code bit 1 starts high in every run and takes its value 1 ns before the first edge: at fs the operating
-* point with every code bit low took about 80 s, three times that with bit 1 high.
+* point with every code bit low took about 80 s, three times as long as with bit 1 high.
 vcode1 code1_source 0 pwl(0 {vdd} {first - 1n} {vdd} {first - 0.9n} {bit1*vdd})
 vcode2 code2_source 0 {bit2*vdd}
 vhigh high_source 0 {vdd}

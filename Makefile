@@ -69,16 +69,20 @@ test: all
 	done; \
 	exit $$status
 
-# Run the macro bench with three fixed-seed mismatch samples at ss and at sf. Four at a time: with all
-# eight at once the runs share the memory bus, and two of the four ss runs passed the 65-minute time-out.
+# Run the macro bench with three fixed-seed mismatch samples at ss and at sf, beside the run without mismatch
+# at each, all eight at once. With eight at once on this machine two ss runs once passed the bench's
+# time-out, then 65 minutes with 6.5 ns host cycles; it is 100 minutes now, with 5 ns cycles.
+MISMATCH_JOBS ?= 8
+
 macro-mismatch: all
-	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 4 --out $(BUILD)/macro_mismatch
+	signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j $(MISMATCH_JOBS) --out $(BUILD)/macro_mismatch
 	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
 
 # Read the far words at every aggressor phase, in 0.1 ns steps over one period, at the calibrated code
+# The deck's walk gives each word all 205 phases in 205 pairs of reads; eight runs at once read 26 pairs each.
 # PHASE_CODES pairs each corner with the code that calibration settles on in its macro bench run.
 PHASE_CODES ?= tt:5 ss:6
-PHASES := $(shell seq -s, 0 0.1 19.9)
+PHASE_FIRSTS := $(shell seq -s, 0 26 204)
 PHASE_JOBS ?= 8
 PHASE_FOLDERS := $(foreach pair,$(PHASE_CODES),$(BUILD)/phase_$(firstword $(subst :, ,$(pair))))
 
@@ -86,8 +90,8 @@ phase-sweep: all
 	@for pair in $(PHASE_CODES); do \
 	    corner=$${pair%%:*}; code=$${pair#*:}; \
 	    echo "== phase sweep at $$corner, code $$code"; \
-	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at phase=$(PHASES) --at code=$$code -j $(PHASE_JOBS) \
-	        --out $(BUILD)/phase_$$corner > $(BUILD)/phase_$$corner.log 2>&1; \
+	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at first=$(PHASE_FIRSTS) --at code=$$code \
+	        -j $(PHASE_JOBS) --out $(BUILD)/phase_$$corner > $(BUILD)/phase_$$corner.log 2>&1; \
 	    tail -3 $(BUILD)/phase_$$corner.log; \
 	done
 	$(PYTHON) scripts/plot_phase.py $(PHASE_FOLDERS) --png doc/figures/phase_sweep.png

@@ -1,32 +1,51 @@
-seisense aggressor phase sweep, far words read at a fixed aggressor phase
+seisense aggressor phase sweep, far words read back to back while the aggressor's phase walks in 0.1 ns steps
 
 .include spice/row_decoder.spice
 .include spice/seisense_macro.spice
 
-* phase: time from each rising clock edge to the start of the aggressor's rising edge, 0 to 20 ns
+* The aggressor runs free at the 20.5 ns period of the macro bench. Each pair of reads, word 14 and then
+* word 15 5.0 ns later, takes 10.1 ns, so pair k meets the aggressor 10.1*k ns later against its clock
+* edges, modulo 20.5 ns. 101 and 205 share no factor, so 205 pairs give each word every phase of the
+* period in 0.1 ns steps. A run reads pairs first to first+pairs-1 of that walk, so that the period can be
+* split into runs at once; its aggressor starts where the walk has it at pair first.
 * code: the delay code that calibration settles on at this corner
-.param phase=0
+.param first=0
+.param pairs=26
 .param code=4
+.param pair_period=10.1n
+.param aggressor_period=20.5n
+* First rising clock edge, two aggressor periods in, so that the return has rung through one whole
+* aggressor cycle before the first read whatever the aggressor's delay
+.param first_edge=41n
+.param walked={first*pair_period/aggressor_period}
+* The aggressor's delay, within (0, 20.5 ns], is -first*pair_period modulo the period
+.param aggressor_delay={aggressor_period*(1 - walked + floor(walked))}
+* End of the run, 0.5 ns after the source of the last read's clock would rise again, which leaves room for
+* the clock buffers' delay before that read's dout sample, for the control section
+.csparam stop_time={first_edge+pairs*pair_period+0.5n}
 
 * supplies
 vmacro vdd 0 {vdd}
 vbench vio 0 {vdd}
 
 * Model the package and board return ideally, since it lies outside the IP
-* The aggressor has the clock's period here, so every read sees it at the same phase.
 lreturn g return 3n
 rreturn return 0 1.73
 cdecouple g 0 10p
-iaggressor 0 g pulse(0 20m {phase*1n} 1n 1n 9n 20n)
+iaggressor 0 g pulse(0 20m {aggressor_delay} 1n 1n 9.25n {aggressor_period})
+* A copy of the aggressor's waveform, 1 V for 20 mA, from which the post-processing takes each read's phase
+vaggressor aggressor 0 pulse(0 1 {aggressor_delay} 1n 1n 9.25n {aggressor_period})
 
-* clock, rising at 20 and 40 ns
-* The first 20 ns precharge the bit lines and let the return settle into the aggressor's cycle.
-vclock clock_source 0 pulse(0 {vdd} 19.95n 100p 100p 9.9n 20n)
+* Clock: word 14 read at first_edge + k*pair_period and word 15 5.0 ns later, each with a 3 ns high half
+* and the precharge in the low half, as in the macro bench's walk. The two sources add, and each gives
+* pairs pulses, so that no read starts that the run does not finish.
+vclock14 clock_source clock_sum pulse(0 {vdd} {first_edge - 50p} 100p 100p 2.9n {pair_period} {pairs})
+vclock15 clock_sum 0 pulse(0 {vdd} {first_edge + 4.95n} 100p 100p 2.9n {pair_period} {pairs})
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
-* Read word 14, then word 15, the second address launched on the falling edge
-vaddr0 addr0_source 0 pwl(0 0 29.95n 0 30.05n {vdd})
+* Address word 14, then word 15: addr0 changes on the falling edge that ends each read
+vaddr0 addr0_source 0 pulse(0 {vdd} {first_edge + 2.95n} 100p 100p 4.9n {pair_period} {pairs})
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
@@ -106,14 +125,14 @@ xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 
 .control
 set filetype=binary
-save v(clk) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
+save v(clk) v(aggressor) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
 + v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
 + v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xcore.x14_0_q) v(xdut.xcore.x15_0_q)
 option klu
 * Cap the step so that the 919 MHz ring of the return keeps 20 points a period
-tran 50p 47n 0 50p
+tran 50p $&stop_time 0 50p
 write phase.raw
 .endc
 

@@ -79,9 +79,10 @@ Every rising clock edge with ce high is one access. The macro has no input regis
 ce and sae_code must be stable from before the rising edge until the access has ended. The controller
 launches them on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times
 the access itself. The rising edge starts an access pulse that enables the row decoder, the write drivers
-and the delay line. On a read, sae rises after the delay that sae_code selects, each StrongARM latch
-resolves its bit-line pair, the output latch holds dout, and the access pulse ends, so that the wordline
-falls soon after sae. The bit lines are precharged for the next access while the clock is low, so the low
+and the delay line. On a read, sae rises after the delay that sae_code selects; 90 to 160 ps before it
+(two gates) iso isolates the sense amplifiers' inputs from the bit lines, and each StrongARM latch resolves
+the differential that its inputs hold from then. The output latch holds dout, and the access pulse ends, so
+that the wordline falls soon after sae. The bit lines are precharged for the next access while the clock is low, so the low
 phase of the clock must be at least 2 ns.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
@@ -332,10 +333,11 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
 .. figure:: figures/phase_sweep.png
 
-   The smallest bit-line differential at sae of words 14 and 15 against the phase of the aggressor's edges
-   after the clock edge, at the calibrated code (5 at tt, 6 at ss). Drawn by ``scripts/plot_phase.py`` from
-   ``signoff sim sweeps/phase.toml phase_sweep`` runs of 30 phases at tt and 22 at ss, in 1 ns steps with
-   some 0.5 ns points, with the files of commit 6b20d7d on 2026-12-25. The 0.1 ns sweep was not run whole.
+   The smallest bit-line differential at sae of words 14 and 15 against the phase of the aggressor's rising
+   edge after the clock edge, at the calibrated code (5 at tt, 6 at ss), every phase of the 20.5 ns period in
+   0.1 ns steps for each word, with no read in error. Drawn by ``scripts/plot_phase.py`` from ``make
+   phase-sweep`` (``signoff sim sweeps/phase.toml phase_sweep``, eight runs of 26 read pairs a corner) with
+   the files of commit 9b36c93 and the walking deck, 2026-12-25.
 
 .. figure:: figures/model_vs_transistors.png
 

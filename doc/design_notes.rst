@@ -233,12 +233,38 @@ In the model bench's transistor read on the extracted core at tt (6.5 ns cycles,
 alternating), the sense amplifiers gave 1 for the all-zeros word at codes 1 and 2 with 42 mV and 119 mV on
 the bit lines at sae, and 0 for the all-ones word at code 1 with 47 mV. Fifteen of the 16 columns read wrong
 in each of those reads, so this is no offset, which is 6.4 mV sigma. Reads are right from code 3 (292 mV) at
-tt and from code 4 at ss. The cause is not found yet. Calibration still settles two codes past the first
-pass, at 5 or 6 over the five corners, but the read-path model, which decides on the differential alone,
-passes two to three codes earlier. The item stands in ``signoff/pending`` as model_early_codes.
+tt and from code 4 at ss. Calibration still settles two codes past the first pass, at 5 or 6 over the five
+corners, but the read-path model, which decided on the differential at sae, passed two to three codes earlier.
 
-One cause is proposed and not tested: the StrongARM decides on the differential at its own inputs when iso
-opens them from the bit lines, 52 ps before sae at tt and 80 ps at ss, and not on the bit lines at sae; with
-the output latch's bias, that input differential may be too small at codes 1 and 2. A model that decides
-at iso was started on the model branch (commit 264c2b3) but was not run at the five corners or merged, so
-the model still decides on the bit lines at sae.
+Cause, measured on the waveforms of the model bench's transistor reads in the CI run of commit 1dbf529: the
+StrongARM decides on the differential that its inputs hold when iso isolates them from the bit lines, and
+iso rises 106 to 121 ps before sae at tt (90 to 160 ps over the corners; two gates: the NAND of iso and sae_in, then the sae driver). At codes 0
+to 2 iso rises at or before the wordline's 50% point: at code 2 at tt the lines have split by 2 to 4 mV at
+iso and 157 to 166 mV at sae, so the latch resolves on its own bias; at code 3 they have split by 30 to 37
+mV at iso and every column reads right (the smallest column of each read). At the calibrated code the lines have split by at least 105 mV at iso (ff, code 4), against 387 mV
+at sae.
+
+Fix: the read-path model gives the differential at iso (``read_at_iso``), and the logic bench decides its
+reads on that less each column's offset. Its first passing codes moved from 2, 2, 1, 1, 1 to 4, 4, 3, 2, 4
+(tt, ss, ff, sf, fs), within one code of the macro bench's 3, 4, 2, 3, 3. The circuit is unchanged: the
+calibration's two codes of margin past the first pass hold the reads, and the macro bench reads without
+error at every corner.
+
+Phase sweep too slow to run whole
+---------------------------------
+
+The phase-sweep deck locked the aggressor to the 20 ns clock at one phase a run and read words 14 and 15
+once each, so the 0.1 ns sweep at tt and ss took 400 runs of about 2.7 minutes, some 18 core-hours, and only
+52 phases were ever run. Most of each run was start-up and settling, not reads. The deck now lets the
+aggressor run free at its 20.5 ns period and reads the two words in pairs every 10.1 ns, so each pair meets
+the aggressor 10.1 ns later in its period; since 101 and 205 share no factor, 205 pairs give each word all
+205 phases. Eight runs of 26 pairs cover a corner at once in about 16 minutes.
+
+Phase-sweep runs ended before their last sample
+-----------------------------------------------
+
+The first whole sweep at tt gave no figures: every run stopped 0.1 ns before the source of the next clock
+pulse would rise, but the dout sample of the last read lies 4.9 ns after that read's buffered clock edge,
+which comes about 0.16 ns after its source, so the post-processing found the run too short for it. The
+clock and address sources now give one pulse a pair and stop, and the run ends 0.5 ns after the next pulse
+would have started.

@@ -35,9 +35,9 @@ command, commit and date of each run.
      - medium
      - The aggressor period is 20.5 ns with a 50% duty, so both edges walk through every phase. Budgets use
        the 130 mV peak. A fixed-phase sweep at each corner is a make target.
-     - ``macro`` bench, aggressor walk over words 14 and 15 at every corner; ``make phase-sweep`` (200
-       fixed phases in 0.1 ns steps at tt and at ss) ran in part, 30 phases at tt and 22 at ss with no
-       error, recorded in the README; the rest is open
+     - ``macro`` bench, aggressor walk over words 14 and 15 at every corner; ``make phase-sweep``, every
+       phase of the aggressor's period in 0.1 ns steps for both words at tt and at ss, ran whole on
+       2026-12-25 with no error and at least 462.4 mV at sae, recorded in the README
    * - A sense enable at the wordline's 50% point passes code 0, and a metastable latch reaches the logic as
        X, which a ``!=`` compare does not count.
      - high
@@ -102,8 +102,8 @@ The landed first cut was read as at a design review: its netlists, its benches a
 macro run at tt, with the sense amplifier, the delay line and the bitcell at the corners and crossings.
 Each finding below was worked through on those runs before it was accepted, and a second reading of the
 changed plan added R7 to R11. No requirement was eased. The earlier findings 1, 2, 5, 6 and 8 stay
-covered by the runs named above, on the extracted core now, and finding 3's fixed-phase sweep is the
-``make phase-sweep`` target, which ran in part.
+covered by the runs named above, on the extracted core now, and finding 3's phase sweep is the
+``make phase-sweep`` target, which ran whole.
 
 .. list-table::
    :header-rows: 1
@@ -190,3 +190,13 @@ covered by the runs named above, on the extracted core now, and finding 3's fixe
      - low
      - Rows are mirrored and columns placed by translation.
      - LVS of the core; C_XB from the ``bitline_cap`` bench
+   * - R12
+     - Found on the extracted core, after the review: the sense amplifiers decide on the differential that
+       their inputs hold when iso rises, 90 to 160 ps before sae, and not on the bit lines at sae. At codes
+       0 to 2 iso rises near the wordline's 50% point: at code 2 at tt the lines hold 2 to 4 mV at iso, so
+       its reads fail with 157 to 166 mV at sae, and a model that decides at sae passes one to two codes early.
+     - low
+     - The circuit keeps its timing: at the calibrated code the lines hold at least 105 mV at iso (ff).
+       The read-path model gives the differential at iso and the logic bench decides on it.
+     - waveforms of the ``model`` bench's transistor reads (CI run of commit 1dbf529); ``logic`` bench
+       (first passing codes within one code of the macro bench's), in the README

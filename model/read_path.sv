@@ -299,6 +299,16 @@ module read_path_model;
         integrate(phase_ns * 1e-9, worst, iso_time[code], sae_time[code], 0.0, diff_v, crossed);
     endtask
 
+    // Bit-line differential when iso rises at a code, stored 1, best or worst neighbours. iso isolates the
+    // sense amplifier's inputs from the bit lines then, so the amplifier decides on this differential and not
+    // on the lines at sae: in the model bench's transistor reads at tt the lines had split by 2 to 4 mV at the
+    // iso of code 2, with 157 to 166 mV at its sae, and both reads of code 2 were wrong.
+    task automatic read_at_iso(input integer code, input real phase_ns, input integer worst, output real diff_v);
+        real crossed;
+        if (code < 0 || code >= CODES) $fatal(1, "read_path_model: code %0d", code);
+        integrate(phase_ns * 1e-9, worst, iso_time[code], iso_time[code], 0.0, diff_v, crossed);
+    endtask
+
     // Read as above, and write time (ns), differential (V), eta_gb, node G (V) and wordline (V) to a file
     task automatic trace(input integer code, input real phase_ns, input integer worst, input string path,
                          output real diff_v);

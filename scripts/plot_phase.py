@@ -1,32 +1,51 @@
 #!/usr/bin/env python3
-"""Errors and differential against the aggressor's phase, from the phase-sweep runs"""
+"""Errors and differential against the aggressor's phase, from the reads of the phase-sweep runs"""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sample_table import figures  # noqa: E402
-
-RUN = re.compile(r"^(?P<corner>[a-z]+)(?:_code_[-0-9.]+)?_phase_(?P<phase>[-0-9.eE]+)$")
+RUN = re.compile(r"^(?P<corner>[a-z]+)_")
+# One aggressor period in 0.1 ns steps
+PHASES = 205
 
 
 def collect(folder):
-    """{corner: [(phase in ns, errors, differential in mV)]} of every run under folder, sorted by phase."""
+    """{corner: [(phase in ns, word, errors, differential in mV)]} of every read of every run under folder."""
     found = {}
-    for log in (folder / "spec" / "phase_sweep").glob("*/run.log"):
+    for log in sorted((folder / "spec" / "phase_sweep").glob("*/run.log")):
         match = RUN.match(log.parent.name)
         if not match:
-            raise ValueError(f"a run folder that names no corner and phase: {log.parent}")
-        values = figures(log)
-        if "errors" not in values or "bl_diff_mv" not in values:
-            raise ValueError(f"no errors or bl_diff_mv in {log.parent}")
-        found.setdefault(match["corner"], []).append(
-            (float(match["phase"]), int(values["errors"]), values["bl_diff_mv"]))
+            raise ValueError(f"a run folder that names no corner: {log.parent}")
+        table = log.parent / "phase_reads.txt"
+        if not table.is_file():
+            raise ValueError(f"no phase_reads.txt in {log.parent}: the run or its post-processing failed")
+        rows = []
+        for line in table.read_text().splitlines():
+            if line.startswith("#"):
+                continue
+            fields = line.split()
+            if len(fields) != 5:
+                raise ValueError(f"an unparsed line in {table}: {line!r}")
+            rows.append((float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])))
+        if not rows:
+            raise ValueError(f"no reads in {table}")
+        found.setdefault(match["corner"], []).extend(rows)
     if not found:
         raise ValueError(f"no phase-sweep runs under {folder}")
-    return {corner: sorted(rows) for corner, rows in found.items()}
+    return found
+
+
+def missing(rows, word):
+    """Steps of 0.1 ns from the first read's phase at which word was not read.
+
+    Every read's phase is a whole number of steps plus the clock buffers' delay, the same at one corner, so
+    the steps are counted from the first read's phase.
+    """
+    reference = rows[0][0]
+    seen = {round((phase - reference) * 10) % PHASES for phase, read_word, _, _ in rows if read_word == word}
+    return [round(reference + step / 10, 3) for step in range(PHASES) if step not in seen]
 
 
 def main(argv=None):
@@ -41,22 +60,29 @@ def main(argv=None):
         for folder in arguments.folders:
             print(f"plot_phase: reading {folder}", flush=True)
             for corner, rows in collect(folder).items():
-                sweeps[corner] = sorted(sweeps.get(corner, []) + rows)
+                sweeps.setdefault(corner, []).extend(rows)
     except ValueError as error:
         print(f"plot_phase: {error}", file=sys.stderr)
         return 1
 
     # Summarise each corner
-    print("| corner | phases | errors | smallest differential (mV) | at phase (ns) | largest (mV) |")
-    print("|---|---|---|---|---|---|")
+    print("| corner | reads | phases of word 14, of word 15 | errors | smallest differential (mV) | at phase (ns), word "
+          "| largest (mV) |")
+    print("|---|---|---|---|---|---|---|")
     for corner, rows in sweeps.items():
-        worst = min(rows, key=lambda row: row[2])
-        best = max(rows, key=lambda row: row[2])
-        print(f"| {corner} | {len(rows)} ({rows[0][0]:g} to {rows[-1][0]:g} ns) | {sum(row[1] for row in rows)} "
-              f"| {worst[2]:.1f} | {worst[0]:g} | {best[2]:.1f} |")
-        for phase, errors, _ in rows:
+        worst = min(rows, key=lambda row: row[3])
+        best = max(rows, key=lambda row: row[3])
+        covered = [PHASES - len(missing(rows, word)) for word in (14, 15)]
+        print(f"| {corner} | {len(rows)} | {covered[0]}, {covered[1]} of {PHASES} | {sum(row[2] for row in rows)} "
+              f"| {worst[3]:.1f} | {worst[0]:.1f}, {worst[1]} | {best[3]:.1f} |")
+        for word in (14, 15):
+            gaps = missing(rows, word)
+            if gaps:
+                print(f"plot_phase: {corner} word {word} not read at {len(gaps)} phases: "
+                      f"{', '.join(f'{gap:g}' for gap in gaps[:20])}{' ...' if len(gaps) > 20 else ''}")
+        for phase, word, errors, _ in sorted(rows):
             if errors:
-                print(f"plot_phase: {corner} phase {phase:g} ns: {errors} bits wrong")
+                print(f"plot_phase: {corner} word {word} at phase {phase:.1f} ns: {errors} bits wrong")
 
     # Draw the differential against phase
     if arguments.png:
@@ -65,10 +91,13 @@ def main(argv=None):
         import matplotlib.pyplot as plt
         figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
         for corner, rows in sweeps.items():
-            axis.plot([row[0] for row in rows], [row[2] for row in rows], label=corner)
-            failed = [row for row in rows if row[1]]
+            for word, style in ((14, "-"), (15, "--")):
+                read = sorted(row for row in rows if row[1] == word)
+                axis.plot([row[0] for row in read], [row[3] for row in read], style, linewidth=1,
+                          label=f"{corner}, word {word}")
+            failed = [row for row in rows if row[2]]
             if failed:
-                axis.plot([row[0] for row in failed], [row[2] for row in failed], "rx")
+                axis.plot([row[0] for row in failed], [row[3] for row in failed], "rx")
         axis.axhline(60, color="grey", linestyle="--", linewidth=0.8, label="60 mV limit")
         axis.set_xlabel("aggressor phase after the clock edge (ns)")
         axis.set_ylabel("smallest differential at sae (mV)")

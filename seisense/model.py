@@ -232,11 +232,14 @@ def bench(folder, environment):
         pending_reads = [beside.submit(transistor_read, folder, environment, run) for run in range(READ_RUNS)]
         plots = [pending.result() for pending in pending_reads]
         caps = pending_caps.result()
-    accesses, plot_of = [], {}
+    accesses = []
     for run, plot in enumerate(plots):
-        found = reference.sweep(plot, vdd, first=run * CYCLES_PER_RUN, cycles=CYCLES_PER_RUN, lead=LEAD_READS)
-        accesses += found
-        plot_of.update((access.cycle, plot) for access in found)
+        accesses += reference.sweep(plot, vdd, first=run * CYCLES_PER_RUN, cycles=CYCLES_PER_RUN, lead=LEAD_READS)
+
+    def plot_of(access):
+        """The run that made an access: each run reads CYCLES_PER_RUN cycles, numbered on from the last run's."""
+        return plots[access.cycle // CYCLES_PER_RUN]
+
     for code in range(reference.CODES):
         reads = reference.at_code(accesses, code)
         say(f"code {code}: " + ", ".join(f"word {read.word} {read.errors} errors, sae {1e12 * (read.sae - read.edge):.0f} ps, "
@@ -249,8 +252,8 @@ def bench(folder, environment):
 
     # Take the ranges up to the calibrated sae in every read
     delay = max(read.sae - read.edge for read in reads)
-    found = [reference.ranges(plot, [access for access in accesses if plot_of[access.cycle] is plot], delay)
-             for plot in plots]
+    found = [reference.ranges(plot, [access for access in accesses if access.cycle // CYCLES_PER_RUN == run], delay)
+             for run, plot in enumerate(plots)]
     ground_low = min(low for low, _, _ in found)
     ground_high = max(high for _, high, _ in found)
     storage_high = max(above for _, _, above in found)
@@ -294,7 +297,7 @@ def bench(folder, environment):
         timing[each] = (float(np.mean([read.iso - read.edge for read in pair])),
                         float(np.mean([read.sae - read.edge for read in pair])))
     stop = max(read.sae - read.edge for read in accesses) + WORDLINE_AFTER_SAE
-    shape = reference.wordline(plot_of[reads[0].cycle], reads[0], WORDLINE_START, stop, WORDLINE_STEP)
+    shape = reference.wordline(plot_of(reads[0]), reads[0], WORDLINE_START, stop, WORDLINE_STEP)
     (folder / PARAMS_NAME).write_text(parameter_lines(corner, vdd, levels, caps, storage, timing, shape))
     say(f"parameters written to {folder / PARAMS_NAME}")
 
@@ -303,13 +306,13 @@ def bench(folder, environment):
     for read in reads:
         own = dict(timing)
         own[code] = (read.iso - read.edge, read.sae - read.edge)
-        shape = reference.wordline(plot_of[read.cycle], read, WORDLINE_START, stop, WORDLINE_STEP)
+        shape = reference.wordline(plot_of(read), read, WORDLINE_START, stop, WORDLINE_STEP)
         path = folder / f"reference_word{read.word}.txt"
         path.write_text(parameter_lines(corner, vdd, levels, caps, storage, own, shape))
         phase = reference.aggressor_phase(read.edge, run_start(read.cycle // CYCLES_PER_RUN), AGGRESSOR["aggressor_period"])
         say(f"model of the read of {read.place()}, clock edge {1e9 * phase:.2f} ns after the aggressor's rising edge")
         found = run_model(folder, path, code, phase, trace=folder / f"model_word{read.word}")
-        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot_of[read.cycle], read, WORDLINE_START, stop)
+        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot_of(read), read, WORDLINE_START, stop)
         errors.append(reference.error_pct(found["diff_worst_v"], read.difference))
         figure(f"t_diff_word{read.word}_mv", 1e3 * read.difference, "transistors, column 7 at sae")
         figure(f"m_diff_word{read.word}_mv", 1e3 * found["diff_worst_v"], "model, worst pattern at sae")

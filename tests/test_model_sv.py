@@ -69,6 +69,16 @@ def test_differential_of_a_constant_current(program, tmp_path):
     assert best["eta_xt"] == pytest.approx(2 * C_IB / C_BL)
 
 
+def test_differential_at_iso_stops_where_the_inputs_are_isolated(program, tmp_path):
+    params = write_params(tmp_path / "constant.txt")
+    for code in (0, 3):
+        for worst, c_xt in ((1, C_IB + C_XB), (0, C_IB)):
+            found = probe(program, params, code=code, worst=worst, ramp=0)
+            iso = ISO + 0.05e-9 * code
+            assert found["diff_iso_v"] == pytest.approx(A0 * (iso - ACCESS_ON) / (C_BL + 2 * c_xt), rel=2e-3)
+            assert found["diff_iso_v"] < found["diff_v"]
+
+
 def test_sense_enable_follows_the_code(program, tmp_path):
     params = write_params(tmp_path / "constant.txt")
     early = probe(program, params, code=0, worst=1)["diff_v"]

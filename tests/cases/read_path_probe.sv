@@ -8,7 +8,7 @@ module read_path_probe;
 
     string params, trace;
     integer code, worst, ramp;
-    real phase_ns, diff_v, time_ns;
+    real phase_ns, diff_v, iso_v, time_ns;
 
     initial begin
         if (!$value$plusargs("params=%s", params)) $fatal(1, "read_path_probe: no +params=FILE");
@@ -23,6 +23,8 @@ module read_path_probe;
         if (trace.len() > 0) model.trace(code, phase_ns, worst, trace, diff_v);
         else model.read(code, phase_ns, worst, diff_v);
         $display("diff_v = %.9e", diff_v);
+        model.read_at_iso(code, phase_ns, worst, iso_v);
+        $display("diff_iso_v = %.9e", iso_v);
         $display("eta_xt = %.9e", model.eta_xt);
         $display("eta_gb = %.9e", model.eta_gb);
         $display("ground_low_v = %.9e", model.ground_low);

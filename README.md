@@ -96,24 +96,33 @@ than the 0.699 ns of the nominal run, against the design target of 0.6 ns (see `
 ### Aggressor phase
 
 `benches/phase_sweep.sp` reads words 14 and 15 at the calibrated code (5 at tt, 6 at ss) on the extracted
-core with the aggressor locked to the clock, its rising edge a fixed phase after each rising clock edge.
-`make phase-sweep` steps that phase by 0.1 ns through the whole 20 ns period at tt and at ss, 400 runs in
-all. At about 2.7 minutes a run on this machine beside other runs, the whole sweep needs about 18
-core-hours, and it was not run whole. What ran, on 2026-12-25 with the files of commit 6b20d7d (the deck,
-the sweep configuration and its post-processing unchanged since commit b7715c7), with `signoff sim
-sweeps/phase.toml phase_sweep --corner C --at phase=LIST --at code=K -j 2` (one set at -j 1), one folder for each set of
-phases:
+core while the aggressor runs free at its 20.5 ns period. It reads the two words in pairs, word 15 5.0 ns
+after word 14, with a 3 ns high and 2 ns low clock as in the macro bench's walk, and each pair starts
+10.1 ns after the last, so pair k meets the aggressor 10.1k ns later in its period. 101 and 205 share no
+factor, so 205 pairs give each word every phase of the period in 0.1 ns steps. `make phase-sweep` splits the
+205 pairs into eight runs of 26 at once at each corner (`signoff sim sweeps/phase.toml phase_sweep --corner
+C --at first=0,26,...,182 --at code=K -j 8`), and `scripts/plot_phase.py` collects every read. The phase is
+the time from a read's buffered clock edge to the start of the aggressor's next rising edge, taken from a
+copy of the aggressor's waveform in each run. It ran whole on 2026-12-25 with the files of commit 9b36c93
+and this deck and its post-processing (committed with these figures), in about 16 minutes a corner:
 
-| Corner, code | Phases run | Errors | Smallest differential (mV) | at phase (ns) | Largest (mV) |
-|---|---|---|---|---|---|
-| tt, 5 | 30: 0 to 19 ns in 1 ns steps, and 0.5 to 9.5 ns in 1 ns steps | 0 | 494.8 | 19 | 602.4 |
-| ss, 6 | 22: 0 to 19 ns in 1 ns steps, and 0.5 and 1.5 ns | 0 | 621.2 | 10 | 685.8 |
+| Corner, code | Reads | Phases of word 14, of word 15 | Errors | Smallest differential (mV) | at phase (ns), word | Largest (mV) |
+|---|---|---|---|---|---|---|
+| tt, 5 | 416 | 205, 205 of 205 | 0 | 489.2 | 19.3, word 15 | 640.1 |
+| ss, 6 | 416 | 205, 205 of 205 | 0 | 462.4 | 10.4, word 15 | 695.3 |
 
-No phase gave an error, and the smallest differential stays over eight times the 60 mV limit.
-`doc/figures/phase_sweep.png` was drawn from these folders by `python3 scripts/plot_phase.py FOLDERS --png
-doc/figures/phase_sweep.png`. The other 348 phases of the 0.1 ns sweep were not run, and the item stays in
-`signoff/pending`. The macro bench's walk, which steps the aggressor's edges across the reads of words 14
-and 15 in 0.5 ns steps at every corner, ran whole in every macro run above.
+No read at any phase gave an error, and the smallest differential at sae stays over seven times the 60 mV
+limit. It dips where an aggressor edge lands in the read's sensing window, just after the clock edge: the
+falling edge, 10.25 ns after the rising one, at phases of 10 to 11 ns, and the rising edge at about 19 to
+20.5 ns. The last three pairs of each corner's last run repeat the phases of pairs 0 to 2. Reading
+back to back at 5 ns, each read follows the last one's precharge 5 ns earlier, where the 50 MHz host leaves
+15 ns more; the macro bench's walk reads the same way. `doc/figures/phase_sweep.png` was drawn from the two
+folders by `make phase-sweep`.
+
+The earlier deck locked the aggressor to the clock at one phase a run and ran 30 phases at tt and 22 at ss
+(files of commit 6b20d7d), with no error and at least 494.8 mV at tt and 621.2 mV at ss. The macro bench's
+walk, which steps the aggressor's edges across the reads of words 14 and 15 in 0.5 ns steps at every
+corner, ran whole in every macro run above.
 
 ### Blocks
 
@@ -213,27 +222,38 @@ points. Half of the forced start-ups and a quarter of the others get a second re
 which falls inside calibration in most of them. It checks the order of the calibration
 accesses, the code and cal_fail against the rule, the 40-cycle limit, host writes and reads, and the code
 override. It runs on the read-path model (`model/read_path.sv` with the fitted parameters in
-`model/params/`, see below). The figures below come from `signoff sim signoff/seisense.toml logic` with the
-files of commit f1b258f and the parameter files of the model run below, on 2026-12-25, which took 5.3
-minutes on one thread.
+`model/params/`, see below), and decides each bit of a far read on the model's differential when iso
+rises, less the column's offset, with a 2 mV window of unknown output. The figures below come from the
+bench's command, `bash benches/logic/logic.sh model/read_path.sv model/params`, run by hand with the files
+of commit 9b36c93 and the change that decides at iso, on 2026-12-25, which took about 7 minutes on one
+thread beside the phase sweep.
 
 | Figure | Limit | Result |
 |---|---|---|
 | logic bench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | start-ups | | 5,042 |
-| resets during calibration | | 876 |
+| resets during calibration | | 1,041 |
 | aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
 | start-ups with sense offsets | | 4,375 |
 | longest calibration (cycles) | at most 40 | 35 |
-| calibrated code against a sweep through the override (steps) | | at most 1 |
-| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 2, 2, 1, 1, 1 |
+| calibrated code against a sweep through the override (steps) | | at most 2 |
+| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 4, 4, 3, 2, 4 |
+| the same with the decision at sae, as before (run of commit f1b258f) | | 2, 2, 1, 1, 1 |
 
-The first passing codes on the model lie one to three codes below those of the transistor read in the model
-bench (3 at tt, ff and sf, 4 at ss and fs). The model overestimates the differential at the early codes, and the transistor
-sense amplifiers still fail at code 2 with 142 to 159 mV on the bit lines at tt, which the bench's decision on the
-differential less a 12 mV sigma offset does not represent. The bench therefore checks the controller against
-the rule, but its calibrated codes do not predict the macro's. This stands in `signoff/pending`.
+The sense amplifiers decide on the differential that their inputs hold when iso isolates them, 90 to 160 ps
+before sae, and not on the bit lines at sae. In the model bench's transistor reads of the CI run of commit
+1dbf529 the lines had split by only 2 to 4 mV at the iso of code 2 at tt, where sae saw 157 to 166 mV, and
+both reads of code 2 were wrong; at code 3 they had split by 30 to 37 mV at iso and both read right (the
+smallest column of each read). Deciding
+the model's reads at sae put its first passing codes one to two codes below those of the macro bench (3, 4,
+2, 3 and 3). Deciding at iso puts them within one code of the macro's at every corner and on it at ss. The
+model's differential at iso is small and steep there, since iso rises near the wordline's 50% point at those
+codes, and the per-code timing that the model takes from the transistor read puts code 3's iso before
+code 2's at tt and ss (the read of each code meets the aggressor at its own phase), so at sf most start-ups
+pass first at code 2 and the calibrated code differs from the sweep's by two steps in some start-ups. The
+bench checks the controller against the rule at every answer; the remaining gap in the first passing code
+stands in `signoff/pending` as model_early_codes.
 
 The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
 50 MHz, with the flow repairing at the slow and fast views. It is timed after routing on the extracted
@@ -297,10 +317,22 @@ Earlier CI runs of 2026-12-25 did not end green:
 | fourth | 2315ca7 | the CI of record did not end within its 7,200 s: after the macro corners, the faults check reran the 150 offset runs of 18 s each and five model runs one after another on one job (see the design note "CI past its two-hour limit") |
 | fifth | 8bf191d | described above: 59 minutes 40 seconds, the latch fault not caught |
 
-Each macro corner simulates about 820 ns of the macro with the extracted core. Every ngspice run of the
-whole macro holds about 2.1 GB (its cause was not traced), and the five corners at once share the memory
-bus. The 45 minutes asked for are not reached, and the gap
-stands in `signoff/pending` as ci_time.
+Why CI takes over 45 minutes. The run of commit 1dbf529 used 384 minutes of user and 5.6 minutes of system
+processor time in its 66.4 minutes, about 390 core-minutes, so on eight cores no order of its runs could end
+in less than 49 minutes. Each macro corner simulates about 820 ns of the macro with the extracted core and
+takes about 45 minutes of one core; the five corners take about 225 core-minutes, and the model bench, run
+once by the spec check and again by the model fault, about 90. Each ngspice run of the whole macro holds
+about 2.1 GB (its cause was not traced), and the five corners at once share the memory bus. Three attempts
+are recorded:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | commit 0e8dfca: reads outside the supply-current window with a 3 ns high and 2 ns low half, writes 4.5 ns high, the walk on its shortest schedule (225 ns), the offset bench's step cap at 25 ps, the macro configuration at six jobs | CI of commit 8bf191d 59 minutes 40 seconds (the fourth run, on commit 2315ca7, had not ended within 7,200 s) |
+| 2 | commit f1b258f: the model bench's transistor read split into four runs at once at 5 ns cycles; commit 1dbf529's offset ramp | model 1.9 to 3.3 minutes a corner; CI of commit 1dbf529 66 minutes 21 seconds, green |
+| 3 | more threads for each ngspice run, measured on 62 ns of the macro (two read pairs of the phase-sweep deck) at tt on 2026-12-25: 136 s of analysis with one thread, 114 s with two and 108 s with four; 80% of the time loads the devices, of which about two-thirds does not run in parallel in this build, at 3.2 Newton iterations an accepted point and 22 points a nanosecond | not adopted: two threads give back a sixth of a run's time and four a fifth, for more processor time in all, and the whole run's 390 core-minutes alone need 49 minutes on eight cores |
+
+The 45 minutes asked for are out of reach on this machine without dropping a check or simulating less of
+the extracted macro, and the gap stands in `signoff/pending` as ci_time.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -321,6 +353,7 @@ Compile the model with `iverilog -g2012` beside your own top, and load the param
 |---|---|
 | `load(path)` | reads a parameter file, and stops the simulation on a missing, unknown or garbled entry |
 | `read(code, phase_ns, worst, diff_v)` | gives the bit-line differential at the sae of `code` for the worst (1) or best (0) pattern, with the clock edge `phase_ns` after the start of the aggressor's rising edge |
+| `read_at_iso(code, phase_ns, worst, diff_v)` | gives the differential as above when iso of `code` rises: the sense amplifiers' inputs are isolated from the bit lines then and hold what they decide on, so the logic bench decides its reads on this |
 | `trace(code, phase_ns, worst, path, diff_v)` | reads as above, and writes time, differential, eta_gb(t), node G and the wordline to `path` |
 | `time_to(threshold_v, phase_ns, worst, time_ns)` | gives the time from the wordline's 50% point to a differential of `threshold_v`, with the sense amplifiers attached |
 

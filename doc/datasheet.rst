@@ -337,7 +337,7 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    edge after the clock edge, at the calibrated code (5 at tt, 6 at ss), every phase of the 20.5 ns period in
    0.1 ns steps for each word, with no read in error. Drawn by ``scripts/plot_phase.py`` from ``make
    phase-sweep`` (``signoff sim sweeps/phase.toml phase_sweep``, eight runs of 26 read pairs a corner) with
-   the files of commit 9b36c93 and the walking deck, 2026-12-25.
+   the files of commit a07b516, 2026-12-25.
 
 .. figure:: figures/model_vs_transistors.png
 

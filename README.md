@@ -103,8 +103,8 @@ factor, so 205 pairs give each word every phase of the period in 0.1 ns steps. `
 205 pairs into eight runs of 26 at once at each corner (`signoff sim sweeps/phase.toml phase_sweep --corner
 C --at first=0,26,...,182 --at code=K -j 8`), and `scripts/plot_phase.py` collects every read. The phase is
 the time from a read's buffered clock edge to the start of the aggressor's next rising edge, taken from a
-copy of the aggressor's waveform in each run. It ran whole on 2026-12-25 with the files of commit 9b36c93
-and this deck and its post-processing (committed with these figures), in about 16 minutes a corner:
+copy of the aggressor's waveform in each run. It ran whole on 2026-12-25 with the files of commit a07b516 (the
+circuits of commit 9b36c93), in about 16 minutes a corner:
 
 | Corner, code | Reads | Phases of word 14, of word 15 | Errors | Smallest differential (mV) | at phase (ns), word | Largest (mV) |
 |---|---|---|---|---|---|---|
@@ -225,8 +225,7 @@ override. It runs on the read-path model (`model/read_path.sv` with the fitted p
 `model/params/`, see below), and decides each bit of a far read on the model's differential when iso
 rises, less the column's offset, with a 2 mV window of unknown output. The figures below come from the
 bench's command, `bash benches/logic/logic.sh model/read_path.sv model/params`, run by hand with the files
-of commit 9b36c93 and the change that decides at iso, on 2026-12-25, which took about 7 minutes on one
-thread beside the phase sweep.
+of commit a07b516 on 2026-12-25, which took about 7 minutes on one thread beside the phase sweep.
 
 | Figure | Limit | Result |
 |---|---|---|

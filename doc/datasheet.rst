@@ -362,9 +362,9 @@ The following were not simulated at all, and you must not assume them:
   no wire loads;
 - the hold and write static noise margins, and data retention at a lowered supply, since only the read
   margin has a row;
-- mismatch in the macro beyond two fixed samples at ss and three at sf (a third ss sample ran past its
-  time-out), run with the host's earlier 6.5 ns cycles of commit 7eefe50, since the other corners ran
-  without mismatch;
+- mismatch in the macro beyond three fixed samples at ss and three at sf, since the other corners ran
+  without mismatch (one ss sample let a high bit line fall to 73.4% of vdd while its wordline was high,
+  and still read right);
 - the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
   standby current of the periphery and peak current are not given;
 - drift of supply or temperature after calibration, because the calibrated code is not tracked;

@@ -86,8 +86,8 @@ command, commit and date of each run.
        60 mV at every corner, with no mismatch in the macro bench, which is the pessimistic case since an
        offset can only move the first passing code later. The macro bench also runs with three
        fixed-seed mismatch samples at ss and at sf.
-     - ``macro`` bench (``bl_diff_mv``); ``make macro-mismatch`` (smallest differential 399.8 mV over
-       the five samples that ran, none with a later code; ss sample 1 ran past its time-out), recorded in the README
+     - ``macro`` bench (``bl_diff_mv``); ``make macro-mismatch`` (smallest differential 395.8 mV over
+       the six samples, none with a later code, 2026-12-25), recorded in the README
    * - A calibration that fails at code 6 selects 7, the sweep applies the same saturation, and every row
        passes with cal_fail set.
      - high
@@ -142,7 +142,8 @@ covered by the runs named above, on the extracted core now, and finding 3's phas
      - low
      - Macro runs with three fixed mismatch seeds at ss and at sf record each sample's first passing code,
        errors and worst differential.
-     - ``make macro-mismatch``, recorded in the README
+     - ``make macro-mismatch`` (all six samples read back without error, first passing code 4 at ss and 3 at
+       sf in each), recorded in the README
    * - R5
      - The README timed the macro bench with a former logic time unit, so the figure belonged to no run.
      - low

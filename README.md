@@ -65,33 +65,32 @@ of commit 1871132.
 
 ### Macro with mismatch
 
-`signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out build/macro_mismatch` (the
-`make macro-mismatch` target, then with eight at a time), commit 7eefe50, 2026-12-24, 22:57 to 00:02. Each
-sample is one fixed-seed mismatch draw as signoff makes it; which devices of the extracted core it
-reaches was not checked. With all eight runs at once they share the memory bus: the sf runs took about 61 minutes, and the
-nominal ss run and ss sample 1 passed the macro bench's 65-minute time-out and gave no figures. The target
-now runs four at a time. These runs used the host of that commit, with 6.5 ns cycles outside the
-supply-current window, and were not run again with the shorter read cycles of commit 0e8dfca. The nominal
-ss figures are those of the five-corner run of commit 1871132 (the same circuit and bench). ss sample 1 was
-not run again, because the machine was taken by the CI runs, so it has no figures, and the item stays in
-`signoff/pending`.
+`make macro-mismatch` (`signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out
+build/macro_mismatch`) ran on 2026-12-25 from 13:01 to 13:55 with the files of commit bd13864 (the circuits
+and the macro bench of the CI runs below, with the 5 ns read cycles), all eight runs at once: the run
+without mismatch and three fixed-seed samples at ss and at sf. Each sample is one mismatch draw as signoff
+makes it; which devices of the extracted core it reaches was not checked. The sf runs took about 52
+minutes and the ss runs 54.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, no mismatch (five-corner run) | 0 | 6 | 4 | 0 | 16 | 584.8 | 1.804 | 0.699 | 1.276 |
-| ss, sample 1 | no figures: past the 65-minute time-out | | | | | | | | |
-| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 508.1 | 1.784 | 0.709 | 1.274 |
-| ss, sample 3 | 0 | 6 | 4 | 0 | 16 | 525.3 | 1.780 | 0.722 | 1.276 |
-| sf, no mismatch | 0 | 5 | 3 | 0 | 30 | 445.9 | 1.486 | 0.513 | 1.385 |
-| sf, sample 1 | 0 | 5 | 3 | 0 | 21 | 429.2 | 1.505 | 0.513 | 1.381 |
-| sf, sample 2 | 0 | 5 | 3 | 0 | 20 | 399.8 | 1.480 | 0.508 | 1.382 |
-| sf, sample 3 | 0 | 5 | 3 | 0 | 22 | 422.6 | 1.471 | 0.528 | 1.385 |
+| ss, no mismatch | 0 | 6 | 4 | 0 | 30 | 481.6 | 1.806 | 0.706 | 1.216 (75.1%) |
+| ss, sample 1 | 0 | 6 | 4 | 0 | 22 | 429.6 | 1.822 | 0.718 | **1.190 (73.4%)** |
+| ss, sample 2 | 0 | 6 | 4 | 0 | 17 | 435.7 | 1.788 | 0.712 | 1.233 (76.1%) |
+| ss, sample 3 | 0 | 6 | 4 | 0 | 19 | 425.9 | 1.781 | 0.712 | 1.217 (75.1%) |
+| sf, no mismatch | 0 | 5 | 3 | 0 | 30 | 439.6 | 1.479 | 0.517 | 1.389 (85.7%) |
+| sf, sample 1 | 0 | 5 | 3 | 0 | 18 | 416.8 | 1.499 | 0.520 | 1.384 (85.4%) |
+| sf, sample 2 | 0 | 5 | 3 | 0 | 20 | 395.8 | 1.474 | 0.511 | 1.385 (85.5%) |
+| sf, sample 3 | 0 | 5 | 3 | 0 | 20 | 399.5 | 1.463 | 0.535 | 1.389 (85.7%) |
 
-Mismatch moved neither the first passing code nor the calibrated code in any sample that ran, and each
-read back without error. It lowered the smallest differential by up to 77 mV at ss and 46 mV at sf, which still
-leaves it over six times the 60 mV limit, and at sf it cut the failing bits at code 0 from 30 to 20 to 22,
-which is still far from none. At ss the wordline falls 0.71 to 0.72 ns after sae in the samples, later
-than the 0.699 ns of the nominal run, against the design target of 0.6 ns (see `signoff/pending`).
+Every sample read back without error, and mismatch moved neither the first passing code nor the calibrated
+code. It lowered the smallest differential by up to 56 mV at ss and 44 mV at sf, which leaves at least
+395.8 mV, over six times the 60 mV limit, and it cut the failing bits at code 0 from 30 to 17 to 22, still
+far from none. At ss the wordline falls 0.71 to 0.72 ns after sae in the samples, against the design target
+of 0.6 ns, and in sample 1 a high bit line fell to 1.190 V, 73.4% of vdd, below the 75% that the target
+protects; the read still returned the right data. Both stand in `signoff/pending` under wordline_after_sae.
+The earlier set, with the 6.5 ns cycles of commit 7eefe50 on 2026-12-24, had lost ss sample 1 to the
+65-minute time-out of that time and gave 0 errors and at least 399.8 mV in the five samples that ran.
 
 ### Aggressor phase
 

@@ -113,7 +113,8 @@ Electrical characteristics
 --------------------------
 
 The macro's figures come from one macro bench run at each of the five corners on the extracted core (run
-M: the macro bench in the CI run of commit 8bf191d, 2026-12-25, ``signoff run signoff/seisense.toml``). The
+M: the macro bench in the CI run of commit 8bf191d, 2026-12-25, ``signoff run signoff/seisense.toml``; the
+CI run of commit bd13864 gave the same figures to the printed digits). The
 block figures come from their own benches on the blocks' schematics, in the runs named. Typical is tt, and
 the minimum and maximum are over the five corners, with the corner in parentheses.
 

@@ -34,7 +34,8 @@ their blocks' schematics.
 
 ### Macro
 
-From the CI run of commit 8bf191d on 2026-12-25 (`signoff run signoff/seisense.toml -j 6`, see CI below).
+From the CI run of commit 8bf191d on 2026-12-25 (`signoff run signoff/seisense.toml -j 6`, see CI below);
+the CI runs of commits 1dbf529 and bd13864 gave the same figures to the printed digits.
 The five corners ran at once, beside the block benches, the model, the logic and the flow one after another,
 and took 39 minutes (sf) to 49.5 minutes (fs). The host clocks each read with a 3 ns high half and each
 write with 4.5 ns, with a 2 ns low half, and the two reads of the supply-current window at 20 ns.
@@ -275,7 +276,8 @@ Each planted fault is a patch that signoff applies to a copy of the project (`[[
 configurations). Its first lines say that it is a deliberate test bug. signoff's faults check reruns the
 row that the fault must fail at every corner, and the fault counts as caught only when that row fails
 where it passes on the clean project. The verdicts below are those of the CI run of commit 8bf191d (see CI
-below) and of the offset runs named.
+below) and of the offset runs named; in the CI run of commit bd13864 all four were caught, with the same
+figures (12 logic failures, 18.3 mV of offset sigma at ff, LVS of the bitcell failing).
 
 | Fault | The slip | Row it must fail | Verdict |
 |---|---|---|---|
@@ -305,6 +307,17 @@ same figures to the printed digits; the model took 2.2 to 3.3 minutes a corner),
 caught all three faults in 10 minutes. `signoff/seisense_core.toml` passed DRC, LVS, extraction, the
 leakage row and its layout fault.
 
+`.ci/run` was started on a clean clone of commit bd13864, which carries the phase sweep's new deck, the
+logic bench's decision at iso and the model bench's clean-up, with an empty HOME on 2026-12-25 at 13:58,
+with nothing else running, and ended green after 58 minutes 3 seconds (339 minutes of user and 4.6 of
+system processor time). Both configurations ended SIGNOFF PASS. In `signoff/seisense.toml` the spec check
+passed all 17 items in 49.5 minutes: the macro corners took 40.6 minutes (sf) to 49.4 minutes (fs) and gave
+the figures of the macro table above to the printed digits, the model took 2.3 to 3.1 minutes a corner,
+and the logic bench gave the first passing codes of the run by hand (4, 4, 3, 2, 4). The faults check
+caught all three faults in 8.4 minutes: the logic bench counted 12 failures under the planted rule, the
+model fault put model_agreement at 41.4 to 122.7% against 15%, and the latch fault gave a sigma of 18.3 mV
+at ff. Commits after bd13864 change only the README, the design documents and `signoff/pending`.
+
 Earlier CI runs of 2026-12-25 did not end green:
 
 | Run | Commit | What happened |
@@ -315,22 +328,27 @@ Earlier CI runs of 2026-12-25 did not end green:
 | fourth | 2315ca7 | the CI of record did not end within its 7,200 s: after the macro corners, the faults check reran the 150 offset runs of 18 s each and five model runs one after another on one job (see the design note "CI past its two-hour limit") |
 | fifth | 8bf191d | described above: 59 minutes 40 seconds, the latch fault not caught |
 
-Why CI takes over 45 minutes. The run of commit 1dbf529 used 384 minutes of user and 5.6 minutes of system
-processor time in its 66.4 minutes, about 390 core-minutes, so on eight cores no order of its runs could end
-in less than 49 minutes. Each macro corner simulates about 820 ns of the macro with the extracted core and
-takes about 45 minutes of one core; the five corners take about 225 core-minutes, and the model bench, run
-once by the spec check and again by the model fault, about 90. Each ngspice run of the whole macro holds
-about 2.1 GB (its cause was not traced), and the five corners at once share the memory bus. Three attempts
-are recorded:
+Why CI takes over 45 minutes. signoff starts the faults check only after the whole spec check, so a run
+lasts at least as long as its slowest macro corner and the faults check after it: 49.4 and 8.4 minutes in
+the run of commit bd13864. A macro corner simulates about 820 ns of the macro with the extracted core,
+about 22 points a nanosecond at 3.2 Newton iterations each, and takes about 44 minutes of one core's
+processor time (219 core-minutes for the five corners at once in `signoff sim signoff/seisense.toml macro
+--corner tt,ss,ff,sf,fs -j 5` with the files of commit 0e8dfca). The faults check is bound by processor
+time too: the model fault reruns the model bench at five corners, four simulations each, and the latch
+fault the 150 offset runs. The whole run needs 340 to 390 core-minutes (runs of commits bd13864 and
+1dbf529), 43 to 49 minutes of all eight cores even if nothing waited. Each ngspice run of the whole macro
+holds about 2.1 GB (its cause was not traced), and the five corners at once share the memory bus. Three
+attempts are recorded:
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | commit 0e8dfca: reads outside the supply-current window with a 3 ns high and 2 ns low half, writes 4.5 ns high, the walk on its shortest schedule (225 ns), the offset bench's step cap at 25 ps, the macro configuration at six jobs | CI of commit 8bf191d 59 minutes 40 seconds (the fourth run, on commit 2315ca7, had not ended within 7,200 s) |
 | 2 | commit f1b258f: the model bench's transistor read split into four runs at once at 5 ns cycles; commit 1dbf529's offset ramp | model 1.9 to 3.3 minutes a corner; CI of commit 1dbf529 66 minutes 21 seconds, green |
-| 3 | more threads for each ngspice run, measured on 62 ns of the macro (two read pairs of the phase-sweep deck) at tt on 2026-12-25: 136 s of analysis with one thread, 114 s with two and 108 s with four; 80% of the time loads the devices, of which about two-thirds does not run in parallel in this build, at 3.2 Newton iterations an accepted point and 22 points a nanosecond | not adopted: two threads give back a sixth of a run's time and four a fifth, for more processor time in all, and the whole run's 390 core-minutes alone need 49 minutes on eight cores |
+| 3 | more threads for each ngspice run, measured on 62 ns of the macro (two read pairs of the phase-sweep deck) at tt on 2026-12-25: 136 s of analysis with one thread, 114 s with two and 108 s with four; 80% of the time loads the devices, of which about two-thirds does not run in parallel in this build, at 3.2 Newton iterations an accepted point and 22 points a nanosecond | not adopted: two threads give back a sixth of a run's time and four a fifth, for more processor time in all; a macro corner of about 44 core-minutes would still take over 35 minutes on four cores, which the other corners and benches need at the same time, and the faults check follows it |
 
-The 45 minutes asked for are out of reach on this machine without dropping a check or simulating less of
-the extracted macro, and the gap stands in `signoff/pending` as ci_time.
+The best green run took 58 minutes 3 seconds. The 45 minutes asked for are out of reach on this machine
+without dropping a check or simulating less of the extracted macro, and the gap stands in
+`signoff/pending` as ci_time.
 
 Rows, cells and faults that are not met or not built yet stand in `signoff/pending`, which CI prints.
 

@@ -226,6 +226,44 @@ driver, which were not resized after the core was extracted. It is not mended. T
 is what the 0.6 ns target protects, so the miss
 stands in ``signoff/pending`` as a design target.
 
+Attempt 1, not adopted (2026-12-25): ngspice on copies of the deck of the ss phase-sweep run (files of
+commit a07b516, first pair 0, two read pairs, 62 ns of the macro with the extracted core at code 6), with
+widths changed in the netlist copy. Over its four reads the wordline fell 609 to 644 ps after sae as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - sae to the wordline's fall (ps)
+     - wordline rises later by (ps)
+     - smallest differential at sae (mV)
+   * - none
+     - 609 to 644
+     - 0
+     - 468.3
+   * - wordline driver: pull-down 2.1 to 4.2 um, first PMOS 1.26 to 2.52 um
+     - 550 to 593
+     - 57 to 68
+     - 390.1
+   * - decoder NOR2 pull-downs 0.42 to 0.84 um
+     - 603 to 635
+     - 26 to 40
+     - 431.6
+   * - decoder NAND3 PMOS on acc 0.84 to 1.68 um
+     - 521 to 545
+     - 37 to 53
+     - 417.3
+   * - all three
+     - 448 to 481
+     - 129 to 162
+     - 271.9
+
+Each larger device that speeds the fall also loads the node whose other edge raises the wordline, so the
+wordline rises later against a sense enable that does not move, and the differential at sae falls. All
+three together would likely move the first passing code at ss from 4 to 5, next to cal_fail. A fix needs a
+fall path that does not load the rising one, such as a separate read-end pull-down on each wordline gated
+by the decoded row, and was not tried in this stop.
+
 Wrong reads with over 100 mV at the early codes
 -----------------------------------------------
 

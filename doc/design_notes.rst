@@ -261,8 +261,17 @@ widths changed in the netlist copy. Over its four reads the wordline fell 609 to
 Each larger device that speeds the fall also loads the node whose other edge raises the wordline, so the
 wordline rises later against a sense enable that does not move, and the differential at sae falls. All
 three together would likely move the first passing code at ss from 4 to 5, next to cal_fail. A fix needs a
-fall path that does not load the rising one, such as a separate read-end pull-down on each wordline gated
-by the decoded row, and was not tried in this stop.
+fall path that loads the rising one less.
+
+Attempt 2, not adopted (2026-12-25, the same deck and reads): an NMOS from each wordline to vss, gated by
+acc through an inverter in the row decoder (PMOS 2 um, NMOS 1 um), so that the end of acc pulls the
+wordline down one gate later instead of four. With 2.1 um pull-downs the wordline fell 544 to 572 ps after
+sae and rose 16 to 25 ps later, with 457.4 mV at sae; with 4.2 um pull-downs and the inverter doubled,
+506 to 533 ps, 34 to 49 ps later, 420.0 mV. The rise is slower partly because the pull-downs are still on
+when the wordline starts to rise. The worst read of the macro bench falls about 60 ps later than these four
+reads (0.706 ns); moved as these reads moved, it would fall at about 0.61 to 0.64 ns, so neither size
+reaches 0.6 ns there, and the change was not made. The
+decks are not in the repository: they were copies of the run's netlist edited for the trial.
 
 Wrong reads with over 100 mV at the early codes
 -----------------------------------------------

@@ -273,6 +273,17 @@ reads (0.706 ns); moved as these reads moved, it would fall at about 0.61 to 0.6
 reaches 0.6 ns there, and the change was not made. The
 decks are not in the repository: they were copies of the run's netlist edited for the trial.
 
+Attempt 3, promising and not yet adopted (2026-12-25, the same deck and reads): the read end starts from
+sae_b, the NAND that drives sae, in place of read_ramp, the inverter of sae. sae_b and read_ramp have the
+same sense, so only the gates of M63, M64, M37 and M38 in access_control move, and the read end starts two
+gates earlier; the sense amplifiers' inputs are isolated by then, since sae_b can only fall after iso
+rises. The wordline fell 469 to 507 ps after sae, 140 ps sooner, with its rise unchanged (within 6 ps),
+sae 7 to 38 ps later from the added load on sae_b, 575.9 mV at sae and every read right. Moved as these
+reads moved, the macro's worst read at ss would fall about 0.57 ns after sae. With the gated pull-down of
+attempt 2 as well, 402 to 431 ps. It was not adopted in this stop because the stop had no time left for
+what a change of access_control needs: the delay-line bench at five corners, the model bench's parameters
+again, the macro at five corners, the mismatch set and the phase sweep.
+
 Wrong reads with over 100 mV at the early codes
 -----------------------------------------------
 

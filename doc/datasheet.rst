@@ -79,11 +79,11 @@ Every rising clock edge with ce high is one access. The macro has no input regis
 ce and sae_code must be stable from before the rising edge until the access has ended. The controller
 launches them on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times
 the access itself. The rising edge starts an access pulse that enables the row decoder, the write drivers
-and the delay line. On a read, sae rises after the delay that sae_code selects; 90 to 160 ps before it
-(two gates) iso isolates the sense amplifiers' inputs from the bit lines, and each StrongARM latch resolves
-the differential that its inputs hold from then. The output latch holds dout, and the access pulse ends, so
-that the wordline falls soon after sae. The bit lines are precharged for the next access while the clock is low, so the low
-phase of the clock must be at least 2 ns.
+and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 90 to
+160 ps between their 50% points, iso isolates the sense amplifiers' inputs from the bit lines, and each
+StrongARM latch resolves the differential that its inputs hold from then. The output latch holds dout, and
+the access pulse ends, so that the wordline falls soon after sae. The bit lines are precharged for the next
+access while the clock is low, so the low phase of the clock must be at least 2 ns.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
 captured on the second rising edge after its launch, when host_valid is asserted for one cycle. A write

@@ -296,7 +296,7 @@ corners, but the read-path model, which decided on the differential at sae, pass
 
 Cause, measured on the waveforms of the model bench's transistor reads in the CI run of commit 1dbf529: the
 StrongARM decides on the differential that its inputs hold when iso isolates them from the bit lines, and
-iso rises 106 to 121 ps before sae at tt (90 to 160 ps over the corners; two gates: the NAND of iso and sae_in, then the sae driver). At codes 0
+iso rises 106 to 121 ps before sae at tt between their 50% points (90 to 160 ps over the corners; two gates: the NAND of iso and sae_in, then the sae driver). At codes 0
 to 2 iso rises at or before the wordline's 50% point: at code 2 at tt the lines have split by 2 to 4 mV at
 iso and 157 to 166 mV at sae, so the latch resolves on its own bias; at code 3 they have split by 30 to 37
 mV at iso and every column reads right (the smallest column of each read). At the calibrated code the lines have split by at least 105 mV at iso (ff, code 4), against 387 mV

@@ -193,7 +193,7 @@ covered by the runs named above, on the extracted core now, and finding 3's phas
      - LVS of the core; C_XB from the ``bitline_cap`` bench
    * - R12
      - Found on the extracted core, after the review: the sense amplifiers decide on the differential that
-       their inputs hold when iso rises, 90 to 160 ps before sae, and not on the bit lines at sae. At codes
+       their inputs hold when iso rises, 90 to 160 ps before sae (50% points), and not on the bit lines at sae. At codes
        0 to 2 iso rises near the wordline's 50% point: at code 2 at tt the lines hold 2 to 4 mV at iso, so
        its reads fail with 157 to 166 mV at sae, and a model that decides at sae passes one to two codes early.
      - low

@@ -241,7 +241,8 @@ of commit a07b516 on 2026-12-25, which took about 7 minutes on one thread beside
 | the same with the decision at sae, as before (run of commit f1b258f) | | 2, 2, 1, 1, 1 |
 
 The sense amplifiers decide on the differential that their inputs hold when iso isolates them, 90 to 160 ps
-before sae, and not on the bit lines at sae. In the model bench's transistor reads of the CI run of commit
+before sae between their 50% points (the per-code timing that the model bench takes from its transistor
+reads; the delay-line table above times iso nearly high against sae at 0.4 V), and not on the bit lines at sae. In the model bench's transistor reads of the CI run of commit
 1dbf529 the lines had split by only 2 to 4 mV at the iso of code 2 at tt, where sae saw 157 to 166 mV, and
 both reads of code 2 were wrong; at code 3 they had split by 30 to 37 mV at iso and both read right (the
 smallest column of each read). Deciding

@@ -280,9 +280,49 @@ gates earlier; the sense amplifiers' inputs are isolated by then, since sae_b ca
 rises. The wordline fell 469 to 507 ps after sae, 140 ps sooner, with its rise unchanged (within 6 ps),
 sae 7 to 38 ps later from the added load on sae_b, 575.9 mV at sae and every read right. Moved as these
 reads moved, the macro's worst read at ss would fall about 0.57 ns after sae. With the gated pull-down of
-attempt 2 as well, 402 to 431 ps. It was not adopted in this stop because the stop had no time left for
-what a change of access_control needs: the delay-line bench at five corners, the model bench's parameters
-again, the macro at five corners, the mismatch set and the phase sweep.
+attempt 2 as well, 402 to 431 ps.
+
+The delay-line bench then ran with the same four gates moved, at the five corners (``signoff sim
+signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` in a clone of commit 73a147c with
+``build/xschem/access_control.spice`` edited, 2026-12-25, 18 minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - sae to the wordline's fall, every code (ns), as drawn
+     - 0.398 to 0.403
+     - 0.584 to 0.591
+     - 0.317 to 0.321
+     - 0.463 to 0.468
+     - 0.338 to 0.343
+   * - the same with the read end from sae_b (ns)
+     - 0.297 to 0.302
+     - 0.445 to 0.454
+     - 0.229 to 0.236
+     - 0.343 to 0.349
+     - 0.253 to 0.258
+   * - clk to sae at code 0 (ns), as drawn and moved
+     - 0.563, 0.569
+     - 0.779, 0.786
+     - 0.462, 0.468
+     - 0.690, 0.698
+     - 0.458, 0.463
+   * - iso ahead of sae (ps), moved
+     - 56.6 to 61.4
+     - 86.7 to 89.3
+     - 37.7 to 42.4
+     - 72.7 to 77.5
+     - 41.7 to 46.3
+
+The delay steps, the wordline's rise and code 0's iso ahead of the access threshold did not change. It was
+not adopted in this stop because the stop had no time left for what a change of access_control needs after
+it: the model bench's parameters again, the macro at five corners, the mismatch set and the phase sweep.
 
 Wrong reads with over 100 mV at the early codes
 -----------------------------------------------

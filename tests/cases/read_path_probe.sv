@@ -23,12 +23,14 @@ module read_path_probe;
         if (trace.len() > 0) model.trace(code, phase_ns, worst, trace, diff_v);
         else model.read(code, phase_ns, worst, diff_v);
         $display("diff_v = %.9e", diff_v);
-        model.read_at_iso(code, phase_ns, worst, iso_v);
-        $display("diff_iso_v = %.9e", iso_v);
         $display("eta_xt = %.9e", model.eta_xt);
         $display("eta_gb = %.9e", model.eta_gb);
         $display("ground_low_v = %.9e", model.ground_low);
         $display("ground_high_v = %.9e", model.ground_high);
+
+        // Read again up to iso, after the figures above, which each read overwrites
+        model.read_at_iso(code, phase_ns, worst, iso_v);
+        $display("diff_iso_v = %.9e", iso_v);
         if (ramp) begin
             model.time_to(0.1, phase_ns, worst, time_ns);
             $display("t100_ns = %.9e", time_ns);

@@ -72,11 +72,10 @@ def main(argv=None):
     for corner, rows in sweeps.items():
         worst = min(rows, key=lambda row: row[3])
         best = max(rows, key=lambda row: row[3])
-        covered = [PHASES - len(missing(rows, word)) for word in (14, 15)]
-        print(f"| {corner} | {len(rows)} | {covered[0]}, {covered[1]} of {PHASES} | {sum(row[2] for row in rows)} "
-              f"| {worst[3]:.1f} | {worst[0]:.1f}, {worst[1]} | {best[3]:.1f} |")
-        for word in (14, 15):
-            gaps = missing(rows, word)
+        gaps_of = {word: missing(rows, word) for word in (14, 15)}
+        print(f"| {corner} | {len(rows)} | {PHASES - len(gaps_of[14])}, {PHASES - len(gaps_of[15])} of {PHASES} "
+              f"| {sum(row[2] for row in rows)} | {worst[3]:.1f} | {worst[0]:.1f}, {worst[1]} | {best[3]:.1f} |")
+        for word, gaps in gaps_of.items():
             if gaps:
                 print(f"plot_phase: {corner} word {word} not read at {len(gaps)} phases: "
                       f"{', '.join(f'{gap:g}' for gap in gaps[:20])}{' ...' if len(gaps) > 20 else ''}")

@@ -36,6 +36,7 @@ def reads(plot, vdd):
         if abs(period - AGGRESSOR_PERIOD) > 1e-12:
             raise measure.MeasureError(f"an aggressor period of {period * 1e9:g} ns, not {AGGRESSOR_PERIOD * 1e9:g}")
     sae = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
+    differences = [plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"] for column in range(COLUMNS)]
 
     records = []
     for index, edge in enumerate(edges):
@@ -56,10 +57,9 @@ def reads(plot, vdd):
                 errors += 1
 
             # Take the differential in the direction of the stored bit
-            difference = float(measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"],
-                                                fire))
+            difference = float(measure.value_at(time, differences[column], fire))
             found.append((difference if bit else -difference, column))
-        worst, column = min(found)
+        worst, column = measure.worst(found, "min")
         phase = (starts[0] - edge) % AGGRESSOR_PERIOD
         records.append((round(float(phase) * 1e9, 3), word, errors, worst, column))
     return records

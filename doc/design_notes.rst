@@ -366,3 +366,11 @@ pulse would rise, but the dout sample of the last read lies 4.9 ns after that re
 which comes about 0.16 ns after its source, so the post-processing found the run too short for it. The
 clock and address sources now give one pulse a pair and stop, and the run ends 0.5 ns after the next pulse
 would have started.
+
+Model probe printed the figures of its read at iso
+--------------------------------------------------
+
+The unit tests' probe of the read-path model called the new read at iso between the read at sae and the
+printing of that read's eta_gb and ground extremes. Every read overwrites those, so the tests of the ground
+extremes checked the read that stops at iso, not the one at sae, and still passed. Found by reading the
+change again; the probe now prints the sae read's figures before it reads at iso.

@@ -319,6 +319,12 @@ caught all three faults in 8.4 minutes: the logic bench counted 12 failures unde
 model fault put model_agreement at 41.4 to 122.7% against 15%, and the latch fault gave a sigma of 18.3 mV
 at ff. Commits after bd13864 change only the README, the design documents and `signoff/pending`.
 
+`.ci/run` ran once more on a clean clone of commit 61e5469 (the phase post-processing and the model probe
+tidied, no circuit or bench change) in ../ci-clone beside ../shared, with an empty HOME, started 15:32, and
+ended green after 64 minutes 15 seconds (365 minutes of user processor time): both configurations SIGNOFF
+PASS, the spec check 17 of 17 in 56 minutes, the faults check 3 of 3 in 8 minutes. Later commits change only
+the README.
+
 Earlier CI runs of 2026-12-25 did not end green:
 
 | Run | Commit | What happened |

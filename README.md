@@ -323,7 +323,7 @@ at ff. Commits after bd13864 change only the README, the design documents and `s
 tidied, no circuit or bench change) in ../ci-clone beside ../shared, with an empty HOME, started 15:32, and
 ended green after 64 minutes 15 seconds (365 minutes of user processor time): both configurations SIGNOFF
 PASS, the spec check 17 of 17 in 56 minutes, the faults check 3 of 3 in 8 minutes. Later commits change only
-the README.
+the README and `signoff/pending`.
 
 Earlier CI runs of 2026-12-25 did not end green:
 

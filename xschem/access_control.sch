@@ -411,7 +411,7 @@ C {lab_pin.sym} 3020 680 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3020 650 0 1 {name=l128 lab=vss}
 T {smaller than the PMOS, sae falling only resets the sense amplifiers} 3060 660 0 0 0.2 0.2 {}
 T {read end} 3600 80 0 0 0.3 0.3 {}
-T {acc falls three gates after sae, once the latch has resolved, and the done latch then holds it low.} 3600 110 0 0 0.2 0.2 {}
+T {acc falls from sae_b, two gates sooner than from an inverter of sae: iso has isolated the sense inputs before sae_b can fall, so the wordline may end while the latch resolves. The done latch then holds acc low.} 3600 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 800 0 0 {name=M65 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -436,30 +436,6 @@ C {lab_pin.sym} 2980 950 0 0 {name=l262 lab=sae_in}
 C {lab_pin.sym} 3020 980 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 3020 950 0 1 {name=l264 lab=vss}
 T {half of M30, keeps the load on sae_in light because it sets the code steps} 3060 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 200 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 3580 200 0 0 {name=l130 lab=sae}
-C {lab_pin.sym} 3620 230 0 1 {name=l131 lab=read_ramp}
-C {lab_pin.sym} 3620 200 0 1 {name=l132 lab=vdd}
-T {resets the read end when sae falls} 3660 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 350 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 320 0 1 {name=l133 lab=read_ramp}
-C {lab_pin.sym} 3580 350 0 0 {name=l134 lab=sae}
-C {lab_pin.sym} 3620 380 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 3620 350 0 1 {name=l136 lab=vss}
-T {sets the read end one gate after sae, no starving since acc must end right after the decision} 3660 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 500 0 0 {name=M63 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -468,10 +444,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 470 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 3580 500 0 0 {name=l250 lab=read_ramp}
+C {lab_pin.sym} 3580 500 0 0 {name=l250 lab=sae_b}
 C {lab_pin.sym} 3620 530 0 1 {name=l251 lab=acc_delay2}
 C {lab_pin.sym} 3620 500 0 1 {name=l252 lab=vdd}
-T {ends the read, wide as acc_delay2 drives the 6.3 um acc stage} 3660 510 0 0 0.2 0.2 {}
+T {ends the read from sae_b, two gates before sae, as iso has isolated the inputs by then; wide as acc_delay2 drives the 6.3 um acc stage} 3660 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -480,7 +456,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 620 0 1 {name=l253 lab=kill_stack}
-C {lab_pin.sym} 3580 650 0 0 {name=l254 lab=read_ramp}
+C {lab_pin.sym} 3580 650 0 0 {name=l254 lab=sae_b}
 C {lab_pin.sym} 3620 680 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 3620 650 0 1 {name=l256 lab=vss}
 T {same as M16} 3660 660 0 0 0.2 0.2 {}
@@ -492,7 +468,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 770 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 3580 800 0 0 {name=l146 lab=read_ramp}
+C {lab_pin.sym} 3580 800 0 0 {name=l146 lab=sae_b}
 C {lab_pin.sym} 3620 830 0 1 {name=l147 lab=read_end}
 C {lab_pin.sym} 3620 800 0 1 {name=l148 lab=vdd}
 T {minimum pair, one NOR2 input} 3660 810 0 0 0.2 0.2 {}
@@ -504,7 +480,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 920 0 1 {name=l149 lab=read_end}
-C {lab_pin.sym} 3580 950 0 0 {name=l150 lab=read_ramp}
+C {lab_pin.sym} 3580 950 0 0 {name=l150 lab=sae_b}
 C {lab_pin.sym} 3620 980 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 3620 950 0 1 {name=l152 lab=vss}
 T {minimum} 3660 960 0 0 0.2 0.2 {}

@@ -79,10 +79,11 @@ macro-mismatch: all
 	$(PYTHON) scripts/sample_table.py $(BUILD)/macro_mismatch macro errors first_pass_code bl_diff_mv
 
 # Read the far words at every aggressor phase, in 0.1 ns steps over one period, at the calibrated code
-# The deck's walk gives each word all 205 phases in 205 pairs of reads; eight runs at once read 26 pairs each.
+# The deck's walk gives each word all 205 phases in 205 pairs of reads; eight runs at once read PHASE_PAIRS each.
 # PHASE_CODES pairs each corner with the code that calibration settles on in its macro bench run.
 PHASE_CODES ?= tt:5 ss:6
-PHASE_FIRSTS := $(shell seq -s, 0 26 204)
+PHASE_PAIRS := 26
+PHASE_FIRSTS := $(shell seq -s, 0 $(PHASE_PAIRS) 204)
 PHASE_JOBS ?= 8
 PHASE_FOLDERS := $(foreach pair,$(PHASE_CODES),$(BUILD)/phase_$(firstword $(subst :, ,$(pair))))
 
@@ -90,7 +91,7 @@ phase-sweep: all
 	@for pair in $(PHASE_CODES); do \
 	    corner=$${pair%%:*}; code=$${pair#*:}; \
 	    echo "== phase sweep at $$corner, code $$code"; \
-	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at first=$(PHASE_FIRSTS) --at code=$$code \
+	    signoff sim sweeps/phase.toml phase_sweep --corner $$corner --at first=$(PHASE_FIRSTS) --at pairs=$(PHASE_PAIRS) --at code=$$code \
 	        -j $(PHASE_JOBS) --out $(BUILD)/phase_$$corner > $(BUILD)/phase_$$corner.log 2>&1; \
 	    tail -3 $(BUILD)/phase_$$corner.log; \
 	done

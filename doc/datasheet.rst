@@ -79,10 +79,11 @@ Every rising clock edge with ce high is one access. The macro has no input regis
 ce and sae_code must be stable from before the rising edge until the access has ended. The controller
 launches them on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times
 the access itself. The rising edge starts an access pulse that enables the row decoder, the write drivers
-and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 90 to
-160 ps between their 50% points, iso isolates the sense amplifiers' inputs from the bit lines, and each
-StrongARM latch resolves the differential that its inputs hold from then. The output latch holds dout, and
-the access pulse ends, so that the wordline falls soon after sae. The bit lines are precharged for the next
+and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 94 to
+176 ps between their 50% points, iso isolates the sense amplifiers' inputs from the bit lines, and each
+StrongARM latch resolves the differential that its inputs hold from then. The edge that fires sae also
+ends the access pulse, since the inputs no longer see the bit lines, so that the wordline falls soon after
+sae while the latch resolves, and the output latch holds dout. The bit lines are precharged for the next
 access while the clock is low, so the low phase of the clock must be at least 2 ns.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
@@ -228,23 +229,23 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - C
    * - Delay step of the sense enable
-     - 43.8 (fs)
-     - 56.0 to 59.9
-     - 81.3 (ss)
+     - 44.4 (fs)
+     - 56.3 to 59.9
+     - 81.4 (ss)
      - ps
      - extracted
      - D
    * - clk to sae at code 0
-     - 0.458 (fs)
-     - 0.563
-     - 0.779 (ss)
+     - 0.463 (fs)
+     - 0.569
+     - 0.786 (ss)
      - ns
      - extracted
      - D
    * - clk to sae at code 7
-     - 0.781 (fs)
-     - 0.970
-     - 1.337 (ss)
+     - 0.786 (fs)
+     - 0.976
+     - 1.344 (ss)
      - ns
      - extracted
      - D
@@ -303,9 +304,8 @@ leakage and the area of the extracted core. Run O is ``signoff sim signoff/seise
 the five corners with the files of commit 1dbf529, 2026-12-25, and run S is ``signoff sim
 signoff/seisense.toml sense_offset bitcell_snm`` with the files of commit 52852f4, 2026-12-25, whose bitcell
 bench has not changed since: the sense amplifier and the bitcell on their schematics with 30 fixed-seed
-mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the files
-of commit 52852f4, 2026-12-25, and at sf and fs with the files of commit 0e8dfca, 2026-12-25 (the bench
-and the circuits had not changed). Run K is ``signoff sim signoff/seisense.toml bitline_cap`` at the five
+mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the
+files of commit c9c8357, 2026-12-25, whose read end starts from sae_b. Run K is ``signoff sim signoff/seisense.toml bitline_cap`` at the five
 corners with the files of commit 52852f4: column 7 of the extracted core at read bias with the sense
 amplifiers attached. The README gives each of these runs whole.
 
@@ -338,14 +338,14 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    edge after the clock edge, at the calibrated code (5 at tt, 6 at ss), every phase of the 20.5 ns period in
    0.1 ns steps for each word, with no read in error. Drawn by ``scripts/plot_phase.py`` from ``make
    phase-sweep`` (``signoff sim sweeps/phase.toml phase_sweep``, eight runs of 26 read pairs a corner) with
-   the files of commit a07b516, 2026-12-25.
+   the circuits of commit c9c8357, 2026-12-25.
 
 .. figure:: figures/model_vs_transistors.png
 
    The bit-line differential of the read-path model against the transistors at tt, for the best and the
    worst pattern. Drawn by ``scripts/plot_model.py``
    from ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2`` with the files of commit
-   f1b258f, 2026-12-25.
+   c9c8357, 2026-12-25.
 
 .. figure:: figures/core_layout.png
 

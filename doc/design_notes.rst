@@ -221,10 +221,10 @@ Wordline still high 0.7 ns after sae at ss
 With the extracted core the macro bench measured 0.70 ns from sae to the wordline's fall at ss (-40 C,
 1.62 V), against 0.59 ns in the delay-line bench, whose wordline load is an estimate, and 0.35 to 0.51 ns
 at the other corners. The read ends through the done latch, the acc driver, the decoder and the wordline
-driver, which were not resized after the core was extracted. It is not mended. The high bit lines still stay at
-79% of vdd or above while the wordline is high (75.1% with the 3 ns read cycles of commit 0e8dfca), which
-is what the 0.6 ns target protects, so the miss
-stands in ``signoff/pending`` as a design target.
+driver, which were not resized after the core was extracted. The high bit lines still stayed at
+79% of vdd or above while the wordline was high (75.1% with the 3 ns read cycles of commit 0e8dfca), which
+is what the 0.6 ns target protects, and the miss stood in ``signoff/pending`` as a design target until
+attempt 3 below was adopted.
 
 Attempt 1, not adopted (2026-12-25): ngspice on copies of the deck of the ss phase-sweep run (files of
 commit a07b516, first pair 0, two read pairs, 62 ns of the macro with the extracted core at code 6), with
@@ -273,7 +273,7 @@ reads (0.706 ns); moved as these reads moved, it would fall at about 0.61 to 0.6
 reaches 0.6 ns there, and the change was not made. The
 decks are not in the repository: they were copies of the run's netlist edited for the trial.
 
-Attempt 3, promising and not yet adopted (2026-12-25, the same deck and reads): the read end starts from
+Attempt 3, adopted (2026-12-25, the same deck and reads): the read end starts from
 sae_b, the NAND that drives sae, in place of read_ramp, the inverter of sae. sae_b and read_ramp have the
 same sense, so only the gates of M63, M64, M37 and M38 in access_control move, and the read end starts two
 gates earlier; the sense amplifiers' inputs are isolated by then, since sae_b can only fall after iso
@@ -320,9 +320,16 @@ signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` in a clone of com
      - 72.7 to 77.5
      - 41.7 to 46.3
 
-The delay steps, the wordline's rise and code 0's iso ahead of the access threshold did not change. It was
-not adopted in this stop because the stop had no time left for what a change of access_control needs after
-it: the model bench's parameters again, the macro at five corners, the mismatch set and the phase sweep.
+The delay steps, the wordline's rise and code 0's iso ahead of the access threshold did not change.
+
+Fix, commit c9c8357: the gates of M63, M64, M37 and M38 in access_control take sae_b, and the inverter that
+made read_ramp (M33, M34), which then drove nothing, is gone, so sae carries two small gates less. The
+delay-line bench on it (README, Blocks) gives 0.298 to 0.303, 0.446 to 0.455, 0.230 to 0.236, 0.344 to
+0.349 and 0.254 to 0.258 ns from sae to the wordline's fall at tt, ss, ff, sf and fs, and 0.422 ns at ss
+125 C (README, Crossings). The macro bench at ss on the extracted core, in ``make macro-mismatch`` with the
+files of the same commit, gave 0.563 ns without mismatch and 0.559 to 0.581 ns in the three samples, with
+the high bit lines at 78.5% of vdd or above (0.706 to 0.718 ns and 73.4% before), 0 errors and the same
+codes; the model bench's parameters were written again from the changed circuit.
 
 Wrong reads with over 100 mV at the early codes
 -----------------------------------------------

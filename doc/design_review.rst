@@ -119,8 +119,10 @@ covered by the runs named above, on the extracted core now, and finding 3's phas
        pulled the low bit lines to ground and the latch's kickback pulled the high ones to about 1 V while
        the wordline was still high.
      - high
-     - The read ends three gates after sae, so the wordline falls within 0.6 ns of sae, and the sense
-       amplifier's inputs are isolated (R8).
+     - The read ends from sae_b, the gate that fires sae, so the wordline falls within 0.6 ns of sae; the
+       sense amplifier's inputs are isolated before sae_b can fall (R8). The first repair ended the read
+       three gates after sae, which left 0.706 ns at ss on the extracted core (design note "Wordline still
+       high 0.7 ns after sae at ss").
      - ``sae_delay`` bench (``wl_after_sae_ns`` at five corners), ``macro`` bench (``bl_high_min_v`` and
        ``wl_after_sae_ns`` over every scored read); offset, access and first passing code measured again
    * - R2

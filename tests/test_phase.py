@@ -18,15 +18,19 @@ def _ramp(time, start, edge=50e-12):
     return np.clip((time - start) / edge, 0, 1)
 
 
+def _aggressor(time, period=20.5e-9, width=10.25e-9):
+    """Three aggressor pulses with 1 ns edges, the first rising at AGGRESSOR_START."""
+    return sum(np.clip((time - start) / 1e-9, 0, 1) - np.clip((time - start - width) / 1e-9, 0, 1)
+               for start in AGGRESSOR_START + period * np.arange(3))
+
+
 def _plot(diffs, douts=None, end=61.2e-9):
     """diffs[read][column] is the differential at sae of each read; douts[read] the level that each dout takes."""
     douts = douts or [VDD, 0.0, VDD, 0.0]
     time = np.linspace(0, end, int(end / 1e-12) + 1)
     vectors = {"time": time}
     vectors["v(clk)"] = VDD * sum(_ramp(time, edge) - _ramp(time, edge + 3e-9) for edge in EDGES)
-    vectors["v(aggressor)"] = sum(
-        np.clip((time - start) / 1e-9, 0, 1) - np.clip((time - start - 10.25e-9) / 1e-9, 0, 1)
-        for start in AGGRESSOR_START + 20.5e-9 * np.arange(3))
+    vectors["v(aggressor)"] = _aggressor(time)
     vectors["v(xdut.sae)"] = VDD * sum(_ramp(time, edge + 0.8e-9) - _ramp(time, edge + 1.5e-9) for edge in EDGES)
     for column in range(16):
         bl = np.full_like(time, VDD)
@@ -91,10 +95,7 @@ def test_a_run_that_ends_before_the_last_sample_fails():
 
 def test_a_wrong_aggressor_period_fails():
     plot = _plot(_even())
-    time = plot.scale
-    plot.vectors["v(aggressor)"] = sum(
-        np.clip((time - start) / 1e-9, 0, 1) - np.clip((time - start - 10e-9) / 1e-9, 0, 1)
-        for start in AGGRESSOR_START + 20e-9 * np.arange(3))
+    plot.vectors["v(aggressor)"] = _aggressor(plot.scale, period=20e-9, width=10e-9)
     with pytest.raises(measure.MeasureError, match="aggressor period"):
         phase.reads(plot, VDD)
 

@@ -67,31 +67,41 @@ of commit 1871132.
 ### Macro with mismatch
 
 `make macro-mismatch` (`signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out
-build/macro_mismatch`) ran on 2026-12-25 from 13:01 to 13:55 with the files of commit bd13864 (the circuits
-and the macro bench of the CI runs below, with the 5 ns read cycles), all eight runs at once: the run
-without mismatch and three fixed-seed samples at ss and at sf. Each sample is one mismatch draw as signoff
-makes it; which devices of the extracted core it reaches was not checked. The sf runs took about 52
-minutes and the ss runs 54.
+build/macro_mismatch`) ran on 2026-12-25 from 18:14 to 19:02 with the files of commit c9c8357 (the read end
+started from sae_b; the macro bench of the CI runs below, with the 5 ns read cycles), all eight runs at
+once: the run without mismatch and three fixed-seed samples at ss and at sf. Each sample is one mismatch
+draw as signoff makes it; which devices of the extracted core it reaches was not checked. The sf runs took
+41 to 44 minutes and the ss runs 47. Every run scored 74 reads.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, no mismatch | 0 | 6 | 4 | 0 | 30 | 481.6 | 1.806 | 0.706 | 1.216 (75.1%) |
-| ss, sample 1 | 0 | 6 | 4 | 0 | 22 | 429.6 | 1.822 | 0.718 | **1.190 (73.4%)** |
-| ss, sample 2 | 0 | 6 | 4 | 0 | 17 | 435.7 | 1.788 | 0.712 | 1.233 (76.1%) |
-| ss, sample 3 | 0 | 6 | 4 | 0 | 19 | 425.9 | 1.781 | 0.712 | 1.217 (75.1%) |
-| sf, no mismatch | 0 | 5 | 3 | 0 | 30 | 439.6 | 1.479 | 0.517 | 1.389 (85.7%) |
-| sf, sample 1 | 0 | 5 | 3 | 0 | 18 | 416.8 | 1.499 | 0.520 | 1.384 (85.4%) |
-| sf, sample 2 | 0 | 5 | 3 | 0 | 20 | 395.8 | 1.474 | 0.511 | 1.385 (85.5%) |
-| sf, sample 3 | 0 | 5 | 3 | 0 | 20 | 399.5 | 1.463 | 0.535 | 1.389 (85.7%) |
+| ss, no mismatch | 0 | 6 | 4 | 0 | 16 | 559.1 | 1.809 | 0.563 | 1.313 (81.1%) |
+| ss, sample 1 | 0 | 6 | 4 | 0 | 17 | 438.1 | 1.814 | 0.579 | 1.272 (78.5%) |
+| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 456.9 | 1.792 | 0.559 | 1.317 (81.3%) |
+| ss, sample 3 | 0 | 6 | 4 | 0 | 15 | 515.6 | 1.809 | 0.581 | 1.305 (80.6%) |
+| sf, no mismatch | 0 | 5 | 3 | 0 | 30 | 447.5 | 1.487 | 0.403 | 1.442 (89.0%) |
+| sf, sample 1 | 0 | 5 | 3 | 0 | 19 | 413.8 | 1.491 | 0.408 | 1.432 (88.4%) |
+| sf, sample 2 | 0 | 5 | 3 | 0 | 18 | 389.5 | 1.476 | 0.403 | 1.447 (89.3%) |
+| sf, sample 3 | 0 | 5 | 3 | 0 | 19 | 421.4 | 1.486 | 0.400 | 1.433 (88.5%) |
 
 Every sample read back without error, and mismatch moved neither the first passing code nor the calibrated
-code. It lowered the smallest differential by up to 56 mV at ss and 44 mV at sf, which leaves at least
-395.8 mV, over six times the 60 mV limit, and it cut the failing bits at code 0 from 30 to 17 to 22, still
-far from none. At ss the wordline falls 0.71 to 0.72 ns after sae in the samples, against the design target
-of 0.6 ns, and in sample 1 a high bit line fell to 1.190 V, 73.4% of vdd, below the 75% that the target
-protects; the read still returned the right data. Both stand in `signoff/pending` under wordline_after_sae.
-The earlier set, with the 6.5 ns cycles of commit 7eefe50 on 2026-12-24, had lost ss sample 1 to the
-65-minute time-out of that time and gave 0 errors and at least 399.8 mV in the five samples that ran.
+code. It lowered the smallest differential by up to 121 mV at ss and 58 mV at sf, which leaves at least
+389.5 mV, over six times the 60 mV limit. The wordline falls at most 0.581 ns after sae, within the 0.6 ns
+target in every run, and the high bit lines stay at 78.5% of vdd or above while their wordline is high. The
+smallest differential came from walk reads of word 14 at sf, and from read-back reads at ss (word 11 in the
+run without mismatch and sample 1, word 2 in samples 2 and 3); the latest wordline fall from walk reads of
+word 14 at sf and from reads of words 8 and 15 at ss.
+
+The same set with the read end started from sae's inverter (files of commit bd13864, 13:01 to 13:55) also
+read every sample without error at the same codes, with at least 395.8 mV, but its wordline fell 0.706 to
+0.718 ns after sae at ss and a high bit line fell to 1.190 V (73.4% of vdd) in ss sample 1. Without mismatch
+at ss the smallest differential rose from 481.6 to 559.1 mV, both in the read-back read of word 11. In that
+read the bit lines of columns 0 and 5, the two looked at, dip by 20 to 60 mV, blb more than bl, in the first
+0.6 ns after the clock edge, before the wordline rises: they start the read 60 mV apart against its direction
+in the earlier run, where the dip comes at 0.45 ns, and 20 mV apart in this one, where it comes at 0.1 ns,
+with the clock edge 30 ps later and node G at another level. The cause of the dip and of its move was not
+traced. The failing bits at code 0 at ss fell from 30 to 16 between the two runs; that was not traced
+either.
 
 ### Aggressor phase
 
@@ -103,18 +113,29 @@ factor, so 205 pairs give each word every phase of the period in 0.1 ns steps. `
 205 pairs into eight runs of 26 at once at each corner (`signoff sim sweeps/phase.toml phase_sweep --corner
 C --at first=0,26,...,182 --at code=K -j 8`), and `scripts/plot_phase.py` collects every read. The phase is
 the time from a read's buffered clock edge to the start of the aggressor's next rising edge, taken from a
-copy of the aggressor's waveform in each run. It ran whole on 2026-12-25 with the files of commit a07b516 (the
-circuits of commit 9b36c93), in about 16 minutes a corner:
+copy of the aggressor's waveform in each run. It ran whole on 2026-12-25 from 19:06 to 19:31 with the files
+of commit c9c8357 (the read end started from sae_b) and the Makefile of the next commit, which passes the 26
+pairs a run to the deck, in about 12 minutes a corner:
 
 | Corner, code | Reads | Phases of word 14, of word 15 | Errors | Smallest differential (mV) | at phase (ns), word | Largest (mV) |
 |---|---|---|---|---|---|---|
-| tt, 5 | 416 | 205, 205 of 205 | 0 | 489.2 | 19.3, word 15 | 640.1 |
-| ss, 6 | 416 | 205, 205 of 205 | 0 | 462.4 | 10.4, word 15 | 695.3 |
+| tt, 5 | 416 | 205, 205 of 205 | 0 | 507.5 | 19.3, word 15 | 657.1 |
+| ss, 6 | 416 | 205, 205 of 205 | 0 | 552.0 | 15.7, word 15 | 711.1 |
 
-No read at any phase gave an error, and the smallest differential at sae stays over seven times the 60 mV
+No read at any phase gave an error, and the smallest differential at sae stays over eight times the 60 mV
 limit. It dips where an aggressor edge lands in the read's sensing window, just after the clock edge: the
 falling edge, 10.25 ns after the rising one, at phases of 10 to 11 ns, and the rising edge at about 19 to
-20.5 ns. The last three pairs of each corner's last run repeat the phases of pairs 0 to 2. Reading
+20.5 ns. The run with the files of commit a07b516, before the read end moved, gave the same coverage and no
+error, with at least 489.2 mV at tt and 462.4 mV at ss.
+
+The aggressor moves the access's timing as well as its differential. Over the 416 reads of each corner, taken
+from the runs' raw files by a script that is not in the repository, the clock's 50% point to sae's spans
+783 to 981 ps at tt (code 5) and 1,108 to 1,427 ps at ss (code 6), the clock to the wordline's 50% point
+534 to 628 ps and 728 to 955 ps, and the wordline to sae 238 to 378 ps and 347 to 577 ps. The earliest sae
+and wordline come at phases of about 10 ns, where the aggressor's falling edge starts, and the latest at
+about 20 ns, just before its rising edge. Against the wordline, sae moves over two and a half of its code
+steps at tt and three at ss, so a code found at one phase fires earlier or later against the wordline at
+another; every read at every phase was right at the calibrated code, two codes past the first pass. The last three pairs of each corner's last run repeat the phases of pairs 0 to 2. Reading
 back to back at 5 ns, each read follows the last one's precharge 5 ns earlier, where the 50 MHz host leaves
 15 ns more; the macro bench's walk reads the same way. `doc/figures/phase_sweep.png` was drawn from the two
 folders by `make phase-sweep`.
@@ -140,22 +161,25 @@ below, on the extracted core.
 | bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | 345.1 | |
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 
-The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff -j 3`
-with the files of commit 52852f4 on 2026-12-25, and from `signoff sim signoff/seisense.toml sae_delay
---corner sf,fs -j 2` with the files of commit 0e8dfca on 2026-12-25 (the bench and the circuits had not
-changed), beside the macro run of that commit. It simulates the access control, the delay line, the row
-decoder with its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each
-code.
+The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`
+with the files of commit c9c8357 on 2026-12-25 (the read end started from sae_b, see below), which took 18
+minutes beside three crossing runs. It simulates the access control, the delay line, the row decoder with
+its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each code.
 
 | Figure | Target | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| delay step (ps) | | 56.0 to 59.9 | 77.8 to 81.3 | 48.5 to 50.4 | 71.4 to 75.3 | 43.8 to 48.7 |
-| clk to sae at code 0 and code 7 (ns) | | 0.563, 0.970 | 0.779, 1.337 | 0.462, 0.806 | 0.690, 1.203 | 0.458, 0.781 |
+| delay step (ps) | | 56.3 to 59.9 | 77.8 to 81.4 | 48.3 to 50.6 | 71.8 to 75.5 | 44.4 to 48.2 |
+| clk to sae at code 0 and code 7 (ns) | | 0.569, 0.976 | 0.786, 1.344 | 0.467, 0.811 | 0.697, 1.211 | 0.463, 0.786 |
 | clk to the wordline's 50% point (ns) | | 0.571 | 0.831 | 0.461 | 0.692 | 0.469 |
-| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.6 | 105.4 | 23.4 | 51.9 | 36.3 |
-| iso ahead of sae (ps) | at least one gate | 51.7 to 55.5 | 79.5 to 82.7 | 33.4 to 37.5 | 65.9 to 70.4 | 37.8 to 42.4 |
-| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.398 to 0.403 | 0.584 to 0.591 | 0.317 to 0.321 | 0.463 to 0.468 | 0.338 to 0.343 |
-| end of the read access and of the write access (ns) | | 1.082, 2.162 | 1.491, 3.242 | 0.897, 1.749 | 1.335, 2.681 | 0.875, 1.742 |
+| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.5 | 105.1 | 23.4 | 51.7 | 36.2 |
+| iso ahead of sae (ps) | at least one gate | 56.4 to 61.2 | 86.4 to 89.1 | 37.5 to 42.3 | 72.4 to 77.2 | 41.5 to 46.1 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.298 to 0.303 | 0.446 to 0.455 | 0.230 to 0.236 | 0.344 to 0.349 | 0.254 to 0.258 |
+| end of the read access and of the write access (ns) | | 0.988, 2.160 | 1.362, 3.237 | 0.818, 1.749 | 1.226, 2.681 | 0.797, 1.742 |
+
+With the read end started from sae's inverter, as in the runs of commits 52852f4 and 0e8dfca, the wordline
+fell 0.398 to 0.403, 0.584 to 0.591, 0.317 to 0.321, 0.463 to 0.468 and 0.338 to 0.343 ns after sae at tt,
+ss, ff, sf and fs, and the read access ended at 1.082, 1.491, 0.897, 1.335 and 0.875 ns; sae came 5 to 8 ps
+sooner, from the lighter load on sae_b, and the other figures were within 1 ps of those above.
 
 ### Capacitances and areas
 
@@ -189,23 +213,26 @@ past the shared edges. The column_io cell is 23.57 um2 on the bitcell's 3.12 um 
 ### Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the ranges, on commit 1871132
-on 2026-12-24, with `sweeps/crossings.toml` and two threads. Only leakage takes the extracted core. The other
-benches simulate their blocks' schematics, and the write then read uses code 5. The write and read goes through one bitcell
-and its column_io with the controller's timing (`benches/write_read.sp`).
+on 2026-12-24, with `sweeps/crossings.toml` and two threads. The delay-line and write-then-read rows below
+come from the same benches run again with the files of commit c9c8357 on 2026-12-25, after the read end was
+moved to sae_b (`signoff sim sweeps/crossings.toml sae_delay` and `write_read` with the crossing's corner
+and `--at` settings, one run each). The leakage and delay-line benches take the extracted core; the offset
+and read-margin benches simulate their blocks' schematics. The write then read goes through one bitcell and
+its column_io on their schematics with the access control's timing, at code 5 (`benches/write_read.sp`).
 
 | Figure | Limit or target | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ff, 1.62 V, 125 C |
 |---|---|---|---|---|
 | sense-amplifier offset sigma, 30 samples (mV) | at most 12 | 5.17 | 4.90 | 5.77 |
 | bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | 406.4 | 461.4 | 374.8 |
 | array standby leakage, extracted core (uA) | at most 2 | 0.016 | 0.003 | 0.060 |
-| delay step (ps) | | 85.6 to 90.4 | 39.1 to 40.4 | 59.6 to 62.0 |
-| clk to sae at code 0 and code 7 (ns) | | 0.825, 1.437 | 0.399, 0.676 | 0.604, 1.028 |
-| code-0 sae ahead of the access threshold (ps) | more than 0 | 58.3 | 38.2 | 41.2 |
-| iso ahead of sae (ps) | at least one gate | 80.5 | 31.1 | 55.4 |
-| sae to the wordline's fall (ns) | at most 0.6 | 0.560 | 0.304 | 0.411 |
+| delay step (ps) | | 85.3 to 90.4 | 39.2 to 40.3 | 59.6 to 62.2 |
+| clk to sae at code 0 and code 7 (ns) | | 0.833, 1.445 | 0.402, 0.680 | 0.610, 1.035 |
+| code 0's iso ahead of the access threshold (ps) | more than 0 | 58.1 | 38.1 | 41.2 |
+| iso ahead of sae (ps) | at least one gate | 88.3 to 91.5 | 34.1 to 36.3 | 61.0 to 65.1 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.419 to 0.422 | 0.221 to 0.229 | 0.298 to 0.303 |
 | write of 0 and of 1 through column_io (ps) | | 290, 291 | 104, 104 | 204, 204 |
 | write slack to the end of the write pulse (ps) | more than 0 | 2469 | 1026 | 1565 |
-| read differential at sae after the write (mV) | at least 60 | 408.6 | 485.5 | 364.8 |
+| read differential at sae after the write (mV) | at least 60 | 409.0 | 485.7 | 365.1 |
 | errors of the write then read | 0 | 0 | 0 | 0 |
 
 No block stopped working or missed a limit at the crossings, so none needs a row of its own.
@@ -225,14 +252,16 @@ override. It runs on the read-path model (`model/read_path.sv` with the fitted p
 `model/params/`, see below), and decides each bit of a far read on the model's differential when iso
 rises, less the column's offset, with a 2 mV window of unknown output. The figures below come from the
 bench's command, `bash benches/logic/logic.sh model/read_path.sv model/params`, run by hand with the files
-of commit a07b516 on 2026-12-25, which took about 7 minutes on one thread beside the phase sweep.
+of commit c9c8357 (the read end from sae_b, and the model parameters of that circuit) on 2026-12-25, which
+took about 11 minutes on one thread beside the delay-line runs. The run of commit a07b516, on the circuit
+before, gave the same figures but 1,041 resets during calibration.
 
 | Figure | Limit | Result |
 |---|---|---|
 | logic bench failures | 0 | 0 |
 | unknown outputs after reset | 0 | 0 |
 | start-ups | | 5,042 |
-| resets during calibration | | 1,041 |
+| resets during calibration | | 1,035 |
 | aggressor phases of the far reads, in 0.25 ns steps | | 82 of 82 |
 | start-ups with sense offsets | | 4,375 |
 | longest calibration (cycles) | at most 40 | 35 |
@@ -240,9 +269,9 @@ of commit a07b516 on 2026-12-25, which took about 7 minutes on one thread beside
 | first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 4, 4, 3, 2, 4 |
 | the same with the decision at sae, as before (run of commit f1b258f) | | 2, 2, 1, 1, 1 |
 
-The sense amplifiers decide on the differential that their inputs hold when iso isolates them, 90 to 160 ps
+The sense amplifiers decide on the differential that their inputs hold when iso isolates them, 94 to 176 ps
 before sae between their 50% points (the per-code timing that the model bench takes from its transistor
-reads; the delay-line table above times iso nearly high against sae at 0.4 V), and not on the bit lines at sae. In the model bench's transistor reads of the CI run of commit
+reads of commit c9c8357, and 89 to 163 ps before the read end moved; the delay-line table above times iso nearly high against sae at 0.4 V), and not on the bit lines at sae. In the model bench's transistor reads of the CI run of commit
 1dbf529 the lines had split by only 2 to 4 mV at the iso of code 2 at tt, where sae saw 157 to 166 mV, and
 both reads of code 2 were wrong; at code 3 they had split by 30 to 37 mV at iso and both read right (the
 smallest column of each read). Deciding
@@ -403,7 +432,7 @@ runs the model on each far word's read with that read's wordline, timing and agg
 `t100_spread_pct` is the model's time to 100 mV, worst against best pattern (stretch row pattern_spread).
 
 The figures below come from `signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2` with
-the files of commit f1b258f on 2026-12-25, which took 6.9 minutes. The transistor read clocks each read at
+the files of commit c9c8357 (the read end started from sae_b) on 2026-12-25, which took 6.1 minutes. The transistor read clocks each read at
 5 ns and runs in four simulations at once, two codes each, each after one read that is not scored (the
 first access after the operating point fired sae 40 to 50 ps late at fs), with the aggressor started so that
 every scored read meets it at the phase of one run of all eight codes. The parameter files in
@@ -414,28 +443,29 @@ matplotlib).
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model against transistors at the calibrated sae (%) | at most 15 | 3.3 | 6.9 | 1.0 | 3.3 | 12.1 |
+| model against transistors at the calibrated sae (%) | at most 15 | 3.6 | 4.2 | 1.2 | 3.2 | 11.8 |
 | model time to 100 mV, worst against best pattern (%, stretch) | at most 10 | 11.3 | 9.4 | 12.3 | 12.0 | 11.3 |
 | first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 4 (6) |
-| transistor differential, words 14 and 15 (mV) | | 539, 570 | 605, 499 | 528, 523 | 483, 506 | 721, 779 |
-| model differential, worst pattern, words 14 and 15 (mV) | | 524, 552 | 598, 534 | 534, 522 | 481, 489 | 664, 684 |
+| transistor differential, words 14 and 15 (mV) | | 556, 591 | 653, 577 | 548, 537 | 498, 520 | 739, 795 |
+| model differential, worst pattern, words 14 and 15 (mV) | | 538, 569 | 625, 582 | 552, 543 | 496, 503 | 682, 701 |
 | a0 at the full wordline (uA) | | 88.3 | 70.3 | 100.1 | 59.9 | 123.3 |
-| a1, a2 and b1 (uA/V) | | 134, 21.1, 974 | 141, 22.7, 953 | 119, 18.7, 929 | 97.7, 15.2, 742 | 168, 26.9, 1207 |
-| access residual, largest of any level, and drive residual (%) | | 1.03, 5.1 | 1.57, 7.6 | 1.19, 4.4 | 1.04, 5.6 | 1.49, 5.2 |
-| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.30, 3.4 | 5.06, 5.0 | 5.06, 1.8 | 4.46, 3.6 | 6.23, 3.7 |
-| node G up to the calibrated sae, fit range (mV) | | -106 to 153 | -116 to 141 | -131 to 209 | -85 to 146 | -140 to 201 |
+| a1, a2 and b1 (uA/V) | | 134, 21.1, 974 | 141, 22.7, 953 | 119, 18.7, 926 | 97.7, 15.2, 742 | 168, 26.9, 1207 |
+| access residual, largest of any level, and drive residual (%) | | 1.03, 5.1 | 1.57, 7.6 | 1.21, 4.5 | 1.04, 5.6 | 1.49, 5.2 |
+| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.30, 3.5 | 5.28, 5.3 | 5.04, 1.9 | 4.67, 3.9 | 6.23, 3.8 |
+| node G up to the calibrated sae, fit range (mV) | | -107 to 153 | -111 to 141 | -123 to 211 | -85 to 145 | -135 to 204 |
 | C_BL attached and isolated (fF) | | 27.6, 16.3 | 28.0, 16.8 | 27.7, 16.1 | 27.9, 16.0 | 27.4, 16.4 |
 | C_IB, C_XB and the storage node (fF) | | 2.41, 3.03, 6.38 | 2.38, 3.03, 7.32 | 2.79, 3.03, 5.84 | 2.50, 3.03, 6.51 | 2.40, 3.03, 6.10 |
 | eta_xt, worst and best pattern | | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
-| eta_gb at the calibrated sae, word 14 | | 0.017 | 0.018 | 0.015 | 0.014 | 0.021 |
-| bench time (minutes) | 5 a corner | 2.0 | 2.5 | 2.5 | 2.3 | 2.3 |
+| eta_gb at the calibrated sae, word 14 | | 0.017 | 0.017 | 0.015 | 0.014 | 0.021 |
+| bench time (minutes) | 5 a corner | 2.1 | 2.4 | 1.7 | 2.1 | 2.2 |
 
 The access residual is the RMS misfit in percent of the full-wordline access current, and the drive
 residual that of b1 alone. a3 stays at 2 to 6% of the access current over the swing, which supports the
 analysis's neglect of the bit line's effect on the access device.
 
-The model reads within 35 mV of the transistors at the calibrated sae at tt, ss, ff and sf, and 57 to 94 mV
-low at fs. Its differential follows the transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
+The model reads within 28 mV of the transistors at the calibrated sae at tt, ss, ff and sf, and 57 to 94 mV
+low at fs. The run of commit f1b258f, before the read end moved, gave 1.0 to 12.1% of model error and the same
+pattern spread; sae now fires 5 to 8 ps later, and the transistors' differential at it rose by 14 to 78 mV. Its differential follows the transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
 which the model's switch from the attached to the isolated capacitances does not reproduce. The pattern
 spread is over its stretch limit at four corners because C_XB is large against C_BL in this array.
 

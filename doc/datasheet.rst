@@ -114,8 +114,8 @@ Electrical characteristics
 --------------------------
 
 The macro's figures come from one macro bench run at each of the five corners on the extracted core (run
-M: the macro bench in the CI run of commit 8bf191d, 2026-12-25, ``signoff run signoff/seisense.toml``; the
-CI run of commit bd13864 gave the same figures to the printed digits). The
+M: the macro bench in the CI run of commit ce80cd1, 2026-12-25, ``signoff run signoff/seisense.toml``, whose
+read end starts from the gate that fires sae). The
 block figures come from their own benches on the blocks' schematics, in the runs named. Typical is tt, and
 the minimum and maximum are over the five corners, with the corner in parentheses.
 
@@ -152,16 +152,16 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
      -
    * - Access time, clk to dout
-     - 0.932 (ff)
-     - 1.210
-     - 1.806 (ss)
+     - 0.938 (ff)
+     - 1.217
+     - 1.809 (ss)
      - ns
      - extracted
      - M
    * - Supply current, back-to-back reads at 50 MHz
-     - 0.163 (ss)
-     - 0.189
-     - 0.256 (ff)
+     - 0.160 (ss)
+     - 0.186
+     - 0.252 (ff)
      - mA
      - extracted
      - M
@@ -187,23 +187,23 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - M
    * - Smallest bit-line differential at the calibrated sae
-     - 387.1 (ff)
-     - 495.0
-     - 545.5 (fs)
+     - 402.9 (ff)
+     - 511.9
+     - 566.2 (fs)
      - mV
      - extracted
      - M
    * - Lowest high bit line while its wordline is high, fraction of vdd
-     - 75.1 (ss)
-     - 85
-     - 89 (ff)
+     - 81.1 (ss)
+     - 87.8
+     - 92.6 (ff)
      - %
      - extracted
      - M
    * - sae to the wordline's fall
-     - 0.357 (ff)
-     - 0.456
-     - 0.706 (ss)
+     - 0.275 (ff)
+     - 0.353
+     - 0.563 (ss)
      - ns
      - extracted
      - M
@@ -316,20 +316,21 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
 .. figure:: figures/macro_read_tt.png
 
-   The weakest scored read at the calibrated code at tt, on the extracted core: wordline, iso, sae and the
-   bit-line pair of the column with the smallest differential. Drawn by ``scripts/plot_macro.py`` from
-   the raw file of the tt macro run in the CI run of commit 8bf191d, 2026-12-25.
+   The weakest scored read at the calibrated code at tt, on the extracted core: clock, wordline, sae, and
+   the bit-line pair and dout of the column with the smallest differential, with node G below. The wordline
+   falls about 0.35 ns after sae. Drawn by ``scripts/plot_macro.py`` from the raw file of the tt macro run
+   in the CI run of commit ce80cd1, 2026-12-25.
 
 .. figure:: figures/code_delay.png
 
    The delay from clk to sae of each code at each corner, beside the wordline's 50% point. Drawn by
-   ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at tt, ss and ff with the
-   files of commit 52852f4 and at sf and fs with the files of commit 0e8dfca, 2026-12-25 (run D).
+   ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at the five corners with
+   the files of commit c9c8357, 2026-12-25 (run D).
 
 .. figure:: figures/code_failures.png
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
-   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit 8bf191d,
+   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit ce80cd1,
    2026-12-25, at the five corners.
 
 .. figure:: figures/phase_sweep.png
@@ -364,8 +365,8 @@ The following were not simulated at all, and you must not assume them:
 - the hold and write static noise margins, and data retention at a lowered supply, since only the read
   margin has a row;
 - mismatch in the macro beyond three fixed samples at ss and three at sf, since the other corners ran
-  without mismatch (one ss sample let a high bit line fall to 73.4% of vdd while its wordline was high,
-  and still read right);
+  without mismatch (in those samples the high bit lines stayed at 78.5% of vdd or above while their
+  wordline was high);
 - the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
   standby current of the periphery and peak current are not given;
 - drift of supply or temperature after calibration, because the calibrated code is not tracked;

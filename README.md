@@ -29,40 +29,51 @@ The bitcell array and its column_io row form the drawn core. It is drawn in Magi
 `layout/seisense_core.tcl`, extracted with its parasitic capacitances, and simulated in every macro and
 capacitance run below. The periphery (row decoder, wordline drivers, access control, delay line and
 sense amplifiers) is simulated from its schematics. signoff labels such a mixed run "on the schematic",
-but the core in it is the extracted one. The block benches (sense_offset, bitcell_snm, sae_delay) simulate
-their blocks' schematics.
+but the core in it is the extracted one. The block benches sense_offset and bitcell_snm simulate their
+blocks' schematics; sae_delay simulates the periphery's schematics around the extracted core.
 
 ### Macro
 
-From the CI run of commit 8bf191d on 2026-12-25 (`signoff run signoff/seisense.toml -j 6`, see CI below);
-the CI runs of commits 1dbf529 and bd13864 gave the same figures to the printed digits.
-The five corners ran at once, beside the block benches, the model, the logic and the flow one after another,
-and took 39 minutes (sf) to 49.5 minutes (fs). The host clocks each read with a 3 ns high half and each
-write with 4.5 ns, with a 2 ns low half, and the two reads of the supply-current window at 20 ns.
+From the CI run of commit ce80cd1 on 2026-12-25 (`signoff run signoff/seisense.toml -j 6`, see CI below),
+whose read end starts from sae_b (commit c9c8357). The five corners ran at once, beside the block benches,
+the model, the logic and the flow one after another, and took 45.0 minutes (sf) to 51.0 minutes (fs). The
+host clocks each read with a 3 ns high half and each write with 4.5 ns, with a 2 ns low half, and the two
+reads of the supply-current window at 20 ns.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest bit-line differential at the calibrated sae, every scored read (mV) | at least 60 | 495.0 | 481.6 | 387.1 | 439.6 | 545.5 |
-| access time, clk to dout (ns) | at most 5 | 1.210 | 1.806 | 0.932 | 1.479 | 0.989 |
-| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.189 | 0.163 | 0.256 | 0.172 | 0.209 |
+| smallest bit-line differential at the calibrated sae, every scored read (mV) | at least 60 | 511.9 | 559.1 | 402.9 | 447.5 | 566.2 |
+| access time, clk to dout (ns) | at most 5 | 1.217 | 1.809 | 0.938 | 1.487 | 0.995 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.186 | 0.160 | 0.252 | 0.170 | 0.204 |
 | calibration cycles | at most 40 | 27 | 29 | 25 | 27 | 27 |
-| calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 1 | 0 | 0 |
 | first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 2 (4) | 3 (5) | 3 (5) |
-| failing bits at code 0 (of 32) | design: more than 0 | 16 | 30 | 16 | 30 | 16 |
-| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.526 (85%) | 1.216 (75.1%) | 1.759 (89%) | 1.389 (86%) | 1.655 (84%) |
-| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.456 | **0.706** | 0.357 | 0.517 | 0.387 |
+| first passing code in the bench's sweep of every code | | 3 | 4 | 3 | 3 | 3 |
+| failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 16 | 30 | 16 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.581 (87.8%) | 1.313 (81.1%) | 1.834 (92.6%) | 1.442 (89.0%) | 1.710 (86.4%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.353 | 0.563 | 0.275 | 0.403 | 0.305 |
 
 Every scored read counts: the calibration read-back, the checkerboard, and the walk that reads words 14 and
 15 alternately while the aggressor's edges step across the access in 0.5 ns steps, each word in 1 ns steps
-(the host printed `walk_step_ns = 0.50` and `walk_word_step_ns = 1.00` at every corner). The smallest
-differential came from a walk read of word 14 (all ones) at tt and sf, and from read-back reads at ss (word
-11, all zeros), ff (word 6, all ones) and fs (word 10, all ones). At ff the calibration now settles at code 4
-(first pass at code 2, as in the sweep), one code lower than in the earlier runs with 6.5 ns cycles, and the
-smallest differential there is 387 mV. The wordline falls 0.71 ns after sae at ss, which misses the design
-target of 0.6 ns (see `signoff/pending`). The lowest high bit line at ss, 1.216 V in a read-back read of word
-6, is 75.1% of vdd, just above the 75% that the target protects; it was 79% with the 6.5 ns cycles of the run
-of commit 1871132.
+(the host gave a walk step of 0.5 ns and a word step of 1 ns at every corner), 74 reads a corner. The
+smallest differential came from a walk read of word 14 (all ones) at tt and sf, and from read-back reads
+at ss (word 11, all zeros), ff (word 2, all ones) and fs (word 10, all ones). Every design target is met at
+every corner: the wordline falls at most 0.563 ns after sae (at ss, in a checkerboard read of word 8), and
+the high bit lines stay at 81.1% of vdd or above while their wordline is high.
+
+At ff the calibration passed first at code 2 and settled at code 4, while the bench's later sweep of every
+code passed first at code 3, where code 2 left one bit wrong; the calibrated code is one step from the
+sweep's rule, the row's limit. Code 2 at ff is marginal, and whether it passes turns on the aggressor's phase
+during the read (see Aggressor phase below, where sae moves against the wordline by two to three code steps
+over the phases). Every scored read at code 4 was right at ff, with at least 402.9 mV.
+
+The CI runs of commits 8bf191d, 1dbf529 and bd13864, with the read end started from sae's inverter, gave
+the same codes, cycles and errors, with 495.0, 481.6, 387.1, 439.6 and 545.5 mV (tt, ss, ff, sf, fs),
+accesses of 1.210, 1.806, 0.932, 1.479 and 0.989 ns, the calibrated code on the sweep's rule at every
+corner, and the wordline falling 0.456, 0.706, 0.357, 0.517 and 0.387 ns after sae, over the 0.6 ns target
+at ss, with the high bit lines at 75.1% of vdd at ss. Starting the read end from sae_b took 82 to 143 ps
+off that time at every corner (design note "Wordline still high 0.7 ns after sae at ss").
 
 ### Macro with mismatch
 
@@ -306,8 +317,9 @@ Each planted fault is a patch that signoff applies to a copy of the project (`[[
 configurations). Its first lines say that it is a deliberate test bug. signoff's faults check reruns the
 row that the fault must fail at every corner, and the fault counts as caught only when that row fails
 where it passes on the clean project. The verdicts below are those of the CI run of commit 8bf191d (see CI
-below) and of the offset runs named; in the CI run of commit bd13864 all four were caught, with the same
-figures (12 logic failures, 18.3 mV of offset sigma at ff, LVS of the bitcell failing).
+below) and of the offset runs named; in the CI runs of commits bd13864 and ce80cd1 all four were caught,
+with the same figures (12 logic failures, 18.3 mV of offset sigma at ff, LVS of the bitcell failing; the
+model fault at 41.5 to 122.4% in the run of commit ce80cd1).
 
 | Fault | The slip | Row it must fail | Verdict |
 |---|---|---|---|
@@ -317,6 +329,17 @@ figures (12 logic failures, 18.3 mV of offset sigma at ff, LVS of the bitcell fa
 | `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell finds 8 nets in the layout against 7, with port blb one source/drain short |
 
 ### CI
+
+`.ci/run` was started on a clean clone of commit ce80cd1, whose read end starts from sae_b, in ../ci-clone
+with an empty HOME on 2026-12-25 at 19:33, on this 8-core machine with nothing else running, and ended
+green after 60 minutes 6 seconds (362 minutes of user and 4.9 of system processor time). Both
+configurations ended SIGNOFF PASS. In `signoff/seisense.toml` the spec check passed all 17 items in 51
+minutes: the macro corners took 45.0 minutes (sf) to 51.0 minutes (fs) and gave the macro table above, and
+the model and the logic bench gave the figures of the runs by hand with the same files. The faults check
+caught all three faults in 8.8 minutes: the logic bench counted 12 failures under the planted rule, the
+model fault put model_agreement at 41.5 to 122.4% against 15%, and the latch fault gave a sigma of 18.3 mV
+at ff. `signoff/seisense_core.toml` passed DRC, LVS, extraction, the leakage row (0.075 uA at ff) and its
+layout fault. The runs described next were of the circuit before the read end moved.
 
 `.ci/run` was started on a clean clone of commit 8bf191d with an empty HOME on 2026-12-25 at 08:15, on this
 8-core machine with nothing else running, and took 59 minutes 40 seconds. Its run of
@@ -382,7 +405,7 @@ attempts are recorded:
 | 2 | commit f1b258f: the model bench's transistor read split into four runs at once at 5 ns cycles; commit 1dbf529's offset ramp | model 1.9 to 3.3 minutes a corner; CI of commit 1dbf529 66 minutes 21 seconds, green |
 | 3 | more threads for each ngspice run, measured on 62 ns of the macro (two read pairs of the phase-sweep deck) at tt on 2026-12-25: 136 s of analysis with one thread, 114 s with two and 108 s with four; 80% of the time loads the devices, of which about two-thirds does not run in parallel in this build, at 3.2 Newton iterations an accepted point and 22 points a nanosecond | not adopted: two threads give back a sixth of a run's time and four a fifth, for more processor time in all; a macro corner of about 44 core-minutes would still take over 35 minutes on four cores, which the other corners and benches need at the same time, and the faults check follows it |
 
-The best green run took 58 minutes 3 seconds. The 45 minutes asked for are out of reach on this machine
+The best green run took 58 minutes 3 seconds (commit bd13864); the run of commit ce80cd1 took 60 minutes 6 seconds. The 45 minutes asked for are out of reach on this machine
 without dropping a check or simulating less of the extracted macro, and the gap stands in
 `signoff/pending` as ci_time.
 

@@ -488,9 +488,11 @@ analysis's neglect of the bit line's effect on the access device.
 
 The model reads within 28 mV of the transistors at the calibrated sae at tt, ss, ff and sf, and 57 to 94 mV
 low at fs. The run of commit f1b258f, before the read end moved, gave 1.0 to 12.1% of model error and the same
-pattern spread; sae now fires 5 to 8 ps later, and the transistors' differential at it rose by 14 to 78 mV. Its differential follows the transistors' until iso rises, and the transistors then gain more while the isolation devices turn off,
-which the model's switch from the attached to the isolated capacitances does not reproduce. The pattern
-spread is over its stretch limit at four corners because C_XB is large against C_BL in this array.
+pattern spread; sae now fires 4 to 24 ps later in its transistor reads (5 to 8 ps in the delay-line bench),
+and the transistors' differential at it rose by 14 to 78 mV. The model's differential follows the transistors' until
+iso rises, and the transistors then gain more while the isolation devices turn off, which the model's switch
+from the attached to the isolated capacitances does not reproduce. The pattern spread is over its stretch
+limit at four corners because C_XB is large against C_BL in this array.
 
 ### Planted circuit fault
 

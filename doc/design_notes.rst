@@ -381,3 +381,13 @@ The unit tests' probe of the read-path model called the new read at iso between 
 printing of that read's eta_gb and ground extremes. Every read overwrites those, so the tests of the ground
 extremes checked the read that stops at iso, not the one at sae, and still passed. Found by reading the
 change again; the probe now prints the sae read's figures before it reads at iso.
+
+Model bench run out of memory at five corners at once
+-----------------------------------------------------
+
+On 2026-12-25 ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 5``, started beside three
+delay-line runs, filled the machine's 23 GB and the kernel killed an ngspice run of the delay-line bench. Cause:
+each model corner runs four simulations of the extracted macro at once, about 1.6 to 1.8 GB each, so five
+corners hold about 34 GB. Fix: the model bench by hand runs two corners at once (``-j 2``, about 14 GB), as in the model
+runs that the README records; in CI it runs one corner at a time in one slot. The runs were stopped and
+started again that way.

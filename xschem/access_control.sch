@@ -447,7 +447,7 @@ C {lab_pin.sym} 3620 470 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 3580 500 0 0 {name=l250 lab=sae_b}
 C {lab_pin.sym} 3620 530 0 1 {name=l251 lab=acc_delay2}
 C {lab_pin.sym} 3620 500 0 1 {name=l252 lab=vdd}
-T {ends the read from sae_b, two gates before sae, as iso has isolated the inputs by then; wide as acc_delay2 drives the 6.3 um acc stage} 3660 510 0 0 0.2 0.2 {}
+T {ends the read from sae_b, one gate before sae, as iso has isolated the inputs by then; wide as acc_delay2 drives the 6.3 um acc stage} 3660 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 650 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -136,20 +136,21 @@ pairs a run to the deck, in about 12 minutes a corner:
 No read at any phase gave an error, and the smallest differential at sae stays over eight times the 60 mV
 limit. It dips where an aggressor edge lands in the read's sensing window, just after the clock edge: the
 falling edge, 10.25 ns after the rising one, at phases of 10 to 11 ns, and the rising edge at about 19 to
-20.5 ns. The run with the files of commit a07b516, before the read end moved, gave the same coverage and no
-error, with at least 489.2 mV at tt and 462.4 mV at ss.
+20.5 ns. The last three pairs of each corner's last run repeat the phases of pairs 0 to 2. Reading back to
+back at 5 ns, each read follows the last one's precharge 5 ns earlier, where the 50 MHz host leaves 15 ns
+more; the macro bench's walk reads the same way. `doc/figures/phase_sweep.png` was drawn from the two
+folders by `make phase-sweep`. The run with the files of commit a07b516, before the read end moved, gave the
+same coverage and no error, with at least 489.2 mV at tt and 462.4 mV at ss.
 
 The aggressor moves the access's timing as well as its differential. Over the 416 reads of each corner, taken
 from the runs' raw files by a script that is not in the repository, the clock's 50% point to sae's spans
 783 to 981 ps at tt (code 5) and 1,108 to 1,427 ps at ss (code 6), the clock to the wordline's 50% point
 534 to 628 ps and 728 to 955 ps, and the wordline to sae 238 to 378 ps and 347 to 577 ps. The earliest sae
-and wordline come at phases of about 10 ns, where the aggressor's falling edge starts, and the latest at
-about 20 ns, just before its rising edge. Against the wordline, sae moves over two and a half of its code
-steps at tt and three at ss, so a code found at one phase fires earlier or later against the wordline at
-another; every read at every phase was right at the calibrated code, two codes past the first pass. The last three pairs of each corner's last run repeat the phases of pairs 0 to 2. Reading
-back to back at 5 ns, each read follows the last one's precharge 5 ns earlier, where the 50 MHz host leaves
-15 ns more; the macro bench's walk reads the same way. `doc/figures/phase_sweep.png` was drawn from the two
-folders by `make phase-sweep`.
+and wordline come in reads whose clock edge meets the aggressor's falling edge (phases of about 10 ns), and
+the latest in reads whose clock edge meets its rising edge (phases of about 20 ns). Against the wordline, sae
+moves over two and a half of its code steps at tt and three at ss, so a code found at one phase fires
+earlier or later against the wordline at another; every read at every phase was right at the calibrated
+code, two codes past the first pass.
 
 The earlier deck locked the aggressor to the clock at one phase a run and ran 30 phases at tt and 22 at ss
 (files of commit 6b20d7d), with no error and at least 494.8 mV at tt and 621.2 mV at ss. The macro bench's

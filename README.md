@@ -331,6 +331,15 @@ model fault at 41.5 to 122.4% in the run of commit ce80cd1).
 
 ### CI
 
+`.ci/run` ran last on a clean clone of commit b6b3509 (the same circuits and benches as commit ce80cd1; an
+access_control comment and documents changed) in ../ci-clone beside ../shared, with an empty HOME, started
+2026-12-25 at 20:46 with nothing else running, and ended green after 53 minutes 15 seconds (317 minutes of
+user and 4.4 of system processor time). Both configurations ended SIGNOFF PASS: in `signoff/seisense.toml`
+the spec check passed all 17 items in 46.3 minutes, with the macro corners at 38.7 minutes (sf) to 46.1
+minutes (fs) and every macro figure equal to the table above to the printed digits, and the faults check
+caught all three faults in 6.8 minutes; `signoff/seisense_core.toml` passed DRC, LVS, extraction, the
+leakage row and its layout fault.
+
 `.ci/run` was started on a clean clone of commit ce80cd1, whose read end starts from sae_b, in ../ci-clone
 with an empty HOME on 2026-12-25 at 19:33, on this 8-core machine with nothing else running, and ended
 green after 60 minutes 6 seconds (362 minutes of user and 4.9 of system processor time). Both
@@ -406,7 +415,7 @@ attempts are recorded:
 | 2 | commit f1b258f: the model bench's transistor read split into four runs at once at 5 ns cycles; commit 1dbf529's offset ramp | model 1.9 to 3.3 minutes a corner; CI of commit 1dbf529 66 minutes 21 seconds, green |
 | 3 | more threads for each ngspice run, measured on 62 ns of the macro (two read pairs of the phase-sweep deck) at tt on 2026-12-25: 136 s of analysis with one thread, 114 s with two and 108 s with four; 80% of the time loads the devices, of which about two-thirds does not run in parallel in this build, at 3.2 Newton iterations an accepted point and 22 points a nanosecond | not adopted: two threads give back a sixth of a run's time and four a fifth, for more processor time in all; a macro corner of about 44 core-minutes would still take over 35 minutes on four cores, which the other corners and benches need at the same time, and the faults check follows it |
 
-The best green run took 58 minutes 3 seconds (commit bd13864); the run of commit ce80cd1 took 60 minutes 6 seconds. The 45 minutes asked for are out of reach on this machine
+The best green run took 53 minutes 15 seconds (commit b6b3509); the runs of commits ce80cd1 and bd13864 took 60 minutes 6 seconds and 58 minutes 3 seconds. The 45 minutes asked for are out of reach on this machine
 without dropping a check or simulating less of the extracted macro, and the gap stands in
 `signoff/pending` as ci_time.
 

@@ -20,13 +20,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# Check that the committed array and core netlists are their generator's output
-array-check: $(BUILD)/gen/bitcell_array.spice
-	cmp $(BUILD)/gen/bitcell_array.spice spice/bitcell_array.spice
-	cmp $(BUILD)/gen/seisense_core.spice spice/seisense_core.spice
+# Check that the committed array and core netlists and the far words' preset are their generator's output
+GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice far_words_preset.spice
+
+array-check: $(GENERATED:%=$(BUILD)/gen/%)
+	@for file in $(GENERATED); do echo "cmp $(BUILD)/gen/$$file spice/$$file"; cmp $(BUILD)/gen/$$file spice/$$file || exit 1; done
 
 $(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py --out $(@D)
+
+$(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice: $(BUILD)/gen/bitcell_array.spice ;
+
+# Words 14 and 15 of the calibration pattern in the twisted core of the macro benches
+$(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py preset --core seisense_core --prefix xdut.xcore. --file $@ 14=0xFFFF 15=0x0000
 
 # Compile the macro bench's controller and host for d_cosim
 cosim: $(BUILD)/cosim/macro_cosim.vvp

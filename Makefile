@@ -111,18 +111,20 @@ flow:
 clean:
 	rm -rf $(BUILD)
 
-# Draw the core (bitcell, column_io and the 16 x 16 array) in Magic
+# Draw the twisted and the straight core (bitcell, column_io and the 16 x 16 array) in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := bitcell column_io seisense_core
+CORES := seisense_core seisense_core_straight
+LAYOUT_CELLS := bitcell column_io $(CORES)
 
 .PHONY: layout
 all: layout
 layout: $(BUILD)/layout/seisense_core.mag
 
 $(BUILD)/layout/seisense_core.mag: layout/seisense_core.tcl
-	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag) $(BUILD)/layout/seisense_core.gds
+	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.mag) $(CORES:%=$(BUILD)/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seisense_core.tcl < /dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s $(BUILD)/layout/$$cell.mag || exit 1; done
+	@for cell in $(CORES); do test -s $(BUILD)/layout/$$cell.gds || exit 1; done
 
 # Run each block's shortest bench once at the crossings of the ranges: ss 125 C, ff -40 C, ff 1.62 V 125 C
 CROSSINGS := ss_hot:--corner=ss:--at=temp=125 ff_cold:--corner=ff:--at=temp=-40 ff_low_hot:--corner=ff:--at=vdd=1.62:--at=temp=125

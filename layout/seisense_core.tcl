@@ -6,6 +6,7 @@ set pitch_x 3.12
 set pitch_y 3.845
 set rows 16
 set columns 16
+set strip_height 1.5
 
 snap internal
 
@@ -221,10 +222,66 @@ proc place {cell name orientation x y} {
     identify $name
 }
 
-proc draw_core {} {
-    global pitch_x pitch_y rows columns
-    load seisense_core
-    set top [expr {$rows * $pitch_y}]
+# Bottom of a row's cell pitch, above the twist strip from the middle row on
+proc row_y {row strip} {
+    global pitch_y rows
+    set y [expr {$row * $pitch_y}]
+    if {$row >= $rows / 2} {
+        set y [expr {$y + $strip}]
+    }
+    return $y
+}
+
+# Via2 of a bit line, with its met2 pad stretched along x or y
+proc via2 {x y along} {
+    if {$along eq "x"} {
+        rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    } else {
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    }
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Crossing of one odd pair in the twist strip, from y0 up
+# bl runs from the left track to the right one, blb the other way. Each line takes a met2 jog
+# of 0.5 um and a met3 jog of 1.06 um through two via2, so that both have the same length,
+# layers and vias. blb's met3 jog bridges bl's met2 riser at x = 1.28.
+proc twist {x0 y0 height} {
+    set left [expr {$x0 + 0.78}]
+    set right [expr {$x0 + 2.34}]
+    set riser [expr {$x0 + 1.28}]
+    set landing [expr {$x0 + 1.84}]
+    set low [expr {$y0 + 0.15}]
+    set middle [expr {$y0 + 0.64}]
+    set high [expr {$y0 + 1.3}]
+    set top [expr {$y0 + $height}]
+
+    # Route bl from the left track to the right one
+    rect m2 [expr {$left - 0.13}] $y0 [expr {$left + 0.13}] $low
+    rect m2 [expr {$left - 0.13}] [expr {$low - 0.13}] [expr {$riser + 0.13}] [expr {$low + 0.13}]
+    rect m2 [expr {$riser - 0.13}] [expr {$low - 0.13}] [expr {$riser + 0.13}] $high
+    rect m3 $riser [expr {$high - 0.165}] $right [expr {$high + 0.165}]
+    via2 $riser $high y
+    via2 $right $high y
+    rect m2 [expr {$right - 0.13}] $high [expr {$right + 0.13}] $top
+
+    # Route blb from the right track over bl to the left one
+    rect m2 [expr {$right - 0.13}] $y0 [expr {$right + 0.13}] $middle
+    rect m2 $landing [expr {$middle - 0.14}] [expr {$right + 0.13}] [expr {$middle + 0.14}]
+    rect m3 $left [expr {$middle - 0.165}] $landing [expr {$middle + 0.165}]
+    via2 $landing $middle x
+    via2 $left $middle y
+    rect m2 [expr {$left - 0.13}] $middle [expr {$left + 0.13}] $top
+}
+
+# Draw the core, with the twist strip between the middle rows when twisted is set
+# The straight core has no strip and is the same as the core before the twist.
+proc draw_core {name twisted} {
+    global pitch_x pitch_y rows columns strip_height
+    load $name
+    set strip [expr {$twisted ? $strip_height : 0}]
+    set top [row_y $rows $strip]
 
     # Column row below row 0
     for {set column 0} {$column < $columns} {incr column} {
@@ -232,35 +289,57 @@ proc draw_core {} {
     }
 
     # Bitcells, odd rows mirrored onto the shared rails, columns by translation only
+    set vss_rails {}
+    set vdd_rails {}
     for {set row 0} {$row < $rows} {incr row} {
+        set y [row_y $row $strip]
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch_x}]
             if {$row % 2} {
-                place bitcell x${row}_$column v $x [expr {($row + 1) * $pitch_y}]
+                place bitcell x${row}_$column v $x [expr {$y + $pitch_y}]
             } else {
-                place bitcell x${row}_$column 0 $x [expr {$row * $pitch_y}]
+                place bitcell x${row}_$column 0 $x $y
             }
+        }
+        if {$row % 2} {
+            lappend vdd_rails $y
+            lappend vss_rails [expr {$y + $pitch_y}]
+        } else {
+            lappend vss_rails $y
+            lappend vdd_rails [expr {$y + $pitch_y}]
         }
     }
     select clear
 
+    # Run the bit lines through the twist strip, crossing the odd pairs
+    if {$twisted} {
+        set y0 [expr {[row_y [expr {$rows / 2 - 1}] 0] + $pitch_y}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch_x}]
+            if {$column % 2} {
+                twist $x $y0 $strip
+            } else {
+                rect m2 [expr {$x + 0.65}] $y0 [expr {$x + 0.91}] [expr {$y0 + $strip}]
+                rect m2 [expr {$x + 2.21}] $y0 [expr {$x + 2.47}] [expr {$y0 + $strip}]
+            }
+        }
+    }
+
     # Supply straps on the left, joining every rail
     rect m2 -1.4 -6.25 -1.0 [expr {$top + 0.15}]
     rect m2 -0.75 -6.25 -0.35 [expr {$top + 0.15}]
-    for {set row 0} {$row <= $rows} {incr row 2} {
-        set y [expr {$row * $pitch_y}]
+    foreach y [lsort -real -unique $vss_rails] {
         rect m1 -1.4 [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
         rect via -1.33 [expr {$y - 0.13}] -1.07 [expr {$y + 0.13}]
     }
-    for {set row 1} {$row < $rows} {incr row 2} {
-        set y [expr {$row * $pitch_y}]
+    foreach y [lsort -real -unique $vdd_rails] {
         rect m1 -0.75 [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
         rect via -0.68 [expr {$y - 0.13}] -0.42 [expr {$y + 0.13}]
     }
     rect m1 -0.75 -6.25 0 -5.95
     rect via -0.68 -6.23 -0.42 -5.97
 
-    # Ports, in the order of spice/seisense_core.spice
+    # Ports, in the order of the core's schematic
     set index 0
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
@@ -268,10 +347,11 @@ proc draw_core {} {
         pin blb$column m2 [incr index] [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
     }
     for {set row 0} {$row < $rows} {incr row} {
+        set y [row_y $row $strip]
         if {$row % 2} {
-            set y [expr {($row + 1) * $pitch_y - 0.58}]
+            set y [expr {$y + $pitch_y - 0.58}]
         } else {
-            set y [expr {$row * $pitch_y + 0.35}]
+            set y [expr {$y + 0.35}]
         }
         pin wl$row m1 [incr index] 0 $y 0.2 [expr {$y + 0.23}]
     }
@@ -289,16 +369,19 @@ proc build {} {
     file mkdir build/layout
     draw_bitcell
     draw_column_io
-    draw_core
+    draw_core seisense_core 1
+    draw_core seisense_core_straight 0
     cd build/layout
-    foreach cell {bitcell column_io seisense_core} {
+    foreach cell {bitcell column_io seisense_core seisense_core_straight} {
         load $cell
         save $cell
         puts "seisense_core.tcl: saved build/layout/$cell.mag"
     }
-    load seisense_core
-    gds write seisense_core
-    puts "seisense_core.tcl: wrote build/layout/seisense_core.gds"
+    foreach cell {seisense_core seisense_core_straight} {
+        load $cell
+        gds write $cell
+        puts "seisense_core.tcl: wrote build/layout/$cell.gds"
+    }
 }
 
 # Stop with an error status, because Magic would otherwise wait for input

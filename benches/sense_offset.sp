@@ -1,34 +1,38 @@
 sense amplifier offset and decision time
 
 .param vcm={vdd-0.05}
-.param dmax=0.04 dwide=0.12
+.param dwide=0.12
+.param range_volts=0.12
 .param rbit=5k
 .param cbit=17f
+.csparam vcm={vcm} dwide={dwide} range_volts={range_volts}
 .csparam half={vdd/2}
 
 * Apply the supply
 vsupply vdd 0 {vdd}
 
-* Drive iso and sae at 500 MHz through kit gates
+* Drive iso and sae every 4 ns through kit gates
 * As in the macro, sae is iso gated by a read enable, so iso leads sae by the two stages of the
-* and2. iso falls 0.2 ns after the enable, once sae has reset the latch, and the 1.1 ns until the
-* next edge lets bl and blb settle after the isolated inputs reconnect.
-viso iso_source 0 pulse(0 {vdd} 1n 50p 50p 0.85n 2n)
-venable enable_source 0 pulse(0 {vdd} 1n 50p 50p 0.65n 2n)
+* and2. iso falls 0.2 ns after the enable, once sae has reset the latch. The 3.1 ns until the next
+* edge let bl and blb settle after a 240 mV step and the kickback of the isolated inputs, to within
+* 0.2 mV at tt, where the 1.1 ns of a 500 MHz cycle left up to 3 mV.
+viso iso_source 0 pulse(0 {vdd} 1n 50p 50p 0.85n 4n)
+venable enable_source 0 pulse(0 {vdd} 1n 50p 50p 0.65n 4n)
 xiso_buffer iso_source 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
 xenable_buffer enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 
 * Model the bit lines
-* Ramp the differential from -dmax to +dmax over 100 ns, then step it twice for two full-swing decisions.
-* With 50 decisions on the ramp each reads 1.6 mV more than the last, which adds 0.46 mV rms to a sigma of
-* about 5 mV. Outside it the ramp runs on to +-dwide in 16 mV steps, so that a latch with more than 40 mV of
-* offset still gives a figure (one sample of the planted latch fault read over 40 mV at ff).
+* Every run starts with a decision at -dwide, which leaves the output latch low and the amplifier's
+* tail as a read leaves it (near 1.1 V at tt, against 1.38 V at the operating point). From 2.3 ns the
+* lines follow vbl and vblb, whose levels the control block sets before each run, and from 6.3 ns
+* they are back at -dwide.
 * The 5 kohm and 17 fF let the charge of the isolated inputs show on bl and blb when they reconnect.
-vbl bl_source 0 pwl(0 {vcm-dwide/2} 10n {vcm-dwide/2} 20n {vcm-dmax/2} 120n {vcm+dmax/2} 130n {vcm+dwide/2}
-+ 140.2n {vcm+dwide/2} 140.3n {vcm-dwide/2} 144.2n {vcm-dwide/2} 144.3n {vcm+dwide/2})
-vblb blb_source 0 pwl(0 {vcm+dwide/2} 10n {vcm+dwide/2} 20n {vcm+dmax/2} 120n {vcm-dmax/2} 130n {vcm-dwide/2}
-+ 140.2n {vcm-dwide/2} 140.3n {vcm+dwide/2} 144.2n {vcm+dwide/2} 144.3n {vcm-dwide/2})
+vbl bl_level 0 {vcm}
+vblb blb_level 0 {vcm}
+vcondition condition 0 pwl(0 1 2.2n 1 2.3n 0 6.2n 0 6.3n 1)
+bbl bl_source 0 v=v(condition)*(vcm-dwide/2) + (1-v(condition))*v(bl_level)
+bblb blb_source 0 v=v(condition)*(vcm+dwide/2) + (1-v(condition))*v(blb_level)
 rbl bl_source bl {rbit}
 rblb blb_source blb {rbit}
 cbl bl 0 {cbit}
@@ -40,58 +44,88 @@ xload dout 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 cwire dout 0 5f
 
 * Start the output latch low
-* The held state pulls the threshold toward itself by about 3 mV, so every sample starts from the same state.
+* The held state pulls the threshold toward itself by about 3 mV, so each step of the search is a
+* transient of its own from this state.
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * Tighten reltol because a decision turns on a fraction of a millivolt.
 .option reltol=1e-4
 
 .control
-save v(bl_source) v(blb_source) v(bl) v(blb) v(iso) v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
-echo "running the 148 ns ramp"
-* A bare tran 5p would cap the step at 5 ps through the quiet half-cycles, at 2.4 times the run time for the
-* same offsets (30 samples at tt agreed within 0.001 mV), so the cap is 25 ps.
-tran 5p 148n 0 25p
+set num_threads=1
+save v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
 
-* Find the first rising dout edge of the ramp
-echo "finding the offset"
-let t_up = 0
-meas tran t_up when v(dout)=$&half rise=1 td=10n
-if t_up > 10e-9
-  let t_search = t_up - 1n
-  let t_edge = 0
-  meas tran t_edge when v(sae)=$&half rise=1 td=$&t_search
-  if t_edge > t_search
-    let difference = v(bl_source) - v(blb_source)
-    let d_edge = 1
-    meas tran d_edge find difference at=$&t_edge
-    if abs(d_edge) < 0.5
-      let offset_mv = d_edge * 1000
-      echo "offset_mv = $&offset_mv"
-    else
-      echo "error: no differential found at the sae edge"
-    end
+* Search for the offset
+* Eight halvings of the 240 mV range leave 0.94 mV, and the middle of the last interval is printed,
+* so the figure lies within 0.47 mV of the threshold. The bounds are held as whole steps of 0.94 mV
+* because ngspice keeps six digits when it puts a number into a variable.
+* Each search step scores the second decision of its transient. dout is read at 6.9 ns, after sae has fallen at
+* every corner (6.15 ns at ss) and before the next iso edge, and a level between 10% and 90% of the
+* supply is a decision that did not resolve.
+* The time step is capped at 25 ps. A 5 ps cap gave the same offsets for 30 samples at tt, and decision
+* times within 1.4 ps, for three times the run time.
+echo "searching -120 to +120 mV in eight decisions"
+set low = 0
+set high = 256
+set step = 1
+set resolved = 1
+repeat 8
+  let middle = ($low + $high) / 2
+  let difference = (middle / 128 - 1) * range_volts
+  let bl_volts = vcm + difference / 2
+  let blb_volts = vcm - difference / 2
+  alter vbl dc = bl_volts
+  alter vblb dc = blb_volts
+  tran 5p 6.9n 0 25p
+  let level = v(dout)[length(v(dout)) - 1] / half
+  echo "decision $step at $&difference V gives dout at $&level of half the supply"
+  if level > 1.8
+    set high = "$&middle"
   else
-    echo "error: no sae edge before the dout edge"
+    if level < 0.2
+      set low = "$&middle"
+    else
+      echo "error: decision $step left dout between 10% and 90% of the supply"
+      set resolved = 0
+      break
+    end
   end
-else
-  echo "error: dout never rose during the ramp"
+  let next = $step + 1
+  set step = "$&next"
+  destroy all
 end
 
-* Time the two full-swing decisions
+* Print the offset
+* A search whose every decision went one way ends within 0.94 mV of the range's edge, and the
+* offset may lie beyond it.
+if $resolved = 1
+  if $low = 0 or $high = 256
+    echo "error: the search reached the edge of the -120 to +120 mV range"
+  else
+    let offset_mv = (($low + $high) / 256 - 1) * range_volts * 1000
+    echo "offset_mv = $&offset_mv"
+  end
+end
+
+* Time two full-swing decisions
 echo "timing the decisions at +-dwide"
-let t_fall_sae = 0
-let t_fall_out = 0
-let t_fall_latch = 0
-meas tran t_fall_sae when v(sae)=$&half rise=1 td=140.5n
-meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=140.5n
-meas tran t_fall_out when v(dout)=$&half fall=1 td=140.5n
+let bl_volts = vcm + dwide / 2
+let blb_volts = vcm - dwide / 2
+alter vbl dc = bl_volts
+alter vblb dc = blb_volts
+tran 5p 10n 0 25p
 let t_rise_sae = 0
-let t_rise_out = 0
 let t_rise_latch = 0
-meas tran t_rise_sae when v(sae)=$&half rise=1 td=144.5n
-meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=144.5n
-meas tran t_rise_out when v(dout)=$&half rise=1 td=144.5n
+let t_rise_out = 0
+meas tran t_rise_sae when v(sae)=$&half rise=1 td=4.5n
+meas tran t_rise_latch when v(xdut.set_n)=$&half fall=1 td=4.5n
+meas tran t_rise_out when v(dout)=$&half rise=1 td=4.5n
+let t_fall_sae = 0
+let t_fall_latch = 0
+let t_fall_out = 0
+meas tran t_fall_sae when v(sae)=$&half rise=1 td=8.5n
+meas tran t_fall_latch when v(xdut.reset_n)=$&half fall=1 td=8.5n
+meas tran t_fall_out when v(dout)=$&half fall=1 td=8.5n
 if t_fall_out > t_fall_sae and t_fall_sae > 0 and t_rise_out > t_rise_sae and t_rise_sae > 0
   let fall_ps = (t_fall_out - t_fall_sae) * 1e12
   let rise_ps = (t_rise_out - t_rise_sae) * 1e12

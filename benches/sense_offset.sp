@@ -24,9 +24,9 @@ xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 
 * Model the bit lines
 * Every run starts with a decision at -dwide, which leaves the output latch low and the amplifier's
-* tail as a read leaves it (near 1.1 V at tt, against 1.38 V at the operating point). From 2.3 ns the
-* lines follow vbl and vblb, whose levels the control block sets before each run, and from 6.3 ns
-* they are back at -dwide.
+* tail as a read leaves it (near 1.1 V at tt, against 1.38 V at the operating point). From 2.3 ns
+* the lines follow vbl and vblb, whose levels the control block sets before each run, and from
+* 6.3 ns they are back at -dwide.
 * The 5 kohm and 17 fF let the charge of the isolated inputs show on bl and blb when they reconnect.
 vbl bl_level 0 {vcm}
 vblb blb_level 0 {vcm}
@@ -59,11 +59,11 @@ save v(sae) v(dout) v(xdut.set_n) v(xdut.reset_n)
 * Eight halvings of the 240 mV range leave 0.94 mV, and the middle of the last interval is printed,
 * so the figure lies within 0.47 mV of the threshold. The bounds are held as whole steps of 0.94 mV
 * because ngspice keeps six digits when it puts a number into a variable.
-* Each search step scores the second decision of its transient. dout is read at 6.9 ns, after sae has fallen at
-* every corner (6.15 ns at ss) and before the next iso edge, and a level between 10% and 90% of the
-* supply is a decision that did not resolve.
-* The time step is capped at 25 ps. A 5 ps cap gave the same offsets for 30 samples at tt, and decision
-* times within 1.4 ps, for three times the run time.
+* Each search step scores the second decision of its transient. dout is read at 6.9 ns, after sae
+* has fallen at every corner (6.15 ns at ss) and before the next iso edge, and a level between 10%
+* and 90% of the supply is a decision that did not resolve.
+* The time step is capped at 25 ps. A 5 ps cap gave the same offsets for 30 samples at tt, and
+* decision times within 1.4 ps, for three times the run time.
 echo "searching -120 to +120 mV in eight decisions"
 set low = 0
 set high = 256

@@ -18,6 +18,7 @@ Rforce_q force_q x1.q 1e-3
 Rforce_qb force_qb x1.qb 1e12
 
 .control
+set num_threads=1
 save v(vdd) v(bl) v(x1.q) v(x1.qb)
 let supply = @vsupply[dc]
 

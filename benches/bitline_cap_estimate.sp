@@ -115,6 +115,7 @@ xsense14 bl14 blb14 iso sae dout14 vdd 0 sense_amp
 xsense15 bl15 blb15 iso sae dout15 vdd 0 sense_amp
 
 .control
+set num_threads=1
 * Take every capacitance at 100 MHz, far below any RC corner of the lines
 let omega = 2*pi*100e6
 echo "bitline_cap: C_BL with every bit line driven by one AC source"

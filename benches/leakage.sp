@@ -88,6 +88,7 @@ xdin15 0 0 0 vdd_drive vdd_drive din15 sky130_fd_sc_hd__inv_1
 + v(xcore.x15_8_q)={vdd} v(xcore.x15_9_q)=0 v(xcore.x15_10_q)={vdd} v(xcore.x15_11_q)=0 v(xcore.x15_12_q)={vdd} v(xcore.x15_13_q)=0 v(xcore.x15_14_q)={vdd} v(xcore.x15_15_q)=0
 
 .control
+set num_threads=1
 save i(varray) v(xcore.x0_0_q) v(xcore.x0_1_q) v(xcore.x15_14_q) v(xcore.x15_15_q)
 echo "leakage: standby transient of 10 ns"
 tran 20p 10n

@@ -73,6 +73,7 @@ ciso_wire iso vss 10f
 cacc_wire acc vss 5f
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(acc) v(iso) v(sae) v(wl14) v(wl15) v(pre_b)
 * Cap the step at 20 ps, because the figures lie a few picoseconds apart and a 50 ps step moved
 * single crossings by up to 7 ps

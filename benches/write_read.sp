@@ -117,6 +117,7 @@ cacc_wire acc vss 5f
 .ic v(xsense0.q)={vdd} v(xsense0.qb)=0
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(wl15) v(iso) v(dout) v(xcell15.q) v(xcell15.qb) v(xsense0.bl_in) v(xsense0.blb_in)
 echo "running write 0, read, write 1, read"
 tran 20p 78n

@@ -5,6 +5,7 @@ vblb blb 0 pwl(0 1.8 0.2n 1.8 1.2n 1.6 2n 1.6)
 rbl bl 0 1k
 rblb blb 0 1k
 .control
+set num_threads=1
 set filetype=binary
 tran 10p 2n
 write ramp.raw v(bl) v(blb)

@@ -10,6 +10,7 @@ baccess blb xcell.qb i=80u*v(wl)/1.8 - 130u*v(xcell.qb) + 20u*v(g) + 5u*(v(blb) 
 bdrive xcell.qb g i=900u*(v(xcell.qb) - v(g))
 
 .control
+set num_threads=1
 set filetype=binary
 set appendwrite
 alter vwl dc = 0.9

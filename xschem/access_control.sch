@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 920 0 1 {name=l21 lab=pre_b}
 C {lab_pin.sym} -20 950 0 0 {name=l22 lab=clkb}
 C {lab_pin.sym} 20 980 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 950 0 1 {name=l24 lab=vss}
-T {half the PMOS, precharge starts 10 ns after the wordline ends} 60 960 0 0 0.2 0.2 {}
+T {half the PMOS, since precharge starts at the falling clock edge, after the access has ended} 60 960 0 0 0.2 0.2 {}
 T {access gate} 600 80 0 0 0.3 0.3 {}
 T {The pin clock feeds this gate directly, not through the buffer, to keep the code-0 sense path short.} 600 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7 L=0.15 W=1.26 nf=1 mult=1

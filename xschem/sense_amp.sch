@@ -274,7 +274,7 @@ C {lab_pin.sym} 2820 -130 0 1 {name=l85 lab=bl}
 C {lab_pin.sym} 2780 -100 0 0 {name=l86 lab=iso}
 C {lab_pin.sym} 2820 -70 0 1 {name=l87 lab=bl_in}
 C {lab_pin.sym} 2820 -100 0 1 {name=l88 lab=vdd}
-T {pass device, 2 um tracks the bit line within about 30 ps and adds enough drain to bl_in that it follows the falling tail less} 2780 -50 0 0 0.2 0.2 {}
+T {pass device, 3 um so that bl_in tracks the bit line closely, and its drain on bl_in makes it follow the falling tail less} 2780 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -8,6 +8,8 @@ seisense aggressor phase sweep, far words read back to back while the aggressor'
 * edges, modulo 20.5 ns. 101 and 205 share no factor, so 205 pairs give each word every phase of the
 * period in 0.1 ns steps. A run reads pairs first to first+pairs-1 of that walk, so that the period can be
 * split into runs at once; its aggressor starts where the walk has it at pair first.
+* Every run first reads both words back at code 7, one pair period ahead of the walk, because a preset that
+* does not match the core's twist would store the complement in odd columns above the strip.
 * code: the delay code that calibration settles on at this corner
 .param first=0
 .param pairs=26
@@ -23,6 +25,9 @@ seisense aggressor phase sweep, far words read back to back while the aggressor'
 * End of the run, 0.5 ns after the source of the last read's clock would rise again, which leaves room for
 * the clock buffers' delay before that read's dout sample, for the control section
 .csparam stop_time={first_edge+pairs*pair_period+0.5n}
+.param readback_edge={first_edge - pair_period}
+* The code leaves 7 on the falling edge that ends the read-back of word 15
+.param code_change={readback_edge + 7.95n}
 
 * supplies
 vmacro vdd 0 {vdd}
@@ -37,20 +42,20 @@ iaggressor 0 g pulse(0 20m {aggressor_delay} 1n 1n 9.25n {aggressor_period})
 vaggressor aggressor 0 pulse(0 1 {aggressor_delay} 1n 1n 9.25n {aggressor_period})
 
 * Clock: word 14 read at first_edge + k*pair_period and word 15 5.0 ns later, each with a 3 ns high half
-* and the precharge in the low half, as in the macro bench's walk. The two sources add, and each gives
-* pairs pulses, so that no read starts that the run does not finish.
-vclock14 clock_source clock_sum pulse(0 {vdd} {first_edge - 50p} 100p 100p 2.9n {pair_period} {pairs})
-vclock15 clock_sum 0 pulse(0 {vdd} {first_edge + 4.95n} 100p 100p 2.9n {pair_period} {pairs})
+* and the precharge in the low half, as in the macro bench's walk, after the read-back pair. The two
+* sources add, and each gives pairs + 1 pulses, so that no read starts that the run does not finish.
+vclock14 clock_source clock_sum pulse(0 {vdd} {readback_edge - 50p} 100p 100p 2.9n {pair_period} {pairs + 1})
+vclock15 clock_sum 0 pulse(0 {vdd} {readback_edge + 4.95n} 100p 100p 2.9n {pair_period} {pairs + 1})
 xclock1 clock_source 0 0 vio vio clock_mid sky130_fd_sc_hd__buf_2
 xclock2 clock_mid 0 0 vio vio clk sky130_fd_sc_hd__buf_8
 
 * Address word 14, then word 15: addr0 changes on the falling edge that ends each read
-vaddr0 addr0_source 0 pulse(0 {vdd} {first_edge + 2.95n} 100p 100p 4.9n {pair_period} {pairs})
+vaddr0 addr0_source 0 pulse(0 {vdd} {readback_edge + 2.95n} 100p 100p 4.9n {pair_period} {pairs + 1})
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
-vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2_source 0 {vdd*floor(code/4)}
+vcode0 code0_source 0 pwl(0 {vdd} {code_change} {vdd} {code_change + 100p} {vdd*(code - 2*floor(code/2))})
+vcode1 code1_source 0 pwl(0 {vdd} {code_change} {vdd} {code_change + 100p} {vdd*(floor(code/2) - 2*floor(code/4))})
+vcode2 code2_source 0 pwl(0 {vdd} {code_change} {vdd} {code_change + 100p} {vdd*floor(code/4)})
 
 * input buffers
 xdrive_ce high_source 0 0 vio vio ce sky130_fd_sc_hd__buf_2
@@ -90,22 +95,7 @@ xload14 dout14 0 0 vio vio load14 sky130_fd_sc_hd__buf_2
 xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 
 * Store all ones in word 14 and all zeros in word 15 in the extracted cells, and start every dout low
-.ic v(xdut.xcore.x14_0_q)={vdd} v(xdut.xcore.x14_0_qb)=0 v(xdut.xcore.x15_0_q)=0 v(xdut.xcore.x15_0_qb)={vdd}
-.ic v(xdut.xcore.x14_1_q)={vdd} v(xdut.xcore.x14_1_qb)=0 v(xdut.xcore.x15_1_q)=0 v(xdut.xcore.x15_1_qb)={vdd}
-.ic v(xdut.xcore.x14_2_q)={vdd} v(xdut.xcore.x14_2_qb)=0 v(xdut.xcore.x15_2_q)=0 v(xdut.xcore.x15_2_qb)={vdd}
-.ic v(xdut.xcore.x14_3_q)={vdd} v(xdut.xcore.x14_3_qb)=0 v(xdut.xcore.x15_3_q)=0 v(xdut.xcore.x15_3_qb)={vdd}
-.ic v(xdut.xcore.x14_4_q)={vdd} v(xdut.xcore.x14_4_qb)=0 v(xdut.xcore.x15_4_q)=0 v(xdut.xcore.x15_4_qb)={vdd}
-.ic v(xdut.xcore.x14_5_q)={vdd} v(xdut.xcore.x14_5_qb)=0 v(xdut.xcore.x15_5_q)=0 v(xdut.xcore.x15_5_qb)={vdd}
-.ic v(xdut.xcore.x14_6_q)={vdd} v(xdut.xcore.x14_6_qb)=0 v(xdut.xcore.x15_6_q)=0 v(xdut.xcore.x15_6_qb)={vdd}
-.ic v(xdut.xcore.x14_7_q)={vdd} v(xdut.xcore.x14_7_qb)=0 v(xdut.xcore.x15_7_q)=0 v(xdut.xcore.x15_7_qb)={vdd}
-.ic v(xdut.xcore.x14_8_q)={vdd} v(xdut.xcore.x14_8_qb)=0 v(xdut.xcore.x15_8_q)=0 v(xdut.xcore.x15_8_qb)={vdd}
-.ic v(xdut.xcore.x14_9_q)={vdd} v(xdut.xcore.x14_9_qb)=0 v(xdut.xcore.x15_9_q)=0 v(xdut.xcore.x15_9_qb)={vdd}
-.ic v(xdut.xcore.x14_10_q)={vdd} v(xdut.xcore.x14_10_qb)=0 v(xdut.xcore.x15_10_q)=0 v(xdut.xcore.x15_10_qb)={vdd}
-.ic v(xdut.xcore.x14_11_q)={vdd} v(xdut.xcore.x14_11_qb)=0 v(xdut.xcore.x15_11_q)=0 v(xdut.xcore.x15_11_qb)={vdd}
-.ic v(xdut.xcore.x14_12_q)={vdd} v(xdut.xcore.x14_12_qb)=0 v(xdut.xcore.x15_12_q)=0 v(xdut.xcore.x15_12_qb)={vdd}
-.ic v(xdut.xcore.x14_13_q)={vdd} v(xdut.xcore.x14_13_qb)=0 v(xdut.xcore.x15_13_q)=0 v(xdut.xcore.x15_13_qb)={vdd}
-.ic v(xdut.xcore.x14_14_q)={vdd} v(xdut.xcore.x14_14_qb)=0 v(xdut.xcore.x15_14_q)=0 v(xdut.xcore.x15_14_qb)={vdd}
-.ic v(xdut.xcore.x14_15_q)={vdd} v(xdut.xcore.x14_15_qb)=0 v(xdut.xcore.x15_15_q)=0 v(xdut.xcore.x15_15_qb)={vdd}
+.include spice/far_words_preset.spice
 .ic v(xdut.xsense0.q)=0 v(xdut.xsense0.qb)={vdd}
 .ic v(xdut.xsense1.q)=0 v(xdut.xsense1.qb)={vdd}
 .ic v(xdut.xsense2.q)=0 v(xdut.xsense2.qb)={vdd}
@@ -124,12 +114,12 @@ xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 .ic v(xdut.xsense15.q)=0 v(xdut.xsense15.qb)={vdd}
 
 .control
+set num_threads=1
 set filetype=binary
 save v(clk) v(aggressor) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
-+ v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
-+ v(xdut.bl8) v(xdut.blb8) v(xdut.bl9) v(xdut.blb9) v(xdut.bl10) v(xdut.blb10) v(xdut.bl11) v(xdut.blb11) v(xdut.bl12) v(xdut.blb12) v(xdut.bl13) v(xdut.blb13) v(xdut.bl14) v(xdut.blb14) v(xdut.bl15) v(xdut.blb15)
++ v(xdut.xsense0.bl_in) v(xdut.xsense0.blb_in) v(xdut.xsense1.bl_in) v(xdut.xsense1.blb_in) v(xdut.xsense2.bl_in) v(xdut.xsense2.blb_in) v(xdut.xsense3.bl_in) v(xdut.xsense3.blb_in) v(xdut.xsense4.bl_in) v(xdut.xsense4.blb_in) v(xdut.xsense5.bl_in) v(xdut.xsense5.blb_in) v(xdut.xsense6.bl_in) v(xdut.xsense6.blb_in) v(xdut.xsense7.bl_in) v(xdut.xsense7.blb_in)
++ v(xdut.xsense8.bl_in) v(xdut.xsense8.blb_in) v(xdut.xsense9.bl_in) v(xdut.xsense9.blb_in) v(xdut.xsense10.bl_in) v(xdut.xsense10.blb_in) v(xdut.xsense11.bl_in) v(xdut.xsense11.blb_in) v(xdut.xsense12.bl_in) v(xdut.xsense12.blb_in) v(xdut.xsense13.bl_in) v(xdut.xsense13.blb_in) v(xdut.xsense14.bl_in) v(xdut.xsense14.blb_in) v(xdut.xsense15.bl_in) v(xdut.xsense15.blb_in)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xdut.xcore.x14_0_q) v(xdut.xcore.x15_0_q)
 option klu
 * Cap the step so that the 919 MHz ring of the return keeps 20 points a period
 tran 50p $&stop_time 0 50p

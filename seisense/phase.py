@@ -17,18 +17,22 @@ DOUT_SAMPLE = 4.9e-9
 # Read i of a run reads word 14, all ones, when i is even and word 15, all zeros, when it is odd.
 # Every dout starts low and the words alternate, so each read must turn every dout over.
 WORDS = ((14, 1), (15, 0))
+# The first pair reads the preset words back at code 7, ahead of the walk
+READ_BACK = 2
 
 
 def reads(plot, vdd):
-    """One record a read: (phase in ns, word, wrong or unknown bits, smallest differential in V, its column).
+    """One record a read of the walk: (phase in ns, word, wrong or unknown bits, smallest differential in V, its
+    column), after the read-back pair, which must read both words right.
 
     The phase is the time from the read's rising clock edge to the start of the aggressor's next rising
-    edge, and each column's differential at sae is taken in the direction of its data.
+    edge, and each column's differential is taken on the sense amplifier's isolated inputs at sae, in the
+    direction of its data.
     """
     time = plot.scale
     edges = measure.crossings(time, plot["v(clk)"], 0.5 * vdd, "rise")
-    if len(edges) < 2:
-        raise measure.MeasureError(f"{len(edges)} clock edges, two or more are needed")
+    if len(edges) < READ_BACK + 2:
+        raise measure.MeasureError(f"{len(edges)} clock edges, {READ_BACK + 2} or more are needed")
     starts = measure.crossings(time, plot["v(aggressor)"], 0.5, "rise") - AGGRESSOR_HALF_EDGE
     if len(starts) < 2:
         raise measure.MeasureError(f"{len(starts)} aggressor edges, two or more are needed")
@@ -36,7 +40,8 @@ def reads(plot, vdd):
         if abs(period - AGGRESSOR_PERIOD) > 1e-12:
             raise measure.MeasureError(f"an aggressor period of {period * 1e9:g} ns, not {AGGRESSOR_PERIOD * 1e9:g}")
     sae = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
-    differences = [plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"] for column in range(COLUMNS)]
+    differences = [plot[f"v(xdut.xsense{column}.bl_in)"] - plot[f"v(xdut.xsense{column}.blb_in)"]
+                   for column in range(COLUMNS)]
 
     records = []
     for index, edge in enumerate(edges):
@@ -60,6 +65,10 @@ def reads(plot, vdd):
             difference = float(measure.value_at(time, differences[column], fire))
             found.append((difference if bit else -difference, column))
         worst, column = measure.worst(found, "min")
+        if index < READ_BACK:
+            if errors:
+                raise measure.MeasureError(f"the preset word {word} reads back with {errors} wrong bits at code 7")
+            continue
         phase = (starts[0] - edge) % AGGRESSOR_PERIOD
         records.append((round(float(phase) * 1e9, 3), word, errors, worst, column))
     return records

@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep crossings flow clean
+.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep pattern-straight crossings flow clean
 
 all: netlists cosim model array-check
 
@@ -103,6 +103,13 @@ phase-sweep: all
 	    tail -3 $(BUILD)/phase_$$corner.log; \
 	done
 	$(PYTHON) scripts/plot_phase.py $(PHASE_FOLDERS) --png doc/figures/phase_sweep.png
+
+# Run the model bench on the straight core at every corner, for its capacitances and its pattern reads beside
+# those of the twisted core in the macro's own model runs; two at once, since each holds a whole macro
+PATTERN_JOBS ?= 2
+
+pattern-straight: all
+	signoff sim sweeps/pattern.toml model_straight --corner tt,ss,ff,sf,fs -j $(PATTERN_JOBS) --out $(BUILD)/pattern_straight
 
 # Take the controller through the OpenROAD flow and time it at the slow and fast corners
 flow:

@@ -101,6 +101,7 @@ xsense14 bl14 blb14 iso sae dout14 vdd 0 sense_amp
 xsense15 bl15 blb15 iso sae dout15 vdd 0 sense_amp
 
 .control
+set num_threads=1
 * Take every capacitance at 100 MHz, far below any RC corner of the lines
 let omega = 2*pi*100e6
 echo "bitline_cap: C_BL with every bit line driven by one AC source"
@@ -184,18 +185,98 @@ ac lin 1 100meg 100meg
 let c_xb = imag(i(vbl8))/omega
 alter @vblb7[acmag] = 0
 
-* Figures of column 7, away from the edges of the array, from the three AC plots in run order
+* Drive together the lines of the other columns that fall in a read of all ones, then of 0xAAAA, in which
+* column 7 also stores 1, and take what each line of column 7 picks up
+echo "bitline_cap: coupling into column 7 from the lines that fall with all ones"
+alter @vblb0[acmag] = 1
+alter @vblb1[acmag] = 1
+alter @vblb2[acmag] = 1
+alter @vblb3[acmag] = 1
+alter @vblb4[acmag] = 1
+alter @vblb5[acmag] = 1
+alter @vblb6[acmag] = 1
+alter @vblb8[acmag] = 1
+alter @vblb9[acmag] = 1
+alter @vblb10[acmag] = 1
+alter @vblb11[acmag] = 1
+alter @vblb12[acmag] = 1
+alter @vblb13[acmag] = 1
+alter @vblb14[acmag] = 1
+alter @vblb15[acmag] = 1
+ac lin 1 100meg 100meg
+let c_high = imag(i(vbl7))/omega
+let c_low = imag(i(vblb7))/omega
+alter @vblb0[acmag] = 0
+alter @vblb1[acmag] = 0
+alter @vblb2[acmag] = 0
+alter @vblb3[acmag] = 0
+alter @vblb4[acmag] = 0
+alter @vblb5[acmag] = 0
+alter @vblb6[acmag] = 0
+alter @vblb8[acmag] = 0
+alter @vblb9[acmag] = 0
+alter @vblb10[acmag] = 0
+alter @vblb11[acmag] = 0
+alter @vblb12[acmag] = 0
+alter @vblb13[acmag] = 0
+alter @vblb14[acmag] = 0
+alter @vblb15[acmag] = 0
+
+echo "bitline_cap: coupling into column 7 from the lines that fall with 0xAAAA"
+alter @vbl0[acmag] = 1
+alter @vblb1[acmag] = 1
+alter @vbl2[acmag] = 1
+alter @vblb3[acmag] = 1
+alter @vbl4[acmag] = 1
+alter @vblb5[acmag] = 1
+alter @vbl6[acmag] = 1
+alter @vbl8[acmag] = 1
+alter @vblb9[acmag] = 1
+alter @vbl10[acmag] = 1
+alter @vblb11[acmag] = 1
+alter @vbl12[acmag] = 1
+alter @vblb13[acmag] = 1
+alter @vbl14[acmag] = 1
+alter @vblb15[acmag] = 1
+ac lin 1 100meg 100meg
+let c_high = imag(i(vbl7))/omega
+let c_low = imag(i(vblb7))/omega
+alter @vbl0[acmag] = 0
+alter @vblb1[acmag] = 0
+alter @vbl2[acmag] = 0
+alter @vblb3[acmag] = 0
+alter @vbl4[acmag] = 0
+alter @vblb5[acmag] = 0
+alter @vbl6[acmag] = 0
+alter @vbl8[acmag] = 0
+alter @vblb9[acmag] = 0
+alter @vbl10[acmag] = 0
+alter @vblb11[acmag] = 0
+alter @vbl12[acmag] = 0
+alter @vblb13[acmag] = 0
+alter @vbl14[acmag] = 0
+alter @vblb15[acmag] = 0
+
+* Figures of column 7, away from the edges of the array, from the five AC plots in run order
+* The high line of a read couples to the falling lines through C_IB and the neighbours' share, so
+* C_XT = C_IB + c_fall_high for each pattern.
 let c_bl_ff = ac1.c_bl*1e15
 let c_blb_ff = ac1.c_blb*1e15
 let c_ib_ff = ac2.c_ib*1e15
 let c_xb_ff = ac3.c_xb*1e15
-if c_bl_ff <= 0 | c_ib_ff < 0 | c_xb_ff < 0
-  echo "error: a capacitance came out negative ($&c_bl_ff $&c_ib_ff $&c_xb_ff fF)"
+let c_fall_high_worst_ff = ac4.c_high*1e15
+let c_fall_low_worst_ff = ac4.c_low*1e15
+let c_fall_high_best_ff = ac5.c_high*1e15
+let c_fall_low_best_ff = ac5.c_low*1e15
+* A coupling that the layout does not give reads a few zF either side of zero
+if c_bl_ff <= 0 | c_ib_ff < 0 | c_xb_ff < 0 | c_fall_high_worst_ff < -0.01 | c_fall_high_best_ff < -0.01
+  echo "error: a capacitance came out negative ($&c_bl_ff $&c_ib_ff $&c_xb_ff $&c_fall_high_worst_ff $&c_fall_high_best_ff fF)"
   quit 1
 end
-let eta_xt_worst = 2*(c_ib_ff + c_xb_ff)/c_bl_ff
-let eta_xt_best = 2*c_ib_ff/c_bl_ff
+let eta_xt_worst = 2*(c_ib_ff + c_fall_high_worst_ff)/c_bl_ff
+let eta_xt_best = 2*(c_ib_ff + c_fall_high_best_ff)/c_bl_ff
 print c_bl_ff c_blb_ff c_ib_ff c_xb_ff
+print c_fall_high_worst_ff c_fall_low_worst_ff c_fall_high_best_ff c_fall_low_best_ff
 print eta_xt_worst eta_xt_best
 .endc
 

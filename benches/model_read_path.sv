@@ -8,7 +8,7 @@ module model_read_path;
 
     string params, trace;
     integer code;
-    real phase_ns, worst_v, best_v, worst_ns, best_ns;
+    real phase_ns, worst_v, best_v, capture_v, worst_ns, best_ns;
 
     initial begin
         if (!$value$plusargs("params=%s", params)) $fatal(1, "model_read_path: no +params=FILE");
@@ -30,6 +30,10 @@ module model_read_path;
         else model.read(code, phase_ns, 0, best_v);
         $display("diff_best_v = %.6e", best_v);
         $display("eta_xt_best = %.6e", model.eta_xt);
+
+        // Read up to the capture instant, where the sense amplifier's inputs hold what it decides on
+        model.read_at_capture(code, phase_ns, 1, capture_v);
+        $display("diff_capture_v = %.6e", capture_v);
 
         // Time to 100 mV from the wordline's 50% point
         model.time_to(0.1, phase_ns, 1, worst_ns);

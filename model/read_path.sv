@@ -21,7 +21,11 @@ module read_path_model;
     real aggressor_amps, aggressor_edge, aggressor_width, aggressor_period;
 
     // Capacitances of one column and of the storage node
-    real c_bl, c_bl_isolated, c_ib, c_ib_isolated, c_xb, c_storage;
+    real c_bl, c_bl_isolated, c_ib, c_ib_isolated, c_storage;
+
+    // Coupling of the high line to the other columns' falling lines, best (0) and worst (1) pattern
+    real c_fall [0:1];
+    real c_fall_isolated [0:1];
 
     // Current coefficients at each wordline level
     integer levels;
@@ -31,8 +35,9 @@ module read_path_model;
     real level_a2 [0:MAX_LEVELS-1];
     real level_b1 [0:MAX_LEVELS-1];
 
-    // Isolation and sense enable of each code, after the clock edge
+    // Isolation, capture by the isolated inputs and sense enable of each code, after the clock edge
     real iso_time [0:CODES-1];
+    real capture_time [0:CODES-1];
     real sae_time [0:CODES-1];
 
     // Wordline of the selected row, from the clock edge
@@ -54,13 +59,17 @@ module read_path_model;
         points = 0;
         for (code = 0; code < CODES; code = code + 1) begin
             iso_time[code] = -1.0;
+            capture_time[code] = -1.0;
             sae_time[code] = -1.0;
         end
         c_bl = 0.0;
         c_bl_isolated = 0.0;
         c_ib = -1.0;
         c_ib_isolated = -1.0;
-        c_xb = -1.0;
+        c_fall[0] = -1.0;
+        c_fall[1] = -1.0;
+        c_fall_isolated[0] = -1.0;
+        c_fall_isolated[1] = -1.0;
         c_storage = 0.0;
         cells = 0;
 
@@ -87,7 +96,16 @@ module read_path_model;
             else if (key == "c_bl_isolated") c_bl_isolated = first;
             else if (key == "c_ib") c_ib = first;
             else if (key == "c_ib_isolated") c_ib_isolated = first;
-            else if (key == "c_xb") c_xb = first;
+            else if (key == "c_fall" || key == "c_fall_isolated") begin
+                if (count != 3) $fatal(1, "read_path_model: %s: %s needs the worst and the best coupling: %s", path, key, line);
+                if (key == "c_fall") begin
+                    c_fall[1] = first;
+                    c_fall[0] = second;
+                end else begin
+                    c_fall_isolated[1] = first;
+                    c_fall_isolated[0] = second;
+                end
+            end
             else if (key == "c_storage") c_storage = first;
             else if (key == "level") begin
                 if (count != 6) $fatal(1, "read_path_model: %s: a level needs five numbers: %s", path, line);
@@ -100,9 +118,10 @@ module read_path_model;
                 levels = levels + 1;
             end
             else if (key == "timing") begin
-                if (count != 4 || first < 0 || first >= CODES) $fatal(1, "read_path_model: %s: bad timing line: %s", path, line);
+                if (count != 5 || first < 0 || first >= CODES) $fatal(1, "read_path_model: %s: bad timing line: %s", path, line);
                 iso_time[$rtoi(first)] = second;
-                sae_time[$rtoi(first)] = third;
+                capture_time[$rtoi(first)] = third;
+                sae_time[$rtoi(first)] = fourth;
             end
             else if (key == "wordline") begin
                 if (count != 3) $fatal(1, "read_path_model: %s: bad wordline point: %s", path, line);
@@ -116,12 +135,13 @@ module read_path_model;
         $fclose(file);
 
         // Refuse a file that leaves anything out
-        if (cells < 1 || c_bl <= 0 || c_bl_isolated <= 0 || c_ib < 0 || c_ib_isolated < 0 || c_xb < 0 || c_storage <= 0
+        if (cells < 1 || c_bl <= 0 || c_bl_isolated <= 0 || c_ib < 0 || c_ib_isolated < 0 || c_storage <= 0
+                || c_fall[0] < 0 || c_fall[1] < 0 || c_fall_isolated[0] < 0 || c_fall_isolated[1] < 0
                 || inductance_0 <= 0 || capacitance_0 <= 0 || aggressor_period <= 0)
             $fatal(1, "read_path_model: %s lacks the return or the capacitances", path);
         if (levels < 2 || points < 2) $fatal(1, "read_path_model: %s has %0d levels and %0d wordline points", path, levels, points);
         for (code = 0; code < CODES; code = code + 1)
-            if (sae_time[code] <= 0 || iso_time[code] <= 0) $fatal(1, "read_path_model: %s has no timing of code %0d", path, code);
+            if (sae_time[code] <= 0 || iso_time[code] <= 0 || capture_time[code] < 0) $fatal(1, "read_path_model: %s has no timing of code %0d", path, code);
         half_wordline();
         loaded = 1;
     endtask
@@ -250,10 +270,10 @@ module read_path_model;
             // then leave the lines and they fall faster until sae.
             if (time_s < iso) begin
                 c_line = c_bl;
-                c_xt = worst ? c_ib + c_xb : c_ib;
+                c_xt = c_ib + c_fall[worst];
             end else begin
                 c_line = c_bl_isolated;
-                c_xt = worst ? c_ib_isolated + c_xb : c_ib_isolated;
+                c_xt = c_ib_isolated + c_fall_isolated[worst];
             end
             determinant = (c_line + c_xt) * (c_line + c_xt) - c_xt * c_xt;
             slope_blb = -access * (c_line + c_xt) / determinant;
@@ -288,7 +308,7 @@ module read_path_model;
         end
 
         difference = bit_line - bit_line_bar;
-        eta_xt = 2.0 * (worst ? c_ib + c_xb : c_ib) / c_bl;
+        eta_xt = 2.0 * (c_ib + c_fall[worst]) / c_bl;
         eta_gb = ground_bounce_factor(time_s);
     endtask
 
@@ -299,14 +319,13 @@ module read_path_model;
         integrate(phase_ns * 1e-9, worst, iso_time[code], sae_time[code], 0.0, diff_v, crossed);
     endtask
 
-    // Bit-line differential when iso rises at a code, stored 1, best or worst neighbours. iso isolates the
-    // sense amplifier's inputs from the bit lines then, so the amplifier decides on this differential and not
-    // on the lines at sae: in the model bench's transistor reads at tt the lines had split by 2 to 4 mV at the
-    // iso of code 2, with 157 to 166 mV at its sae, and both reads of code 2 were wrong.
-    task automatic read_at_iso(input integer code, input real phase_ns, input integer worst, output real diff_v);
+    // Bit-line differential at the capture instant of a code, when the sense amplifier's isolated inputs stop
+    // following the lines, stored 1, best or worst neighbours. The amplifier decides on what its inputs hold
+    // then, and not on the lines at sae, which go on splitting after the isolation.
+    task automatic read_at_capture(input integer code, input real phase_ns, input integer worst, output real diff_v);
         real crossed;
         if (code < 0 || code >= CODES) $fatal(1, "read_path_model: code %0d", code);
-        integrate(phase_ns * 1e-9, worst, iso_time[code], iso_time[code], 0.0, diff_v, crossed);
+        integrate(phase_ns * 1e-9, worst, iso_time[code], capture_time[code], 0.0, diff_v, crossed);
     endtask
 
     // Read as above, and write time (ns), differential (V), eta_gb, node G (V) and wordline (V) to a file

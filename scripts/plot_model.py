@@ -21,11 +21,11 @@ def table(path):
 
 
 def timing(path, code):
-    """iso and sae of a code after the clock edge (ns), from a model parameter file."""
+    """iso, the capture instant and sae of a code after the clock edge (ns), from a model parameter file."""
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields[:2] == ["timing", str(code)]:
-            return 1e9 * float(fields[2]), 1e9 * float(fields[3])
+        if fields[:2] == ["timing", str(code)] and len(fields) == 5:
+            return tuple(1e9 * float(value) for value in fields[2:])
     raise ValueError(f"{path} has no timing of code {code}")
 
 
@@ -48,19 +48,16 @@ def main(argv=None):
     # Gather the traces of the far word with all ones
     try:
         code = calibrated_code(run / "command.log")
-        iso, sae = timing(run / f"reference_word{WORD}.txt", code)
-        transistor_time, transistor_diff = table(run / f"transistor_word{WORD}.txt")
+        iso, capture, sae = timing(run / f"reference_word{WORD}.txt", code)
+        transistor_time, transistor_diff, transistor_inputs = table(run / f"transistor_word{WORD}.txt")
         worst = table(run / f"model_word{WORD}_worst.txt")
         best = table(run / f"model_word{WORD}_best.txt")
     except ValueError as error:
         print(f"plot_model: {error}", file=sys.stderr)
         return 1
-    print(f"plot_model: code {code}, iso {iso:.3f} ns, sae {sae:.3f} ns", flush=True)
-    at_sae = {name: float(np.interp(sae, moments, values)) * 1e3
-              for name, (moments, values) in (("transistors", (transistor_time, transistor_diff)),
-                                               ("model, worst pattern", worst[:2]), ("model, best pattern", best[:2]))}
-    for name, value in at_sae.items():
-        print(f"plot_model: {name} at sae: {value:.1f} mV")
+    print(f"plot_model: code {code}, capture {capture:.3f} ns, iso {iso:.3f} ns, sae {sae:.3f} ns", flush=True)
+    print(f"plot_model: transistors' isolated inputs at sae: {1e3 * np.interp(sae, transistor_time, transistor_inputs):.1f} mV")
+    print(f"plot_model: model, worst pattern at the capture instant: {1e3 * np.interp(capture, *worst[:2]):.1f} mV")
 
     # Draw the differentials, with eta_gb on its own axis
     import matplotlib
@@ -69,16 +66,18 @@ def main(argv=None):
     start = worst[0][np.argmax(worst[4] > 0.1)] - 0.05
     stop = sae + 0.05
     shown = (transistor_time >= start) & (transistor_time <= stop)
-    transistor_time, transistor_diff = transistor_time[shown], transistor_diff[shown]
+    transistor_time, transistor_diff, transistor_inputs = (trace[shown] for trace in (transistor_time, transistor_diff,
+                                                                                      transistor_inputs))
     worst, best = (trace[:, (trace[0] >= start) & (trace[0] <= stop)] for trace in (worst, best))
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
-    axis.plot(transistor_time, 1e3 * transistor_diff, color="black", label="transistors (worst pattern)")
+    axis.plot(transistor_time, 1e3 * transistor_diff, color="black", label="transistors, bit lines")
+    axis.plot(transistor_time, 1e3 * transistor_inputs, color="black", linestyle=":", label="transistors, isolated inputs")
     axis.plot(worst[0], 1e3 * worst[1], color="tab:red", label="model, worst pattern")
     axis.plot(best[0], 1e3 * best[1], color="tab:blue", label="model, best pattern")
     axis.set_ylim(0, 1.1e3 * max(transistor_diff.max(), best[1].max()))
-    for moment, name in ((iso, "iso"), (sae, "sae")):
+    for moment, name, height in ((capture, "capture", 0.95), (iso, "iso", 0.88), (sae, "sae", 0.95)):
         axis.axvline(moment, color="grey", linestyle="--", linewidth=0.8)
-        axis.text(moment, axis.get_ylim()[1] * 0.95, f" {name}", color="grey", fontsize=8)
+        axis.text(moment, axis.get_ylim()[1] * height, f" {name}", color="grey", fontsize=8)
     factor = axis.twinx()
     factor.plot(worst[0], worst[2], color="tab:green", linewidth=0.8, label="eta_gb(t)")
     factor.set_ylabel("eta_gb")

@@ -1,5 +1,7 @@
 """Read-path model bench"""
 
+import argparse
+import importlib.util
 import math
 import os
 import re
@@ -25,18 +27,13 @@ INDUCTANCE = 3e-9
 CAPACITANCE = 10e-12
 RESISTANCE = 1.73
 AGGRESSOR = {"aggressor_amps": 20e-3, "aggressor_edge": 1e-9, "aggressor_width": 9.25e-9, "aggressor_period": 20.5e-9}
-# Start the aggressor so that the code-4 read of word 14 meets a rising edge 0.3 ns after its clock edge
-AGGRESSOR_START = 1.25e-9
-
-# The transistor read clocks each read at 5 ns, and reads the codes in four runs of two codes
-READ_HIGH = 3e-9
-READ_LOW = 2e-9
-READ_RUNS = 4
-CYCLES_PER_RUN = 2 * reference.CODES // READ_RUNS
-# Each run starts with one read that is not scored
-LEAD_READS = 1
-# At most this many simulations at once: the runs of the read, and the capacitances' AC runs one after the other
-AT_ONCE = 4
+# The product's core, and the macro level whose core instance a run on another core renames
+PRODUCT_CORE = "seisense_core"
+CORES = (PRODUCT_CORE, "seisense_core_straight")
+GENERATOR = "scripts/gen_array.py"
+PRESET_PREFIX = "xdut.xcore."
+# The capacitances' AC runs go beside the transistor read
+AT_ONCE = 2
 
 # Current sweeps: wordline levels, grid and the margin around the ranges that the read reached
 WORDLINE_LOW = 0.45
@@ -51,7 +48,7 @@ WORDLINE_START = -0.2e-9
 WORDLINE_AFTER_SAE = 0.1e-9
 WORDLINE_STEP = 5e-12
 
-THRESHOLD = 0.1
+CAPACITANCES = ("c_bl", "c_ib", "c_xb", "c_fall_high_worst", "c_fall_low_worst", "c_fall_high_best", "c_fall_low_best")
 SIMULATION_FAILED = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                                r"no such vector|unable to open|is not a valid .* line")
 
@@ -68,13 +65,30 @@ def figure(name, value, note=""):
     print(f"{name} = {value:.6g}" + (f"    {note}" if note else ""), flush=True)
 
 
-def compose(folder, name, body, header, netlist, includes=(), params=()):
-    """A deck of the corner's models and cells, more includes, the body less its title and .end, and parameters."""
-    lines = Path(body).read_text().splitlines()
+def on_core(text, core):
+    """A netlist's text with its one instance of the product's core moved to another core."""
+    if core == PRODUCT_CORE:
+        return text
+    moved, count = re.subn(rf"(?m)^([^*\n].*\s){PRODUCT_CORE}[ \t]*$", rf"\g<1>{core}", text)
+    if count != 1:
+        raise BenchError(f"{count} instances of {PRODUCT_CORE} to move to {core}, one expected")
+    return moved
+
+
+def compose(folder, name, body, header, netlist, includes=(), params=(), core=PRODUCT_CORE):
+    """A deck of the corner's models and cells, more includes, the body less its title and .end, and parameters,
+    with the core instance of the body and of the macro level moved to core."""
+    lines = on_core(Path(body).read_text(), core).splitlines()
     if not lines or lines[0].startswith((".", "*")):
         raise BenchError(f"{body} has no title line")
     text = [f"seisense model bench, {name}", f".include {header}", f".include {netlist}"]
-    text += [f".include {path}" for path in includes]
+    for path in includes:
+        path = Path(path)
+        if core != PRODUCT_CORE and path.name == "seisense_macro.spice":
+            moved = folder / path.name
+            moved.write_text(on_core(path.read_text(), core))
+            path = moved
+        text.append(f".include {path}")
     text += [line for line in lines[1:] if line.strip().lower() != ".end"]
     text += [f".param {key}={value:.9g}" for key, value in params]
     text.append(".end")
@@ -110,28 +124,49 @@ def printed(text, name, where):
     return value
 
 
-def run_start(run):
-    """The start of the aggressor's first rising edge in a run of the transistor read. It moves by the cycles
-    that the run leaves out and the reads that it adds, so that each scored read meets it at the phase of a
-    single run of all the codes."""
-    shift = (LEAD_READS - run * CYCLES_PER_RUN) * (READ_HIGH + READ_LOW)
-    return (AGGRESSOR_START + shift) % AGGRESSOR["aggressor_period"]
+def preset_lines(core, words):
+    """The .ic settings of the preset words on a core, from the core's generator."""
+    spec = importlib.util.spec_from_file_location("gen_array", ROOT / GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator.preset(core, PRESET_PREFIX, words)
 
 
-def transistor_read(folder, environment, run):
-    """One run of the sweep on the extracted core, in a folder of its own: codes 2*run and 2*run + 1."""
+def low_storage(lines, column=reference.COLUMN):
+    """The storage node of each preset word in column that holds 0, which the access device pulls up."""
+    found = {}
+    for word in reference.WORDS:
+        for node in ("q", "qb"):
+            name = f"{PRESET_PREFIX}x{word}_{column}_{node}"
+            if any(re.search(rf"v\({re.escape(name)}\)=0(\s|$)", line) for line in lines):
+                found[word] = f"v({name})"
+        if word not in found:
+            raise BenchError(f"the preset sets neither storage node of word {word} in column {column} to 0")
+    return found
+
+
+def transistor_read(folder, environment, core):
+    """The transistor run on the extracted core: read-back and pattern reads, then every code of the sweep."""
     cells = Path(environment["PDK_ROOT"], STANDARD_CELLS)
-    includes = [cells] + [ROOT / path for path in LEVELS_ABOVE]
-    params = [*AGGRESSOR.items(), ("start", run_start(run)), ("high", READ_HIGH), ("low", READ_LOW),
-              ("bit1", run % 2), ("bit2", run // 2)]
-    place = folder / f"read{run}"
+    steps = reference.plan()
+    edges = reference.source_edges(steps)
+    vdd = float(environment["SIGNOFF_VDD"])
+    start = reference.aggressor_start(steps, edges, AGGRESSOR["aggressor_period"])
+    stop = edges[-1] + 0.5e-9
+    place = folder / "read"
     place.mkdir(exist_ok=True)
+    (place / "stimulus.spice").write_text("* clock, address, write and code sources of the run\n"
+                                          + "\n".join(reference.stimulus(steps, edges, vdd)) + "\n")
+    preset = preset_lines(core, reference.WORD_DATA)
+    (place / "preset.spice").write_text(f"* words 14 and 15 preset on {core}\n" + "\n".join(preset) + "\n")
+    includes = [cells] + [ROOT / path for path in LEVELS_ABOVE] + [place / "stimulus.spice", place / "preset.spice"]
+    params = [*AGGRESSOR.items(), ("start", start), ("stop", stop)]
     deck = compose(place, "read", ROOT / "benches/model_read.sp", environment["SIGNOFF_HEADER"],
-                   environment["SIGNOFF_NETLIST"], includes, params)
-    codes = range(run * CYCLES_PER_RUN // 2, (run + 1) * CYCLES_PER_RUN // 2)
-    say(f"transistor read of words 14 and 15 at codes {codes[0]} to {codes[-1]} ({place.name}/{deck.name})")
+                   environment["SIGNOFF_NETLIST"], includes, params, core)
+    say(f"transistor read of words 14 and 15 on {core}: read-back and pattern reads at code {reference.SLOW_CODE}, "
+        f"then every code with the aggressor from {1e9 * start:.2f} ns, {1e9 * stop:.1f} ns in all ({deck.name})")
     simulate(deck)
-    return raw.read(place / "model_read.raw")
+    return raw.read(place / "model_read.raw"), steps, start, low_storage(preset)
 
 
 def current_sweeps(folder, environment, vdd, ground_low, ground_high, storage_high, swing):
@@ -156,49 +191,61 @@ def current_sweeps(folder, environment, vdd, ground_low, ground_high, storage_hi
     return levels, bitline, storage
 
 
-def capacitances(folder, environment, vdd):
-    """C_BL, C_IB and C_XB with the sense amplifiers on the lines, and C_BL and C_IB with them isolated."""
+def capacitances(folder, environment, vdd, core):
+    """C_BL, C_IB, C_XB and the couplings into column 7 from the lines that fall in each pattern, with the sense
+    amplifiers on the lines and isolated from them."""
     found = {}
     for name, level in (("attached", 0.0), ("isolated", vdd)):
         deck = compose(folder, f"caps_{name}", ROOT / "benches/bitline_cap.sp", environment["SIGNOFF_HEADER"],
-                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)])
-        say(f"bit-line capacitances, sense amplifiers {name} ({deck.name})")
+                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)], core=core)
+        say(f"bit-line capacitances of {core}, sense amplifiers {name} ({deck.name})")
         text = simulate(deck)
-        found[name] = {key: printed(text, f"{key}_ff", deck.name) * 1e-15 for key in ("c_bl", "c_ib", "c_xb")}
+        found[name] = {key: printed(text, f"{key}_ff", deck.name) * 1e-15 for key in CAPACITANCES}
     return found
 
 
-def parameter_lines(corner, vdd, levels, caps, storage, timing, wordline):
+def coupling(caps, pattern):
+    """The high line's coupling to the falling lines of a pattern. One that the layout does not give reads a few
+    zF either side of zero, which the capacitance deck allows, and is taken as none."""
+    return max(0.0, caps[f"c_fall_high_{pattern}"])
+
+
+def parameter_lines(corner, vdd, levels, caps, storage, timing, wordline, core):
     """The model's parameter file: return, capacitances, fitted levels, timing of each code and the wordline."""
+    attached, isolated = caps["attached"], caps["isolated"]
     lines = [f"# Generated by python3 -m seisense.model (signoff sim signoff/seisense.toml model --corner {corner}), do not edit",
              f"# Read-path model parameters of seisense at corner {corner}, written as {PARAMS_NAME} in the run folder.",
              "# The currents come from the bitcell's schematic, and the capacitances, timing and wordline from",
-             "# the extracted core.",
+             f"# the extracted core ({core}).",
              f"corner {corner}", f"vdd {vdd:.9g}", f"cells {CELLS}",
              f"inductance {INDUCTANCE:.9g}", f"capacitance {CAPACITANCE:.9g}", f"resistance {RESISTANCE:.9g}",
              "# aggressor: current (A), edge (s), width (s), period (s)",
              "aggressor " + " ".join(f"{value:.9g}" for value in AGGRESSOR.values()),
-             f"c_bl {caps['attached']['c_bl']:.6g}", f"c_bl_isolated {caps['isolated']['c_bl']:.6g}",
-             f"c_ib {caps['attached']['c_ib']:.6g}", f"c_ib_isolated {caps['isolated']['c_ib']:.6g}",
-             f"c_xb {caps['attached']['c_xb']:.6g}", f"c_storage {storage:.6g}",
+             f"c_bl {attached['c_bl']:.6g}", f"c_bl_isolated {isolated['c_bl']:.6g}",
+             f"c_ib {attached['c_ib']:.6g}", f"c_ib_isolated {isolated['c_ib']:.6g}",
+             "# coupling of the high line to the other columns' falling lines, worst and best pattern (F)",
+             f"c_fall {coupling(attached, 'worst'):.6g} {coupling(attached, 'best'):.6g}",
+             f"c_fall_isolated {coupling(isolated, 'worst'):.6g} {coupling(isolated, 'best'):.6g}",
+             f"c_storage {storage:.6g}",
              "# level: wordline (V), a0 (A), a1, a2 and b1 (A/V)"]
     lines += [f"level {level.wordline:.6g} {level.a0:.6g} {level.a1:.6g} {level.a2:.6g} {level.b1:.6g}" for level in levels]
-    lines.append("# timing: code, iso and sae after the clock edge (s)")
-    lines += [f"timing {code} {iso:.6g} {sae:.6g}" for code, (iso, sae) in sorted(timing.items())]
+    lines.append("# timing: code, iso, capture and sae after the clock edge (s)")
+    lines += [f"timing {code} {iso:.6g} {capture:.6g} {sae:.6g}" for code, (iso, capture, sae) in sorted(timing.items())]
     lines.append("# wordline: time after the clock edge (s), volts")
     lines += [f"wordline {offset:.6g} {volts:.6g}" for offset, volts in zip(*wordline)]
     return "\n".join(lines) + "\n"
 
 
 def write_transistor_trace(path, plot, read, start, stop, column=reference.COLUMN):
-    """Column's differential in the direction of the stored bit, from the read's clock edge, for the plot."""
+    """Column's differential in the direction of the stored bit, on the lines and on the isolated inputs, from the
+    read's clock edge, for the plot."""
     time = plot.scale
     inside = (time >= read.edge + start) & (time <= read.edge + stop)
-    bit_line = plot[f"v(xdut.bl{column})"][inside]
-    bit_line_bar = plot[f"v(xdut.blb{column})"][inside]
-    difference = bit_line - bit_line_bar if read.bit else bit_line_bar - bit_line
-    rows = [f"{1e9 * (moment - read.edge):.6e} {value:.6e}" for moment, value in zip(time[inside], difference)]
-    path.write_text("# time_ns diff_v\n" + "\n".join(rows) + "\n")
+    sign = 1.0 if read.bit else -1.0
+    lines = sign * (plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"])[inside]
+    held = sign * (plot[f"v(xdut.xsense{column}.bl_in)"] - plot[f"v(xdut.xsense{column}.blb_in)"])[inside]
+    rows = [f"{1e9 * (moment - read.edge):.6e} {line:.6e} {input_:.6e}" for moment, line, input_ in zip(time[inside], lines, held)]
+    path.write_text("# time_ns lines_v inputs_v\n" + "\n".join(rows) + "\n")
 
 
 def run_model(folder, params, code, phase, trace=None):
@@ -214,49 +261,62 @@ def run_model(folder, params, code, phase, trace=None):
     (folder / f"{Path(params).stem}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr:
         raise BenchError(f"the model failed on {params}: {(done.stdout + done.stderr).strip()[-300:]}")
-    names = ("diff_worst_v", "diff_best_v", "eta_xt_worst", "eta_xt_best", "eta_gb", "ground_low_v", "ground_high_v",
-             "t100_worst_ns", "t100_best_ns")
+    names = ("diff_worst_v", "diff_best_v", "diff_capture_v", "eta_xt_worst", "eta_xt_best", "eta_gb", "ground_low_v",
+             "ground_high_v", "t100_worst_ns", "t100_best_ns")
     return {name: printed(done.stdout, name, f"the model on {params}") for name in names}
 
 
-def bench(folder, environment):
+def read_back(accesses):
+    """Stop unless every read ahead of the sweep gave its word's data: a preset that does not match the core, or a
+    write that did not take, would void every figure after it."""
+    for access in accesses:
+        if access.step.role in ("readback", "pattern"):
+            say(f"{access.step.role} read of {access.place()}: {access.errors} wrong bits")
+            if access.errors:
+                raise BenchError(f"the {access.step.role} read of {access.place()} gave {access.errors} wrong bits")
+
+
+def pattern_reads(plot, vdd, accesses):
+    """Column 7's time to 100 mV in the pattern reads of word 14, worst (all ones) and best (0xAAAA) pattern."""
+    found = {access.step.data: access for access in accesses if access.step.role == "pattern"}
+    if set(found) != {reference.WORD_DATA[reference.WORDS[0]], reference.BEST_DATA}:
+        raise BenchError(f"pattern reads of {sorted(found)}, all ones and 0xAAAA expected")
+    worst = reference.pattern_time(plot, vdd, found[reference.WORD_DATA[reference.WORDS[0]]])
+    best = reference.pattern_time(plot, vdd, found[reference.BEST_DATA])
+    figure("t100_t_worst_ps", 1e12 * worst, "transistors, all ones, from the wordline's 50% point, aggressor off")
+    figure("t100_t_best_ps", 1e12 * best, "transistors, 0xAAAA")
+    figure("t100_t_spread_pct", reference.spread(best, worst), "transistors, worst against best pattern")
+
+
+def bench(folder, environment, core):
     started = time.monotonic()
     corner = environment["SIGNOFF_CORNER"]
     vdd = float(environment["SIGNOFF_VDD"])
 
-    # Read every code on the transistors in runs at once, with the AC runs of the capacitances beside them,
-    # since they need nothing from the reads. One run of all the codes took 4.3 minutes at fs, where the
-    # latches that decide on a few millivolts at the low codes take the most steps.
+    # Read on the transistors in one run, with the capacitances' AC runs beside it
     with ThreadPoolExecutor(max_workers=AT_ONCE) as beside:
-        pending_caps = beside.submit(capacitances, folder, environment, vdd)
-        pending_reads = [beside.submit(transistor_read, folder, environment, run) for run in range(READ_RUNS)]
-        plots = [pending.result() for pending in pending_reads]
+        pending_caps = beside.submit(capacitances, folder, environment, vdd, core)
+        plot, steps, start, storage_nodes = transistor_read(folder, environment, core)
         caps = pending_caps.result()
-    accesses = []
-    for run, plot in enumerate(plots):
-        accesses += reference.sweep(plot, vdd, first=run * CYCLES_PER_RUN, cycles=CYCLES_PER_RUN, lead=LEAD_READS)
+    accesses = reference.reads(plot, vdd, steps)
+    read_back(accesses)
+    pattern_reads(plot, vdd, accesses)
 
-    def plot_of(access):
-        """The run that made an access: each run reads CYCLES_PER_RUN cycles, numbered on from the last run's."""
-        return plots[access.cycle // CYCLES_PER_RUN]
-
+    sweep = reference.sweep_reads(accesses)
     for code in range(reference.CODES):
-        reads = reference.at_code(accesses, code)
-        say(f"code {code}: " + ", ".join(f"word {read.word} {read.errors} errors, sae {1e12 * (read.sae - read.edge):.0f} ps, "
-                                         f"{1e3 * read.difference:.1f} mV" for read in reads))
-    first, code = reference.calibrated_code(accesses)
-    reads = reference.at_code(accesses, code)
+        pair = reference.at_code(sweep, code)
+        say(f"code {code}: " + ", ".join(f"word {read.word} {read.errors} errors, iso {1e12 * (read.iso - read.edge):.0f} ps, "
+                                         f"capture {1e12 * (read.capture - read.edge):.0f} ps, sae {1e12 * (read.sae - read.edge):.0f} ps, "
+                                         f"inputs {1e3 * read.held:.1f} mV, lines {1e3 * read.difference:.1f} mV" for read in pair))
+    first, code = reference.calibrated_code(sweep)
+    reads = reference.at_code(sweep, code)
     say(f"first passing code {first}, calibrated code {code}")
     figure("first_pass_code", first)
     figure("calibrated_code", code)
 
-    # Take the ranges up to the calibrated sae in every read
+    # Take the ranges up to the calibrated sae in every read of the sweep
     delay = max(read.sae - read.edge for read in reads)
-    found = [reference.ranges(plot, [access for access in accesses if access.cycle // CYCLES_PER_RUN == run], delay)
-             for run, plot in enumerate(plots)]
-    ground_low = min(low for low, _, _ in found)
-    ground_high = max(high for _, high, _ in found)
-    storage_high = max(above for _, _, above in found)
+    ground_low, ground_high, storage_high = reference.ranges(plot, sweep, delay, storage_nodes)
     swing = max(vdd - read.falling_line for read in reads)
     figure("fit_g_low_mv", 1e3 * ground_low, "lowest node G up to the calibrated sae")
     figure("fit_g_high_mv", 1e3 * ground_high, "highest node G up to the calibrated sae")
@@ -284,7 +344,7 @@ def bench(folder, environment):
     figure("bitline_fit_residual_pct", 100 * residual)
 
     # Capacitances of the extracted core and the bitcell
-    for key in ("c_bl", "c_ib", "c_xb"):
+    for key in CAPACITANCES:
         figure(f"{key}_ff", 1e15 * caps["attached"][key])
     figure("c_bl_isolated_ff", 1e15 * caps["isolated"]["c_bl"])
     figure("c_ib_isolated_ff", 1e15 * caps["isolated"]["c_ib"])
@@ -293,41 +353,47 @@ def bench(folder, environment):
     # Write the corner's parameters, with the timing of each code averaged over both words
     timing = {}
     for each in range(reference.CODES):
-        pair = reference.at_code(accesses, each)
-        timing[each] = (float(np.mean([read.iso - read.edge for read in pair])),
-                        float(np.mean([read.sae - read.edge for read in pair])))
-    stop = max(read.sae - read.edge for read in accesses) + WORDLINE_AFTER_SAE
-    shape = reference.wordline(plot_of(reads[0]), reads[0], WORDLINE_START, stop, WORDLINE_STEP)
-    (folder / PARAMS_NAME).write_text(parameter_lines(corner, vdd, levels, caps, storage, timing, shape))
+        pair = reference.at_code(sweep, each)
+        timing[each] = tuple(float(np.mean([getattr(read, name) - read.edge for read in pair]))
+                             for name in ("iso", "capture", "sae"))
+    stop = max(read.sae - read.edge for read in sweep) + WORDLINE_AFTER_SAE
+    shape = reference.wordline(plot, reads[0], WORDLINE_START, stop, WORDLINE_STEP)
+    (folder / PARAMS_NAME).write_text(parameter_lines(corner, vdd, levels, caps, storage, timing, shape, core))
     say(f"parameters written to {folder / PARAMS_NAME}")
 
     # Run the model on each compared read, with that read's own wordline and timing
-    errors = []
+    errors, line_errors = [], []
     for read in reads:
         own = dict(timing)
-        own[code] = (read.iso - read.edge, read.sae - read.edge)
-        shape = reference.wordline(plot_of(read), read, WORDLINE_START, stop, WORDLINE_STEP)
+        own[code] = (read.iso - read.edge, read.capture - read.edge, read.sae - read.edge)
+        shape = reference.wordline(plot, read, WORDLINE_START, stop, WORDLINE_STEP)
         path = folder / f"reference_word{read.word}.txt"
-        path.write_text(parameter_lines(corner, vdd, levels, caps, storage, own, shape))
-        phase = reference.aggressor_phase(read.edge, run_start(read.cycle // CYCLES_PER_RUN), AGGRESSOR["aggressor_period"])
-        say(f"model of the read of {read.place()}, clock edge {1e9 * phase:.2f} ns after the aggressor's rising edge")
+        path.write_text(parameter_lines(corner, vdd, levels, caps, storage, own, shape, core))
+        phase = reference.aggressor_phase(read.edge, start, AGGRESSOR["aggressor_period"])
+        say(f"model of the read of {read.place()}, clock edge {1e9 * phase:.2f} ns after the aggressor's rising edge, "
+            f"capture {1e12 * (read.sae - read.capture):.0f} ps before sae")
         found = run_model(folder, path, code, phase, trace=folder / f"model_word{read.word}")
-        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot_of(read), read, WORDLINE_START, stop)
-        errors.append(reference.error_pct(found["diff_worst_v"], read.difference))
-        figure(f"t_diff_word{read.word}_mv", 1e3 * read.difference, "transistors, column 7 at sae")
-        figure(f"m_diff_word{read.word}_mv", 1e3 * found["diff_worst_v"], "model, worst pattern at sae")
-        figure(f"m_diff_best_word{read.word}_mv", 1e3 * found["diff_best_v"], "model, best pattern at sae")
+        write_transistor_trace(folder / f"transistor_word{read.word}.txt", plot, read, WORDLINE_START, stop)
+        errors.append(reference.error_pct(found["diff_capture_v"], read.held))
+        line_errors.append(reference.error_pct(found["diff_worst_v"], read.difference))
+        figure(f"t_held_word{read.word}_mv", 1e3 * read.held, "transistors, column 7's isolated inputs at sae")
+        figure(f"m_capture_word{read.word}_mv", 1e3 * found["diff_capture_v"], "model, worst pattern at the capture instant")
+        figure(f"t_line_word{read.word}_mv", 1e3 * read.difference, "transistors, column 7's bit lines at sae")
+        figure(f"m_line_word{read.word}_mv", 1e3 * found["diff_worst_v"], "model, worst pattern at sae")
+        figure(f"m_line_best_word{read.word}_mv", 1e3 * found["diff_best_v"], "model, best pattern at sae")
+        figure(f"capture_lead_word{read.word}_ps", 1e12 * (read.sae - read.capture), "capture instant ahead of sae")
         figure(f"eta_gb_word{read.word}", found["eta_gb"], "at sae")
         figure(f"m_g_low_word{read.word}_mv", 1e3 * found["ground_low_v"])
         figure(f"m_g_high_word{read.word}_mv", 1e3 * found["ground_high_v"])
         if read.word == reference.WORDS[0]:
             figure("eta_xt_worst", found["eta_xt_worst"])
             figure("eta_xt_best", found["eta_xt_best"])
-            figure("t100_worst_ps", 1e3 * found["t100_worst_ns"], "from the wordline's 50% point")
+            figure("t100_worst_ps", 1e3 * found["t100_worst_ns"], "model, from the wordline's 50% point")
             figure("t100_best_ps", 1e3 * found["t100_best_ns"])
             spread = reference.spread(found["t100_best_ns"], found["t100_worst_ns"])
 
-    figure("diff_error_pct", max(errors), "model against transistors, worse of the two far words")
+    figure("diff_error_pct", max(errors), "model at the capture instant against the isolated inputs at sae, worse of the two far words")
+    figure("line_error_pct", max(line_errors), "model against the bit lines at sae, worse of the two far words")
     figure("t100_spread_pct", spread, "model, worst against best pattern")
     figure("model_seconds", time.monotonic() - started)
 
@@ -338,10 +404,13 @@ def main():
     if missing:
         print(f"model: {', '.join(missing)} not set; run this bench through signoff", file=sys.stderr)
         return 2
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core", choices=CORES, default=PRODUCT_CORE, help="core to read")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     say(f"corner {os.environ['SIGNOFF_CORNER']}, vdd {os.environ['SIGNOFF_VDD']} V, working in {folder}")
     try:
-        bench(folder, os.environ)
+        bench(folder, os.environ, arguments.core)
     except (BenchError, fit.FitError, raw.RawError, measure.MeasureError, subprocess.CalledProcessError) as problem:
         detail = getattr(problem, "stderr", "") or ""
         print(f"model: {problem} {detail}".strip(), file=sys.stderr)

@@ -15,9 +15,13 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 VDD = 1.8
 A0 = 20e-6
-C_BL, C_IB, C_XB = 20e-15, 2e-15, 3e-15
+C_BL, C_IB = 20e-15, 2e-15
 C_BL_ISOLATED, C_IB_ISOLATED = 10e-15, 1e-15
-ISO, SAE = 0.6e-9, 0.8e-9
+# Couplings of the high line to the falling neighbours, worst and best pattern, attached and isolated
+C_FALL_WORST, C_FALL_BEST = 3e-15, 0.5e-15
+C_FALL_WORST_ISOLATED, C_FALL_BEST_ISOLATED = 2.5e-15, 0.25e-15
+# The capture instant comes after iso, as on the transistors at most codes
+ISO, CAPTURE, SAE = 0.6e-9, 0.65e-9, 0.8e-9
 # The wordline steps from 0 to vdd in 1 ps at 0.3 ns, and passes 0.45 V a quarter of the way up
 ACCESS_ON = 0.30025e-9
 WORDLINE_HALF = 0.3005e-9
@@ -34,11 +38,12 @@ def program(tmp_path_factory):
 def write_params(path, a0=A0, c_storage=1e-15):
     """A corner file whose access current is a0 whenever the wordline is up, whatever G and the storage node do."""
     levels = [fit.Level(wordline, a0, 0.0, 0.0, 900e-6, 0.0, 0.0, a0, 0.0) for wordline in (0.45, VDD)]
-    caps = {"attached": {"c_bl": C_BL, "c_ib": C_IB, "c_xb": C_XB},
-            "isolated": {"c_bl": C_BL_ISOLATED, "c_ib": C_IB_ISOLATED, "c_xb": C_XB}}
-    timing = {code: (ISO + 0.05e-9 * code, SAE + 0.05e-9 * code) for code in range(8)}
+    caps = {"attached": {"c_bl": C_BL, "c_ib": C_IB, "c_fall_high_worst": C_FALL_WORST, "c_fall_high_best": C_FALL_BEST},
+            "isolated": {"c_bl": C_BL_ISOLATED, "c_ib": C_IB_ISOLATED, "c_fall_high_worst": C_FALL_WORST_ISOLATED,
+                         "c_fall_high_best": C_FALL_BEST_ISOLATED}}
+    timing = {code: (ISO + 0.05e-9 * code, CAPTURE + 0.05e-9 * code, SAE + 0.05e-9 * code) for code in range(8)}
     wordline = (np.array([-0.2e-9, 0.3e-9, 0.301e-9, 2e-9]), np.array([0.0, 0.0, VDD, VDD]))
-    path.write_text(model.parameter_lines("test", VDD, levels, caps, c_storage, timing, wordline))
+    path.write_text(model.parameter_lines("test", VDD, levels, caps, c_storage, timing, wordline, "seisense_core"))
     return path
 
 
@@ -63,20 +68,23 @@ def test_differential_of_a_constant_current(program, tmp_path):
     def expected(c_xt, c_xt_isolated):
         return A0 * (ISO - ACCESS_ON) / (C_BL + 2 * c_xt) + A0 * (SAE - ISO) / (C_BL_ISOLATED + 2 * c_xt_isolated)
 
-    assert worst["diff_v"] == pytest.approx(expected(C_IB + C_XB, C_IB_ISOLATED + C_XB), rel=2e-3)
-    assert best["diff_v"] == pytest.approx(expected(C_IB, C_IB_ISOLATED), rel=2e-3)
-    assert worst["eta_xt"] == pytest.approx(2 * (C_IB + C_XB) / C_BL)
-    assert best["eta_xt"] == pytest.approx(2 * C_IB / C_BL)
+    assert worst["diff_v"] == pytest.approx(expected(C_IB + C_FALL_WORST, C_IB_ISOLATED + C_FALL_WORST_ISOLATED), rel=2e-3)
+    assert best["diff_v"] == pytest.approx(expected(C_IB + C_FALL_BEST, C_IB_ISOLATED + C_FALL_BEST_ISOLATED), rel=2e-3)
+    assert worst["eta_xt"] == pytest.approx(2 * (C_IB + C_FALL_WORST) / C_BL)
+    assert best["eta_xt"] == pytest.approx(2 * (C_IB + C_FALL_BEST) / C_BL)
 
 
-def test_differential_at_iso_stops_where_the_inputs_are_isolated(program, tmp_path):
+def test_differential_at_the_capture_instant(program, tmp_path):
     params = write_params(tmp_path / "constant.txt")
     for code in (0, 3):
-        for worst, c_xt in ((1, C_IB + C_XB), (0, C_IB)):
+        for worst, attached, isolated in ((1, C_IB + C_FALL_WORST, C_IB_ISOLATED + C_FALL_WORST_ISOLATED),
+                                          (0, C_IB + C_FALL_BEST, C_IB_ISOLATED + C_FALL_BEST_ISOLATED)):
             found = probe(program, params, code=code, worst=worst, ramp=0)
             iso = ISO + 0.05e-9 * code
-            assert found["diff_iso_v"] == pytest.approx(A0 * (iso - ACCESS_ON) / (C_BL + 2 * c_xt), rel=2e-3)
-            assert found["diff_iso_v"] < found["diff_v"]
+            expected = (A0 * (iso - ACCESS_ON) / (C_BL + 2 * attached)
+                        + A0 * (CAPTURE - ISO) / (C_BL_ISOLATED + 2 * isolated))
+            assert found["diff_capture_v"] == pytest.approx(expected, rel=2e-3)
+            assert found["diff_capture_v"] < found["diff_v"]
 
 
 def test_sense_enable_follows_the_code(program, tmp_path):
@@ -85,7 +93,7 @@ def test_sense_enable_follows_the_code(program, tmp_path):
     late = probe(program, params, code=2, worst=1)["diff_v"]
 
     # Both iso and sae move 0.1 ns later, which adds 0.1 ns of charge on the attached lines
-    assert late - early == pytest.approx(A0 * 0.1e-9 / (C_BL + 2 * (C_IB + C_XB)), rel=2e-3)
+    assert late - early == pytest.approx(A0 * 0.1e-9 / (C_BL + 2 * (C_IB + C_FALL_WORST)), rel=2e-3)
 
 
 def test_time_to_100_mv_of_a_ramp(program, tmp_path):
@@ -93,8 +101,8 @@ def test_time_to_100_mv_of_a_ramp(program, tmp_path):
     worst = probe(program, params, worst=1)["t100_ns"] * 1e-9
     best = probe(program, params, worst=0)["t100_ns"] * 1e-9
     lead = ACCESS_ON - WORDLINE_HALF
-    assert worst == pytest.approx(charge_time(C_BL, C_IB + C_XB, 0.1) + lead, abs=0.3e-12)
-    assert best == pytest.approx(charge_time(C_BL, C_IB, 0.1) + lead, abs=0.3e-12)
+    assert worst == pytest.approx(charge_time(C_BL, C_IB + C_FALL_WORST, 0.1) + lead, abs=0.3e-12)
+    assert best == pytest.approx(charge_time(C_BL, C_IB + C_FALL_BEST, 0.1) + lead, abs=0.3e-12)
     assert worst > best
 
 
@@ -145,7 +153,7 @@ def test_return_of_one_cell_matches_the_row(program, tmp_path, phase):
 def test_missing_parameter_fails(program, tmp_path):
     params = write_params(tmp_path / "full.txt")
     cut = tmp_path / "cut.txt"
-    cut.write_text("".join(line for line in params.read_text().splitlines(True) if not line.startswith("c_xb")))
+    cut.write_text("".join(line for line in params.read_text().splitlines(True) if not line.startswith("c_fall ")))
     with pytest.raises(RuntimeError, match="lacks"):
         probe(program, cut)
 

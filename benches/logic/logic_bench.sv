@@ -164,8 +164,8 @@ module logic_bench;
             $display("logic_bench: FAIL %s %s start-up %0d: %s", corner_label, case_label, startups, message);
     endtask
 
-    // Differential of the model at iso, where the sense amplifiers' inputs are isolated and hold what they
-    // decide on, at one code, phase step and pattern, cached because a read integrates
+    // Differential of the model at the capture instant, where the sense amplifiers' isolated inputs hold what
+    // they decide on, at one code, phase step and pattern, cached because a read integrates
     task automatic model_diff(input int code, input int phase_index, input int worst, output real diff_v);
         int key;
 
@@ -173,13 +173,13 @@ module logic_bench;
         if (diff_cached[key] === 1'b1) begin
             diff_v = diff_cache[key];
         end else begin
-            model.read_at_iso(code, phase_index * PHASE_STEP_NS, worst, diff_v);
+            model.read_at_capture(code, phase_index * PHASE_STEP_NS, worst, diff_v);
             diff_cache[key]  = diff_v;
             diff_cached[key] = 1'b1;
         end
     endtask
 
-    // Decide one read of a far word, bit by bit, from the differential at iso less each column's offset
+    // Decide one read of a far word, bit by bit, from the differential at capture less each column's offset
     task automatic far_read(input logic [3:0] address, input logic [2:0] code, output logic [15:0] data);
         real phase;
         int  phase_index;

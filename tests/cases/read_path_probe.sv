@@ -8,7 +8,7 @@ module read_path_probe;
 
     string params, trace;
     integer code, worst, ramp;
-    real phase_ns, diff_v, iso_v, time_ns;
+    real phase_ns, diff_v, capture_v, time_ns;
 
     initial begin
         if (!$value$plusargs("params=%s", params)) $fatal(1, "read_path_probe: no +params=FILE");
@@ -28,9 +28,9 @@ module read_path_probe;
         $display("ground_low_v = %.9e", model.ground_low);
         $display("ground_high_v = %.9e", model.ground_high);
 
-        // Read again up to iso, after the figures above, which each read overwrites
-        model.read_at_iso(code, phase_ns, worst, iso_v);
-        $display("diff_iso_v = %.9e", iso_v);
+        // Read again up to the capture instant, after the figures above, which each read overwrites
+        model.read_at_capture(code, phase_ns, worst, capture_v);
+        $display("diff_capture_v = %.9e", capture_v);
         if (ramp) begin
             model.time_to(0.1, phase_ns, worst, time_ns);
             $display("t100_ns = %.9e", time_ns);

@@ -44,5 +44,8 @@ let q_forward = dc1.v(x1.q)
 let qb_forward = dc1.v(x1.qb)
 set filetype=binary
 write snm.raw q_forward qb_forward q_reverse qb_reverse
+
+* Print this run's processor time
+shell sh $ROOT/scripts/processor_time.sh
 .endc
 .end

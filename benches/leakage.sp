@@ -107,5 +107,8 @@ end
 meas tran array_current avg i(varray) from=5n to=10n
 let array_ua = -1e6 * array_current
 print array_ua
+
+* Print this run's processor time
+shell sh $ROOT/scripts/processor_time.sh
 .endc
 .end

@@ -150,6 +150,9 @@ if t_fall_latch > t_fall_sae and t_rise_latch > t_rise_sae
 else
   echo "error: a full-swing decision did not reach the latch"
 end
+
+* Print this run's processor time
+shell sh $ROOT/scripts/processor_time.sh
 .endc
 
 .end

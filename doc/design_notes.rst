@@ -391,3 +391,40 @@ each model corner runs four simulations of the extracted macro at once, about 1.
 corners hold about 34 GB. Fix: the model bench by hand runs two corners at once (``-j 2``, about 14 GB), as in the model
 runs that the README records; in CI it runs one corner at a time in one slot. The runs were stopped and
 started again that way.
+
+Capture instant taken where an input leaves its line
+----------------------------------------------------
+
+The model bench first took the capture instant of a read as the moment when the isolated input of the
+falling line is 5 mV from that line. In the first run on the extracted macro at tt this came 150 ps before
+iso and 250 ps before sae at code 5, where the lines had split by about 30 mV, while the inputs went on to
+hold 145 mV at sae. Cause: while iso is low the inputs follow the falling line through the 3 um isolation
+device with a lag that grows with its slope, 4 mV at 600 ps and 36 mV at 700 ps after the clock edge, so
+the 5 mV point marks the lag and not the isolation. Fix: the capture instant is the first moment at which
+the lines' differential reaches what the inputs hold at sae. It lies 30 to 60 ps before iso's 50% point,
+and the model is compared there with the held value.
+
+Lines of the next read start apart after a 2 ns low phase at ss
+---------------------------------------------------------------
+
+In the model bench's transistor read at ss with 5 ns cycles, the read of word 15 at code 6 started with
+its column-7 lines 29 mV apart against its data, and the model, which starts from equal lines, read 20%
+high at the capture instant (row model_agreement, limit 15%). The step appears at the rising clock edge.
+Cause, from a probe of the first two reads at ss: rd falls 1.0 ns before the clock, but the delay line's
+ramp takes 2.0 ns to reset through its 0.84 um pull-up at code 7, iso can only fall after sae_in, and its
+pull-up stack then needs another 0.76 ns, so iso falls 1.74 ns after the falling edge, 0.16 ns before the
+next rising edge. The isolated inputs, one of them pulled down by the previous decision, then share their
+charge with the lines, and precharge turns off before it has equalized them. Fix in the bench: the model
+bench's transistor read gives each read a 3 ns low half, after which the lines start within 1 mV at ss,
+and model_agreement at ss came to 4.1%. The circuit was not changed: a 3x reset device in the delay line
+and a 2x iso pull-up stack cleared the step (0.2 mV) in the same probe but fired sae 93 ps later at code 7
+at ss, which moves the delay line's steps and code 0's margin to the wordline threshold. The item stays
+open in ``signoff/pending``.
+
+Coupling of a few zF read as negative
+-------------------------------------
+
+The capacitance deck's couplings into column 7 of the straight core from the lines that fall with 0xAAAA
+include one that the layout does not give, which read -0.8 zF, and the read-path model refuses a negative
+capacitance. The deck allows such a reading down to -0.01 fF, and the model bench passes it to the model
+as none.

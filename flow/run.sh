@@ -93,3 +93,6 @@ for corner in slow fast; do
         echo "${check}_slack_${corner}_ns = ${slack[${check}_$corner]}"
     done
 done
+
+# Print the processor time of this script and what it ran
+"$root/scripts/processor_time.sh" $$

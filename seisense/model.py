@@ -5,6 +5,7 @@ import importlib.util
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -396,6 +397,8 @@ def bench(folder, environment, core):
     figure("line_error_pct", max(line_errors), "model against the bit lines at sae, worse of the two far words")
     figure("t100_spread_pct", spread, "model, worst against best pattern")
     figure("model_seconds", time.monotonic() - started)
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figure("processor_seconds", sum(usage.ru_utime + usage.ru_stime for usage in used), "this bench and its simulations")
 
 
 def main():

@@ -27,3 +27,6 @@ vvp -n "$work/logic_bench.vvp" "+params=$params" | tee "$work/logic_bench.log"
 # Fail when a figure is missing, since a run that stops early prints no verdict
 grep -q '^unknown_outputs = [0-9]*$' "$work/reset_test.log" || { echo "logic: no unknown_outputs figure"; exit 1; }
 grep -q '^failures = [0-9]*$' "$work/logic_bench.log" || { echo "logic: no failures figure"; exit 1; }
+
+# Print the processor time of this script and what it ran
+scripts/processor_time.sh $$

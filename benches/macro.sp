@@ -91,6 +91,7 @@ xload14 dout14 0 0 vio vio load14 sky130_fd_sc_hd__buf_2
 xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 
 .control
+set num_threads=1
 set filetype=binary
 save v(clk) v(xdut.sae) v(g) i(vmacro)
 + v(xdut.bl0) v(xdut.blb0) v(xdut.bl1) v(xdut.blb1) v(xdut.bl2) v(xdut.blb2) v(xdut.bl3) v(xdut.blb3) v(xdut.bl4) v(xdut.blb4) v(xdut.bl5) v(xdut.blb5) v(xdut.bl6) v(xdut.blb6) v(xdut.bl7) v(xdut.blb7)
@@ -98,6 +99,8 @@ save v(clk) v(xdut.sae) v(g) i(vmacro)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xdut.xsense0.bl_in) v(xdut.xsense0.blb_in) v(xdut.xsense1.bl_in) v(xdut.xsense1.blb_in) v(xdut.xsense2.bl_in) v(xdut.xsense2.blb_in) v(xdut.xsense3.bl_in) v(xdut.xsense3.blb_in) v(xdut.xsense4.bl_in) v(xdut.xsense4.blb_in) v(xdut.xsense5.bl_in) v(xdut.xsense5.blb_in) v(xdut.xsense6.bl_in) v(xdut.xsense6.blb_in) v(xdut.xsense7.bl_in) v(xdut.xsense7.blb_in)
++ v(xdut.xsense8.bl_in) v(xdut.xsense8.blb_in) v(xdut.xsense9.bl_in) v(xdut.xsense9.blb_in) v(xdut.xsense10.bl_in) v(xdut.xsense10.blb_in) v(xdut.xsense11.bl_in) v(xdut.xsense11.blb_in) v(xdut.xsense12.bl_in) v(xdut.xsense12.blb_in) v(xdut.xsense13.bl_in) v(xdut.xsense13.blb_in) v(xdut.xsense14.bl_in) v(xdut.xsense14.blb_in) v(xdut.xsense15.bl_in) v(xdut.xsense15.blb_in)
 + v(mark_score) v(mark_idd) v(finished)
 option klu
 stop when v(finished) > 0.8

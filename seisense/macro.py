@@ -17,6 +17,10 @@ RATED_PERIOD = 20e-9
 # The host stamps each edge on its 100 ps tick, up to one tick ahead of the crossing in the waveform
 EDGE_TOLERANCE = 0.5e-9
 
+# The latch decides on the charge its inputs hold once iso has cut them from the bit lines, which go on splitting
+INPUTS = ("v(xdut.xsense{column}.bl_in)", "v(xdut.xsense{column}.blb_in)")
+LINES = ("v(xdut.bl{column})", "v(xdut.blb{column})")
+
 
 @dataclasses.dataclass(frozen=True)
 class Read:
@@ -107,20 +111,36 @@ def wordline_window(plot, vdd, read):
     return rise, fall
 
 
-def differentials(plot, vdd, reads):
-    """(differential at sae in the direction of the data in volts, column, read, sae time) for every read and column."""
+def pair_names(nodes, column):
+    return [template.format(column=column) for template in nodes]
+
+
+def check_saved(plot, nodes):
+    """Fail unless the raw file holds the pair of nodes of every column."""
+    missing = [name for column in range(COLUMNS) for name in pair_names(nodes, column) if name not in plot.vectors]
+    if missing:
+        raise measure.MeasureError(f"the raw file lacks {len(missing)} of the {2 * COLUMNS} nodes "
+                                   f"{nodes[0].format(column='N')} and {nodes[1].format(column='N')} "
+                                   f"(first {missing[0]}); save them in the deck")
+
+
+def differentials(plot, vdd, reads, nodes=INPUTS):
+    """(differential at sae in the direction of the data in volts, column, read, sae time) for every read and column,
+    taken on the sense amplifiers' isolated inputs unless nodes names another pair."""
+    check_saved(plot, nodes)
     time = plot.scale
     for read in reads:
         fire = sense_enable(plot, vdd, read)
         for column in range(COLUMNS):
-            difference = measure.value_at(time, plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"], fire)
+            true, complement = pair_names(nodes, column)
+            difference = measure.value_at(time, plot[true] - plot[complement], fire)
             yield float(difference if read.bit(column) else -difference), column, read, fire
 
 
-def bitline_differential(plot, vdd, reads):
+def bitline_differential(plot, vdd, reads, nodes=INPUTS):
     """The smallest differential at sae over every scored read and column, in volts, with its place."""
     return measure.worst(((difference, f"column {column} of the {read.place()}")
-                          for difference, column, read, _ in differentials(plot, vdd, reads)), "min")
+                          for difference, column, read, _ in differentials(plot, vdd, reads, nodes)), "min")
 
 
 def high_line_minimum(plot, vdd, reads):
@@ -178,6 +198,7 @@ def figures(plot, vdd, expected):
     edges, marks = edges_and_marks(plot, vdd)
     reads = scored_reads(edges, marks, expected)
     differential, where_differential = bitline_differential(plot, vdd, reads)
+    line, where_line = bitline_differential(plot, vdd, reads, LINES)
     high, where_high = high_line_minimum(plot, vdd, reads)
     after, where_after = wordline_after_sae(plot, vdd, reads)
     access, where_access = access_time(plot, vdd, reads)
@@ -185,7 +206,8 @@ def figures(plot, vdd, expected):
     patterns = ", ".join(f"{sum(read.pattern == name for read in reads)} {name}"
                          for name in dict.fromkeys(read.pattern for read in reads))
     return {
-        "bl_diff_mv": (differential * 1e3, where_differential),
+        "bl_diff_mv": (differential * 1e3, f"{where_differential}, on the isolated inputs"),
+        "bl_line_diff_mv": (line * 1e3, f"{where_line}, on the bit lines"),
         "bl_high_min_v": (high, where_high),
         "wl_after_sae_ns": (after * 1e9, where_after),
         "access_ns": (access * 1e9, where_access),

@@ -31,13 +31,15 @@ def _dip(time, center, level, half_width=0.1e-9):
 
 
 def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=None, high_dips=None,
-          periods=None):
-    """Six clock cycles with a scored read in cycles 1 to 3, each column reaching 200 mV at sae unless weak
-    gives (read, column): differential. wl_after gives (read: time from sae to the wordline falling), and
-    high_dips gives (read, column): lowest level of the high line while the wordline is high."""
+          periods=None, leads=None, lead=0.0):
+    """Six clock cycles with a scored read in cycles 1 to 3, each column's lines reaching 200 mV at sae unless
+    weak gives (read, column): differential. The isolated inputs stop following the lines lead before sae, or
+    as long before it as leads gives for (read, column). wl_after gives (read: time from sae to the wordline
+    falling), and high_dips gives (read, column): lowest level of the high line while the wordline is high."""
     weak = weak or {}
     wl_after = wl_after or {}
     high_dips = high_dips or {}
+    leads = leads or {}
     periods = periods or [PERIOD] * CYCLES
     edges = [PERIOD / 2 + sum(periods[:cycle]) for cycle in range(CYCLES)]
     time = np.linspace(0, edges[-1] + PERIOD, CYCLES * 8000 + 1)
@@ -55,10 +57,13 @@ def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=Non
         fall = scored[index] + SAE_DELAY + wl_after.get(index, 0.3e-9)
         vectors[f"v(xdut.wl{word})"] += _pulse(time, [start], fall - start - 10e-12, 20e-12)
 
-    # The low line falls to its differential at sae and on to ground. The high line dips to 0.9 V
-    # 0.5 ns after the wordline has fallen, as kickback would, which no measure may see.
+    # The low line falls from 0.4 ns before sae to its differential at sae and on to ground. The high line
+    # dips to 0.9 V 0.5 ns after the wordline has fallen, as kickback would, which no measure may see.
+    # Each isolated input follows its line until iso, then holds. From sae on, the latch pulls both inputs
+    # down by 2.5 mV/ps and the low one by 3 mV/ps more, so a measure taken after sae's 50% point is off.
     for column in range(16):
         lines = {"bl": np.full_like(time, VDD), "blb": np.full_like(time, VDD)}
+        inputs = {"bl": np.full_like(time, VDD), "blb": np.full_like(time, VDD)}
         for index, (word, data, _) in enumerate(reads):
             fire = scored[index] + SAE_DELAY
             slope = weak.get((index, column), 0.2) / 0.4e-9
@@ -66,12 +71,20 @@ def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=Non
             high = _dip(time, fire + wl_after.get(index, 0.3e-9) + 0.5e-9, 0.9)
             if (index, column) in high_dips:
                 high = np.minimum(high, _dip(time, scored[index] + 0.6e-9, high_dips[index, column], 0.05e-9))
+            isolated = np.minimum(time, fire - leads.get((index, column), lead))
+            # Start the pull on the first sample after sae, so that interpolating at sae sees none of it
+            pull = time[np.searchsorted(time, fire)]
+            common = np.clip((time - pull) * 2.5e9, 0, 0.5)
+            kick = np.clip((time - pull) * 3e9, 0, 0.3)
             window = (time > scored[index]) & (time < scored[index] + 10e-9)
             high_name, low_name = ("bl", "blb") if (data >> column) & 1 else ("blb", "bl")
             lines[high_name][window] = high[window]
             lines[low_name][window] = low[window]
-        vectors[f"v(xdut.bl{column})"] = lines["bl"]
-        vectors[f"v(xdut.blb{column})"] = lines["blb"]
+            inputs[high_name][window] = (np.interp(isolated, time, high) - common)[window]
+            inputs[low_name][window] = (np.interp(isolated, time, low) - common - kick)[window]
+        for name in ("bl", "blb"):
+            vectors[f"v(xdut.{name}{column})"] = lines[name]
+            vectors[f"v(xdut.xsense{column}.{name}_in)"] = inputs[name]
 
         level = np.zeros_like(time)
         for index, edge in enumerate(edges):
@@ -119,6 +132,66 @@ def test_weakest_column_is_picked_in_either_order(read, column, stored):
     print("macro: and the 300 mV column is not picked as the worst")
     value, _ = _figures(_plot(weak={strong: 0.3}))["bl_diff_mv"]
     assert value == pytest.approx(200, abs=1)
+
+
+# The held input is the weakest, though its lines split the most by sae: 250 mV at sae, held from 0.28 ns
+# before it, is 75 mV. The column with the smallest split at sae holds 112.5 mV (150 mV, from 0.1 ns before),
+# and every other column 120 mV (200 mV, from 0.16 ns before).
+@pytest.mark.parametrize("read, column, stored", [(0, 0, 1), (2, 15, 1), (1, 0, 0), (2, 14, 0)])
+def test_differential_is_held_from_the_isolation(read, column, stored):
+    assert (READS[read][1] >> column) & 1 == stored
+    other = (2 - read, 15 - column)
+    print(f"macro: column {column} of read {read}, storing {stored}, held at 75 mV with 250 mV on its lines at sae")
+    found = _figures(_plot(weak={(read, column): 0.25, other: 0.15}, leads={(read, column): 0.28e-9, other: 0.1e-9},
+                           lead=0.16e-9))
+    value, where = found["bl_diff_mv"]
+    assert value == pytest.approx(75, abs=0.5)
+    assert f"column {column} of the {READS[read][2]} read of word {READS[read][0]} " in where
+    print(f"macro: the bit lines' own smallest split is 150 mV, on column {other[1]} of read {other[0]}")
+    value, where = found["bl_line_diff_mv"]
+    assert value == pytest.approx(150, abs=0.5)
+    assert f"column {other[1]} of the {READS[other[0]][2]} read of word {READS[other[0]][0]} " in where
+
+
+def test_split_against_the_data_is_negative():
+    print("macro: word 0 read with bit 3 listed as 0, so column 3 split 120 mV the wrong way")
+    plot = _plot(lead=0.16e-9)
+    expected = _expected(plot)
+    expected[0] = expected[0][:2] + (0xFFF7,) + expected[0][3:]
+    found = macro.figures(plot, VDD, expected)
+    assert found["bl_diff_mv"][0] == pytest.approx(-120, abs=0.5)
+    assert found["bl_diff_mv"][1].startswith("column 3 of the readback read of word 0 ")
+    assert found["bl_line_diff_mv"][0] == pytest.approx(-200, abs=0.5)
+
+
+def _write_raw(path, plot):
+    """The plot as an ngspice binary raw file."""
+    names = list(plot.vectors)
+    lines = ["Title: synthetic", "Date: none", f"Plotname: {plot.name}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(plot.scale)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    table = np.column_stack([plot.vectors[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + table.tobytes())
+
+
+def test_raw_file_without_isolated_inputs_fails(tmp_path, capsys):
+    print("macro: a raw file with the bit lines but not the sense amplifiers' isolated inputs")
+    plot = _plot()
+    reads = "".join(f"{edge * 1e9:.1f} {word} {data:04x} {pattern}\n" for edge, word, data, pattern in _expected(plot))
+    for name in [name for name in plot.vectors if name.endswith("_in)")]:
+        del plot.vectors[name]
+    _write_raw(tmp_path / "macro.raw", plot)
+    (tmp_path / macro.READS_FILE).write_text("# edge_ns word data pattern\n" + reads)
+    assert macro.main([str(tmp_path), "1.8"]) == 1
+    assert "lacks 32 of the 32 nodes v(xdut.xsenseN.bl_in) and v(xdut.xsenseN.blb_in)" in capsys.readouterr().err
+
+
+def test_one_missing_isolated_input_fails():
+    plot = _plot()
+    del plot.vectors["v(xdut.xsense9.blb_in)"]
+    with pytest.raises(measure.MeasureError, match=r"lacks 1 of the 32 nodes .* \(first v\(xdut.xsense9.blb_in\)\)"):
+        _figures(plot)
 
 
 def test_high_line_minimum_is_taken_while_the_wordline_is_high():

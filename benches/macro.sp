@@ -107,6 +107,9 @@ stop when v(finished) > 0.8
 * Cap the step so that the 919 MHz ring of the return keeps 20 points a period
 tran 50p 1.5u 0 50p
 write macro.raw
+
+* Print this run's processor time
+shell sh $ROOT/scripts/processor_time.sh
 .endc
 
 .end

@@ -38,11 +38,13 @@ def main():
     upper.plot(shown, plot[f"v(xdut.wl{read.word})"][window], label=f"wl{read.word}", color="0.3", linestyle="--")
     upper.plot(shown, plot[f"v(xdut.bl{column})"][window], label=f"bl{column}")
     upper.plot(shown, plot[f"v(xdut.blb{column})"][window], label=f"blb{column}")
+    upper.plot(shown, plot[f"v(xdut.xsense{column}.bl_in)"][window], label="bl_in", color="C1", linestyle=":")
+    upper.plot(shown, plot[f"v(xdut.xsense{column}.blb_in)"][window], label="blb_in", color="C2", linestyle=":")
     upper.plot(shown, plot[f"v(dout{column})"][window], label=f"dout{column}")
     upper.set_ylabel("V")
     upper.legend(loc="center right", fontsize=8)
     stored = "1" if read.bit(column) else "0"
-    upper.set_title(arguments.title or f"weakest read, {worst * 1e3:.0f} mV at sae\n"
+    upper.set_title(arguments.title or f"weakest read, {worst * 1e3:.0f} mV on the isolated inputs at sae\n"
                     f"column {column} storing {stored} in the {read.place()}", fontsize=9)
     lower.plot(shown, plot["v(g)"][window] * 1e3, color="C3", label="node G")
     lower.axvline((fire - edge) * 1e9, color="0.4", linestyle=":", label="sae 50%")

@@ -203,3 +203,66 @@ covered by the runs named above, on the extracted core now, and finding 3's phas
        The read-path model gives the differential at iso and the logic bench decides on it.
      - waveforms of the ``model`` bench's transistor reads (CI run of commit 1dbf529); ``logic`` bench
        (first passing codes within one code of the macro bench's), in the README
+
+Review of the extracted macro
+-----------------------------
+
+The macro with its extracted core was read again as at a design review: the schematics of the sense
+amplifier, the access control and the delay line, the layout script, the benches and the runs behind the
+README, with the macro netlist timed again. A second reading of the changed plan added the twisted core and
+the cost of verification. R17 and R18 belong to the 64-word variant, which is not built yet. No requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The row bitline_differential read the bit lines at sae, while the latch decides on the charge that
+       its isolated inputs hold. At the calibrated code the lines had split by 402.9 to 566.2 mV at sae, but
+       by 209 to 392 mV when iso crossed 50%, so the signed-off figure overstated the margin by over two times.
+     - high
+     - ``bl_diff_mv`` is the smallest differential on bl_in and blb_in at sae's 50% point, in the direction
+       of the data, over every scored read. The bit lines at sae are printed beside it as
+       ``bl_line_diff_mv``. The circuit needed no change: the held differential stays above 60 mV.
+     - ``macro`` bench at five corners, ``make macro-mismatch``; pytest cases with an input that stops
+       following its line at a known time, in both directions and both orders
+   * - R14
+     - With the transistors' figure on the isolated inputs, model_agreement would still compare the model's
+       bit lines at sae with it and read 29 to 33% apart at tt.
+     - high
+     - The model's differential is taken at the capture instant of the same read and compared with the
+       isolated inputs at sae; the error on the bit lines at sae is printed beside it. The capture instant
+       is where the lines' differential reaches what the inputs hold, because the inputs lag the falling
+       line while iso is low (design note "Capture instant taken where an input leaves its line"). The logic
+       bench decides on the same figure.
+     - ``model`` bench at five corners (``diff_error_pct``, ``line_error_pct``); ``logic`` bench
+   * - R15
+     - On the twisted core a bench that presets words 14 and 15 for the straight core stores the complement
+       above the strip in odd columns, and no code passes.
+     - medium
+     - ``scripts/gen_array.py`` writes the .ic settings of a logical word for either core, and every bench
+       that presets data reads its words back at code 7 before it takes a figure.
+     - pytest case (0xFFFF in word 14 of the twisted core sets q low in the odd columns); ``model`` bench
+       and phase sweep stop on a wrong read-back
+   * - R16
+     - The five macro corners alone need about 209 core-minutes, and a two-core machine needs three rounds of
+       them before the faults check starts.
+     - high
+     - The model bench reads every code in one simulation a corner with its pattern reads in it, the offset
+       bench finds each sample's offset by a successive-approximation search, every deck runs on one thread,
+       and ``.ci/run`` prints its wall and processor time. The two-core limit is recorded in the README.
+     - ``.ci/run`` (time printed at its end); each bench's processor time in the README
+   * - R19
+     - The supply current at tt rose to 0.186 mA, 2.7 times the plan's charge budget, and where it goes was
+       not known.
+     - low
+     - A bench feeds each block from its own branch of vdd and splits the back-to-back reads' charge; the
+       README tables it against the budget. Ending the read from iso saved 2 to 3% and cost 6 to 17 mV of
+       held differential, so it was not taken.
+     - ``supply_split`` bench at tt

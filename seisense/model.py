@@ -76,10 +76,11 @@ def on_core(text, core):
     return moved
 
 
-def compose(folder, name, body, header, netlist, includes=(), params=(), core=PRODUCT_CORE):
+def compose(folder, name, body, header, netlist, includes=(), params=(), core=PRODUCT_CORE, body_holds_core=False):
     """A deck of the corner's models and cells, more includes, the body less its title and .end, and parameters,
-    with the core instance of the body and of the macro level moved to core."""
-    lines = on_core(Path(body).read_text(), core).splitlines()
+    with the core instance of the macro level, and of the body where it holds one, moved to core."""
+    text = Path(body).read_text()
+    lines = (on_core(text, core) if body_holds_core else text).splitlines()
     if not lines or lines[0].startswith((".", "*")):
         raise BenchError(f"{body} has no title line")
     text = [f"seisense model bench, {name}", f".include {header}", f".include {netlist}"]
@@ -198,7 +199,7 @@ def capacitances(folder, environment, vdd, core):
     found = {}
     for name, level in (("attached", 0.0), ("isolated", vdd)):
         deck = compose(folder, f"caps_{name}", ROOT / "benches/bitline_cap.sp", environment["SIGNOFF_HEADER"],
-                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)], core=core)
+                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)], core=core, body_holds_core=True)
         say(f"bit-line capacitances of {core}, sense amplifiers {name} ({deck.name})")
         text = simulate(deck)
         found[name] = {key: printed(text, f"{key}_ff", deck.name) * 1e-15 for key in CAPACITANCES}

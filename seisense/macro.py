@@ -1,7 +1,6 @@
 """Macro bench figures from its waveforms"""
 
 import dataclasses
-import os
 import sys
 from pathlib import Path
 
@@ -217,12 +216,10 @@ def figures(plot, vdd, expected):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 2 else float(argv[1])
-    except (KeyError, ValueError) as error:
-        print(f"macro: no supply voltage given ({error})", file=sys.stderr)
+        folder, vdd = raw.run_inputs(sys.argv[1:] if argv is None else argv)
+    except ValueError as error:
+        print(f"macro: {error}", file=sys.stderr)
         return 2
     try:
         print(f"macro: reading {folder / 'macro.raw'} and {folder / READS_FILE} at vdd = {vdd:g} V", flush=True)

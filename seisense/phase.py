@@ -1,8 +1,6 @@
 """Far-word reads while the aggressor's phase walks against the clock"""
 
-import os
 import sys
-from pathlib import Path
 
 from . import measure, raw
 
@@ -83,12 +81,10 @@ def figures(records):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 2 else float(argv[1])
-    except (KeyError, ValueError) as error:
-        print(f"phase: no supply voltage given ({error})", file=sys.stderr)
+        folder, vdd = raw.run_inputs(sys.argv[1:] if argv is None else argv)
+    except ValueError as error:
+        print(f"phase: {error}", file=sys.stderr)
         return 2
     try:
         print(f"phase: reading {folder / RAW_NAME} at vdd = {vdd:g} V", flush=True)

@@ -1,6 +1,7 @@
 """ngspice raw files"""
 
 import dataclasses
+import os
 from pathlib import Path
 
 import numpy as np
@@ -117,3 +118,14 @@ def read(path):
     if len(plots) != 1:
         raise RawError(f"{path}: {len(plots)} plots, where one was expected")
     return plots[0]
+
+
+def run_inputs(argv):
+    """The run folder and supply of a post script: the arguments FOLDER [VDD], or signoff's SIGNOFF_DIR and
+    SIGNOFF_VDD. A supply that is neither given nor readable raises ValueError."""
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 2 else float(argv[1])
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"no supply voltage given ({error})") from None
+    return folder, vdd

@@ -1,8 +1,6 @@
 """Supply current of back-to-back reads by block"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -70,12 +68,10 @@ def split(plot, vdd):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 2 else float(argv[1])
-    except (KeyError, ValueError) as error:
-        print(f"supply_split: no supply voltage given ({error})", file=sys.stderr)
+        folder, vdd = raw.run_inputs(sys.argv[1:] if argv is None else argv)
+    except ValueError as error:
+        print(f"supply_split: {error}", file=sys.stderr)
         return 2
     try:
         print(f"supply_split: reading {folder / 'supply_split.raw'} at vdd = {vdd:g} V", flush=True)

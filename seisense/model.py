@@ -33,8 +33,6 @@ PRODUCT_CORE = "seisense_core"
 CORES = (PRODUCT_CORE, "seisense_core_straight")
 GENERATOR = "scripts/gen_array.py"
 PRESET_PREFIX = "xdut.xcore."
-# The capacitances' AC runs go beside the transistor read
-AT_ONCE = 2
 
 # Current sweeps: wordline levels, grid and the margin around the ranges that the read reached
 WORDLINE_LOW = 0.45
@@ -296,7 +294,7 @@ def bench(folder, environment, core):
     vdd = float(environment["SIGNOFF_VDD"])
 
     # Read on the transistors in one run, with the capacitances' AC runs beside it
-    with ThreadPoolExecutor(max_workers=AT_ONCE) as beside:
+    with ThreadPoolExecutor(max_workers=1) as beside:
         pending_caps = beside.submit(capacitances, folder, environment, vdd, core)
         plot, steps, start, storage_nodes = transistor_read(folder, environment, core)
         caps = pending_caps.result()

@@ -25,12 +25,14 @@ Block diagram
               │                 precharge, isolation and sae drivers            │
               │    ├─► row_decoder (NAND-NOR, wordline drivers) ──► wl[15:0]    │
               │    └─► sae_delay (3-bit, current-starved, linear) ──► sae       │
-              │        bitcell array 16 x 16 with column_io (precharge, write)  │
+              │        bitcell array 16 x 16, odd bit-line pairs twisted,       │
+              │        with column_io (precharge, write)                        │
               │        sense_amp x16 (StrongARM latch, output latch) ──► dout    │
               └──── vdd ──────────────────── vss (shared return, node G) ───────┘
 
-The bitcell array and its column_io row form the drawn core (51.52 um by 68.22 um, 3514 um2). The other
-blocks are schematics.
+The bitcell array and its column_io row form the drawn core (51.52 um by 69.72 um, 3591.7 um2). The bit
+lines of every odd column cross once in a 1.5 um strip between rows 7 and 8, so that the data of the
+neighbouring columns reaches both lines of a pair alike. The other blocks are schematics.
 
 Ports
 -----
@@ -79,12 +81,16 @@ Every rising clock edge with ce high is one access. The macro has no input regis
 ce and sae_code must be stable from before the rising edge until the access has ended. The controller
 launches them on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times
 the access itself. The rising edge starts an access pulse that enables the row decoder, the write drivers
-and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 94 to
-176 ps between their 50% points, iso isolates the sense amplifiers' inputs from the bit lines, and each
-StrongARM latch resolves the differential that its inputs hold from then. The edge that fires sae also
+and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 90 to
+166 ps between their 50% points (model bench in the CI run of commit 2bc7d2a), iso isolates the sense
+amplifiers' inputs from the bit lines, and each StrongARM latch resolves the differential that its inputs
+hold from then. The edge that fires sae also
 ends the access pulse, since the inputs no longer see the bit lines, so that the wordline falls soon after
 sae while the latch resolves, and the output latch holds dout. The bit lines are precharged for the next
-access while the clock is low, so the low phase of the clock must be at least 2 ns.
+access while the clock is low, so the low phase of the clock must be at least 2 ns. At ss a read that
+follows one of opposite data after a 2 ns low phase starts with its bit lines up to 35 mV apart against its
+data, because the sense amplifiers' inputs reconnect late in the low phase; the calibration's margin covers
+it, and a low phase of 3 ns or more avoids it.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
 captured on the second rising edge after its launch, when host_valid is asserted for one cycle. A write
@@ -113,10 +119,10 @@ code 7, but its read margin is not guaranteed.
 Electrical characteristics
 --------------------------
 
-The macro's figures come from one macro bench run at each of the five corners on the extracted core (run
-M: the macro bench in the CI run of commit ce80cd1, 2026-12-25, ``signoff run signoff/seisense.toml``, whose
-read end starts from the gate that fires sae). The
-block figures come from their own benches on the blocks' schematics, in the runs named. Typical is tt, and
+The macro's figures come from one macro bench run at each of the five corners on the extracted twisted
+core, and the block figures from their own benches on the blocks' schematics, in the runs named below the
+table. The read margin is the differential that the sense amplifiers' isolated inputs hold when sae fires,
+which the latch decides on; the bit lines' own differential at sae is given beside it. Typical is tt, and
 the minimum and maximum are over the five corners, with the corner in parentheses.
 
 .. list-table::
@@ -152,14 +158,14 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
      -
    * - Access time, clk to dout
-     - 0.938 (ff)
-     - 1.217
-     - 1.809 (ss)
+     - 0.935 (ff)
+     - 1.216
+     - 1.812 (ss)
      - ns
      - extracted
      - M
    * - Supply current, back-to-back reads at 50 MHz
-     - 0.160 (ss)
+     - 0.159 (ss)
      - 0.186
      - 0.252 (ff)
      - mA
@@ -176,54 +182,61 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - 4 (ff)
      - 5
      - 6 (ss)
-     -
+     - 
      - extracted
      - M
    * - First passing code
      - 2 (ff)
      - 3
      - 4 (ss)
-     -
+     - 
+     - extracted
+     - M
+   * - Smallest differential on the sense amplifiers' isolated inputs at the calibrated sae
+     - 78.9 (ff)
+     - 145.6
+     - 153.5 (ss)
+     - mV
      - extracted
      - M
    * - Smallest bit-line differential at the calibrated sae
-     - 402.9 (ff)
-     - 511.9
-     - 566.2 (fs)
+     - 429.1 (ff)
+     - 545.2
+     - 604.8 (fs)
      - mV
      - extracted
      - M
    * - Lowest high bit line while its wordline is high, fraction of vdd
-     - 81.1 (ss)
-     - 87.8
-     - 92.6 (ff)
+     - 84.4 (ss)
+     - 91.1
+     - 95.0 (ff)
      - %
      - extracted
      - M
    * - sae to the wordline's fall
-     - 0.275 (ff)
-     - 0.353
-     - 0.563 (ss)
+     - 0.273 (ff)
+     - 0.354
+     - 0.564 (ss)
      - ns
      - extracted
      - M
    * - Sense-amplifier input offset, sigma of 30 fixed-seed samples
-     - 4.37 (ss)
-     - 5.11
-     - 6.30 (ff)
+     - 4.53 (ss)
+     - 5.01
+     - 6.36 (ff)
      - mV
      - schematic
-     - O
+     - M
    * - Bitcell read static noise margin at sf, mean minus 3 sigma of 30 samples
      - 345.1
-     -
-     -
+     - 
+     - 
      - mV
      - schematic
-     - S
+     - M
    * - Array standby leakage at ff, 125 C
-     -
-     -
+     - 
+     - 
      - 0.075
      - uA
      - extracted
@@ -250,64 +263,63 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - D
    * - Bit-line capacitance C_BL, bl7
-     - 27.41 (fs)
-     - 27.59
-     - 28.05 (ss)
+     - 27.89 (fs)
+     - 28.07
+     - 28.53 (ss)
      - fF
      - extracted
-     - K
+     - M
    * - Capacitance between the lines of a pair, C_IB
-     - 2.38 (ss)
-     - 2.41
-     - 2.79 (ff)
+     - 2.74 (ss)
+     - 2.80
+     - 3.04 (sf)
      - fF
      - extracted
-     - K
-   * - Capacitance to the next column, C_XB
-     - 3.03 (tt)
-     - 3.03
-     - 3.03 (tt)
+     - M
+   * - Capacitance from blb7 to bl8, C_XB
+     - 1.70
+     - 1.70
+     - 1.70
      - fF
      - extracted
-     - K
-   * - eta_xt, worst pattern
-     - 0.386 (ss)
-     - 0.394
-     - 0.420 (ff)
-     -
+     - M
+   * - eta_xt, worst pattern (all ones)
+     - 0.310 (ss)
+     - 0.320
+     - 0.334 (sf)
+     - 
      - extracted
-     - K
-   * - eta_xt, best pattern
-     - 0.170 (ss)
-     - 0.174
-     - 0.201 (ff)
-     -
+     - M
+   * - eta_xt, best pattern (0xAAAA)
+     - 0.288 (ss)
+     - 0.298
+     - 0.312 (sf)
+     - 
      - extracted
-     - K
-   * - Core area, 16 x 16 bitcells and the column_io row
-     -
-     - 3514.4
-     -
+     - M
+   * - Core area, 16 x 16 bitcells, twist strip and the column_io row
+     - 
+     - 3591.7
+     - 
      - um2
      - layout
      - C
    * - Bitcell area on its 3.12 x 3.845 um pitch
-     -
+     - 
      - 12.0
-     -
+     - 
      - um2
      - layout
-     -
+     - 
 
-Run C is the CI run of commit 52852f4 on 2026-12-25 (``signoff run signoff/seisense_core.toml``): the
-leakage and the area of the extracted core. Run O is ``signoff sim signoff/seisense.toml sense_offset`` at
-the five corners with the files of commit 1dbf529, 2026-12-25, and run S is ``signoff sim
-signoff/seisense.toml sense_offset bitcell_snm`` with the files of commit 52852f4, 2026-12-25, whose bitcell
-bench has not changed since: the sense amplifier and the bitcell on their schematics with 30 fixed-seed
-mismatch samples. Run D is ``signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the
-files of commit c9c8357, 2026-12-25, whose read end starts from sae_b. Run K is ``signoff sim signoff/seisense.toml bitline_cap`` at the five
-corners with the files of commit 52852f4: column 7 of the extracted core at read bias with the sense
-amplifiers attached. The README gives each of these runs whole.
+Run M is the CI run of record of commit 2bc7d2a, 2026-12-26 (``signoff run signoff/seisense.toml``): the
+macro bench at the five corners on the extracted twisted core, the model bench's capacitance runs of column 7
+of that core at read bias with the sense amplifiers attached, and the sense amplifier and the bitcell on
+their schematics with 30 fixed-seed mismatch samples. Run C is ``signoff run signoff/seisense_core.toml`` in
+the same CI run: the leakage and the area of the extracted twisted core. Run D is ``signoff sim
+signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the files of commit c9c8357, 2026-12-25,
+on the straight core; the delay line, the access control and the decoder have not changed since. The README
+gives each of these runs whole.
 
 Plots
 -----
@@ -316,10 +328,11 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
 .. figure:: figures/macro_read_tt.png
 
-   The weakest scored read at the calibrated code at tt, on the extracted core: clock, wordline, sae, and
-   the bit-line pair and dout of the column with the smallest differential, with node G below. The wordline
-   falls about 0.35 ns after sae. Drawn by ``scripts/plot_macro.py`` from the raw file of the tt macro run
-   in the CI run of commit ce80cd1, 2026-12-25.
+   The weakest scored read at the calibrated code at tt, on the extracted twisted core: clock, wordline, sae,
+   and the bit-line pair, the isolated inputs and dout of the column with the smallest held differential,
+   with node G below. The inputs jump above vdd when iso rises and hold their differential through sae.
+   Drawn by ``scripts/plot_macro.py`` from the raw file of the tt macro run in the CI run of commit 2bc7d2a,
+   2026-12-26.
 
 .. figure:: figures/code_delay.png
 
@@ -330,8 +343,9 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 .. figure:: figures/code_failures.png
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
-   extracted core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit ce80cd1,
-   2026-12-25, at the five corners.
+   extracted straight core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit
+   ce80cd1, 2026-12-25, at the five corners; it was not redrawn for the twisted core, whose first passing
+   codes are the same (README, Macro).
 
 .. figure:: figures/phase_sweep.png
 
@@ -339,19 +353,27 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    edge after the clock edge, at the calibrated code (5 at tt, 6 at ss), every phase of the 20.5 ns period in
    0.1 ns steps for each word, with no read in error. Drawn by ``scripts/plot_phase.py`` from ``make
    phase-sweep`` (``signoff sim sweeps/phase.toml phase_sweep``, eight runs of 26 read pairs a corner) with
-   the circuits of commit c9c8357, 2026-12-25.
+   the circuits of commit c9c8357, 2026-12-25, on the straight core, before the sweep took the isolated
+   inputs.
 
 .. figure:: figures/model_vs_transistors.png
 
    The bit-line differential of the read-path model against the transistors at tt, for the best and the
-   worst pattern. Drawn by ``scripts/plot_model.py``
-   from ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 2`` with the files of commit
-   c9c8357, 2026-12-25.
+   worst pattern, with the transistors' isolated inputs and the capture instant at which the model is
+   compared with them. Drawn by ``scripts/plot_model.py`` from the model bench's tt run in the CI run of
+   commit 2bc7d2a, 2026-12-26.
 
 .. figure:: figures/core_layout.png
 
-   The drawn core: 16 x 16 bitcells above the column_io row. Drawn by ``scripts/plot_layout.py`` from the GDS
-   that ``layout/seisense_core.tcl`` writes at commit 820e55b, redrawn on 2026-12-24 with the same image.
+   The drawn twisted core: 16 x 16 bitcells above the column_io row, with the twist strip between rows 7
+   and 8. Drawn by ``scripts/plot_layout.py`` from the GDS that ``layout/seisense_core.tcl`` writes at commit
+   1622c86.
+
+.. figure:: figures/twist_strip.png
+
+   The twist strip over columns 6 to 9: each odd pair crosses on metal 2 with a bridge on metal 3, each line
+   through two via2, and the even pairs pass straight. Drawn by ``scripts/plot_layout.py --strip`` from the
+   same GDS.
 
 What was not measured
 ---------------------

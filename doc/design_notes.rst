@@ -113,18 +113,18 @@ Macro runs past their time-out on a shared machine
 --------------------------------------------------
 
 Each macro run with the extracted core holds about 2.1 GB and streams it at every time point, and the
-machine's eight cores share 8 MB of cache. With eight macro runs at once (``make macro-mismatch`` at
-``-j 8``) the sf runs took about 61 minutes, and the nominal ss run and ss sample 1 passed the bench's
-65-minute time-out. In the first CI run on 2026-12-25 (commit 490cf7a) the five corners ran beside the
-block benches and took 54 to 63 minutes, and fs passed 65 minutes at its last sweep read. The five-corner
-run of commit 1871132 had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran
-beside the five macro corners and passed its 5-minute limit at every corner, in its transistor read. The
-mismatch target now runs four at a time, the macro bench's time-out was set to 130 minutes, twice its
-slowest corner (100 minutes since the next note), and the macro's configuration ran five jobs, so that
-the model never shared the machine with the macro corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows,
-and the model after them, five corners at once: tt and ss ended within 5 minutes and ff
-and sf passed the limit, with three offset runs beside them. The next note mends the model bench's
-time. The whole CI run still takes longer than 45 minutes, which stands in ``signoff/pending``.
+machine's eight cores share 8 MB of cache. With eight macro runs at once (``make macro-mismatch`` at ``-j 8``)
+the sf runs took about 61 minutes, and the nominal ss run and ss sample 1 passed the bench's 65-minute
+time-out. In the first CI run on 2026-12-25 (commit 490cf7a) the five corners ran beside the block benches and
+took 54 to 63 minutes, and fs passed 65 minutes at its last sweep read. The five-corner run of commit 1871132
+had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran beside the five macro corners
+and passed its 5-minute limit at every corner, in its transistor read. The mismatch target now runs four at a
+time, the macro bench's time-out was set to 130 minutes, twice its slowest corner (100 minutes since the next
+note), and the macro's configuration ran five jobs, so that the model never shared the machine with the macro
+corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows, and
+the model after them, five corners at once: tt and ss ended within 5 minutes and ff and sf passed the limit,
+with three offset runs beside them. The next note mends the model bench's time. The whole CI run still takes
+longer than 45 minutes, which stands in ``signoff/pending``.
 
 CI past its two-hour limit
 --------------------------
@@ -342,18 +342,20 @@ tt and from code 4 at ss. Calibration still settles two codes past the first pas
 corners, but the read-path model, which decided on the differential at sae, passed two to three codes earlier.
 
 Cause, measured on the waveforms of the model bench's transistor reads in the CI run of commit 1dbf529: the
-StrongARM decides on the differential that its inputs hold when iso isolates them from the bit lines, and
-iso rises 106 to 121 ps before sae at tt between their 50% points (90 to 160 ps over the corners; two gates: the NAND of iso and sae_in, then the sae driver). At codes 0
-to 2 iso rises at or before the wordline's 50% point: at code 2 at tt the lines have split by 2 to 4 mV at
-iso and 157 to 166 mV at sae, so the latch resolves on its own bias; at code 3 they have split by 30 to 37
-mV at iso and every column reads right (the smallest column of each read). At the calibrated code the lines have split by at least 105 mV at iso (ff, code 4), against 387 mV
-at sae.
+StrongARM decides on the differential that its inputs hold when iso isolates them from the bit lines, and iso
+rises 106 to 121 ps before sae at tt between their 50% points (90 to 160 ps over the corners; two gates: the
+NAND of iso and sae_in, then the sae driver). At codes 0 to 2 iso rises at or before the wordline's 50% point:
+at code 2 at tt the lines have split by 2 to 4 mV at iso and 157 to 166 mV at sae, so the latch resolves on
+its own bias; at code 3 they have split by 30 to 37 mV at iso and every column reads right (the smallest
+column of each read). At the calibrated code the lines have split by at least 105 mV at iso (ff, code 4),
+against 387 mV at sae.
 
-Fix: the read-path model gives the differential at iso (``read_at_iso``), and the logic bench decides its
-reads on that less each column's offset. Its first passing codes moved from 2, 2, 1, 1, 1 to 4, 4, 3, 2, 4
+Fix: the read-path model gives the differential at iso (``read_at_iso``, since replaced by
+``read_at_capture``, see "Capture instant taken where an input leaves its line"), and the logic bench decides
+its reads on that less each column's offset. Its first passing codes moved from 2, 2, 1, 1, 1 to 4, 4, 3, 2, 4
 (tt, ss, ff, sf, fs), within one code of the macro bench's 3, 4, 2, 3, 3. The circuit is unchanged: the
-calibration's two codes of margin past the first pass hold the reads, and the macro bench reads without
-error at every corner.
+calibration's two codes of margin past the first pass hold the reads, and the macro bench reads without error
+at every corner.
 
 Phase sweep too slow to run whole
 ---------------------------------
@@ -386,11 +388,11 @@ Model bench run out of memory at five corners at once
 -----------------------------------------------------
 
 On 2026-12-25 ``signoff sim signoff/seisense.toml model --corner tt,ss,ff,sf,fs -j 5``, started beside three
-delay-line runs, filled the machine's 23 GB and the kernel killed an ngspice run of the delay-line bench. Cause:
-each model corner runs four simulations of the extracted macro at once, about 1.6 to 1.8 GB each, so five
-corners hold about 34 GB. Fix: the model bench by hand runs two corners at once (``-j 2``, about 14 GB), as in the model
-runs that the README records; in CI it runs one corner at a time in one slot. The runs were stopped and
-started again that way.
+delay-line runs, filled the machine's 23 GB and the kernel killed an ngspice run of the delay-line bench.
+Cause: each model corner runs four simulations of the extracted macro at once, about 1.6 to 1.8 GB each, so
+five corners hold about 34 GB. Fix: the model bench by hand runs two corners at once (``-j 2``, about 14 GB),
+as in the model runs that the README records; in CI it runs one corner at a time in one slot. The runs were
+stopped and started again that way.
 
 Capture instant taken where an input leaves its line
 ----------------------------------------------------
@@ -401,7 +403,7 @@ iso and 250 ps before sae at code 5, where the lines had split by about 30 mV, w
 hold 145 mV at sae. Cause: while iso is low the inputs follow the falling line through the 3 um isolation
 device with a lag that grows with its slope, 4 mV at 600 ps and 36 mV at 700 ps after the clock edge, so
 the 5 mV point marks the lag and not the isolation. Fix: the capture instant is the first moment at which
-the lines' differential reaches what the inputs hold at sae. It lies 30 to 60 ps before iso's 50% point,
+the lines' differential reaches what the inputs hold at sae. It lies 20 to 83 ps before iso's 50% point,
 and the model is compared there with the held value.
 
 Lines of the next read start apart after a 2 ns low phase at ss
@@ -419,7 +421,8 @@ bench's transistor read gives each read a 3 ns low half, after which the lines s
 and model_agreement at ss came to 4.1%. The circuit was not changed: a 3x reset device in the delay line
 and a 2x iso pull-up stack cleared the step (0.2 mV) in the same probe but fired sae 93 ps later at code 7
 at ss, which moves the delay line's steps and code 0's margin to the wordline threshold. The item stays
-open in ``signoff/pending``.
+open in ``signoff/pending``. The same late reconnection explains the dip of 20 to 60 mV that earlier macro
+runs showed on the bit lines of some columns at ss before the wordline rose, which had not been traced.
 
 Coupling of a few zF read as negative
 -------------------------------------
@@ -428,3 +431,15 @@ The capacitance deck's couplings into column 7 of the straight core from the lin
 include one that the layout does not give, which read -0.8 zF, and the read-path model refuses a negative
 capacitance. The deck allows such a reading down to -0.01 fF, and the model bench passes it to the model
 as none.
+
+Supply current twice the budget
+-------------------------------
+
+The macro drew 0.186 mA at tt in back-to-back reads, 3.7 pC a cycle against a charge budget of 1.45 pC.
+Cause, from ``benches/supply_split.sp``, which feeds each block from its own branch of vdd: the budget left
+out the StrongARM's reset and the iso drive. When sae falls, both internal nodes, one output and the tail of
+every sense amplifier are at ground, and restoring them in all 16 takes about 0.8 pC; sae and iso swing about
+195 fF and 140 fF fully in every read. The sense amplifiers and their drives take 2.4 pC, the bit lines
+0.62 pC and the delay line only 0.15 pC. Ending the read from iso, one gate sooner, so that the low bit line
+falls less, saved 0.07 to 0.10 pC (2 to 3%) at tt and ss and moved the held differential by up to 17 mV,
+so it was not taken. The current stays under half the 0.4 mA limit, and the budget is known to be short.

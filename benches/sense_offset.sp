@@ -38,8 +38,12 @@ rblb blb_source blb {rbit}
 cbl bl 0 {cbit}
 cblb blb 0 {cbit}
 
+* Hold the input precharge off
+* The bit-line sources stand for lines during a read, when pre_b is high in the macro.
+vprecharge pre_b 0 {vdd}
+
 * Load the amplifier with a kit buffer and wire
-xdut bl blb iso sae dout vdd 0 sense_amp
+xdut bl blb iso sae pre_b dout vdd 0 sense_amp
 xload dout 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 cwire dout 0 5f
 

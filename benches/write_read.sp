@@ -58,7 +58,7 @@ xcell12 bl blb wl12 vdd vss bitcell
 xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
-xsense0 bl blb iso sae dout vdd vss sense_amp
+xsense0 bl blb iso sae pre_b dout vdd vss sense_amp
 xload dout 0 0 vio vio load_out sky130_fd_sc_hd__buf_2
 
 * Add the wire of the core, so that each bit line carries about 17 fF
@@ -83,21 +83,21 @@ xrow14 vdd vdd wl15 vdd vss bitcell
 xrow15 vdd vdd wl15 vdd vss bitcell
 
 * Load iso and sae with the other 15 sense amplifiers, their inputs held at vdd
-xsense1 vdd vdd iso sae dout1 vdd vss sense_amp
-xsense2 vdd vdd iso sae dout2 vdd vss sense_amp
-xsense3 vdd vdd iso sae dout3 vdd vss sense_amp
-xsense4 vdd vdd iso sae dout4 vdd vss sense_amp
-xsense5 vdd vdd iso sae dout5 vdd vss sense_amp
-xsense6 vdd vdd iso sae dout6 vdd vss sense_amp
-xsense7 vdd vdd iso sae dout7 vdd vss sense_amp
-xsense8 vdd vdd iso sae dout8 vdd vss sense_amp
-xsense9 vdd vdd iso sae dout9 vdd vss sense_amp
-xsense10 vdd vdd iso sae dout10 vdd vss sense_amp
-xsense11 vdd vdd iso sae dout11 vdd vss sense_amp
-xsense12 vdd vdd iso sae dout12 vdd vss sense_amp
-xsense13 vdd vdd iso sae dout13 vdd vss sense_amp
-xsense14 vdd vdd iso sae dout14 vdd vss sense_amp
-xsense15 vdd vdd iso sae dout15 vdd vss sense_amp
+xsense1 vdd vdd iso sae pre_b dout1 vdd vss sense_amp
+xsense2 vdd vdd iso sae pre_b dout2 vdd vss sense_amp
+xsense3 vdd vdd iso sae pre_b dout3 vdd vss sense_amp
+xsense4 vdd vdd iso sae pre_b dout4 vdd vss sense_amp
+xsense5 vdd vdd iso sae pre_b dout5 vdd vss sense_amp
+xsense6 vdd vdd iso sae pre_b dout6 vdd vss sense_amp
+xsense7 vdd vdd iso sae pre_b dout7 vdd vss sense_amp
+xsense8 vdd vdd iso sae pre_b dout8 vdd vss sense_amp
+xsense9 vdd vdd iso sae pre_b dout9 vdd vss sense_amp
+xsense10 vdd vdd iso sae pre_b dout10 vdd vss sense_amp
+xsense11 vdd vdd iso sae pre_b dout11 vdd vss sense_amp
+xsense12 vdd vdd iso sae pre_b dout12 vdd vss sense_amp
+xsense13 vdd vdd iso sae pre_b dout13 vdd vss sense_amp
+xsense14 vdd vdd iso sae pre_b dout14 vdd vss sense_amp
+xsense15 vdd vdd iso sae pre_b dout15 vdd vss sense_amp
 
 * Estimate the wires outside the core
 csae_wire sae vss 5f

@@ -409,20 +409,25 @@ and the model is compared there with the held value.
 Lines of the next read start apart after a 2 ns low phase at ss
 ---------------------------------------------------------------
 
-In the model bench's transistor read at ss with 5 ns cycles, the read of word 15 at code 6 started with
-its column-7 lines 29 mV apart against its data, and the model, which starts from equal lines, read 20%
-high at the capture instant (row model_agreement, limit 15%). The step appears at the rising clock edge.
-Cause, from a probe of the first two reads at ss: rd falls 1.0 ns before the clock, but the delay line's
-ramp takes 2.0 ns to reset through its 0.84 um pull-up at code 7, iso can only fall after sae_in, and its
-pull-up stack then needs another 0.76 ns, so iso falls 1.74 ns after the falling edge, 0.16 ns before the
-next rising edge. The isolated inputs, one of them pulled down by the previous decision, then share their
-charge with the lines, and precharge turns off before it has equalized them. Fix in the bench: the model
-bench's transistor read gives each read a 3 ns low half, after which the lines start within 1 mV at ss,
-and model_agreement at ss came to 4.1%. The circuit was not changed: a 3x reset device in the delay line
-and a 2x iso pull-up stack cleared the step (0.2 mV) in the same probe but fired sae 93 ps later at code 7
-at ss, which moves the delay line's steps and code 0's margin to the wordline threshold. The item stays
-open in ``signoff/pending``. The same late reconnection explains the dip of 20 to 60 mV that earlier macro
-runs showed on the bit lines of some columns at ss before the wordline rose, which had not been traced.
+In the model bench's transistor read at ss with 5 ns cycles, the read of word 15 at code 6 started with its
+column-7 lines 29 mV apart against its data, and the model, which starts from equal lines, read 20% high at
+the capture instant (row model_agreement, limit 15%). In ``make macro-mismatch`` of commit 2bc7d2a, ss sample
+1 started a checkerboard read 63 mV apart in column 6 and held only 62.7 mV at sae, 2.7 mV over the limit.
+The step appears at the rising clock edge. Cause, from a probe of the first two reads at ss: rd falls 1.0 ns
+before the clock, but the delay line's ramp takes 2.0 ns to reset through its 0.84 um pull-up at code 7,
+iso can only fall after sae_in, and its pull-up stack then needs another 0.76 ns, so iso falls 1.74 ns
+after the falling edge, 0.16 ns before the next rising edge. The isolated inputs, one of them pulled down by
+the previous decision, then share their charge with the lines, and precharge turns off before it has
+equalized them. The same late reconnection explains the dip of 20 to 60 mV that earlier macro runs showed on
+the bit lines of some columns at ss before the wordline rose, which had not been traced.
+
+A first attempt, a 3x reset device in the delay line and a 2x iso pull-up stack, cleared the step (0.2 mV)
+in the probe but fired sae 93 ps later at code 7 at ss, which moves the delay line's steps and code 0's
+margin to the wordline threshold, so it was not taken. Fix: two minimum PMOS in each sense amplifier (M24,
+M25) restore bl_in and blb_in to vdd while pre_b is low, so the inputs hold no decision when iso reconnects
+them, however late. The lines of that read at ss then start within 0.1 mV, model_agreement at ss came to
+2.2%, and the sense timing and the offset did not move. The model bench, which had been given 3 ns low
+halves to step round the fault, is back at the macro bench's 2 ns.
 
 Coupling of a few zF read as negative
 -------------------------------------

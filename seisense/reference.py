@@ -20,16 +20,13 @@ LAST_FIRST_PASS = 5
 SLOW_CODE = CODES - 1
 BEST_DATA = 0xAAAA
 
-# Clock: 3 ns high for a read and 4.5 ns for a write (the macro bench's host), 3 ns low, 100 ps edges
-# The low half is 1 ns longer than the macro bench's, because at ss the isolated inputs reconnect to the
-# lines only 1.7 ns after the falling edge, and a 2 ns low half left the lines of the next read up to 35 mV
-# apart against its data, which the model, starting from equal lines, cannot follow.
+# Clock: 3 ns high for a read and 4.5 ns for a write (the macro bench's host), 2 ns low, 100 ps edges
 READ_HIGH = 3e-9
 WRITE_HIGH = 4.5e-9
-LOW = 3e-9
+LOW = 2e-9
 EDGE = 100e-12
-# The operating point starts with the bit lines precharged, so the first rising edge comes after 2 ns
-FIRST_EDGE = 2e-9 - 50e-12
+# The operating point starts with the bit lines precharged, so the first rising edge comes after one low half
+FIRST_EDGE = LOW - 50e-12
 
 # The isolated inputs can hold a little more than the lines had, from the coupling of iso's edge, when
 # neither has split: code 0 fires before the wordline's 50% point

@@ -287,10 +287,38 @@ C {lab_pin.sym} 2780 100 0 0 {name=l90 lab=iso}
 C {lab_pin.sym} 2820 130 0 1 {name=l91 lab=blb_in}
 C {lab_pin.sym} 2820 100 0 1 {name=l92 lab=vdd}
 T {matches M22} 2780 150 0 0 0.2 0.2 {}
+T {Input precharge} 3200 -300 0 0 0.4 0.4 {}
+T {pre_b is low while the clock is low. Restoring the isolated inputs there keeps the charge of the last
+decision off the bit lines when iso reconnects them late in a short low phase.} 3200 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -130 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 3180 -100 0 0 {name=l94 lab=pre_b}
+C {lab_pin.sym} 3220 -70 0 1 {name=l95 lab=bl_in}
+C {lab_pin.sym} 3220 -100 0 1 {name=l96 lab=vdd}
+T {minimum, a light load on pre_b; restores the input within 0.2 ns at ss} 3180 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 70 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 3180 100 0 0 {name=l98 lab=pre_b}
+C {lab_pin.sym} 3220 130 0 1 {name=l99 lab=blb_in}
+C {lab_pin.sym} 3220 100 0 1 {name=l100 lab=vdd}
+T {matches M24} 3180 150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=bl}
 C {ipin.sym} -400 -150 0 0 {name=p2 lab=blb}
 C {ipin.sym} -400 -100 0 0 {name=p3 lab=iso}
 C {ipin.sym} -400 -50 0 0 {name=p4 lab=sae}
+C {ipin.sym} -400 0 0 0 {name=p8 lab=pre_b}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=dout}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p7 lab=vss}

@@ -87,10 +87,8 @@ amplifiers' inputs from the bit lines, and each StrongARM latch resolves the dif
 hold from then. The edge that fires sae also
 ends the access pulse, since the inputs no longer see the bit lines, so that the wordline falls soon after
 sae while the latch resolves, and the output latch holds dout. The bit lines are precharged for the next
-access while the clock is low, so the low phase of the clock must be at least 2 ns. At ss a read that
-follows one of opposite data after a 2 ns low phase starts with its bit lines up to 35 mV apart against its
-data, because the sense amplifiers' inputs reconnect late in the low phase; the calibration's margin covers
-it, and a low phase of 3 ns or more avoids it.
+access while the clock is low, and the sense amplifiers' isolated inputs are restored to vdd, so the low
+phase of the clock must be at least 2 ns.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
 captured on the second rising edge after its launch, when host_valid is asserted for one cycle. A write

@@ -32,7 +32,8 @@ output first raises iso, which isolates each sense amplifier's inputs (bl_in, bl
 and one gate later sae, which fires the StrongARM latch. The latch decides on the charge that its isolated
 inputs hold, so that differential is the read margin. The gate that fires sae also ends the access, so the
 wordline falls while the latch resolves. On a write the write timer ends the access. While the clock is
-low the bit lines are precharged and equalized and the sense amplifiers reset.
+low the bit lines are precharged and equalized, the sense amplifiers reset, and their isolated inputs are
+restored to vdd, so that they hold no trace of the last decision when iso reconnects them to the lines.
 
 The core (bitcell array and column row) is drawn in Magic and simulated extracted. Odd bit-line pairs cross
 once in a twist strip between rows 7 and 8, on metal 2 with a bridge on metal 3, and even pairs run
@@ -53,7 +54,7 @@ which has no twist.
 | row_decoder | `spice/row_decoder.spice` with `nand3`, `nor2`, `wl_driver`, `addr_buf` | two 2-to-4 predecoders gated by acc, a NOR2 and driver per row |
 | access_control | `xschem/access_control.sch` | clock buffer, access pulse, write timer, precharge, iso and sae drivers |
 | sae_delay | `xschem/sae_delay.sch` | current-starved delay line, linear in the 3-bit code |
-| sense_amp | `xschem/sense_amp.sch` | PMOS isolation devices, StrongARM latch, NAND output latch, dout driver |
+| sense_amp | `xschem/sense_amp.sch` | PMOS isolation devices, input precharge, StrongARM latch, NAND output latch, dout driver |
 | seisense_macro | `spice/seisense_macro.spice` | the blocks above |
 | seisense_ctrl, sense_cal | `rtl/` | host port, launch registers, calibration, code override |
 
@@ -141,7 +142,7 @@ writes 0xFFFF back and reads it again, all with the aggressor off; the two reads
 time from the wordline's 50% point to 100 mV for the worst and the best pattern. The twisted core's figures
 come from the model bench in the CI run of record, the straight core's from `make pattern-straight`
 (`signoff sim sweeps/pattern.toml model_straight --corner tt,ss,ff,sf,fs -j 2`), run once with the files of
-commit 0fe3d5d on 2026-12-26, whose model bench is that of commit 2bc7d2a.
+commit ad5418e on 2026-12-26.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -154,9 +155,9 @@ commit 0fe3d5d on 2026-12-26, whose model bench is that of commit 2bc7d2a.
 | model time to 100 mV, worst against best pattern, twisted core (%, stretch) | at most 10 | 1.08 | 0.86 | 1.18 | 1.09 | 1.06 |
 | transistors' time to 100 mV, worst and best pattern, twisted core (ps) | | 100.0, 99.3 | 156.6, 155.4 | 77.1, 76.3 | 136.3, 135.1 | 73.1, 72.3 |
 | their spread, twisted core (%) | | 0.75 | 0.76 | 0.97 | 0.89 | 1.13 |
-| transistors' time to 100 mV, worst and best pattern, straight core (ps) | | 102.9, 92.6 | 160.3, 146.4 | 79.8, 70.9 | 140.4, 125.9 | 75.9, 67.4 |
-| their spread, straight core (%) | | 11.10 | 9.50 | 12.66 | 11.52 | 12.51 |
-| model spread, straight core (%) | | 11.52 | 9.06 | 12.45 | 11.74 | 11.33 |
+| transistors' time to 100 mV, worst and best pattern, straight core (ps) | | 106.8, 96.2 | 162.5, 148.1 | 82.8, 73.6 | 144.0, 129.4 | 78.7, 69.9 |
+| their spread, straight core (%) | | 10.97 | 9.75 | 12.49 | 11.33 | 12.65 |
+| model spread, straight core (%) | | 11.16 | 9.32 | 12.43 | 11.71 | 11.14 |
 | a0 at the full wordline (uA) | | 88.3 | 70.2 | 100.1 | 59.9 | 123.3 |
 | a1, a2 and b1 (uA/V) | | 134, 21.2, 974 | 141, 22.8, 949 | 120, 18.8, 931 | 98.0, 15.3, 746 | 168, 27.1, 1211 |
 | access residual, largest of any level, and drive residual (%) | | 0.79, 4.3 | 1.01, 5.8 | 0.89, 3.6 | 0.95, 5.3 | 0.97, 4.0 |
@@ -194,11 +195,11 @@ above.
 | Figure | Core | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | C_BL on bl7, attached (fF) | twisted | 28.07 | 28.53 | 28.18 | 28.34 | 27.89 |
-| | straight | 27.59 | 28.05 | 27.69 | 27.86 | 27.41 |
+| | straight | 27.93 | 28.37 | 27.99 | 28.21 | 27.69 |
 | C_BL on bl7, sense amplifiers isolated (fF) | twisted | 16.78 | 17.27 | 16.59 | 16.50 | 16.88 |
-| | straight | 16.30 | 16.78 | 16.10 | 16.02 | 16.40 |
+| | straight | 16.39 | 16.78 | 16.10 | 16.62 | 16.40 |
 | C_IB (fF) | twisted | 2.80 | 2.74 | 2.82 | 3.04 | 2.76 |
-| | straight | 2.41 | 2.38 | 2.79 | 2.50 | 2.40 |
+| | straight | 2.44 | 2.38 | 2.46 | 2.69 | 2.40 |
 | C_XB, blb7 to bl8 (fF) | twisted | 1.70 | 1.70 | 1.70 | 1.70 | 1.70 |
 | | straight | 3.03 | 3.03 | 3.03 | 3.03 | 3.03 |
 | coupling from the lines falling with all ones, into bl7 and blb7 (fF) | twisted | 1.68, 1.40 | 1.68, 1.40 | 1.68, 1.40 | 1.68, 1.40 | 1.68, 1.40 |
@@ -206,7 +207,7 @@ above.
 | coupling from the lines falling with 0xAAAA, into bl7 and blb7 (fF) | twisted | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 |
 | | straight | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 |
 | eta_xt, worst and best pattern | twisted | 0.320, 0.298 | 0.310, 0.288 | 0.320, 0.298 | 0.334, 0.312 | 0.319, 0.296 |
-| | straight | 0.394, 0.174 | 0.386, 0.170 | 0.420, 0.201 | 0.396, 0.179 | 0.396, 0.175 |
+| | straight | 0.392, 0.175 | 0.381, 0.168 | 0.392, 0.176 | 0.405, 0.191 | 0.392, 0.173 |
 
 On the twisted core the neighbours' coupling splits between the two lines of column 7 in both patterns, so
 eta_xt of the worst and the best pattern lie within 7.5% of each other, where the straight core's differ by
@@ -272,27 +273,27 @@ and each sample's offset within the ramp's 1.6 mV rounding (both at five corners
 with the files of commit 0f32373 and of the commit before it); the search took 260 s of processor time for
 the 150 runs against 615 s for the ramp.
 
-The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`
-with the files of commit c9c8357 on 2026-12-25, on the straight core; the access control, the delay line and
-the decoder have not changed since. It simulates the access control, the delay line, the row decoder with
-its wordline drivers, the extracted core and the 16 sense amplifiers, with one read at each code.
+The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner C` at the five
+corners with the files of commit ad5418e on 2026-12-26, on the twisted core. It simulates the access control,
+the delay line, the row decoder with its wordline drivers, the extracted core and the 16 sense amplifiers,
+with one read at each code.
 
 | Figure | Target | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| delay step (ps) | | 56.3 to 59.9 | 77.8 to 81.4 | 48.3 to 50.6 | 71.8 to 75.5 | 44.4 to 48.2 |
+| delay step (ps) | | 56.3 to 59.9 | 77.8 to 81.5 | 48.3 to 50.5 | 71.8 to 75.5 | 44.4 to 48.3 |
 | clk to sae at code 0 and code 7 (ns) | | 0.569, 0.976 | 0.786, 1.344 | 0.467, 0.811 | 0.697, 1.211 | 0.463, 0.786 |
-| clk to the wordline's 50% point (ns) | | 0.571 | 0.831 | 0.461 | 0.692 | 0.469 |
-| code 0's iso ahead of the wordline's 0.45 V access threshold (ps) | more than 0 | 44.5 | 105.1 | 23.4 | 51.7 | 36.2 |
-| iso ahead of sae (ps) | at least one gate | 56.4 to 61.2 | 86.4 to 89.1 | 37.5 to 42.3 | 72.4 to 77.2 | 41.5 to 46.1 |
-| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.298 to 0.303 | 0.446 to 0.455 | 0.230 to 0.236 | 0.344 to 0.349 | 0.254 to 0.258 |
-| end of the read access and of the write access (ns) | | 0.988, 2.160 | 1.362, 3.237 | 0.818, 1.749 | 1.226, 2.681 | 0.797, 1.742 |
+| clk to the wordline's 50% point (ns) | | 0.571 | 0.826 | 0.461 | 0.692 | 0.469 |
+| clk to pre_b nearly high, and to the wordline's 0.45 V access threshold (ns) | precharge off first | 0.439, 0.531 | 0.601, 0.775 | 0.377, 0.425 | 0.529, 0.648 | 0.363, 0.433 |
+| code 0's iso ahead of the access threshold (ps) | more than 0 | 44.5 | 104.4 | 23.4 | 51.7 | 36.2 |
+| iso ahead of sae (ps) | at least one gate | 56.4 to 61.3 | 86.4 to 89.1 | 37.5 to 42.3 | 72.4 to 77.0 | 41.5 to 46.2 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.298 to 0.302 | 0.444 to 0.455 | 0.230 to 0.237 | 0.344 to 0.349 | 0.254 to 0.258 |
+| end of the read access and of the write access (ns) | | 0.988, 2.161 | 1.362, 3.238 | 0.819, 1.748 | 1.226, 2.681 | 0.797, 1.741 |
 
-At ss the isolated inputs reconnect to the bit lines only 1.74 ns after the falling clock edge, because
-iso waits for the delay line's ramp to reset. With a 2 ns low phase a read that follows one of opposite data
-then starts with its lines up to 35 mV apart against its data. Every read of the macro bench, which uses
-2 ns low phases, is still right at the calibrated code; a low phase of 3 ns removes the offset. The item
-stays open in `signoff/pending` (design note "Lines of the next read start apart after a 2 ns low phase at
-ss").
+While the clock is low the isolated inputs are restored to vdd through two minimum PMOS in each sense
+amplifier. At ss iso releases them only 1.74 ns after the falling clock edge, because it waits for the delay
+line's ramp to reset, and before that restore a read that followed one of opposite data after a 2 ns low
+phase started with its lines up to 63 mV apart against its data (design note "Lines of the next read start
+apart after a 2 ns low phase at ss"); now they start within 0.1 mV.
 
 ### Aggressor phase
 

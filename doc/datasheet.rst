@@ -77,18 +77,17 @@ code_override[2:0]        input     code used while code_override_en is high
 Operation and timing
 --------------------
 
-Every rising clock edge with ce high is one access. The macro has no input registers, so addr, din, we,
-ce and sae_code must be stable from before the rising edge until the access has ended. The controller
-launches them on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times
-the access itself. The rising edge starts an access pulse that enables the row decoder, the write drivers
-and the delay line. On a read, sae rises after the delay that sae_code selects. Two gates before it, 90 to
-166 ps between their 50% points (model bench in the CI run of commit 2bc7d2a), iso isolates the sense
-amplifiers' inputs from the bit lines, and each StrongARM latch resolves the differential that its inputs
-hold from then. The edge that fires sae also
-ends the access pulse, since the inputs no longer see the bit lines, so that the wordline falls soon after
-sae while the latch resolves, and the output latch holds dout. The bit lines are precharged for the next
-access while the clock is low, and the sense amplifiers' isolated inputs are restored to vdd, so the low
-phase of the clock must be at least 2 ns.
+Every rising clock edge with ce high is one access. The macro has no input registers, so addr, din, we, ce and
+sae_code must be stable from before the rising edge until the access has ended. The controller launches them
+on the falling edge, which gives half a cycle of setup and hold at 50 MHz. The macro times the access itself.
+The rising edge starts an access pulse that enables the row decoder, the write drivers and the delay line. On
+a read, sae rises after the delay that sae_code selects. Two gates before it, 96 to 192 ps between their 50%
+points at the calibrated code (model bench in the CI run of commit 4b464a0), iso isolates the sense
+amplifiers' inputs from the bit lines, and each StrongARM latch resolves the differential that its inputs hold
+from then. The edge that fires sae also ends the access pulse, since the inputs no longer see the bit lines,
+so that the wordline falls soon after sae while the latch resolves, and the output latch holds dout. The bit
+lines are precharged for the next access while the clock is low, and the sense amplifiers' isolated inputs are
+restored to vdd, so the low phase of the clock must be at least 2 ns.
 
 At the host port, a request is sampled on a falling edge and launched to the macro. A read's data is
 captured on the second rising edge after its launch, when host_valid is asserted for one cycle. A write
@@ -156,72 +155,72 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
      -
    * - Access time, clk to dout
-     - 0.935 (ff)
-     - 1.216
-     - 1.812 (ss)
+     - 0.986 (ff)
+     - 1.211
+     - 1.809 (ss)
      - ns
      - extracted
      - M
    * - Supply current, back-to-back reads at 50 MHz
-     - 0.159 (ss)
-     - 0.186
-     - 0.252 (ff)
+     - 0.161 (ss)
+     - 0.188
+     - 0.263 (ff)
      - mA
      - extracted
      - M
    * - Calibration time after reset release
-     - 25 (ff)
+     - 27
      - 27
      - 29 (ss)
      - cycles
      - extracted
      - M
    * - Calibrated code
-     - 4 (ff)
+     - 5
      - 5
      - 6 (ss)
      - 
      - extracted
      - M
    * - First passing code
-     - 2 (ff)
+     - 3
      - 3
      - 4 (ss)
      - 
      - extracted
      - M
    * - Smallest differential on the sense amplifiers' isolated inputs at the calibrated sae
-     - 78.9 (ff)
-     - 145.6
-     - 153.5 (ss)
+     - 135.7 (fs)
+     - 142.5
+     - 170.8 (ss)
      - mV
      - extracted
      - M
    * - Smallest bit-line differential at the calibrated sae
-     - 429.1 (ff)
-     - 545.2
-     - 604.8 (fs)
+     - 477.3 (sf)
+     - 545.8
+     - 602.7 (ss)
      - mV
      - extracted
      - M
    * - Lowest high bit line while its wordline is high, fraction of vdd
-     - 84.4 (ss)
-     - 91.1
-     - 95.0 (ff)
+     - 84.9 (ss)
+     - 90.8
+     - 93.2 (ff)
      - %
      - extracted
      - M
    * - sae to the wordline's fall
-     - 0.273 (ff)
-     - 0.354
+     - 0.272 (ff)
+     - 0.356
      - 0.564 (ss)
      - ns
      - extracted
      - M
    * - Sense-amplifier input offset, sigma of 30 fixed-seed samples
      - 4.53 (ss)
-     - 5.01
-     - 6.36 (ff)
+     - 5.08
+     - 6.35 (ff)
      - mV
      - schematic
      - M
@@ -242,7 +241,7 @@ the minimum and maximum are over the five corners, with the corner in parenthese
    * - Delay step of the sense enable
      - 44.4 (fs)
      - 56.3 to 59.9
-     - 81.4 (ss)
+     - 81.5 (ss)
      - ps
      - extracted
      - D
@@ -261,16 +260,16 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - D
    * - Bit-line capacitance C_BL, bl7
-     - 27.89 (fs)
-     - 28.07
-     - 28.53 (ss)
+     - 28.17 (fs)
+     - 28.41
+     - 28.86 (ss)
      - fF
      - extracted
      - M
    * - Capacitance between the lines of a pair, C_IB
      - 2.74 (ss)
-     - 2.80
-     - 3.04 (sf)
+     - 2.76
+     - 3.14 (ff)
      - fF
      - extracted
      - M
@@ -282,16 +281,16 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - M
    * - eta_xt, worst pattern (all ones)
-     - 0.310 (ss)
-     - 0.320
-     - 0.334 (sf)
+     - 0.307 (ss)
+     - 0.313
+     - 0.339 (ff)
      - 
      - extracted
      - M
    * - eta_xt, best pattern (0xAAAA)
-     - 0.288 (ss)
-     - 0.298
-     - 0.312 (sf)
+     - 0.285 (ss)
+     - 0.291
+     - 0.317 (ff)
      - 
      - extracted
      - M
@@ -310,14 +309,13 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - layout
      - 
 
-Run M is the CI run of record of commit 2bc7d2a, 2026-12-26 (``signoff run signoff/seisense.toml``): the
+Run M is the CI run of record of commit 4b464a0, 2026-12-26 (``signoff run signoff/seisense.toml``): the
 macro bench at the five corners on the extracted twisted core, the model bench's capacitance runs of column 7
 of that core at read bias with the sense amplifiers attached, and the sense amplifier and the bitcell on
 their schematics with 30 fixed-seed mismatch samples. Run C is ``signoff run signoff/seisense_core.toml`` in
 the same CI run: the leakage and the area of the extracted twisted core. Run D is ``signoff sim
-signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the files of commit c9c8357, 2026-12-25,
-on the straight core; the delay line, the access control and the decoder have not changed since. The README
-gives each of these runs whole.
+signoff/seisense.toml sae_delay --corner C`` at the five corners with the files of commit ad5418e,
+2026-12-26, on the twisted core with the input precharge. The README gives each of these runs whole.
 
 Plots
 -----
@@ -329,14 +327,15 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    The weakest scored read at the calibrated code at tt, on the extracted twisted core: clock, wordline, sae,
    and the bit-line pair, the isolated inputs and dout of the column with the smallest held differential,
    with node G below. The inputs jump above vdd when iso rises and hold their differential through sae.
-   Drawn by ``scripts/plot_macro.py`` from the raw file of the tt macro run in the CI run of commit 2bc7d2a,
+   Drawn by ``scripts/plot_macro.py`` from the raw file of the tt macro run in the CI run of commit 4b464a0,
    2026-12-26.
 
 .. figure:: figures/code_delay.png
 
    The delay from clk to sae of each code at each corner, beside the wordline's 50% point. Drawn by
    ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at the five corners with
-   the files of commit c9c8357, 2026-12-25 (run D).
+   the files of commit c9c8357, 2026-12-25, on the straight core; run D of commit ad5418e gives the same
+   delays within 1 ps.
 
 .. figure:: figures/code_failures.png
 
@@ -359,7 +358,7 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
    The bit-line differential of the read-path model against the transistors at tt, for the best and the
    worst pattern, with the transistors' isolated inputs and the capture instant at which the model is
    compared with them. Drawn by ``scripts/plot_model.py`` from the model bench's tt run in the CI run of
-   commit 2bc7d2a, 2026-12-26.
+   commit 4b464a0, 2026-12-26.
 
 .. figure:: figures/core_layout.png
 
@@ -385,8 +384,9 @@ The following were not simulated at all, and you must not assume them:
 - the hold and write static noise margins, and data retention at a lowered supply, since only the read
   margin has a row;
 - mismatch in the macro beyond three fixed samples at ss and three at sf, since the other corners ran
-  without mismatch (in those samples the high bit lines stayed at 78.5% of vdd or above while their
-  wordline was high);
+  without mismatch (in those samples, ``make macro-mismatch`` with the files of commit 140dea4, the high
+  bit lines stayed at 82.3% of vdd or above while their wordline was high, and the isolated inputs held at
+  least 111.8 mV);
 - the supply current other than on back-to-back reads at 50 MHz at the five corners, so write current,
   standby current of the periphery and peak current are not given;
 - drift of supply or temperature after calibration, because the calibrated code is not tracked;

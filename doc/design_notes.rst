@@ -118,13 +118,15 @@ the sf runs took about 61 minutes, and the nominal ss run and ss sample 1 passed
 time-out. In the first CI run on 2026-12-25 (commit 490cf7a) the five corners ran beside the block benches and
 took 54 to 63 minutes, and fs passed 65 minutes at its last sweep read. The five-corner run of commit 1871132
 had taken 30 to 37 minutes. In both CI runs of 2026-12-25 the model bench ran beside the five macro corners
-and passed its 5-minute limit at every corner, in its transistor read. The mismatch target now runs four at a
-time, the macro bench's time-out was set to 130 minutes, twice its slowest corner (100 minutes since the next
-note), and the macro's configuration ran five jobs, so that the model never shared the machine with the macro
-corners. In the CI run of commit 52852f4 signoff ran the macro corners first, in the order of the rows, and
-the model after them, five corners at once: tt and ss ended within 5 minutes and ff and sf passed the limit,
-with three offset runs beside them. The next note mends the model bench's time. The whole CI run still takes
-longer than 45 minutes, which stands in ``signoff/pending``.
+and passed its 5-minute limit at every corner, in its transistor read. The mismatch target then ran four at a
+time (it runs eight at a time again; in its run of commit 140dea4 each held about 2.1 GB), the macro bench's
+time-out was set to 130 minutes, twice its slowest corner (100 minutes since the next note), and the macro's
+configuration ran five jobs, so that the model never shared the machine with the macro corners. In the CI run
+of commit 52852f4 signoff ran the macro corners first, in the order of the rows, and the model after them,
+five corners at once: tt and ss ended within 5 minutes and ff and sf passed the limit, with three offset runs
+beside them. The next note mends the model bench's time. The whole CI run took longer than 45 minutes until
+the model bench ran one simulation a corner and the offset bench searched: the CI run of commit 4b464a0 took
+37 minutes 20 seconds and 178.9 core-minutes (README, Verification cost).
 
 CI past its two-hour limit
 --------------------------
@@ -427,7 +429,12 @@ margin to the wordline threshold, so it was not taken. Fix: two minimum PMOS in 
 M25) restore bl_in and blb_in to vdd while pre_b is low, so the inputs hold no decision when iso reconnects
 them, however late. The lines of that read at ss then start within 0.1 mV, model_agreement at ss came to
 2.2%, and the sense timing and the offset did not move. The model bench, which had been given 3 ns low
-halves to step round the fault, is back at the macro bench's 2 ns.
+halves to step round the fault, is back at the macro bench's 2 ns. In ``make macro-mismatch`` of commit
+140dea4, ss sample 1 holds 128.3 mV in the same read, and no run of the eight holds less than 111.8 mV. In
+the CI run of commit 4b464a0 the calibration at ff passed first at code 3, as the bench's later sweep did,
+where in the CI run of commit 2bc7d2a it had passed first at the marginal code 2 and settled at code 4; the
+held differential at ff rose from 78.9 to 137.8 mV with it. Whether the input precharge or the aggressor's
+phase during the calibration reads made that change was not traced.
 
 Coupling of a few zF read as negative
 -------------------------------------

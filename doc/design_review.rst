@@ -229,7 +229,10 @@ was eased.
      - high
      - ``bl_diff_mv`` is the smallest differential on bl_in and blb_in at sae's 50% point, in the direction
        of the data, over every scored read. The bit lines at sae are printed beside it as
-       ``bl_line_diff_mv``. The circuit needed no change: the held differential stays above 60 mV.
+       ``bl_line_diff_mv``. ``make macro-mismatch`` on that measure found ss sample 1 holding 62.7 mV, from a
+       read that started 63 mV apart after a 2 ns low phase; each sense amplifier now restores its isolated
+       inputs to vdd while pre_b is low, and the same sample holds 128.3 mV (design note "Lines of the next
+       read start apart after a 2 ns low phase at ss").
      - ``macro`` bench at five corners, ``make macro-mismatch``; pytest cases with an input that stops
        following its line at a known time, in both directions and both orders
    * - R14
@@ -257,7 +260,8 @@ was eased.
      - The model bench reads every code in one simulation a corner with its pattern reads in it, the offset
        bench finds each sample's offset by a successive-approximation search, every deck runs on one thread,
        and ``.ci/run`` prints its wall and processor time. The two-core limit is recorded in the README.
-     - ``.ci/run`` (time printed at its end); each bench's processor time in the README
+     - ``.ci/run`` (time printed at its end: 37 minutes 20 seconds and 178.9 core-minutes for commit
+       4b464a0); each bench's processor time in the README
    * - R19
      - The supply current at tt rose to 0.186 mA, 2.7 times the plan's charge budget, and where it goes was
        not known.

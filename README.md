@@ -67,7 +67,7 @@ run that made it.
 
 ### Macro
 
-From the CI run of record, `.ci/run` on a clean clone of commit 2bc7d2a on 2026-12-26 (see Verification
+From the CI run of record, `.ci/run` on a clean clone of commit 4b464a0 on 2026-12-26 (see Verification
 cost), which runs `signoff run signoff/seisense.toml -j 6` with the five corners at once. The host clocks
 each read with a 3 ns high half and each write with 4.5 ns, with a 2 ns low half, and the two reads of the
 supply-current window at 20 ns. Every scored read counts: the calibration read-back, the checkerboard, and
@@ -77,30 +77,28 @@ the walk that reads words 14 and 15 alternately while the aggressor's edges step
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest differential on the isolated inputs at the calibrated sae, every scored read (mV) | at least 60 | 145.6 | 153.5 | 78.9 | 134.8 | 136.9 |
-| smallest differential on the bit lines at sae (mV, design figure) | | 545.2 | 586.8 | 429.1 | 480.4 | 604.8 |
+| smallest differential on the isolated inputs at the calibrated sae, every scored read (mV) | at least 60 | 142.5 | 170.8 | 137.8 | 137.4 | 135.7 |
+| smallest differential on the bit lines at sae (mV, design figure) | | 545.8 | 602.7 | 562.6 | 477.3 | 600.4 |
 | the row as signed off before: bit lines at sae, straight core (mV, CI run of commit ce80cd1) | | 511.9 | 559.1 | 402.9 | 447.5 | 566.2 |
-| access time, clk to dout (ns) | at most 5 | 1.216 | 1.812 | 0.935 | 1.483 | 0.996 |
-| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.186 | 0.159 | 0.252 | 0.170 | 0.204 |
-| calibration cycles | at most 40 | 27 | 29 | 25 | 27 | 27 |
-| calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 1 | 0 | 0 |
-| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 2 (4) | 3 (5) | 3 (5) |
+| access time, clk to dout (ns) | at most 5 | 1.211 | 1.809 | 0.986 | 1.483 | 0.993 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.188 | 0.161 | 0.263 | 0.172 | 0.206 |
+| calibration cycles | at most 40 | 27 | 29 | 27 | 27 | 27 |
+| calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
 | first passing code in the bench's sweep of every code | | 3 | 4 | 3 | 3 | 3 |
-| failing bits at code 0 (of 32) | design: more than 0 | 17 | 16 | 16 | 24 | 17 |
-| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.639 (91.1%) | 1.367 (84.4%) | 1.881 (95.0%) | 1.488 (91.8%) | 1.776 (89.7%) |
-| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.354 | 0.564 | 0.273 | 0.405 | 0.303 |
+| failing bits at code 0 (of 32) | design: more than 0 | 17 | 16 | 23 | 24 | 17 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.634 (90.8%) | 1.375 (84.9%) | 1.845 (93.2%) | 1.486 (91.7%) | 1.760 (88.9%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.356 | 0.564 | 0.272 | 0.403 | 0.305 |
 
 Every row and design target is met at every corner. The smallest held differential came from column 0 or 1,
-at the edge of the array, in read-back reads of words 10 (tt, sf, fs) and 6 (ff) and in the checkerboard read
-of word 1 (ss). At ff the calibration passed first at code 2 and settled at code 4, while the bench's later
-sweep passed first at code 3, where code 2 left one bit wrong; the calibrated code is one step from the
-sweep's rule, the row's limit, and the held differential at code 4 is the smallest of the five corners. Code 2
-at ff is marginal, and whether it passes turns on the aggressor's phase during the read (see Aggressor
-phase).
+at the edge of the array, in the read-back read of word 10 (tt, ff, sf, fs) and in the checkerboard read of
+word 2 (ss). At every corner the calibration passed first at the same code as the bench's later sweep of
+every code, so the calibrated code follows the sweep's rule exactly. Over the phases of the aggressor the
+first passing code can move, because the aggressor moves sae against the wordline (see Aggressor phase).
 
 The differential is taken on each sense amplifier's isolated inputs at sae's 50% point, in the direction of
 its data, over every read and column. The bit lines' own differential at sae, which the rows read before, is
-printed beside it. The two differ by 3.6 to 5.4 times: the inputs follow the falling line through the
+printed beside it. The two differ by 3.5 to 4.4 times: the inputs follow the falling line through the
 isolation device with a lag while iso is low, and the lines go on splitting after iso, when they no longer
 carry the sense amplifiers. When iso rises, both inputs jump about 0.3 V above vdd from the isolation devices'
 gate charge, not quite equally, so part of the held differential comes from that jump and not from the cells;
@@ -110,28 +108,29 @@ that part was not measured apart (`doc/figures/macro_read_tt.png`, drawn from th
 ### Macro with mismatch
 
 `make macro-mismatch` (`signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out
-build/macro_mismatch`) ran once on the final circuit, with the files of commit 2bc7d2a on 2026-12-26 from
-03:30 to 04:13, all eight runs at once: the run without mismatch and three fixed-seed samples at ss and at sf.
-Each sample is one mismatch draw as signoff makes it; which devices of the extracted core it reaches was not
-checked. Every run scored 74 reads.
+build/macro_mismatch`) ran once on the final circuit, with the files of commit 140dea4 on 2026-12-26 from
+05:40 to 06:09, all eight runs at once (the supply-current bench ran beside them for its first 8 minutes):
+the run without mismatch and three fixed-seed samples at ss and at sf. Each sample is one mismatch draw as
+signoff makes it; which devices of the extracted core it reaches was not checked. Every run scored 74 reads.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential on the isolated inputs (mV) | on the bit lines (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, no mismatch | 0 | 6 | 4 | 0 | 16 | 153.5 | 586.8 | 1.812 | 0.564 | 1.367 (84.4%) |
-| ss, sample 1 | 0 | 6 | 4 | 0 | 18 | 62.7 | 438.2 | 1.818 | 0.579 | 1.294 (79.9%) |
-| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 111.0 | 491.3 | 1.794 | 0.555 | 1.370 (84.6%) |
-| ss, sample 3 | 0 | 6 | 4 | 0 | 17 | 152.0 | 565.9 | 1.809 | 0.578 | 1.364 (84.2%) |
-| sf, no mismatch | 0 | 5 | 3 | 0 | 24 | 134.8 | 480.4 | 1.483 | 0.405 | 1.488 (91.8%) |
-| sf, sample 1 | 0 | 5 | 3 | 0 | 19 | 121.1 | 445.8 | 1.491 | 0.409 | 1.479 (91.3%) |
-| sf, sample 2 | 0 | 5 | 3 | 0 | 16 | 113.8 | 431.4 | 1.473 | 0.402 | 1.488 (91.8%) |
-| sf, sample 3 | 0 | 5 | 3 | 0 | 17 | 124.2 | 449.0 | 1.485 | 0.402 | 1.482 (91.5%) |
+| ss, no mismatch | 0 | 6 | 4 | 0 | 16 | 170.8 | 602.7 | 1.809 | 0.564 | 1.375 (84.9%) |
+| ss, sample 1 | 0 | 6 | 4 | 0 | 16 | 128.3 | 508.2 | 1.809 | 0.578 | 1.334 (82.3%) |
+| ss, sample 2 | 0 | 6 | 4 | 0 | 16 | 131.9 | 496.0 | 1.791 | 0.557 | 1.372 (84.7%) |
+| ss, sample 3 | 0 | 6 | 4 | 0 | 15 | 158.8 | 571.3 | 1.799 | 0.577 | 1.369 (84.5%) |
+| sf, no mismatch | 0 | 5 | 3 | 0 | 24 | 137.4 | 477.3 | 1.483 | 0.403 | 1.486 (91.7%) |
+| sf, sample 1 | 0 | 5 | 3 | 0 | 19 | 121.9 | 441.2 | 1.487 | 0.407 | 1.478 (91.2%) |
+| sf, sample 2 | 0 | 5 | 3 | 0 | 16 | 111.8 | 428.8 | 1.477 | 0.403 | 1.480 (91.4%) |
+| sf, sample 3 | 0 | 5 | 3 | 0 | 19 | 120.5 | 441.8 | 1.481 | 0.403 | 1.480 (91.4%) |
 
 Every sample read back without error, and mismatch moved neither the first passing code nor the calibrated
-code. The held differential stays above the 60 mV limit in every sample, but ss sample 1 comes within 2.7 mV
-of it, in column 6 of the checkerboard read of word 5. That read starts with column 6's lines 63 mV apart
-against its data, before its wordline rises, where the run without mismatch starts 20 mV apart: the
-isolated inputs reconnect to the lines only just before the rising edge at ss (see Blocks), and in this sample
-the lines are not equalized again in time. That offset, not the read itself, takes the margin.
+code. The smallest held differential of any run is 111.8 mV (sf sample 2, column 11 of the read-back of word
+10), 1.9 times the 60 mV limit. The ss samples' smallest reads are checkerboard reads and the sf samples'
+are read-back reads of word 10. Before the input precharge (the same target with the files of commit 2bc7d2a)
+ss sample 1 held only 62.7 mV, in column 6 of the checkerboard read of word 5, because that read started with
+column 6's lines 63 mV apart against its data (design note "Lines of the next read start apart after a 2 ns
+low phase at ss"); the same read now holds 128.3 mV.
 
 ### Read-path model and the data patterns
 
@@ -146,36 +145,37 @@ commit ad5418e on 2026-12-26.
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| model at the capture instant against the isolated inputs at sae (%) | at most 15 | 5.6 | 4.1 | 11.1 | 2.7 | 12.5 |
-| model against the bit lines at sae (%, design figure) | | 9.8 | 7.1 | 8.8 | 3.8 | 12.1 |
-| isolated inputs at sae, words 14 and 15 (mV) | | 144, 180 | 244, 165 | 139, 143 | 168, 171 | 147, 128 |
-| model at the capture instant, words 14 and 15 (mV) | | 136, 172 | 242, 172 | 123, 137 | 163, 174 | 129, 117 |
-| capture instant ahead of sae, words 14 and 15 (ps) | | 150, 151 | 199, 224 | 130, 134 | 182, 175 | 112, 130 |
-| first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
-| model time to 100 mV, worst against best pattern, twisted core (%, stretch) | at most 10 | 1.08 | 0.86 | 1.18 | 1.09 | 1.06 |
-| transistors' time to 100 mV, worst and best pattern, twisted core (ps) | | 100.0, 99.3 | 156.6, 155.4 | 77.1, 76.3 | 136.3, 135.1 | 73.1, 72.3 |
-| their spread, twisted core (%) | | 0.75 | 0.76 | 0.97 | 0.89 | 1.13 |
+| model at the capture instant against the isolated inputs at sae (%) | at most 15 | 3.0 | 2.2 | 3.7 | 9.4 | 3.4 |
+| model against the bit lines at sae (%, design figure) | | 4.2 | 4.7 | 1.0 | 5.2 | 11.3 |
+| isolated inputs at sae, words 14 and 15 (mV) | | 146, 180 | 273, 212 | 156, 148 | 143, 146 | 247, 178 |
+| model at the capture instant, words 14 and 15 (mV) | | 150, 181 | 267, 211 | 162, 151 | 151, 159 | 239, 172 |
+| capture instant ahead of sae, words 14 and 15 (ps) | | 143, 153 | 237, 199 | 132, 132 | 176, 200 | 129, 164 |
+| first passing code (calibrated code) on the transistors | | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 4 (6) |
+| model time to 100 mV, worst against best pattern, twisted core (%, stretch) | at most 10 | 1.05 | 0.88 | 1.13 | 1.09 | 1.04 |
+| transistors' time to 100 mV, worst and best pattern, twisted core (ps) | | 103.3, 102.5 | 158.6, 157.6 | 80.0, 79.2 | 139.7, 138.4 | 75.8, 74.8 |
+| their spread, twisted core (%) | | 0.80 | 0.69 | 0.98 | 0.91 | 1.34 |
 | transistors' time to 100 mV, worst and best pattern, straight core (ps) | | 106.8, 96.2 | 162.5, 148.1 | 82.8, 73.6 | 144.0, 129.4 | 78.7, 69.9 |
 | their spread, straight core (%) | | 10.97 | 9.75 | 12.49 | 11.33 | 12.65 |
 | model spread, straight core (%) | | 11.16 | 9.32 | 12.43 | 11.71 | 11.14 |
-| a0 at the full wordline (uA) | | 88.3 | 70.2 | 100.1 | 59.9 | 123.3 |
-| a1, a2 and b1 (uA/V) | | 134, 21.2, 974 | 141, 22.8, 949 | 120, 18.8, 931 | 98.0, 15.3, 746 | 168, 27.1, 1211 |
-| access residual, largest of any level, and drive residual (%) | | 0.79, 4.3 | 1.01, 5.8 | 0.89, 3.6 | 0.95, 5.3 | 0.97, 4.0 |
-| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.30, 3.4 | 5.81, 7.0 | 5.40, 2.4 | 4.49, 3.4 | 5.89, 2.9 |
-| node G up to the calibrated sae, fit range (mV) | | -71 to 139 | -68 to 117 | -106 to 161 | -88 to 132 | -99 to 155 |
-| eta_gb at the calibrated sae, word 14 | | 0.018 | 0.020 | 0.014 | 0.014 | 0.018 |
-| bench time in CI, alone in its slot (s) | | 187 | 199 | 187 | 175 | 212 |
+| a0 at the full wordline (uA) | | 88.3 | 70.3 | 100.1 | 59.9 | 123.3 |
+| a1, a2 and b1 (uA/V) | | 134, 21.1, 974 | 141, 22.7, 949 | 119, 18.7, 926 | 97.9, 15.3, 744 | 167, 26.8, 1204 |
+| access residual, largest of any level, and drive residual (%) | | 1.03, 5.1 | 1.65, 8.0 | 1.21, 4.5 | 0.98, 5.3 | 1.56, 5.3 |
+| a3 (uA/V), and a3 times the swing against the access current (%) | | 5.30, 3.6 | 5.25, 5.3 | 5.19, 2.0 | 4.68, 4.0 | 6.21, 3.8 |
+| node G up to the calibrated sae, fit range (mV) | | -107 to 160 | -112 to 153 | -128 to 213 | -84 to 138 | -137 to 217 |
+| eta_gb at the calibrated sae, word 14 | | 0.017 | 0.017 | 0.015 | 0.014 | 0.021 |
+| bench time in CI (s) | | 143 | 147 | 150 | 149 | 177 |
 
 The access residual is the RMS misfit in percent of the full-wordline access current, and the drive residual
-that of b1 alone; a3 stays at 2 to 7% of the access current over the swing, which supports the analysis's
-neglect of the bit line's effect on the access device. The model reads 4 to 12% low at the capture instant at
-tt, ff and fs, and within 4% at ss and sf.
+that of b1 alone; a3 stays at 2 to 6% of the access current over the swing, which supports the analysis's
+neglect of the bit line's effect on the access device. At the capture instant the model reads within 4% of
+the held differential at four corners and 9.4% high at sf. At fs the model bench's read, at its own
+aggressor phase, passes first at code 4, one code above the macro bench's.
 
 The model's differential at the capture instant is compared with what the transistors' isolated inputs hold at
 sae (row model_agreement). The capture instant is where the transistors' lines reach the differential that the
-inputs hold, 20 to 83 ps before iso's 50% point at the calibrated code. The error of the model on the bit
-lines at sae is printed beside it. On the straight core the best and the worst pattern differ by 9.5 to 12.7%
-in the transistors' time to 100 mV, and on the twisted core by 0.75 to 1.13%, a tenth of it.
+inputs hold, 30 to 64 ps before iso's 50% point at the calibrated code. The error of the model on the bit
+lines at sae is printed beside it. On the straight core the best and the worst pattern differ by 9.7 to 12.7%
+in the transistors' time to 100 mV, and on the twisted core by 0.69 to 1.34%, about a tenth of it.
 
 `doc/figures/model_vs_transistors.png` shows word 14 at tt, the transistors' lines and isolated inputs
 against the model, with the capture instant, iso and sae, drawn from the CI run's tt folder by
@@ -194,11 +194,11 @@ above.
 
 | Figure | Core | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| C_BL on bl7, attached (fF) | twisted | 28.07 | 28.53 | 28.18 | 28.34 | 27.89 |
+| C_BL on bl7, attached (fF) | twisted | 28.41 | 28.86 | 28.47 | 28.69 | 28.17 |
 | | straight | 27.93 | 28.37 | 27.99 | 28.21 | 27.69 |
-| C_BL on bl7, sense amplifiers isolated (fF) | twisted | 16.78 | 17.27 | 16.59 | 16.50 | 16.88 |
+| C_BL on bl7, sense amplifiers isolated (fF) | twisted | 16.87 | 17.27 | 16.58 | 17.10 | 16.88 |
 | | straight | 16.39 | 16.78 | 16.10 | 16.62 | 16.40 |
-| C_IB (fF) | twisted | 2.80 | 2.74 | 2.82 | 3.04 | 2.76 |
+| C_IB (fF) | twisted | 2.76 | 2.74 | 3.14 | 3.04 | 2.76 |
 | | straight | 2.44 | 2.38 | 2.46 | 2.69 | 2.40 |
 | C_XB, blb7 to bl8 (fF) | twisted | 1.70 | 1.70 | 1.70 | 1.70 | 1.70 |
 | | straight | 3.03 | 3.03 | 3.03 | 3.03 | 3.03 |
@@ -206,13 +206,13 @@ above.
 | | straight | 3.03, 0.00 | 3.03, 0.00 | 3.03, 0.00 | 3.03, 0.00 | 3.03, 0.00 |
 | coupling from the lines falling with 0xAAAA, into bl7 and blb7 (fF) | twisted | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 | 1.38, 1.71 |
 | | straight | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 | 0.00, 3.03 |
-| eta_xt, worst and best pattern | twisted | 0.320, 0.298 | 0.310, 0.288 | 0.320, 0.298 | 0.334, 0.312 | 0.319, 0.296 |
+| eta_xt, worst and best pattern | twisted | 0.313, 0.291 | 0.307, 0.285 | 0.339, 0.317 | 0.330, 0.308 | 0.315, 0.293 |
 | | straight | 0.392, 0.175 | 0.381, 0.168 | 0.392, 0.176 | 0.405, 0.191 | 0.392, 0.173 |
 
 On the twisted core the neighbours' coupling splits between the two lines of column 7 in both patterns, so
-eta_xt of the worst and the best pattern lie within 7.5% of each other, where the straight core's differ by
-more than two times. C_IB of column 7 rises from 2.4 to 2.8 fF, because the two lines of an odd pair cross and
-run close together in the strip.
+eta_xt of the worst and the best pattern lie within 8% of each other, where the straight core's differ by more
+than two times. C_IB of column 7 rises from 2.4 to 2.8 fF at tt, because the two lines of an odd pair cross
+and run close together in the strip.
 
 The twist strip is 1.5 um high, 2.15% of the twisted core's 51.52 by 69.72 um (3591.7 um2); the straight core
 is 51.52 by 68.22 um. Each line of an odd pair takes a 0.5 um metal-2 jog and a 1.06 um metal-3 jog through
@@ -224,20 +224,23 @@ The couplings do not cancel exactly, because the column row's 6.25 um of line li
 
 `benches/supply_split.sp` feeds each block of the macro from its own branch of vdd, writes all 16 words
 through the pins, and reads words 14, 15, 14 and 15 back to back at 50 MHz at code 5, as in the macro bench's
-supply-current window. It ran as `signoff sim` at tt with the files of commit fad45fa (the straight core) on
-2026-12-26; its total is within 0.6% of the macro bench's 0.186 mA at tt. A copy of the deck that feeds the
-access control and the sense amplifiers in parts gave the split of the second table.
+supply-current window. The first table comes from `signoff sim signoff/seisense.toml supply_split --corner tt`
+with the files of commit 140dea4 (the twisted core and the input precharge) on 2026-12-26; its total of
+186.4 uA is within 0.8% of the macro bench's 0.188 mA at tt in the CI run of record. The split of the
+second table comes from a copy of the deck that feeds the access control and the sense amplifiers in parts,
+run once by hand with the files of commit fad45fa (the straight core, before the input precharge), whose
+total was 184.8 uA; it was not run again.
 
 | Block | Current (uA) | Charge a cycle (pC) |
 |---|---|---|
-| core (bit lines, precharge) | 31.0 | 0.620 |
-| sense amplifiers with output latches and dout drivers | 75.2 | 1.504 |
+| core (bit lines, precharge) | 30.6 | 0.613 |
+| sense amplifiers with output latches and dout drivers | 75.8 | 1.517 |
 | row decoder | 9.4 | 0.189 |
-| access control | 61.8 | 1.235 |
+| access control | 63.1 | 1.262 |
 | delay line | 7.4 | 0.148 |
-| total | 184.8 | 3.696 |
+| total | 186.4 | 3.728 |
 
-| Budget line | Budget (pC) | Measured (pC) | Made of |
+| Budget line | Budget (pC) | Measured, commit fad45fa (pC) | Made of |
 |---|---|---|---|
 | 16 bit lines, restored | 0.30 | 0.62 | core |
 | wordline, predecoders, access control | 0.20 | 0.48 | decoder 0.19, pre_b driver 0.15, the rest of access control 0.14 |
@@ -253,7 +256,7 @@ amplifiers, and restoring them takes about 0.8 pC. sae (about 195 fF) and iso (a
 every read. The bit lines take 0.62 pC, since the low line falls to 0.22 to 0.28 V at tt before the
 precharge. Ending the read from iso in place of sae_b, so that the wordline falls sooner, saved 2 to 3% at
 tt and ss and cost up to 17 mV of held differential, so it was not taken (design note "Supply current twice
-the budget"). The 0.186 mA stays under half the 0.4 mA limit.
+the budget"). The macro bench's 0.188 mA at tt (CI run of record) stays under half the 0.4 mA limit.
 
 ### Blocks
 
@@ -264,7 +267,7 @@ search over -120 to +120 mV in one ngspice run, to 0.94 mV.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | 5.01 | 4.53 | 6.36 | 5.18 | 4.78 |
+| sense-amplifier offset sigma, 30 fixed-seed samples (mV) | at most 12 | 5.08 | 4.53 | 6.35 | 5.22 | 4.90 |
 | bitcell read SNM, mean minus 3 sigma of 30 samples (mV) | at least 120 | | | | 345.1 | |
 | array standby leakage, extracted core (uA) | at most 2 (stretch) | | | 0.075 | | |
 
@@ -300,9 +303,9 @@ apart after a 2 ns low phase at ss"); now they start within 0.1 mV.
 `make phase-sweep` reads words 14 and 15 at the calibrated code (5 at tt, 6 at ss) on the extracted core
 while the aggressor runs free at its 20.5 ns period, in pairs every 10.1 ns, so that 205 pairs give each
 word every phase of the period in 0.1 ns steps (`benches/phase_sweep.sp`, eight runs of 26 pairs at once
-a corner). It ran whole with the files of commit c9c8357 on 2026-12-25, on the straight core, and took its
-differential on the bit lines at sae; it was not run again on the twisted core. Its deck now reads the
-preset words back at code 7 first and takes the differential on the isolated inputs.
+a corner). It ran whole with the files of commit c9c8357 on 2026-12-25, on the straight core and before the
+input precharge, and took its differential on the bit lines at sae; it was not run again on the twisted core.
+Its deck now reads the preset words back at code 7 first and takes the differential on the isolated inputs.
 
 | Corner, code | Reads | Phases of word 14, of word 15 | Errors | Smallest differential on the bit lines at sae (mV) | at phase (ns), word |
 |---|---|---|---|---|---|
@@ -346,8 +349,8 @@ after reset. The bench starts the controller 42 times with forced answers from t
 passing code, none, and unknown bits) and 1,000 times at each corner on the model, with sense offsets of
 12 mV sigma, random aggressor phases, random release points and resets during calibration. It decides each
 bit of a far read on the model's differential at the capture instant, less the column's offset, with a
-2 mV window of unknown output. The figures come from the CI run of record; the same command by hand on the
-parameters of this commit gave the same figures.
+2 mV window of unknown output. The figures come from the CI run of record, on the committed parameters in
+`model/params`, which the model bench of the same run wrote again unchanged at every corner.
 
 | Figure | Limit | Result |
 |---|---|---|
@@ -355,14 +358,20 @@ parameters of this commit gave the same figures.
 | unknown outputs after reset | 0 | 0 |
 | start-ups | | 5,042 |
 | longest calibration (cycles) | at most 40 | 35 |
-| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 3, 4, 3, 3, 4 |
-| calibrated code against a sweep through the override (steps) | | at most 1 |
+| first passing code on the model, most start-ups (tt, ss, ff, sf, fs) | | 4, 4, 2, 4, 4 |
+| calibrated code against a sweep through the override (steps) | | at most 2 |
 
 The first passing codes of most start-ups on the model lie within one code of the macro bench's at every
-corner, and equal them at tt, ss and sf; at ff 12% of the start-ups pass first at code 1, one below the
-macro's 2. The model keeps one timing a code, taken from one transistor read at one aggressor phase, while
-the phase moves sae against the wordline by two to three code steps, so it cannot predict the first pass of
-one particular start-up more closely.
+corner: equal at ss, one above at tt, sf and fs, and one below at ff, where 998 of 1,000 start-ups pass
+first at code 2 against the macro's 3. The model keeps one timing a code, taken from one transistor read at
+one aggressor phase, while the phase moves sae against the wordline by two to three code steps, so it
+cannot predict the first pass of one particular start-up more closely. The timings that it keeps are not
+monotonic in the code: at sf word 14's capture instant falls at 774 ps at code 2 and at 696 ps at code 3. At
+sf 300 start-ups pass first at code 2 and none at code 3, and 82 start-ups, whose calibration passed first
+at code 2 and whose later sweep through the override at another phase passed first at code 4, settle two
+steps from that sweep (4 at ff). The logic bench checks that every calibrated read is right, and it is; the
+row calibration_code, at most one step, judges the macro bench, where the calibrated code follows the
+sweep's rule at every corner.
 
 The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
 50 MHz and is timed after routing on the extracted parasitics, one Liberty view at a time, with a 5% derate
@@ -384,49 +393,52 @@ that the fault must fail at every corner. Verdicts from the CI run of record:
 
 | Fault | The slip | Row it must fail | Verdict |
 |---|---|---|---|
-| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | caught: 10.99 to 17.16 mV over the five corners, over 12 mV at four |
-| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | caught: 44.9 to 142.7% at the five corners |
+| `latch_nmos_default_size` | the sense amplifier's cross-coupled NMOS pair at the symbol's default W=1 L=0.15 um in place of 4/0.25 um | sense_offset_sigma | caught: 11.39 to 17.65 mV over the five corners, over 12 mV at four |
+| `bitcell_access_default_length` | the schematic bitcell's access devices at the default length of 0.15 um, while the drawn core keeps 0.5 um | model_agreement | caught: 52.9 to 163.3% at the five corners |
 | `code_rule_no_clamp` | the calibration adds two to the first passing code without the clamp to code 7 | logic_bench | caught: 12 failures, in the forced start-ups whose first pass is 6 or 7 |
 | `missing_bitline_via` | the layout script leaves out the via1 on the blb side of the bitcell | LVS of the core | caught: LVS of the bitcell and of both cores fails |
 
 ### Verification cost
 
-The CI run of record is `.ci/run` on a clean clone of commit 2bc7d2a in ../ci-clone beside ../shared, with an
-empty HOME and nothing else running, started on 2026-12-26 at 02:40. It ended green, both configurations
-SIGNOFF PASS, after 47 minutes 3 seconds of wall time and 218.6 core-minutes of processor time (215.8
-user, 2.9 system), as `.ci/run` printed at its end. The macro's spec check took 36.3 minutes, bound by its
-slowest macro corner (fs), and its faults check 10.5 minutes after it, bound by the model fault, whose five
-model runs went two at a time. The core's configuration took about 1 minute beside them. The processor time
-of each bench comes from the figure `processor_seconds` that each run prints (`scripts/processor_time.sh`
-for the decks and scripts, the model bench's own count of itself and its simulations):
+The CI run of record is `.ci/run` on a clean clone of commit 4b464a0 in ../ci-clone beside ../shared, with an
+empty HOME and nothing else running, started on 2026-12-26 at 06:09. It ended green, both configurations
+SIGNOFF PASS, after 37 minutes 20 seconds of wall time and 178.9 core-minutes of processor time (176.6
+user, 2.3 system), as `.ci/run` printed at its end. The macro's spec check took 29.9 minutes, bound by its
+slowest macro corner (fs), and its faults check 7.2 minutes after it, bound by the model fault's five model
+runs. The core's configuration took about 1 minute beside them. The processor time of each bench comes from
+the figure `processor_seconds` that each run prints (`scripts/processor_time.sh` for the decks and scripts,
+the model bench's own count of itself and its simulations):
 
 | Bench | Check | Runs | Processor time (core-minutes) |
 |---|---|---|---|
-| macro | spec | 5 | 161.7 (28.3 at sf to 36.2 at fs) |
-| model | spec | 5 | 18.5 |
-| sense_offset | spec | 150 | 4.1 |
+| macro | spec | 5 | 133.7 (23.9 at sf to 29.9 at fs) |
+| model | spec | 5 | 14.9 |
+| sense_offset | spec | 150 | 3.8 |
 | logic | spec | 1 | 2.4 |
-| flow | spec | 1 | 2.3 |
-| leakage, both configurations | spec | 2 | 0.9 |
-| bitcell_snm | spec | 30 | 0.2 |
-| model, under the planted bitcell fault | faults | 5 | 19.6 |
-| sense_offset, under the planted latch fault | faults | 150 | 4.4 |
-| logic, under the planted rule fault | faults | 1 | 2.7 |
-| unit tests, builds, extraction, DRC, LVS and signoff itself | | | 1.8 |
-| total | | | 218.6 |
+| flow | spec | 1 | 2.2 |
+| leakage, both configurations | spec | 2 | 0.7 |
+| bitcell_snm | spec | 30 | 0.1 |
+| model, under the planted bitcell fault | faults | 5 | 13.9 |
+| sense_offset, under the planted latch fault | faults | 150 | 3.4 |
+| logic, under the planted rule fault | faults | 1 | 2.3 |
+| unit tests, builds, extraction, DRC, LVS and signoff itself | | | 1.3 |
+| total | | | 178.9 |
 
-The run stays within the 300 core-minutes asked for and misses the 45 minutes by 2 minutes, so ci_time stays
-open in `signoff/pending`. The five macro corners are the floor: 162 core-minutes with almost no simulated
-time that checks nothing, and each ngspice run of the macro spends about 130 s reading its netlist. The model
-bench now runs one simulation a corner (four before) and the offset bench searches each sample's offset in
-under 2 s of processor time a sample, against about 4 s with the ramp it replaced. The same commit may take
-another time on another host of this kind: a clean clone of commit 7a6234b took 33.3 minutes on one host,
-where the same circuits took 53 minutes on another (commit b6b3509).
+The run is within the 45 minutes and the 300 core-minutes asked for, and misses the 30 minutes aimed at. The
+five macro corners are the floor: 134 core-minutes with almost no simulated time that checks nothing, and
+each ngspice run of the macro spends about 130 s reading its netlist. The model bench runs one simulation a
+corner and the offset bench searches each sample's offset in under 2 s of processor time a sample. The same
+commit may take another time on another host of this kind: a clean clone of commit 2bc7d2a took 47 minutes
+and 218.6 core-minutes on another host, with macro corners of 28.3 to 36.2 core-minutes, where the macro
+corners here, with the input precharge added since, took 23.9 to 29.9.
 
-A machine of two cores would not run this CI within 120 minutes with any margin. Its 218.6 core-minutes
-need at least 109 minutes on two cores, and the five macro corners, which hold 2.6 GB each, take three
-rounds of up to 36 minutes (two, two, then one) before the faults check's 27 core-minutes can start, about
-120 minutes in all.
+A machine of two cores should run this CI within 120 minutes, by an estimate that was not run. Its 178.9
+core-minutes need at least 90 minutes on two cores. The five macro corners, 2.6 GB each, fit its 24 GB at
+once; taken two at a time they need three rounds (fs and tt, 29.9 minutes; ss and ff, 26.6; sf, 23.9, beside
+the other spec benches' 23.8 core-minutes), about 80 minutes, and the faults check's 19.7 core-minutes then
+about 10 minutes more, about 92 minutes in all. The margin is about a quarter, so a slower host of two cores
+may not keep it. `make test` gives the macro's configuration six jobs, which would then share the two cores; the
+fs corner then ends near 80 minutes, within the macro bench's 100-minute time-out.
 
 ## Read-path model
 

@@ -332,17 +332,15 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
 .. figure:: figures/code_delay.png
 
-   The delay from clk to sae of each code at each corner, beside the wordline's 50% point. Drawn by
-   ``scripts/plot_codes.py`` from ``signoff sim signoff/seisense.toml sae_delay`` at the five corners with
-   the files of commit c9c8357, 2026-12-25, on the straight core; run D of commit ad5418e gives the same
-   delays within 1 ps.
+   The delay from clk to sae of each code at each corner. Drawn by ``scripts/plot_codes.py`` from
+   ``signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the files of commit
+   a12510c, 2026-12-26, on the twisted core with the input precharge; its steps and its delays at codes 0
+   and 7 equal those of run D to the README's rounding.
 
 .. figure:: figures/code_failures.png
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
-   extracted straight core. Drawn by ``scripts/plot_codes.py`` from the macro runs of the CI run of commit
-   ce80cd1, 2026-12-25, at the five corners; it was not redrawn for the twisted core, whose first passing
-   codes are the same (README, Macro).
+   extracted twisted core. Drawn by ``scripts/plot_codes.py`` from the five macro runs of run M.
 
 .. figure:: figures/phase_sweep.png
 

@@ -430,7 +430,10 @@ M25) restore bl_in and blb_in to vdd while pre_b is low, so the inputs hold no d
 them, however late. The lines of that read at ss then start within 0.1 mV, model_agreement at ss came to
 2.2%, and the sense timing and the offset did not move. The model bench, which had been given 3 ns low
 halves to step round the fault, is back at the macro bench's 2 ns. In ``make macro-mismatch`` of commit
-140dea4, ss sample 1 holds 128.3 mV in the same read, and no run of the eight holds less than 111.8 mV. In
+140dea4, ss sample 1 holds 128.3 mV in the same read, and no run of the eight holds less than 111.8 mV. On
+the waveform of that target's ss run without mismatch (read by a script that is not in the repository), the
+slowest input came within 10 mV of vdd 1.69 ns after the falling clock edge, from 0.96 V; pre_b keeps both
+devices on until precharge ends, 0.6 ns after the next rising edge at ss, so minimum devices suffice. In
 the CI run of commit 4b464a0 the calibration at ff passed first at code 3, as the bench's later sweep did,
 where in the CI run of commit 2bc7d2a it had passed first at the marginal code 2 and settled at code 4; the
 held differential at ff rose from 78.9 to 137.8 mV with it. Whether the input precharge or the aggressor's

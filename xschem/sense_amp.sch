@@ -301,7 +301,7 @@ C {lab_pin.sym} 3220 -130 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 3180 -100 0 0 {name=l94 lab=pre_b}
 C {lab_pin.sym} 3220 -70 0 1 {name=l95 lab=bl_in}
 C {lab_pin.sym} 3220 -100 0 1 {name=l96 lab=vdd}
-T {minimum, a light load on pre_b; restores the input within 0.2 ns at ss} 3180 -50 0 0 0.2 0.2 {}
+T {minimum, a light load on pre_b; at ss it brings an input within 10 mV of vdd 1.69 ns after clk falls, and holds it there until precharge ends} 3180 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

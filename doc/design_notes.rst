@@ -405,8 +405,8 @@ iso and 250 ps before sae at code 5, where the lines had split by about 30 mV, w
 hold 145 mV at sae. Cause: while iso is low the inputs follow the falling line through the 3 um isolation
 device with a lag that grows with its slope, 4 mV at 600 ps and 36 mV at 700 ps after the clock edge, so
 the 5 mV point marks the lag and not the isolation. Fix: the capture instant is the first moment at which
-the lines' differential reaches what the inputs hold at sae. It lies 20 to 83 ps before iso's 50% point,
-and the model is compared there with the held value.
+the lines' differential reaches what the inputs hold at sae. It lies 30 to 64 ps before iso's 50% point at
+the calibrated code (CI run of commit 4b464a0), and the model is compared there with the held value.
 
 Lines of the next read start apart after a 2 ns low phase at ss
 ---------------------------------------------------------------

@@ -362,16 +362,16 @@ bit of a far read on the model's differential at the capture instant, less the c
 | calibrated code against a sweep through the override (steps) | | at most 2 |
 
 The first passing codes of most start-ups on the model lie within one code of the macro bench's at every
-corner: equal at ss, one above at tt, sf and fs, and one below at ff, where 998 of 1,000 start-ups pass
-first at code 2 against the macro's 3. The model keeps one timing a code, taken from one transistor read at
-one aggressor phase, while the phase moves sae against the wordline by two to three code steps, so it
-cannot predict the first pass of one particular start-up more closely. The timings that it keeps are not
-monotonic in the code: at sf word 14's capture instant falls at 774 ps at code 2 and at 696 ps at code 3. At
-sf 300 start-ups pass first at code 2 and none at code 3, and 82 start-ups, whose calibration passed first
-at code 2 and whose later sweep through the override at another phase passed first at code 4, settle two
-steps from that sweep (4 at ff). The logic bench checks that every calibrated read is right, and it is; the
-row calibration_code, at most one step, judges the macro bench, where the calibrated code follows the
-sweep's rule at every corner.
+corner: equal at ss, one above at tt, sf and fs, and one below at ff, where 998 of 1,000 start-ups pass first
+at code 2 against the macro's 3. The model keeps one timing a code, taken from one transistor read at one
+aggressor phase, while the phase moves sae against the wordline by two to three code steps, so it cannot
+predict the first pass of one particular start-up more closely. The timings that it keeps are not monotonic in
+the code: at sf word 14's capture instant falls at 774 ps at code 2 and at 696 ps at code 3. At sf 300
+start-ups pass first at code 2 and none at code 3, and in 82 start-ups the calibration and the later sweep
+through the override, at other phases, passed first at codes 2 and 4, in one order or the other, so the
+calibrated code lies two steps from the sweep's (4 start-ups at ff). The logic bench checks that every
+calibrated read is right, and it is; the row calibration_code, at most one step, judges the macro bench, where
+the calibrated code follows the sweep's rule at every corner.
 
 The controller (`seisense_ctrl` with `sense_cal`) goes through the kit's stock OpenROAD flow on sky130hd at
 50 MHz and is timed after routing on the extracted parasitics, one Liberty view at a time, with a 5% derate

@@ -367,8 +367,8 @@ at code 2 against the macro's 3. The model keeps one timing a code, taken from o
 aggressor phase, while the phase moves sae against the wordline by two to three code steps, so it cannot
 predict the first pass of one particular start-up more closely. The timings that it keeps are not monotonic in
 the code: at sf word 14's capture instant falls at 774 ps at code 2 and at 696 ps at code 3. At sf 300
-start-ups pass first at code 2 and none at code 3, and in 82 start-ups the calibration and the later sweep
-through the override, at other phases, passed first at codes 2 and 4, in one order or the other, so the
+start-ups pass first at code 2 and none at code 3, and in 82 start-ups the first passing codes of the
+calibration and of the later sweep through the override, read at other phases, differ by two, so the
 calibrated code lies two steps from the sweep's (4 start-ups at ff). The logic bench checks that every
 calibrated read is right, and it is; the row calibration_code, at most one step, judges the macro bench, where
 the calibrated code follows the sweep's rule at every corner.

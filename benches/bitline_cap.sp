@@ -1,5 +1,7 @@
 Bit-line capacitances of the core at read bias
 
+.include spice/sense_row.spice
+
 * Read bias: precharge off, write off, wordlines low, iso low so that the sense amplifiers load the lines,
 * and every bit line held at vdd by its own source.
 * The sources are ideal, since they only set the bias and carry the AC drive of the measurement.
@@ -83,22 +85,10 @@ xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd 0 seisense_core
-xsense0 bl0 blb0 iso sae pre_b dout0 vdd 0 sense_amp
-xsense1 bl1 blb1 iso sae pre_b dout1 vdd 0 sense_amp
-xsense2 bl2 blb2 iso sae pre_b dout2 vdd 0 sense_amp
-xsense3 bl3 blb3 iso sae pre_b dout3 vdd 0 sense_amp
-xsense4 bl4 blb4 iso sae pre_b dout4 vdd 0 sense_amp
-xsense5 bl5 blb5 iso sae pre_b dout5 vdd 0 sense_amp
-xsense6 bl6 blb6 iso sae pre_b dout6 vdd 0 sense_amp
-xsense7 bl7 blb7 iso sae pre_b dout7 vdd 0 sense_amp
-xsense8 bl8 blb8 iso sae pre_b dout8 vdd 0 sense_amp
-xsense9 bl9 blb9 iso sae pre_b dout9 vdd 0 sense_amp
-xsense10 bl10 blb10 iso sae pre_b dout10 vdd 0 sense_amp
-xsense11 bl11 blb11 iso sae pre_b dout11 vdd 0 sense_amp
-xsense12 bl12 blb12 iso sae pre_b dout12 vdd 0 sense_amp
-xsense13 bl13 blb13 iso sae pre_b dout13 vdd 0 sense_amp
-xsense14 bl14 blb14 iso sae pre_b dout14 vdd 0 sense_amp
-xsense15 bl15 blb15 iso sae pre_b dout15 vdd 0 sense_amp
+xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
++ sense_row
 
 .control
 set num_threads=1

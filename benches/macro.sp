@@ -1,6 +1,7 @@
 seisense macro bench with the calibrating controller
 
 .include spice/row_decoder.spice
+.include spice/sense_row.spice
 .include spice/seisense_macro.spice
 
 .param aggressor_start=2n
@@ -99,8 +100,8 @@ save v(clk) v(xdut.sae) v(g) i(vmacro)
 + v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(xdut.xsense0.bl_in) v(xdut.xsense0.blb_in) v(xdut.xsense1.bl_in) v(xdut.xsense1.blb_in) v(xdut.xsense2.bl_in) v(xdut.xsense2.blb_in) v(xdut.xsense3.bl_in) v(xdut.xsense3.blb_in) v(xdut.xsense4.bl_in) v(xdut.xsense4.blb_in) v(xdut.xsense5.bl_in) v(xdut.xsense5.blb_in) v(xdut.xsense6.bl_in) v(xdut.xsense6.blb_in) v(xdut.xsense7.bl_in) v(xdut.xsense7.blb_in)
-+ v(xdut.xsense8.bl_in) v(xdut.xsense8.blb_in) v(xdut.xsense9.bl_in) v(xdut.xsense9.blb_in) v(xdut.xsense10.bl_in) v(xdut.xsense10.blb_in) v(xdut.xsense11.bl_in) v(xdut.xsense11.blb_in) v(xdut.xsense12.bl_in) v(xdut.xsense12.blb_in) v(xdut.xsense13.bl_in) v(xdut.xsense13.blb_in) v(xdut.xsense14.bl_in) v(xdut.xsense14.blb_in) v(xdut.xsense15.bl_in) v(xdut.xsense15.blb_in)
++ v(xdut.xsense.x0.bl_in) v(xdut.xsense.x0.blb_in) v(xdut.xsense.x1.bl_in) v(xdut.xsense.x1.blb_in) v(xdut.xsense.x2.bl_in) v(xdut.xsense.x2.blb_in) v(xdut.xsense.x3.bl_in) v(xdut.xsense.x3.blb_in) v(xdut.xsense.x4.bl_in) v(xdut.xsense.x4.blb_in) v(xdut.xsense.x5.bl_in) v(xdut.xsense.x5.blb_in) v(xdut.xsense.x6.bl_in) v(xdut.xsense.x6.blb_in) v(xdut.xsense.x7.bl_in) v(xdut.xsense.x7.blb_in)
++ v(xdut.xsense.x8.bl_in) v(xdut.xsense.x8.blb_in) v(xdut.xsense.x9.bl_in) v(xdut.xsense.x9.blb_in) v(xdut.xsense.x10.bl_in) v(xdut.xsense.x10.blb_in) v(xdut.xsense.x11.bl_in) v(xdut.xsense.x11.blb_in) v(xdut.xsense.x12.bl_in) v(xdut.xsense.x12.blb_in) v(xdut.xsense.x13.bl_in) v(xdut.xsense.x13.blb_in) v(xdut.xsense.x14.bl_in) v(xdut.xsense.x14.blb_in) v(xdut.xsense.x15.bl_in) v(xdut.xsense.x15.blb_in)
 + v(mark_score) v(mark_idd) v(finished)
 option klu
 stop when v(finished) > 0.8

@@ -63,28 +63,28 @@ xload14 dout14 0 0 vio vio load14 sky130_fd_sc_hd__buf_2
 xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 
 * Start every dout low
-.ic v(xdut.xsense0.q)=0 v(xdut.xsense0.qb)={vdd}
-.ic v(xdut.xsense1.q)=0 v(xdut.xsense1.qb)={vdd}
-.ic v(xdut.xsense2.q)=0 v(xdut.xsense2.qb)={vdd}
-.ic v(xdut.xsense3.q)=0 v(xdut.xsense3.qb)={vdd}
-.ic v(xdut.xsense4.q)=0 v(xdut.xsense4.qb)={vdd}
-.ic v(xdut.xsense5.q)=0 v(xdut.xsense5.qb)={vdd}
-.ic v(xdut.xsense6.q)=0 v(xdut.xsense6.qb)={vdd}
-.ic v(xdut.xsense7.q)=0 v(xdut.xsense7.qb)={vdd}
-.ic v(xdut.xsense8.q)=0 v(xdut.xsense8.qb)={vdd}
-.ic v(xdut.xsense9.q)=0 v(xdut.xsense9.qb)={vdd}
-.ic v(xdut.xsense10.q)=0 v(xdut.xsense10.qb)={vdd}
-.ic v(xdut.xsense11.q)=0 v(xdut.xsense11.qb)={vdd}
-.ic v(xdut.xsense12.q)=0 v(xdut.xsense12.qb)={vdd}
-.ic v(xdut.xsense13.q)=0 v(xdut.xsense13.qb)={vdd}
-.ic v(xdut.xsense14.q)=0 v(xdut.xsense14.qb)={vdd}
-.ic v(xdut.xsense15.q)=0 v(xdut.xsense15.qb)={vdd}
+.ic v(xdut.xsense.x0.q)=0 v(xdut.xsense.x0.qb)={vdd}
+.ic v(xdut.xsense.x1.q)=0 v(xdut.xsense.x1.qb)={vdd}
+.ic v(xdut.xsense.x2.q)=0 v(xdut.xsense.x2.qb)={vdd}
+.ic v(xdut.xsense.x3.q)=0 v(xdut.xsense.x3.qb)={vdd}
+.ic v(xdut.xsense.x4.q)=0 v(xdut.xsense.x4.qb)={vdd}
+.ic v(xdut.xsense.x5.q)=0 v(xdut.xsense.x5.qb)={vdd}
+.ic v(xdut.xsense.x6.q)=0 v(xdut.xsense.x6.qb)={vdd}
+.ic v(xdut.xsense.x7.q)=0 v(xdut.xsense.x7.qb)={vdd}
+.ic v(xdut.xsense.x8.q)=0 v(xdut.xsense.x8.qb)={vdd}
+.ic v(xdut.xsense.x9.q)=0 v(xdut.xsense.x9.qb)={vdd}
+.ic v(xdut.xsense.x10.q)=0 v(xdut.xsense.x10.qb)={vdd}
+.ic v(xdut.xsense.x11.q)=0 v(xdut.xsense.x11.qb)={vdd}
+.ic v(xdut.xsense.x12.q)=0 v(xdut.xsense.x12.qb)={vdd}
+.ic v(xdut.xsense.x13.q)=0 v(xdut.xsense.x13.qb)={vdd}
+.ic v(xdut.xsense.x14.q)=0 v(xdut.xsense.x14.qb)={vdd}
+.ic v(xdut.xsense.x15.q)=0 v(xdut.xsense.x15.qb)={vdd}
 
 .control
 set num_threads=1
 set filetype=binary
 save v(clk) v(xdut.iso) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
-+ v(xdut.bl7) v(xdut.blb7) v(xdut.xsense7.bl_in) v(xdut.xsense7.blb_in)
++ v(xdut.bl7) v(xdut.blb7) v(xdut.xsense.x7.bl_in) v(xdut.xsense.x7.blb_in)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(xdut.xcore.x14_7_q) v(xdut.xcore.x14_7_qb) v(xdut.xcore.x15_7_q) v(xdut.xcore.x15_7_qb)
 option klu

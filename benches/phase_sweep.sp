@@ -1,6 +1,7 @@
 seisense aggressor phase sweep, far words read back to back while the aggressor's phase walks in 0.1 ns steps
 
 .include spice/row_decoder.spice
+.include spice/sense_row.spice
 .include spice/seisense_macro.spice
 
 * The aggressor runs free at the 20.5 ns period of the macro bench. Each pair of reads, word 14 and then
@@ -96,29 +97,29 @@ xload15 dout15 0 0 vio vio load15 sky130_fd_sc_hd__buf_2
 
 * Store all ones in word 14 and all zeros in word 15 in the extracted cells, and start every dout low
 .include spice/far_words_preset.spice
-.ic v(xdut.xsense0.q)=0 v(xdut.xsense0.qb)={vdd}
-.ic v(xdut.xsense1.q)=0 v(xdut.xsense1.qb)={vdd}
-.ic v(xdut.xsense2.q)=0 v(xdut.xsense2.qb)={vdd}
-.ic v(xdut.xsense3.q)=0 v(xdut.xsense3.qb)={vdd}
-.ic v(xdut.xsense4.q)=0 v(xdut.xsense4.qb)={vdd}
-.ic v(xdut.xsense5.q)=0 v(xdut.xsense5.qb)={vdd}
-.ic v(xdut.xsense6.q)=0 v(xdut.xsense6.qb)={vdd}
-.ic v(xdut.xsense7.q)=0 v(xdut.xsense7.qb)={vdd}
-.ic v(xdut.xsense8.q)=0 v(xdut.xsense8.qb)={vdd}
-.ic v(xdut.xsense9.q)=0 v(xdut.xsense9.qb)={vdd}
-.ic v(xdut.xsense10.q)=0 v(xdut.xsense10.qb)={vdd}
-.ic v(xdut.xsense11.q)=0 v(xdut.xsense11.qb)={vdd}
-.ic v(xdut.xsense12.q)=0 v(xdut.xsense12.qb)={vdd}
-.ic v(xdut.xsense13.q)=0 v(xdut.xsense13.qb)={vdd}
-.ic v(xdut.xsense14.q)=0 v(xdut.xsense14.qb)={vdd}
-.ic v(xdut.xsense15.q)=0 v(xdut.xsense15.qb)={vdd}
+.ic v(xdut.xsense.x0.q)=0 v(xdut.xsense.x0.qb)={vdd}
+.ic v(xdut.xsense.x1.q)=0 v(xdut.xsense.x1.qb)={vdd}
+.ic v(xdut.xsense.x2.q)=0 v(xdut.xsense.x2.qb)={vdd}
+.ic v(xdut.xsense.x3.q)=0 v(xdut.xsense.x3.qb)={vdd}
+.ic v(xdut.xsense.x4.q)=0 v(xdut.xsense.x4.qb)={vdd}
+.ic v(xdut.xsense.x5.q)=0 v(xdut.xsense.x5.qb)={vdd}
+.ic v(xdut.xsense.x6.q)=0 v(xdut.xsense.x6.qb)={vdd}
+.ic v(xdut.xsense.x7.q)=0 v(xdut.xsense.x7.qb)={vdd}
+.ic v(xdut.xsense.x8.q)=0 v(xdut.xsense.x8.qb)={vdd}
+.ic v(xdut.xsense.x9.q)=0 v(xdut.xsense.x9.qb)={vdd}
+.ic v(xdut.xsense.x10.q)=0 v(xdut.xsense.x10.qb)={vdd}
+.ic v(xdut.xsense.x11.q)=0 v(xdut.xsense.x11.qb)={vdd}
+.ic v(xdut.xsense.x12.q)=0 v(xdut.xsense.x12.qb)={vdd}
+.ic v(xdut.xsense.x13.q)=0 v(xdut.xsense.x13.qb)={vdd}
+.ic v(xdut.xsense.x14.q)=0 v(xdut.xsense.x14.qb)={vdd}
+.ic v(xdut.xsense.x15.q)=0 v(xdut.xsense.x15.qb)={vdd}
 
 .control
 set num_threads=1
 set filetype=binary
 save v(clk) v(aggressor) v(xdut.sae) v(g) v(xdut.wl14) v(xdut.wl15)
-+ v(xdut.xsense0.bl_in) v(xdut.xsense0.blb_in) v(xdut.xsense1.bl_in) v(xdut.xsense1.blb_in) v(xdut.xsense2.bl_in) v(xdut.xsense2.blb_in) v(xdut.xsense3.bl_in) v(xdut.xsense3.blb_in) v(xdut.xsense4.bl_in) v(xdut.xsense4.blb_in) v(xdut.xsense5.bl_in) v(xdut.xsense5.blb_in) v(xdut.xsense6.bl_in) v(xdut.xsense6.blb_in) v(xdut.xsense7.bl_in) v(xdut.xsense7.blb_in)
-+ v(xdut.xsense8.bl_in) v(xdut.xsense8.blb_in) v(xdut.xsense9.bl_in) v(xdut.xsense9.blb_in) v(xdut.xsense10.bl_in) v(xdut.xsense10.blb_in) v(xdut.xsense11.bl_in) v(xdut.xsense11.blb_in) v(xdut.xsense12.bl_in) v(xdut.xsense12.blb_in) v(xdut.xsense13.bl_in) v(xdut.xsense13.blb_in) v(xdut.xsense14.bl_in) v(xdut.xsense14.blb_in) v(xdut.xsense15.bl_in) v(xdut.xsense15.blb_in)
++ v(xdut.xsense.x0.bl_in) v(xdut.xsense.x0.blb_in) v(xdut.xsense.x1.bl_in) v(xdut.xsense.x1.blb_in) v(xdut.xsense.x2.bl_in) v(xdut.xsense.x2.blb_in) v(xdut.xsense.x3.bl_in) v(xdut.xsense.x3.blb_in) v(xdut.xsense.x4.bl_in) v(xdut.xsense.x4.blb_in) v(xdut.xsense.x5.bl_in) v(xdut.xsense.x5.blb_in) v(xdut.xsense.x6.bl_in) v(xdut.xsense.x6.blb_in) v(xdut.xsense.x7.bl_in) v(xdut.xsense.x7.blb_in)
++ v(xdut.xsense.x8.bl_in) v(xdut.xsense.x8.blb_in) v(xdut.xsense.x9.bl_in) v(xdut.xsense.x9.blb_in) v(xdut.xsense.x10.bl_in) v(xdut.xsense.x10.blb_in) v(xdut.xsense.x11.bl_in) v(xdut.xsense.x11.blb_in) v(xdut.xsense.x12.bl_in) v(xdut.xsense.x12.blb_in) v(xdut.xsense.x13.bl_in) v(xdut.xsense.x13.blb_in) v(xdut.xsense.x14.bl_in) v(xdut.xsense.x14.blb_in) v(xdut.xsense.x15.bl_in) v(xdut.xsense.x15.blb_in)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 option klu
 * Cap the step so that the 919 MHz ring of the return keeps 20 points a period

@@ -4,6 +4,7 @@ bitcell written then read through its column
 .param bit_wire=4.2f
 
 .include spice/row_decoder.spice
+.include spice/sense_row.spice
 
 * supplies
 vmacro vdd 0 {vdd}
@@ -58,7 +59,12 @@ xcell12 bl blb wl12 vdd vss bitcell
 xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
-xsense0 bl blb iso sae pre_b dout vdd vss sense_amp
+
+* Sense amplifier row: column 0 on the bit lines, the other 15 as the iso and sae load with their inputs
+* held at vdd
+xsense bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd iso sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sense_row
 xload dout 0 0 vio vio load_out sky130_fd_sc_hd__buf_2
 
 * Add the wire of the core, so that each bit line carries about 17 fF
@@ -82,23 +88,6 @@ xrow13 vdd vdd wl15 vdd vss bitcell
 xrow14 vdd vdd wl15 vdd vss bitcell
 xrow15 vdd vdd wl15 vdd vss bitcell
 
-* Load iso and sae with the other 15 sense amplifiers, their inputs held at vdd
-xsense1 vdd vdd iso sae pre_b dout1 vdd vss sense_amp
-xsense2 vdd vdd iso sae pre_b dout2 vdd vss sense_amp
-xsense3 vdd vdd iso sae pre_b dout3 vdd vss sense_amp
-xsense4 vdd vdd iso sae pre_b dout4 vdd vss sense_amp
-xsense5 vdd vdd iso sae pre_b dout5 vdd vss sense_amp
-xsense6 vdd vdd iso sae pre_b dout6 vdd vss sense_amp
-xsense7 vdd vdd iso sae pre_b dout7 vdd vss sense_amp
-xsense8 vdd vdd iso sae pre_b dout8 vdd vss sense_amp
-xsense9 vdd vdd iso sae pre_b dout9 vdd vss sense_amp
-xsense10 vdd vdd iso sae pre_b dout10 vdd vss sense_amp
-xsense11 vdd vdd iso sae pre_b dout11 vdd vss sense_amp
-xsense12 vdd vdd iso sae pre_b dout12 vdd vss sense_amp
-xsense13 vdd vdd iso sae pre_b dout13 vdd vss sense_amp
-xsense14 vdd vdd iso sae pre_b dout14 vdd vss sense_amp
-xsense15 vdd vdd iso sae pre_b dout15 vdd vss sense_amp
-
 * Estimate the wires outside the core
 csae_wire sae vss 5f
 ciso_wire iso vss 5f
@@ -114,11 +103,11 @@ cacc_wire acc vss 5f
 .ic v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0
 .ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
-.ic v(xsense0.q)={vdd} v(xsense0.qb)=0
+.ic v(xsense.x0.q)={vdd} v(xsense.x0.qb)=0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(wl15) v(iso) v(dout) v(xcell15.q) v(xcell15.qb) v(xsense0.bl_in) v(xsense0.blb_in)
+save v(vdd) v(clk) v(wl15) v(iso) v(dout) v(xcell15.q) v(xcell15.qb) v(xsense.x0.bl_in) v(xsense.x0.blb_in)
 echo "running write 0, read, write 1, read"
 tran 20p 78n
 
@@ -177,10 +166,10 @@ else
 end
 
 * Take each read as the differential that the isolation held, signed so that right is positive
-meas tran held0 find v(xsense0.blb_in) at=$&sample0
-meas tran held0b find v(xsense0.bl_in) at=$&sample0
-meas tran held1 find v(xsense0.bl_in) at=$&sample1
-meas tran held1b find v(xsense0.blb_in) at=$&sample1
+meas tran held0 find v(xsense.x0.blb_in) at=$&sample0
+meas tran held0b find v(xsense.x0.bl_in) at=$&sample0
+meas tran held1 find v(xsense.x0.bl_in) at=$&sample1
+meas tran held1b find v(xsense.x0.blb_in) at=$&sample1
 let read0_mv = (held0 - held0b)*1000
 let read1_mv = (held1 - held1b)*1000
 let read_mv = read0_mv

@@ -17,7 +17,7 @@ RATED_PERIOD = 20e-9
 EDGE_TOLERANCE = 0.5e-9
 
 # The latch decides on the charge its inputs hold once iso has cut them from the bit lines, which go on splitting
-INPUTS = ("v(xdut.xsense{column}.bl_in)", "v(xdut.xsense{column}.blb_in)")
+INPUTS = ("v(xdut.xsense.x{column}.bl_in)", "v(xdut.xsense.x{column}.blb_in)")
 LINES = ("v(xdut.bl{column})", "v(xdut.blb{column})")
 
 

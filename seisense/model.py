@@ -18,7 +18,7 @@ from . import fit, measure, raw, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-LEVELS_ABOVE = ("spice/row_decoder.spice", "spice/seisense_macro.spice")
+LEVELS_ABOVE = ("spice/row_decoder.spice", "spice/sense_row.spice", "spice/seisense_macro.spice")
 MODEL_SOURCES = ("model/read_path.sv", "benches/model_read_path.sv")
 PARAMS_NAME = "read_path_params.txt"
 
@@ -74,6 +74,14 @@ def on_core(text, core):
     return moved
 
 
+def rooted(line):
+    """A body's line, with an include of a path inside the project made absolute, since the deck runs elsewhere."""
+    found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
+    if not found or Path(found.group(1)).is_absolute():
+        return line
+    return f".include {ROOT / found.group(1)}"
+
+
 def compose(folder, name, body, header, netlist, includes=(), params=(), core=PRODUCT_CORE, body_holds_core=False):
     """A deck of the corner's models and cells, more includes, the body less its title and .end, and parameters,
     with the core instance of the macro level, and of the body where it holds one, moved to core."""
@@ -89,7 +97,7 @@ def compose(folder, name, body, header, netlist, includes=(), params=(), core=PR
             moved.write_text(on_core(path.read_text(), core))
             path = moved
         text.append(f".include {path}")
-    text += [line for line in lines[1:] if line.strip().lower() != ".end"]
+    text += [rooted(line) for line in lines[1:] if line.strip().lower() != ".end"]
     text += [f".param {key}={value:.9g}" for key, value in params]
     text.append(".end")
     deck = folder / f"{name}.sp"
@@ -243,7 +251,7 @@ def write_transistor_trace(path, plot, read, start, stop, column=reference.COLUM
     inside = (time >= read.edge + start) & (time <= read.edge + stop)
     sign = 1.0 if read.bit else -1.0
     lines = sign * (plot[f"v(xdut.bl{column})"] - plot[f"v(xdut.blb{column})"])[inside]
-    held = sign * (plot[f"v(xdut.xsense{column}.bl_in)"] - plot[f"v(xdut.xsense{column}.blb_in)"])[inside]
+    held = sign * (plot[f"v(xdut.xsense.x{column}.bl_in)"] - plot[f"v(xdut.xsense.x{column}.blb_in)"])[inside]
     rows = [f"{1e9 * (moment - read.edge):.6e} {line:.6e} {input_:.6e}" for moment, line, input_ in zip(time[inside], lines, held)]
     path.write_text("# time_ns lines_v inputs_v\n" + "\n".join(rows) + "\n")
 

@@ -38,7 +38,7 @@ def reads(plot, vdd):
         if abs(period - AGGRESSOR_PERIOD) > 1e-12:
             raise measure.MeasureError(f"an aggressor period of {period * 1e9:g} ns, not {AGGRESSOR_PERIOD * 1e9:g}")
     sae = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
-    differences = [plot[f"v(xdut.xsense{column}.bl_in)"] - plot[f"v(xdut.xsense{column}.blb_in)"]
+    differences = [plot[f"v(xdut.xsense.x{column}.bl_in)"] - plot[f"v(xdut.xsense.x{column}.blb_in)"]
                    for column in range(COLUMNS)]
 
     records = []

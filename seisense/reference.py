@@ -178,7 +178,7 @@ def reads(plot, vdd, steps, column=COLUMN):
     iso_edges = measure.crossings(time, plot["v(xdut.iso)"], 0.5 * vdd, "rise")
     sae_edges = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
     lines = {name: _line(plot, name, column) for name in ("bl", "blb")}
-    isolated = {name: plot[f"v(xdut.xsense{column}.{name}_in)"] for name in ("bl", "blb")}
+    isolated = {name: plot[f"v(xdut.xsense.x{column}.{name}_in)"] for name in ("bl", "blb")}
 
     found = []
     for index, step in enumerate(steps[:-1]):

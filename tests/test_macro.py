@@ -84,7 +84,7 @@ def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=Non
             inputs[low_name][window] = (np.interp(isolated, time, low) - common - kick)[window]
         for name in ("bl", "blb"):
             vectors[f"v(xdut.{name}{column})"] = lines[name]
-            vectors[f"v(xdut.xsense{column}.{name}_in)"] = inputs[name]
+            vectors[f"v(xdut.xsense.x{column}.{name}_in)"] = inputs[name]
 
         level = np.zeros_like(time)
         for index, edge in enumerate(edges):
@@ -184,13 +184,13 @@ def test_raw_file_without_isolated_inputs_fails(tmp_path, capsys):
     _write_raw(tmp_path / "macro.raw", plot)
     (tmp_path / macro.READS_FILE).write_text("# edge_ns word data pattern\n" + reads)
     assert macro.main([str(tmp_path), "1.8"]) == 1
-    assert "lacks 32 of the 32 nodes v(xdut.xsenseN.bl_in) and v(xdut.xsenseN.blb_in)" in capsys.readouterr().err
+    assert "lacks 32 of the 32 nodes v(xdut.xsense.xN.bl_in) and v(xdut.xsense.xN.blb_in)" in capsys.readouterr().err
 
 
 def test_one_missing_isolated_input_fails():
     plot = _plot()
-    del plot.vectors["v(xdut.xsense9.blb_in)"]
-    with pytest.raises(measure.MeasureError, match=r"lacks 1 of the 32 nodes .* \(first v\(xdut.xsense9.blb_in\)\)"):
+    del plot.vectors["v(xdut.xsense.x9.blb_in)"]
+    with pytest.raises(measure.MeasureError, match=r"lacks 1 of the 32 nodes .* \(first v\(xdut.xsense.x9.blb_in\)\)"):
         _figures(plot)
 
 

@@ -55,7 +55,7 @@ def run_plot(steps=None, wrong=wrong_columns):
         vectors[f"v(xdut.wl{word})"] = zero.copy()
     for name in ("bl", "blb"):
         vectors[f"v(xdut.{name}7)"] = np.full_like(time, VDD)
-        vectors[f"v(xdut.xsense7.{name}_in)"] = np.full_like(time, VDD)
+        vectors[f"v(xdut.xsense.x7.{name}_in)"] = np.full_like(time, VDD)
     for column in range(reference.COLUMNS):
         vectors[f"v(dout{column})"] = zero.copy()
     storage = {"v(xdut.xcore.x14_7_qb)": 0.06, "v(xdut.xcore.x15_7_q)": 0.04,
@@ -81,7 +81,7 @@ def run_plot(steps=None, wrong=wrong_columns):
         drop = slope(step) * np.clip(time - edge - WORDLINE_DELAY, 0, 1.5e-9) * (time < edge + PERIOD / 2)
         vectors[f"v(xdut.{low}7)"] -= drop
         hold = slope(step) * np.clip(time - edge - WORDLINE_DELAY, 0, iso + CAPTURE_AFTER_ISO - edge - WORDLINE_DELAY)
-        vectors[f"v(xdut.xsense7.{low}_in)"] -= hold * (time < edge + PERIOD / 2)
+        vectors[f"v(xdut.xsense.x7.{low}_in)"] -= hold * (time < edge + PERIOD / 2)
 
         # Hold the result from after sae until after the next read's sae
         for column in range(reference.COLUMNS):
@@ -148,7 +148,7 @@ def test_capture_instant_of_a_ramp():
 
 def test_inputs_that_hold_more_than_the_lines_fail(plot):
     vectors = dict(plot.vectors)
-    vectors["v(xdut.xsense7.blb_in)"] = vectors["v(xdut.blb7)"] - 0.5
+    vectors["v(xdut.xsense.x7.blb_in)"] = vectors["v(xdut.blb7)"] - 0.5
     with pytest.raises(measure.MeasureError, match="never reach"):
         reference.reads(raw.Plot("kicked", "tran", vectors), VDD, reference.plan())
 
@@ -198,7 +198,7 @@ def test_missing_read_fails():
 
 
 def test_missing_node_fails(plot):
-    for name in ("v(xdut.sae)", "v(xdut.xsense7.bl_in)"):
+    for name in ("v(xdut.sae)", "v(xdut.xsense.x7.bl_in)"):
         vectors = dict(plot.vectors)
         del vectors[name]
         with pytest.raises(raw.RawError, match="no vector"):

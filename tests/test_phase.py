@@ -49,7 +49,7 @@ def _plot(diffs, douts=None, end=61.2e-9):
             dout[time > edge + 1.5e-9] = douts[read]
         for name in ("bl", "blb"):
             vectors[f"v(xdut.{name}{column})"] = np.maximum(lines[name], 0)
-            vectors[f"v(xdut.xsense{column}.{name}_in)"] = inputs[name]
+            vectors[f"v(xdut.xsense.x{column}.{name}_in)"] = inputs[name]
         vectors[f"v(dout{column})"] = dout
     return raw.Plot("synthetic", "Transient Analysis", vectors)
 
@@ -93,7 +93,7 @@ def test_a_preset_that_reads_back_wrong_fails():
 
 def test_missing_isolated_input_fails():
     plot = _plot(_even())
-    del plot.vectors["v(xdut.xsense3.blb_in)"]
+    del plot.vectors["v(xdut.xsense.x3.blb_in)"]
     with pytest.raises(raw.RawError, match="no vector"):
         phase.reads(plot, VDD)
 

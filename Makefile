@@ -35,12 +35,18 @@ $(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice: $(BU
 $(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py preset --core seisense_core --prefix xdut.xcore. --file $@ 14=0xFFFF 15=0x0000
 
-# Compile the macro bench's controller and host for d_cosim
-cosim: $(BUILD)/cosim/macro_cosim.vvp
+# Compile the macro benches' controller and host for d_cosim, for each size of the macro
+COSIM_SOURCES := rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/cosim/macro_cosim.sv
 
-$(BUILD)/cosim/macro_cosim.vvp: rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/cosim/macro_cosim.sv
+cosim: $(BUILD)/cosim/macro_cosim.vvp $(BUILD)/cosim/macro64_cosim.vvp
+
+$(BUILD)/cosim/macro_cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+$(BUILD)/cosim/macro64_cosim.vvp: $(COSIM_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Pmacro_cosim.WORDS=64 -o $@ $^
 
 # Compile the read-path model with the model bench's top
 model: $(BUILD)/model/read_path.vvp

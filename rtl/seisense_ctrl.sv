@@ -1,42 +1,52 @@
 // seisense controller
 
-module seisense_ctrl (
-    input  logic        clk,
-    input  logic        rst_n,
+module seisense_ctrl #(
+    parameter int WORDS = 16,
+    localparam int ADDR_BITS = $clog2(WORDS)
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
 
-    input  logic        host_ce,
-    input  logic        host_we,
-    input  logic [3:0]  host_addr,
-    input  logic [15:0] host_din,
-    output logic [15:0] host_dout,
-    output logic        host_valid,
-    output logic        ready,
+    input  logic                 host_ce,
+    input  logic                 host_we,
+    input  logic [ADDR_BITS-1:0] host_addr,
+    input  logic                 host_fill,
+    input  logic [15:0]          host_din,
+    output logic [15:0]          host_dout,
+    output logic                 host_valid,
+    output logic                 ready,
 
-    input  logic        code_override_en,
-    input  logic [2:0]  code_override,
-    output logic        cal_done,
-    output logic        cal_fail,
-    output logic [2:0]  cal_code,
+    input  logic                 code_override_en,
+    input  logic [2:0]           code_override,
+    output logic                 cal_done,
+    output logic                 cal_fail,
+    output logic [2:0]           cal_code,
 
-    output logic        mem_ce,
-    output logic        mem_we,
-    output logic [3:0]  mem_addr,
-    output logic [15:0] mem_din,
-    output logic [2:0]  mem_code,
-    input  logic [15:0] mem_dout
+    output logic                 mem_ce,
+    output logic                 mem_we,
+    output logic [ADDR_BITS-1:0] mem_addr,
+    output logic                 mem_fill,
+    output logic [15:0]          mem_din,
+    output logic [2:0]           mem_code,
+    input  logic [15:0]          mem_dout
 );
 
-    logic        cal_ce;
-    logic        cal_we;
-    logic [3:0]  cal_addr;
-    logic [15:0] cal_din;
-    logic [2:0]  cal_req_code;
+    // The 16-word macro has no fill pin, so its fill stays low
+    localparam logic HAS_FILL = WORDS > 16;
 
-    logic        next_ce;
-    logic        next_we;
-    logic [3:0]  next_addr;
-    logic [15:0] next_din;
-    logic [2:0]  next_code;
+    logic                 cal_ce;
+    logic                 cal_we;
+    logic [ADDR_BITS-1:0] cal_addr;
+    logic                 cal_fill;
+    logic [15:0]          cal_din;
+    logic [2:0]           cal_req_code;
+
+    logic                 next_ce;
+    logic                 next_we;
+    logic [ADDR_BITS-1:0] next_addr;
+    logic                 next_fill;
+    logic [15:0]          next_din;
+    logic [2:0]           next_code;
 
     logic        read_launched;
     logic        read_done;
@@ -56,13 +66,14 @@ module seisense_ctrl (
 
     assign core_rst_n = reset_sync[1];
 
-    sense_cal calibration (
+    sense_cal #(.WORDS(WORDS)) calibration (
         .clk      (clk),
         .rst_n    (core_rst_n),
         .mem_dout (mem_dout),
         .req_ce   (cal_ce),
         .req_we   (cal_we),
         .req_addr (cal_addr),
+        .req_fill (cal_fill),
         .req_din  (cal_din),
         .req_code (cal_req_code),
         .cal_done (cal_done),
@@ -78,12 +89,14 @@ module seisense_ctrl (
             next_ce   = host_ce;
             next_we   = host_we;
             next_addr = host_addr;
+            next_fill = host_fill && HAS_FILL;
             next_din  = host_din;
             next_code = code_override_en ? code_override : cal_code;
         end else begin
             next_ce   = cal_ce;
             next_we   = cal_we;
             next_addr = cal_addr;
+            next_fill = cal_fill;
             next_din  = cal_din;
             next_code = cal_req_code;
         end
@@ -94,7 +107,8 @@ module seisense_ctrl (
         if (!core_rst_n) begin
             mem_ce        <= 1'b0;
             mem_we        <= 1'b0;
-            mem_addr      <= 4'd0;
+            mem_addr      <= '0;
+            mem_fill      <= 1'b0;
             mem_din       <= 16'h0000;
             mem_code      <= 3'd7;
             read_launched <= 1'b0;
@@ -102,6 +116,7 @@ module seisense_ctrl (
             mem_ce        <= next_ce;
             mem_we        <= next_we;
             mem_addr      <= next_addr;
+            mem_fill      <= next_fill;
             mem_din       <= next_din;
             mem_code      <= next_code;
             read_launched <= next_ce && !next_we && cal_done;

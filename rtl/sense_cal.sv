@@ -1,22 +1,32 @@
 // Sense-enable calibration
 
-module sense_cal (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic [15:0] mem_dout,
-    output logic        req_ce,
-    output logic        req_we,
-    output logic [3:0]  req_addr,
-    output logic [15:0] req_din,
-    output logic [2:0]  req_code,
-    output logic        cal_done,
-    output logic        cal_fail,
-    output logic [2:0]  cal_code
+module sense_cal #(
+    parameter int WORDS = 16,
+    localparam int ADDR_BITS = $clog2(WORDS)
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic [15:0]          mem_dout,
+    output logic                 req_ce,
+    output logic                 req_we,
+    output logic [ADDR_BITS-1:0] req_addr,
+    output logic                 req_fill,
+    output logic [15:0]          req_din,
+    output logic [2:0]           req_code,
+    output logic                 cal_done,
+    output logic                 cal_fail,
+    output logic [2:0]           cal_code
 );
 
-    localparam logic [3:0] WORD_ONES  = 4'd14;
-    localparam logic [3:0] WORD_ZEROS = 4'd15;
+    // The 64-word macro writes the four rows that share addr[3:0] at once while fill is high, so the pattern
+    // takes 16 writes in either size
+    localparam logic [ADDR_BITS-1:0] WORD_ONES  = ADDR_BITS'(WORDS - 2);
+    localparam logic [ADDR_BITS-1:0] WORD_ZEROS = ADDR_BITS'(WORDS - 1);
+    localparam logic FILL = WORDS > 16;
     localparam logic [2:0] LAST_FIRST_PASS = 3'd5;
+
+    if (WORDS != 16 && WORDS != 64)
+        $error("sense_cal: WORDS must be 16 or 64");
 
     typedef enum logic [1:0] {WRITE, SEARCH, DRAIN, DONE} state_t;
 
@@ -42,14 +52,16 @@ module sense_cal (
     always_comb begin
         req_ce   = 1'b0;
         req_we   = 1'b0;
-        req_addr = 4'd0;
+        req_addr = '0;
+        req_fill = 1'b0;
         req_din  = 16'h0000;
         req_code = cal_code;
         case (state)
             WRITE: begin
                 req_ce   = 1'b1;
                 req_we   = 1'b1;
-                req_addr = write_addr;
+                req_addr = ADDR_BITS'(write_addr);
+                req_fill = FILL;
                 req_din  = write_odd ? 16'h0000 : 16'hffff;
             end
             SEARCH: begin

@@ -4,12 +4,22 @@
 // which otherwise reports each one as an error. Unit and precision must be equal for the shim.
 `timescale 100ps/100ps
 
-module macro_cosim (
-    input  logic [16:0] from_spice,
-    output logic [30:0] to_spice
+module macro_cosim #(
+    parameter int WORDS = 16,
+    localparam int ADDR_BITS = $clog2(WORDS),
+    localparam int FILL_BITS = WORDS > 16 ? 1 : 0
+) (
+    input  logic [16:0]                        from_spice,
+    output logic [26+FILL_BITS+ADDR_BITS:0]    to_spice
 );
 
+    // The 16-word macro reads every word back, the 64-word variant the far words of each block of 16 rows,
+    // which its calibration writes four at a time with fill
+    localparam int FAR = WORDS - 2;
+    localparam int READBACK_READS = WORDS == 16 ? 16 : 8;
+    localparam int CHECKER_FIRST = WORDS == 16 ? 0 : FAR;
     localparam int WALK_READS = 42;
+    localparam int WALKED_READS = WORDS == 16 ? WALK_READS : 0;
     localparam int SWEEP_CODES = 8;
     localparam int IDD_READS = 2;
 
@@ -34,7 +44,7 @@ module macro_cosim (
 
     logic        host_ce;
     logic        host_we;
-    logic [3:0]  host_addr;
+    logic [ADDR_BITS-1:0] host_addr;
     logic [15:0] host_din;
     logic [15:0] host_dout;
     logic        host_valid;
@@ -47,7 +57,8 @@ module macro_cosim (
 
     logic        mem_ce;
     logic        mem_we;
-    logic [3:0]  mem_addr;
+    logic [ADDR_BITS-1:0] mem_addr;
+    logic        mem_fill;
     logic [15:0] mem_din;
     logic [2:0]  mem_code;
 
@@ -65,15 +76,21 @@ module macro_cosim (
 
     assign clk      = from_spice[16];
     assign mem_dout = from_spice[15:0];
-    assign to_spice = {mem_ce, mem_we, mem_addr, mem_din, mem_code,
-                       clock, mark_score, mark_idd, cal_done, cal_fail, finished};
 
-    seisense_ctrl controller (
+    if (FILL_BITS)
+        assign to_spice = {mem_ce, mem_we, mem_fill, mem_addr, mem_din, mem_code,
+                           clock, mark_score, mark_idd, cal_done, cal_fail, finished};
+    else
+        assign to_spice = {mem_ce, mem_we, mem_addr, mem_din, mem_code,
+                           clock, mark_score, mark_idd, cal_done, cal_fail, finished};
+
+    seisense_ctrl #(.WORDS(WORDS)) controller (
         .clk              (clk),
         .rst_n            (rst_n),
         .host_ce          (host_ce),
         .host_we          (host_we),
         .host_addr        (host_addr),
+        .host_fill        (1'b0),
         .host_din         (host_din),
         .host_dout        (host_dout),
         .host_valid       (host_valid),
@@ -86,6 +103,7 @@ module macro_cosim (
         .mem_ce           (mem_ce),
         .mem_we           (mem_we),
         .mem_addr         (mem_addr),
+        .mem_fill         (mem_fill),
         .mem_din          (mem_din),
         .mem_code         (mem_code),
         .mem_dout         (mem_dout)
@@ -153,6 +171,7 @@ module macro_cosim (
     int          release_cycle;
     int          cal_cycles;
     int          reads_file;
+    int          sweep_file;
     real         walk_edge [0:WALK_READS-1];
     int          walked;
 
@@ -187,7 +206,7 @@ module macro_cosim (
 
     // Issue one access after this edge. A scored read is listed with its rising edge in ns, word,
     // data and pattern, for the post-processing.
-    task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data,
+    task automatic access(input logic write, input int address, input logic [15:0] data,
                           input string label, input logic idd, input logic sweep, input logic [2:0] code);
         logic score;
 
@@ -209,6 +228,8 @@ module macro_cosim (
         @(posedge clk);
         if (score)
             $fdisplay(reads_file, "%0.1f %0d %h %s", $realtime / 10.0, address, data, label);
+        if (sweep && !write)
+            $fdisplay(sweep_file, "%0.1f %0d %h %0d", $realtime / 10.0, address, data, code);
         if (score && label == "walk") begin
             walk_edge[walked] = clock_rise;
             walked = walked + 1;
@@ -217,6 +238,11 @@ module macro_cosim (
 
     function automatic logic [15:0] pattern(input int word);
         return word % 2 ? 16'h0000 : 16'hffff;
+    endfunction
+
+    // Words 14 and 15 of each block of 16 rows, or every word of the 16-word macro
+    function automatic int readback_word(input int read);
+        return WORDS == 16 ? read : 14 + 16 * (read / 2) + read % 2;
     endfunction
 
     function automatic logic [15:0] checkerboard(input int word);
@@ -263,7 +289,7 @@ module macro_cosim (
         finished = 1'b0;
         host_ce  = 1'b0;
         host_we  = 1'b0;
-        host_addr = 4'd0;
+        host_addr = '0;
         host_din  = 16'h0000;
         override_en   = 1'b0;
         override_code = 3'd0;
@@ -273,6 +299,8 @@ module macro_cosim (
         mark_idd   = 1'b0;
         reads_file = $fopen("macro_reads.txt", "w");
         $fdisplay(reads_file, "# edge_ns word data pattern");
+        sweep_file = $fopen("macro_sweep.txt", "w");
+        $fdisplay(sweep_file, "# edge_ns word data code");
 
         // Release reset after one edge
         @(posedge clk);
@@ -294,32 +322,32 @@ module macro_cosim (
         // Read back the calibration pattern, the last two words back to back at 50 MHz
         // The supply current is averaged over those two alone, one word of ones and one of zeros,
         // because every cycle at 20 ns costs four fast ones and further reads repeat the same charge.
-        for (int word = 0; word < 16 - IDD_READS; word++)
-            access(1'b0, word, pattern(word), "readback", 1'b0, 1'b0, 3'd0);
+        for (int read = 0; read < READBACK_READS - IDD_READS; read++)
+            access(1'b0, readback_word(read), pattern(readback_word(read)), "readback", 1'b0, 1'b0, 3'd0);
         clock_period(RATED_HIGH, RATED_LOW);
-        for (int word = 16 - IDD_READS; word < 16; word++)
-            access(1'b0, word, pattern(word), "readback", 1'b1, 1'b0, 3'd0);
+        for (int read = READBACK_READS - IDD_READS; read < READBACK_READS; read++)
+            access(1'b0, readback_word(read), pattern(readback_word(read)), "readback", 1'b1, 1'b0, 3'd0);
 
         // Write and read a checkerboard
         clock_period(BY_ACCESS, FAST_LOW);
-        for (int word = 0; word < 16; word++)
+        for (int word = CHECKER_FIRST; word < WORDS; word++)
             access(1'b1, word, checkerboard(word), "", 1'b0, 1'b0, 3'd0);
-        for (int word = 0; word < 16; word++)
+        for (int word = CHECKER_FIRST; word < WORDS; word++)
             access(1'b0, word, checkerboard(word), "checkerboard", 1'b0, 1'b0, 3'd0);
 
         // Rewrite the far words, then walk the aggressor edges across their reads
-        access(1'b1, 4'd14, 16'hffff, "", 1'b0, 1'b0, 3'd0);
-        access(1'b1, 4'd15, 16'h0000, "", 1'b0, 1'b0, 3'd0);
-        for (int read = 0; read < WALK_READS; read++) begin
+        access(1'b1, FAR, 16'hffff, "", 1'b0, 1'b0, 3'd0);
+        access(1'b1, FAR + 1, 16'h0000, "", 1'b0, 1'b0, 3'd0);
+        for (int read = 0; read < WALKED_READS; read++) begin
             clock_period(READ_HIGH, walk_period(read) - READ_HIGH);
-            access(1'b0, 4'd14 + read % 2, pattern(14 + read % 2), "walk", 1'b0, 1'b0, 3'd0);
+            access(1'b0, FAR + read % 2, pattern(FAR + read % 2), "walk", 1'b0, 1'b0, 3'd0);
         end
 
         // Sweep every code on the far words
         clock_period(BY_ACCESS, FAST_LOW);
         for (int code = 0; code < SWEEP_CODES; code++) begin
-            access(1'b0, 4'd14, 16'hffff, "", 1'b0, 1'b1, code);
-            access(1'b0, 4'd15, 16'h0000, "", 1'b0, 1'b1, code);
+            access(1'b0, FAR, 16'hffff, "", 1'b0, 1'b1, code);
+            access(1'b0, FAR + 1, 16'h0000, "", 1'b0, 1'b1, code);
         end
 
         // Wait for the last reads to be checked
@@ -335,6 +363,7 @@ module macro_cosim (
             waited++;
         end
         $fclose(reads_file);
+        $fclose(sweep_file);
 
         // Apply the calibration rule to the sweep
         sweep_first = 8;
@@ -359,8 +388,10 @@ module macro_cosim (
         $display("sweep_first_code = %0d", sweep_first);
         $display("code_error = %0d", code_error);
         $display("code0_fail_bits = %0d", sweep_bad[0]);
-        $display("walk_word_step_ns = %0.2f", phase_step(0, 2) > phase_step(1, 2) ? phase_step(0, 2) : phase_step(1, 2));
-        $display("walk_step_ns = %0.2f", phase_step(0, 1));
+        if (WALKED_READS > 0) begin
+            $display("walk_word_step_ns = %0.2f", phase_step(0, 2) > phase_step(1, 2) ? phase_step(0, 2) : phase_step(1, 2));
+            $display("walk_step_ns = %0.2f", phase_step(0, 1));
+        end
         finished = 1'b1;
     end
 

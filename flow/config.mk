@@ -6,6 +6,7 @@ export PLATFORM        = sky130hd
 
 export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/sense_cal.sv $(DESIGN_DIR)/../rtl/seisense_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = WORDS $(WORDS)
 export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 
 # Floorplan and placement

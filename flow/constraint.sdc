@@ -7,10 +7,10 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Port groups
-set host_inputs [get_ports {rst_n host_ce host_we host_addr[*] host_din[*] code_override_en code_override[*]}]
+set host_inputs [get_ports {rst_n host_ce host_we host_addr[*] host_fill host_din[*] code_override_en code_override[*]}]
 set host_outputs [get_ports {host_dout[*] host_valid ready cal_done cal_fail cal_code[*]}]
 set core_inputs [get_ports {mem_dout[*]}]
-set core_outputs [get_ports {mem_ce mem_we mem_addr[*] mem_din[*] mem_code[*]}]
+set core_outputs [get_ports {mem_ce mem_we mem_addr[*] mem_fill mem_din[*] mem_code[*]}]
 
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat $host_inputs $core_inputs]

@@ -30,6 +30,16 @@ foreach line [split $annotation \n] {
     if {$pin_name eq "" || [string match "Found *" $pin_name]} {
         continue
     }
+    # A top-level input that no cell reads (host_fill of the 16-word controller) has no wire to annotate
+    if {[llength [get_pins -quiet $pin_name]] == 0} {
+        set net [get_nets -quiet $pin_name]
+        if {[llength [get_ports -quiet $pin_name]] == 1 && [llength $net] == 1
+            && [llength [get_pins -quiet -of_objects $net]] == 0} {
+            continue
+        }
+        puts stderr "timing: $pin_name has no parasitics"
+        exit 1
+    }
     set net [[get_pins $pin_name] net]
     if {$net ne "NULL" && [llength [get_pins -of_objects $net]] > 1} {
         puts stderr "timing: the net of $pin_name has no parasitics"

@@ -3,30 +3,54 @@
 
 set -euo pipefail
 
-if [ $# -ne 2 ]; then
-    echo "usage: $0 MODEL_SOURCE PARAMETER_FOLDER" >&2
+if [ $# -ne 3 ]; then
+    echo "usage: $0 MODEL_SOURCE PARAMETERS_16 PARAMETERS_64" >&2
     exit 2
 fi
 model=$1
-params=$2
+declare -A params=([16]=$2 [64]=$3)
 work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
 
-# Compile both benches
-echo "logic: compiling the logic bench with $model"
-iverilog -g2012 -o "$work/logic_bench.vvp" rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/logic/logic_bench.sv "$model"
-echo "logic: compiling the reset test"
-iverilog -g2012 -o "$work/reset_test.vvp" rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/logic/reset_test.sv
+# Compile both benches for each size of the macro
+for words in 16 64; do
+    echo "logic: compiling the logic bench with $model and the reset test, $words words"
+    iverilog -g2012 -Plogic_bench.WORDS=$words -o "$work/logic_bench$words.vvp" \
+        rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/logic/logic_bench.sv "$model"
+    iverilog -g2012 -Preset_test.WORDS=$words -o "$work/reset_test$words.vvp" \
+        rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/logic/reset_test.sv
+done
 
-# Run the reset test, then the logic bench
-echo "logic: running the reset test"
-vvp -n "$work/reset_test.vvp" | tee "$work/reset_test.log"
-echo "logic: running the logic bench on the parameters in $params"
-vvp -n "$work/logic_bench.vvp" "+params=$params" | tee "$work/logic_bench.log"
+# Run the reset test, then the logic bench, for each size
+# Each log's figures are printed again with the size in their names, since the two rows judge the worse.
+for words in 16 64; do
+    echo "logic: running the reset test, $words words"
+    vvp -n "$work/reset_test$words.vvp" > "$work/reset_test$words.log"
+    sed -n 's/^reset_test: /logic: words '"$words"': /p' "$work/reset_test$words.log"
+    echo "logic: running the logic bench on the parameters in ${params[$words]}, $words words"
+    vvp -n "$work/logic_bench$words.vvp" "+params=${params[$words]}" > "$work/logic_bench$words.log"
+    sed -n 's/^logic_bench: /logic: words '"$words"': /p' "$work/logic_bench$words.log"
+    sed -n 's/^\([a-z_]*\) = \([-0-9.]*\)$/\1_'"$words"' = \2/p' "$work/reset_test$words.log" "$work/logic_bench$words.log"
+done
 
-# Fail when a figure is missing, since a run that stops early prints no verdict
-grep -q '^unknown_outputs = [0-9]*$' "$work/reset_test.log" || { echo "logic: no unknown_outputs figure"; exit 1; }
-grep -q '^failures = [0-9]*$' "$work/logic_bench.log" || { echo "logic: no failures figure"; exit 1; }
+# Print the worse of both sizes, failing when a figure is missing, since a run that stops early prints none
+worse() {
+    local name=$1 log=$2 largest=""
+    for words in 16 64; do
+        value=$(sed -n "s/^$name = \([0-9]*\)$/\1/p" "$work/$log$words.log")
+        if [ -z "$value" ]; then
+            echo "logic: no $name figure in $log$words.log" >&2
+            exit 1
+        fi
+        if [ -z "$largest" ] || [ "$value" -gt "$largest" ]; then
+            largest=$value
+        fi
+    done
+    echo "$name = $largest"
+}
+worse unknown_outputs reset_test
+worse failures logic_bench
+worse cal_cycles_max logic_bench
 
 # Print the processor time of this script and what it ran
 scripts/processor_time.sh $$

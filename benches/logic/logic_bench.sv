@@ -2,7 +2,13 @@
 
 `timescale 1ns/1ps
 
-module logic_bench;
+module logic_bench #(
+    parameter int WORDS = 16
+);
+
+    localparam int ADDR_BITS = $clog2(WORDS);
+    localparam int FAR = WORDS - 2;
+    localparam logic HAS_FILL = WORDS > 16;
 
     localparam real PERIOD_NS = 20.0;
     localparam real ACCESS_NS = 2.0;
@@ -35,7 +41,8 @@ module logic_bench;
     logic        rst_n;
     logic        host_ce;
     logic        host_we;
-    logic [3:0]  host_addr;
+    logic [ADDR_BITS-1:0] host_addr;
+    logic        host_fill;
     logic [15:0] host_din;
     logic [15:0] host_dout;
     logic        host_valid;
@@ -47,17 +54,19 @@ module logic_bench;
     logic [2:0]  cal_code;
     logic        mem_ce;
     logic        mem_we;
-    logic [3:0]  mem_addr;
+    logic [ADDR_BITS-1:0] mem_addr;
+    logic        mem_fill;
     logic [15:0] mem_din;
     logic [2:0]  mem_code;
     logic [15:0] mem_dout;
 
-    seisense_ctrl controller (
+    seisense_ctrl #(.WORDS(WORDS)) controller (
         .clk              (clk),
         .rst_n            (rst_n),
         .host_ce          (host_ce),
         .host_we          (host_we),
         .host_addr        (host_addr),
+        .host_fill        (host_fill),
         .host_din         (host_din),
         .host_dout        (host_dout),
         .host_valid       (host_valid),
@@ -70,6 +79,7 @@ module logic_bench;
         .mem_ce           (mem_ce),
         .mem_we           (mem_we),
         .mem_addr         (mem_addr),
+        .mem_fill         (mem_fill),
         .mem_din          (mem_din),
         .mem_code         (mem_code),
         .mem_dout         (mem_dout)
@@ -112,13 +122,14 @@ module logic_bench;
     logic [15:0] forced_zeros [0:7];
 
     // Behavioural array
-    logic [15:0] store [0:15];
+    logic [15:0] store [0:WORDS-1];
     logic        launch_host;
 
     // Calibration accesses, in access order
     int          cal_accesses;
     logic        cal_we   [0:LOG_SIZE-1];
-    logic [3:0]  cal_addr [0:LOG_SIZE-1];
+    logic [ADDR_BITS-1:0] cal_addr [0:LOG_SIZE-1];
+    logic        cal_fill [0:LOG_SIZE-1];
     logic [15:0] cal_data [0:LOG_SIZE-1];
     logic [2:0]  cal_code_used [0:LOG_SIZE-1];
 
@@ -126,7 +137,8 @@ module logic_bench;
     int          host_issued;
     int          host_accessed;
     logic        expect_we   [0:QUEUE_SIZE-1];
-    logic [3:0]  expect_addr [0:QUEUE_SIZE-1];
+    logic [ADDR_BITS-1:0] expect_addr [0:QUEUE_SIZE-1];
+    logic        expect_fill [0:QUEUE_SIZE-1];
     logic [15:0] expect_din  [0:QUEUE_SIZE-1];
     logic [2:0]  expect_code [0:QUEUE_SIZE-1];
     int          answers;
@@ -180,7 +192,7 @@ module logic_bench;
     endtask
 
     // Decide one read of a far word, bit by bit, from the differential at capture less each column's offset
-    task automatic far_read(input logic [3:0] address, input logic [2:0] code, output logic [15:0] data);
+    task automatic far_read(input int address, input logic [2:0] code, output logic [15:0] data);
         real phase;
         int  phase_index;
         real diff_v;
@@ -215,16 +227,23 @@ module logic_bench;
         int          slot;
 
         if (mem_ce !== 1'b0 && rst_n === 1'b1) begin
-            if (^{mem_ce, mem_we, mem_addr, mem_code} === 1'bx || (mem_we && ^mem_din === 1'bx)) begin
-                fail($sformatf("unknown access ce=%b we=%b addr=%h code=%b din=%h", mem_ce, mem_we, mem_addr,
-                               mem_code, mem_din));
+            if (^{mem_ce, mem_we, mem_addr, mem_fill, mem_code} === 1'bx || (mem_we && ^mem_din === 1'bx)) begin
+                fail($sformatf("unknown access ce=%b we=%b addr=%h fill=%b code=%b din=%h", mem_ce, mem_we, mem_addr,
+                               mem_fill, mem_code, mem_din));
+            end else if (mem_fill && !HAS_FILL) begin
+                fail("fill raised on the 16-word macro, which has no fill pin");
             end else begin
-                if (mem_we) begin
+                if (mem_we && mem_fill) begin
+                    // Fill writes the four rows that share addr[3:0], and a read ignores it
+                    for (int block = 0; block < WORDS / 16; block++)
+                        store[mem_addr % 16 + 16 * block] = mem_din;
+                    data = mem_din;
+                end else if (mem_we) begin
                     store[mem_addr] = mem_din;
                     data = mem_din;
-                end else if (mem_addr >= 4'd14 && mode == MODE_FORCED && !launch_host) begin
-                    data = mem_addr == 4'd14 ? forced_ones[mem_code] : forced_zeros[mem_code];
-                end else if (mem_addr >= 4'd14 && mode == MODE_MODEL) begin
+                end else if (mem_addr >= FAR && mode == MODE_FORCED && !launch_host) begin
+                    data = mem_addr == FAR ? forced_ones[mem_code] : forced_zeros[mem_code];
+                end else if (mem_addr >= FAR && mode == MODE_MODEL) begin
                     far_read(mem_addr, mem_code, data);
                 end else begin
                     data = store[mem_addr];
@@ -236,6 +255,7 @@ module logic_bench;
                     if (cal_accesses < LOG_SIZE) begin
                         cal_we[cal_accesses]        = mem_we;
                         cal_addr[cal_accesses]      = mem_addr;
+                        cal_fill[cal_accesses]      = mem_fill;
                         cal_data[cal_accesses]      = data;
                         cal_code_used[cal_accesses] = mem_code;
                     end
@@ -245,10 +265,10 @@ module logic_bench;
                 end else begin
                     slot = host_accessed % QUEUE_SIZE;
                     if (mem_we !== expect_we[slot] || mem_addr !== expect_addr[slot] || mem_code !== expect_code[slot]
-                        || (mem_we && mem_din !== expect_din[slot]))
-                        fail($sformatf("host access %0d reached the macro as we=%b word %0d code %0d din %h, expected we=%b word %0d code %0d din %h",
-                                       host_accessed, mem_we, mem_addr, mem_code, mem_din, expect_we[slot],
-                                       expect_addr[slot], expect_code[slot], expect_din[slot]));
+                        || mem_fill !== expect_fill[slot] || (mem_we && mem_din !== expect_din[slot]))
+                        fail($sformatf("host access %0d reached the macro as we=%b word %0d fill %b code %0d din %h, expected we=%b word %0d fill %b code %0d din %h",
+                                       host_accessed, mem_we, mem_addr, mem_fill, mem_code, mem_din, expect_we[slot],
+                                       expect_addr[slot], expect_fill[slot], expect_code[slot], expect_din[slot]));
                     if (!mem_we) begin
                         answer_queue[answers % QUEUE_SIZE] = data;
                         answers++;
@@ -286,8 +306,9 @@ module logic_bench;
     end
 
     // Issue one host access after a rising edge, and wait for the next
-    task automatic host_access(input logic write, input logic [3:0] address, input logic [15:0] data,
-                               input logic use_override, input logic [2:0] code, input int check);
+    task automatic host_access(input logic write, input int address, input logic [15:0] data,
+                               input logic use_override, input logic [2:0] code, input int check,
+                               input logic fill = 1'b0);
         int slot;
 
         if (!write) begin
@@ -300,6 +321,7 @@ module logic_bench;
         slot = host_issued % QUEUE_SIZE;
         expect_we[slot]   = write;
         expect_addr[slot] = address;
+        expect_fill[slot] = fill && HAS_FILL;
         expect_din[slot]  = data;
         expect_code[slot] = use_override ? code : cal_code;
         host_issued++;
@@ -307,6 +329,7 @@ module logic_bench;
         host_ce       = 1'b1;
         host_we       = write;
         host_addr     = address;
+        host_fill     = fill;
         host_din      = data;
         override_en   = use_override;
         override_code = code;
@@ -317,7 +340,8 @@ module logic_bench;
     task automatic host_idle();
         host_ce       = 1'b0;
         host_we       = 1'b0;
-        host_addr     = 4'd0;
+        host_addr     = '0;
+        host_fill     = 1'b0;
         host_din      = 16'h0000;
         override_en   = 1'b0;
         override_code = 3'd0;
@@ -325,7 +349,7 @@ module logic_bench;
 
     // Fill the array with noise, so that a missed calibration write shows
     task automatic scramble();
-        for (int word = 0; word < 16; word++)
+        for (int word = 0; word < WORDS; word++)
             store[word] = $random(seed);
         cal_accesses = 0;
     endtask
@@ -355,18 +379,20 @@ module logic_bench;
             return;
         end
 
-        for (int word = 0; word < 16; word++) begin
-            if (word >= cal_accesses || !cal_we[word] || cal_addr[word] != word || cal_data[word] !== pattern(word))
-                fail($sformatf("calibration access %0d is not the write of word %0d", word, word));
+        for (int word = 0; word < 16; word++)
+            if (word >= cal_accesses || !cal_we[word] || cal_addr[word] != word || cal_fill[word] !== HAS_FILL
+                || cal_data[word] !== pattern(word))
+                fail($sformatf("calibration access %0d is not the write of word %0d%s", word, word,
+                               HAS_FILL ? " with fill" : ""));
+        for (int word = 0; word < WORDS; word++)
             if (store[word] !== pattern(word))
                 fail($sformatf("word %0d holds %h after calibration", word, store[word]));
-        end
 
         for (int index = 16; index < cal_accesses; index++) begin
             read_index = index - 16;
-            if (cal_we[index] || cal_addr[index] != 4'd14 + read_index % 2 || cal_code_used[index] != read_index / 2)
+            if (cal_we[index] || cal_addr[index] != FAR + read_index % 2 || cal_code_used[index] != read_index / 2)
                 fail($sformatf("calibration access %0d is we=%b word %0d code %0d, expected the read of word %0d at code %0d",
-                               index, cal_we[index], cal_addr[index], cal_code_used[index], 14 + read_index % 2,
+                               index, cal_we[index], cal_addr[index], cal_code_used[index], FAR + read_index % 2,
                                read_index / 2));
         end
 
@@ -403,47 +429,56 @@ module logic_bench;
 
     // Host traffic after calibration: read-back, writes, far reads and the code override
     task automatic host_traffic();
-        logic [15:0] shadow [0:13];
+        logic [15:0] shadow [0:FAR-1];
         logic [15:0] data;
-        logic [3:0]  word;
+        int          word;
         logic [2:0]  code;
         int          waited;
         int          sweep_first;
         int          sweep_code;
         int          code_error;
 
-        for (int index = 0; index < 14; index++)
+        for (int index = 0; index < FAR; index++)
             shadow[index] = pattern(index);
 
         // Read back the near words
-        for (int index = 0; index < 14; index++)
+        for (int index = 0; index < FAR; index++)
             host_access(1'b0, index, pattern(index), 1'b0, 3'd0, CHECK_DATA);
 
         // Write and read random near words
-
         for (int index = 0; index < 4; index++) begin
-            word = $unsigned($random(seed)) % 14;
+            word = $unsigned($random(seed)) % FAR;
             data = $random(seed);
             shadow[word] = data;
             host_access(1'b1, word, data, 1'b0, 3'd0, CHECK_NONE);
             host_access(1'b0, word, data, 1'b0, 3'd0, CHECK_DATA);
         end
 
+        // Write a near word with fill, which the 16-word macro takes as a plain write, and read the rows it reached
+        // Below word 14 every row of the fill is a near word.
+        word = $unsigned($random(seed)) % 14;
+        data = $random(seed);
+        host_access(1'b1, word, data, 1'b0, 3'd0, CHECK_NONE, 1'b1);
+        for (int block = 0; block < (HAS_FILL ? WORDS / 16 : 1); block++) begin
+            shadow[word + 16 * block] = data;
+            host_access(1'b0, word + 16 * block, data, 1'b0, 3'd0, CHECK_DATA);
+        end
+
         // Read the far words at the calibrated code
         for (int index = 0; index < 4; index++)
-            host_access(1'b0, 4'd14 + index % 2, pattern(14 + index % 2), 1'b0, 3'd0, CHECK_FAR);
+            host_access(1'b0, FAR + index % 2, pattern(FAR + index % 2), 1'b0, 3'd0, CHECK_FAR);
 
         // Sweep every code on the far words through the override
         for (int index = 0; index < 8; index++)
             sweep_bad[index] = 0;
         for (int index = 0; index < 16; index++)
-            host_access(1'b0, 4'd14 + index % 2, pattern(14 + index % 2), 1'b1, index / 2, CHECK_SWEEP);
+            host_access(1'b0, FAR + index % 2, pattern(FAR + index % 2), 1'b1, index / 2, CHECK_SWEEP);
 
         // Write and read a near word under the override
         code = $random(seed);
-        host_access(1'b1, 4'd3, 16'h1234, 1'b1, code, CHECK_NONE);
+        host_access(1'b1, 3, 16'h1234, 1'b1, code, CHECK_NONE);
         shadow[3] = 16'h1234;
-        host_access(1'b0, 4'd3, 16'h1234, 1'b1, ~code, CHECK_DATA);
+        host_access(1'b0, 3, 16'h1234, 1'b1, ~code, CHECK_DATA);
 
         // Wait for the last reads
         host_idle();
@@ -458,7 +493,7 @@ module logic_bench;
         if (answers_checked != answers)
             fail($sformatf("%0d host reads served, %0d returned", answers, answers_checked));
 
-        for (int index = 0; index < 14; index++)
+        for (int index = 0; index < FAR; index++)
             if (store[index] !== shadow[index])
                 fail($sformatf("word %0d holds %h after host writes, expected %h", index, store[index], shadow[index]));
         if (cal_code !== cal_code_last)
@@ -487,7 +522,8 @@ module logic_bench;
         rst_n         = 1'b0;
         host_ce       = 1'bx;
         host_we       = 1'bx;
-        host_addr     = 4'bx;
+        host_addr     = 'x;
+        host_fill     = 1'bx;
         host_din      = 16'bx;
         override_en   = 1'bx;
         override_code = 3'bx;

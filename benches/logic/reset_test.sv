@@ -2,11 +2,14 @@
 
 `timescale 1ns/1ps
 
-module reset_test;
+module reset_test #(
+    parameter int WORDS = 16
+);
 
+    localparam int  ADDR_BITS = $clog2(WORDS);
     localparam real PERIOD_NS = 20.0;
     localparam int  RELEASES = 8;
-    localparam int  OUTPUT_BITS = 48;
+    localparam int  OUTPUT_BITS = 45 + ADDR_BITS;
     localparam int  WAIT_CYCLES = 64;
     localparam int  IDLE_CYCLES = 16;
 
@@ -22,7 +25,8 @@ module reset_test;
     for (genvar index = 0; index < RELEASES; index++) begin : release_point
         logic        host_ce;
         logic        host_we;
-        logic [3:0]  host_addr;
+        logic [ADDR_BITS-1:0] host_addr;
+        logic        host_fill;
         logic [15:0] host_din;
         logic        override_en;
         logic [2:0]  override_code;
@@ -33,16 +37,18 @@ module reset_test;
         logic [2:0]  cal_code;
         logic        mem_ce;
         logic        mem_we;
-        logic [3:0]  mem_addr;
+        logic [ADDR_BITS-1:0] mem_addr;
+        logic        mem_fill;
         logic [15:0] mem_din;
         logic [2:0]  mem_code;
 
-        seisense_ctrl controller (
+        seisense_ctrl #(.WORDS(WORDS)) controller (
             .clk              (clk),
             .rst_n            (rst_n[index]),
             .host_ce          (host_ce),
             .host_we          (host_we),
             .host_addr        (host_addr),
+            .host_fill        (host_fill),
             .host_din         (host_din),
             .host_dout        (host_dout),
             .host_valid       (host_valid),
@@ -55,13 +61,14 @@ module reset_test;
             .mem_ce           (mem_ce),
             .mem_we           (mem_we),
             .mem_addr         (mem_addr),
+            .mem_fill         (mem_fill),
             .mem_din          (mem_din),
             .mem_code         (mem_code),
             .mem_dout         (mem_dout)
         );
 
         assign outputs[index] = {host_dout, host_valid, ready[index], cal_done, cal_fail, cal_code,
-                                 mem_ce, mem_we, mem_addr, mem_din, mem_code};
+                                 mem_ce, mem_we, mem_fill, mem_addr, mem_din, mem_code};
 
         // Hold the host port unknown until ready, then idle it
         // The launch registers follow the host port once ready is high, so an unknown host port
@@ -69,34 +76,43 @@ module reset_test;
         initial begin
             host_ce       = 1'bx;
             host_we       = 1'bx;
-            host_addr     = 4'bx;
+            host_addr     = 'x;
+            host_fill     = 1'bx;
             host_din      = 16'bx;
             override_en   = 1'bx;
             override_code = 3'bx;
             wait (ready[index] === 1'b1);
             host_ce       = 1'b0;
             host_we       = 1'b0;
-            host_addr     = 4'd0;
+            host_addr     = '0;
+            host_fill     = 1'b0;
             host_din      = 16'h0000;
             override_en   = 1'b0;
             override_code = 3'd0;
         end
     end
 
+    // Names of the output bits, from the bottom of the concatenation above
     function automatic string output_name(input int bit_index);
-        if (bit_index >= 32)
-            return $sformatf("host_dout[%0d]", bit_index - 32);
-        case (bit_index)
-            31: return "host_valid";
-            30: return "ready";
-            29: return "cal_done";
-            28: return "cal_fail";
-            27, 26, 25: return $sformatf("cal_code[%0d]", bit_index - 25);
-            24: return "mem_ce";
-            23: return "mem_we";
-            22, 21, 20, 19: return $sformatf("mem_addr[%0d]", bit_index - 19);
-            2, 1, 0: return $sformatf("mem_code[%0d]", bit_index);
-            default: return $sformatf("mem_din[%0d]", bit_index - 3);
+        int top;
+
+        top = 19 + ADDR_BITS;
+        if (bit_index < 3)
+            return $sformatf("mem_code[%0d]", bit_index);
+        if (bit_index < 19)
+            return $sformatf("mem_din[%0d]", bit_index - 3);
+        if (bit_index < top)
+            return $sformatf("mem_addr[%0d]", bit_index - 19);
+        case (bit_index - top)
+            0: return "mem_fill";
+            1: return "mem_we";
+            2: return "mem_ce";
+            3, 4, 5: return $sformatf("cal_code[%0d]", bit_index - top - 3);
+            6: return "cal_fail";
+            7: return "cal_done";
+            8: return "ready";
+            9: return "host_valid";
+            default: return $sformatf("host_dout[%0d]", bit_index - top - 10);
         endcase
     endfunction
 

@@ -37,7 +37,7 @@ class Read:
         return f"{self.pattern} read of word {self.word} ({self.data:04x}) at {self.edge * 1e9:.2f} ns"
 
 
-def read_expected(path):
+def read_expected(path, words=WORDS):
     """The host's list of scored reads, as (edge in seconds, word, data, pattern) in issue order."""
     path = Path(path)
     if not path.is_file():
@@ -54,7 +54,7 @@ def read_expected(path):
             edge, word, data = float(fields[0]) * 1e-9, int(fields[1]), int(fields[2], 16)
         except ValueError:
             raise measure.MeasureError(f"{path}:{number}: unreadable read '{line}'") from None
-        if not (np.isfinite(edge) and 0 <= word < WORDS and 0 <= data < 1 << COLUMNS):
+        if not (np.isfinite(edge) and 0 <= word < words and 0 <= data < 1 << COLUMNS):
             raise measure.MeasureError(f"{path}:{number}: read out of range '{line}'")
         found.append((edge, word, data, fields[3]))
     if not found:

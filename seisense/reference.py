@@ -167,52 +167,60 @@ def capture_instant(time, lines, held, start, stop):
     return float(stop) if measure.value_at(time, lines, stop) >= held - HELD_NOISE else None
 
 
-def reads(plot, vdd, steps, column=COLUMN):
-    """Every read of the run, with its timing, wrong and unknown bits at the next rising edge, column's differential
-    at sae on its isolated inputs and on its lines, and the capture instant, from which the inputs hold what the
-    lines had then."""
-    time = plot.scale
-    edges = measure.crossings(time, plot["v(clk)"], 0.5 * vdd, "rise")
-    if len(edges) != len(steps):
-        raise measure.MeasureError(f"{len(edges)} rising clock edges, {len(steps)} expected")
-    iso_edges = measure.crossings(time, plot["v(xdut.iso)"], 0.5 * vdd, "rise")
-    sae_edges = measure.crossings(time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
-    lines = {name: _line(plot, name, column) for name in ("bl", "blb")}
-    isolated = {name: plot[f"v(xdut.xsense.x{column}.{name}_in)"] for name in ("bl", "blb")}
+class Waveforms:
+    """The nodes of a run that a read's figures come from, with their clock, iso and sae edges."""
 
-    found = []
-    for index, step in enumerate(steps[:-1]):
-        if step.kind != "read":
-            continue
-        edge, next_edge = edges[index], edges[index + 1]
-        wordline = measure.crossings(time, plot[f"v(xdut.wl{step.word})"], 0.5 * vdd, "rise")
+    def __init__(self, plot, vdd, column=COLUMN):
+        self.plot, self.vdd, self.column = plot, vdd, column
+        self.time = plot.scale
+        self.edges = measure.crossings(self.time, plot["v(clk)"], 0.5 * vdd, "rise")
+        self.iso_edges = measure.crossings(self.time, plot["v(xdut.iso)"], 0.5 * vdd, "rise")
+        self.sae_edges = measure.crossings(self.time, plot["v(xdut.sae)"], 0.5 * vdd, "rise")
+        self.lines = {name: _line(plot, name, column) for name in ("bl", "blb")}
+        self.isolated = {name: plot[f"v(xdut.xsense.x{column}.{name}_in)"] for name in ("bl", "blb")}
+
+    def read(self, step, edge, next_edge):
+        """One read's timing, wrong and unknown bits at the next rising edge, column's differential at sae on its
+        isolated inputs and on its lines, and the capture instant, from which the inputs hold what the lines had
+        then."""
+        time, vdd = self.time, self.vdd
+        wordline = measure.crossings(time, self.plot[f"v(xdut.wl{step.word})"], 0.5 * vdd, "rise")
         half = measure.first_after(wordline, edge, next_edge)
-        sae = measure.first_after(sae_edges, edge, next_edge)
-        iso = measure.first_after(iso_edges, edge, next_edge)
+        sae = measure.first_after(self.sae_edges, edge, next_edge)
+        iso = measure.first_after(self.iso_edges, edge, next_edge)
         if None in (half, sae, iso):
             raise measure.MeasureError(f"the read of word {step.word} at code {step.code} lacks its wordline, iso or sae")
 
         # Count wrong and unknown bits where the controller takes them, at the next rising edge
         errors = 0
         for bit_column in range(COLUMNS):
-            level = float(measure.value_at(time, plot[f"v(dout{bit_column})"], next_edge))
+            level = float(measure.value_at(time, self.plot[f"v(dout{bit_column})"], next_edge))
             expected = (step.data >> bit_column) & 1
             if not (level > 0.7 * vdd if expected else level < 0.3 * vdd):
                 errors += 1
 
         # Take the differential in the direction of the stored bit, on the lines and on the isolated inputs
-        bit = (step.data >> column) & 1
+        bit = (step.data >> self.column) & 1
         high, low = ("bl", "blb") if bit else ("blb", "bl")
-        on_lines = lines[high] - lines[low]
-        held = float(measure.value_at(time, isolated[high] - isolated[low], sae))
-        falling = float(measure.value_at(time, lines[low], sae))
+        on_lines = self.lines[high] - self.lines[low]
+        held = float(measure.value_at(time, self.isolated[high] - self.isolated[low], sae))
+        falling = float(measure.value_at(time, self.lines[low], sae))
         capture = capture_instant(time, on_lines, held, edge, sae)
         if capture is None:
-            raise measure.MeasureError(f"column {column}'s lines never reach the {1e3 * held:.1f} mV that its isolated "
-                                       f"inputs hold at sae in the read of word {step.word} at code {step.code}")
-        found.append(Access(step, float(edge), float(next_edge), float(half), float(iso), capture, float(sae),
-                            errors, held, float(measure.value_at(time, on_lines, sae)), falling))
-    return found
+            raise measure.MeasureError(f"column {self.column}'s lines never reach the {1e3 * held:.1f} mV that its "
+                                       f"isolated inputs hold at sae in the read of word {step.word} at code {step.code}")
+        return Access(step, float(edge), float(next_edge), float(half), float(iso), capture, float(sae),
+                      errors, held, float(measure.value_at(time, on_lines, sae)), falling)
+
+
+def reads(plot, vdd, steps, column=COLUMN):
+    """Every read of the run, one for each step but the last, whose rising edge takes the last read's result."""
+    waveforms = Waveforms(plot, vdd, column)
+    edges = waveforms.edges
+    if len(edges) != len(steps):
+        raise measure.MeasureError(f"{len(edges)} rising clock edges, {len(steps)} expected")
+    return [waveforms.read(step, edges[index], edges[index + 1])
+            for index, step in enumerate(steps[:-1]) if step.kind == "read"]
 
 
 def sweep_reads(accesses):

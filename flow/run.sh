@@ -13,8 +13,10 @@ threads=${FLOW_THREADS:-2}
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
 
+# Run the flow's make, noting the peak resident memory of all that it runs
 orfs() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" WORDS="$words" NUM_CORES="$threads" "$@"
+    /usr/bin/time -f "%M" -a -o "$top/memory_kb.txt" make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" WORDS="$words" NUM_CORES="$threads" "$@"
 }
 
 # Take the controller of one macro size through the flow, and time it at both corners
@@ -93,6 +95,8 @@ PYTHON
 
 # Run the controller of the 16-word macro and of the 64-word variant
 start=$SECONDS
+mkdir -p "$top"
+: > "$top/memory_kb.txt"
 for size in 16 64; do
     run_flow $size
 done
@@ -107,5 +111,6 @@ for corner in slow fast; do
     done
 done
 
-# Print the processor time of this script and what it ran
+# Print the processor time and the peak memory of this script and what it ran
 "$root/scripts/processor_time.sh" $$
+sort -n "$top/memory_kb.txt" | awk 'END { if (NR) printf "peak_memory_mb = %.0f\n", $1 / 1024 }'

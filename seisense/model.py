@@ -427,6 +427,7 @@ def bench(folder, environment, core):
     figure("model_seconds", time.monotonic() - started)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figure("processor_seconds", sum(usage.ru_utime + usage.ru_stime for usage in used), "this bench and its simulations")
+    figure("peak_memory_mb", used[1].ru_maxrss / 1024, "largest simulation's resident memory")
 
 
 def main():

@@ -11,6 +11,12 @@ model=$1
 declare -A params=([16]=$2 [64]=$3)
 work=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$work"
+: > "$work/memory_kb.txt"
+
+# Run a simulation, noting its peak resident memory
+measured() {
+    /usr/bin/time -f "%M" -a -o "$work/memory_kb.txt" "$@"
+}
 
 # Compile both benches for each size of the macro
 for words in 16 64; do
@@ -25,11 +31,11 @@ done
 # Each log's figures are printed again with the size in their names, since the two rows judge the worse.
 for words in 16 64; do
     echo "logic: running the reset test, $words words"
-    vvp -n "$work/reset_test$words.vvp" > "$work/reset_test$words.log"
-    sed -n 's/^reset_test: /logic: words '"$words"': /p' "$work/reset_test$words.log"
+    measured vvp -n "$work/reset_test$words.vvp" | tee "$work/reset_test$words.log" \
+        | sed -un 's/^reset_test: /logic: words '"$words"': /p'
     echo "logic: running the logic bench on the parameters in ${params[$words]}, $words words"
-    vvp -n "$work/logic_bench$words.vvp" "+params=${params[$words]}" > "$work/logic_bench$words.log"
-    sed -n 's/^logic_bench: /logic: words '"$words"': /p' "$work/logic_bench$words.log"
+    measured vvp -n "$work/logic_bench$words.vvp" "+params=${params[$words]}" | tee "$work/logic_bench$words.log" \
+        | sed -un 's/^logic_bench: /logic: words '"$words"': /p'
     sed -n 's/^\([a-z_]*\) = \([-0-9.]*\)$/\1_'"$words"' = \2/p' "$work/reset_test$words.log" "$work/logic_bench$words.log"
 done
 
@@ -52,5 +58,6 @@ worse unknown_outputs reset_test
 worse failures logic_bench
 worse cal_cycles_max logic_bench
 
-# Print the processor time of this script and what it ran
+# Print the processor time and the peak memory of this script and what it ran
 scripts/processor_time.sh $$
+sort -n "$work/memory_kb.txt" | awk 'END { if (NR) printf "peak_memory_mb = %.0f\n", $1 / 1024 }'

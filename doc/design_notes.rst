@@ -458,3 +458,11 @@ every sense amplifier are at ground, and restoring them in all 16 takes about 0.
 0.62 pC and the delay line only 0.15 pC. Ending the read from iso, one gate sooner, so that the low bit line
 falls less, saved 0.07 to 0.10 pC (2 to 3%) at tt and ss and moved the held differential by up to 17 mV,
 so it was not taken. The current stays under half the 0.4 mA limit, and the budget is known to be short.
+
+Far word of the 64-word logic bench read from word 14
+-----------------------------------------------------
+
+With the logic bench's word count at 64, 20 of 142 start-ups returned the wrong data from word 62 at the
+calibrated code, always the data last written to word 14. The bench's task that decides a far read on the
+model took its address as four bits, so word 62 looked up the data of word 14. The task now takes the whole
+address, and the same start-ups read every far word right.

@@ -118,9 +118,9 @@ flow:
 clean:
 	rm -rf $(BUILD)
 
-# Draw the twisted and the straight core (bitcell, column_io and the 16 x 16 array) in Magic
+# Draw the bitcell, column_io and the three cores (twisted and straight with 16 rows, twisted with 64) in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORES := seisense_core seisense_core_straight
+CORES := seisense_core seisense_core_straight seisense_core64
 LAYOUT_CELLS := bitcell column_io $(CORES)
 
 .PHONY: layout

@@ -4,9 +4,15 @@
 # vdd rail is at the top, and the column_io hangs below the same vss rail.
 set pitch_x 3.12
 set pitch_y 3.845
-set rows 16
 set columns 16
 set strip_height 1.5
+
+# Cores drawn: name, rows and whether the odd pairs cross between the middle rows
+set cores {
+    seisense_core 16 1
+    seisense_core_straight 16 0
+    seisense_core64 64 1
+}
 
 snap internal
 
@@ -223,8 +229,8 @@ proc place {cell name orientation x y} {
 }
 
 # Bottom of a row's cell pitch, above the twist strip from the middle row on
-proc row_y {row strip} {
-    global pitch_y rows
+proc row_y {row rows strip} {
+    global pitch_y
     set y [expr {$row * $pitch_y}]
     if {$row >= $rows / 2} {
         set y [expr {$y + $strip}]
@@ -277,11 +283,11 @@ proc twist {x0 y0 height} {
 
 # Draw the core, with the twist strip between the middle rows when twisted is set
 # The straight core has no strip and is the same as the core before the twist.
-proc draw_core {name twisted} {
-    global pitch_x pitch_y rows columns strip_height
+proc draw_core {name rows twisted} {
+    global pitch_x pitch_y columns strip_height
     load $name
     set strip [expr {$twisted ? $strip_height : 0}]
-    set top [row_y $rows $strip]
+    set top [row_y $rows $rows $strip]
 
     # Column row below row 0
     for {set column 0} {$column < $columns} {incr column} {
@@ -292,7 +298,7 @@ proc draw_core {name twisted} {
     set vss_rails {}
     set vdd_rails {}
     for {set row 0} {$row < $rows} {incr row} {
-        set y [row_y $row $strip]
+        set y [row_y $row $rows $strip]
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch_x}]
             if {$row % 2} {
@@ -313,7 +319,7 @@ proc draw_core {name twisted} {
 
     # Run the bit lines through the twist strip, crossing the odd pairs
     if {$twisted} {
-        set y0 [expr {[row_y [expr {$rows / 2 - 1}] 0] + $pitch_y}]
+        set y0 [expr {[row_y [expr {$rows / 2 - 1}] $rows 0] + $pitch_y}]
         for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch_x}]
             if {$column % 2} {
@@ -347,7 +353,7 @@ proc draw_core {name twisted} {
         pin blb$column m2 [incr index] [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
     }
     for {set row 0} {$row < $rows} {incr row} {
-        set y [row_y $row $strip]
+        set y [row_y $row $rows $strip]
         if {$row % 2} {
             set y [expr {$y + $pitch_y - 0.58}]
         } else {
@@ -366,18 +372,22 @@ proc draw_core {name twisted} {
 }
 
 proc build {} {
+    global cores
     file mkdir build/layout
     draw_bitcell
     draw_column_io
-    draw_core seisense_core 1
-    draw_core seisense_core_straight 0
+    set names {}
+    foreach {name rows twisted} $cores {
+        draw_core $name $rows $twisted
+        lappend names $name
+    }
     cd build/layout
-    foreach cell {bitcell column_io seisense_core seisense_core_straight} {
+    foreach cell [concat bitcell column_io $names] {
         load $cell
         save $cell
         puts "seisense_core.tcl: saved build/layout/$cell.mag"
     }
-    foreach cell {seisense_core seisense_core_straight} {
+    foreach cell $names {
         load $cell
         gds write $cell
         puts "seisense_core.tcl: wrote build/layout/$cell.gds"

@@ -21,7 +21,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Check that the committed array and core netlists and the far words' preset are their generator's output
-GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice far_words_preset.spice
+GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice seisense_core64.spice far_words_preset.spice
 
 array-check: $(GENERATED:%=$(BUILD)/gen/%)
 	@for file in $(GENERATED); do echo "cmp $(BUILD)/gen/$$file spice/$$file"; cmp $(BUILD)/gen/$$file spice/$$file || exit 1; done
@@ -29,7 +29,7 @@ array-check: $(GENERATED:%=$(BUILD)/gen/%)
 $(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py --out $(@D)
 
-$(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice: $(BUILD)/gen/bitcell_array.spice ;
+$(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice $(BUILD)/gen/seisense_core64.spice: $(BUILD)/gen/bitcell_array.spice ;
 
 # Words 14 and 15 of the calibration pattern in the twisted core of the macro benches
 $(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py

@@ -47,17 +47,38 @@ def test_word_below_the_strip_keeps_its_bits(core):
         assert levels[column] == ("{vdd}" if data >> column & 1 else "0")
 
 
-def test_twisted_schematic_swaps_upper_odd_cells():
+@pytest.mark.parametrize("core, rows", [("seisense_core", 16), ("seisense_core64", 64)])
+def test_twisted_schematic_swaps_upper_odd_cells(core, rows):
     cells = {}
-    for line in gen_array.core_netlist("seisense_core").splitlines():
+    for line in gen_array.core_netlist(core).splitlines():
         match = re.fullmatch(r"x(\d+)_(\d+) (\S+) (\S+) wl\1 vdd vss bitcell", line)
         if match:
             cells[int(match[1]), int(match[2])] = (match[3], match[4])
-    assert len(cells) == 256
+    assert len(cells) == rows * 16
     for (row, column), pins in cells.items():
         straight = (f"bl{column}", f"blb{column}")
-        swapped = row >= 8 and column % 2 == 1
+        swapped = row >= rows // 2 and column % 2 == 1
         assert pins == (straight[::-1] if swapped else straight), (row, column)
+
+
+def test_ones_above_the_strip_of_the_64_row_core():
+    levels = q_levels("seisense_core64", 62, 0xFFFF)
+    assert all(levels[column] == "0" for column in ODD)
+    assert all(levels[column] == "{vdd}" for column in EVEN)
+
+
+def test_word_below_the_strip_of_the_64_row_core_keeps_its_bits():
+    levels = q_levels("seisense_core64", 20, 0xFFFF)
+    assert all(level == "{vdd}" for level in levels.values())
+
+
+def test_64_row_core_ports():
+    text = gen_array.core_netlist("seisense_core64")
+    header = re.search(r"^\.subckt seisense_core64 (.*?)\n\n", text, re.MULTILINE | re.DOTALL)[1]
+    ports = header.replace("\n+", " ").split()
+    assert ports[32:96] == [f"wl{row}" for row in range(64)]
+    assert ports[96:98] == ["pre_b", "wen"] and ports[-2:] == ["vdd", "vss"]
+    assert "between rows 31 and 32" in text
 
 
 def test_straight_schematic_keeps_every_cell():
@@ -77,6 +98,14 @@ def test_bad_core_fails():
 def test_out_of_range_fails(words):
     with pytest.raises(ValueError):
         gen_array.preset("seisense_core", "", words)
+
+
+@pytest.mark.parametrize("words", [{64: 0xFFFF}, {-1: 0}, {62: 0x10000}])
+def test_out_of_range_fails_on_the_64_row_core(words):
+    with pytest.raises(ValueError):
+        gen_array.preset("seisense_core64", "", words)
+    assert gen_array.preset("seisense_core64", "", {63: 0})
+    assert gen_array.main(["preset", "--core", "seisense_core64", "64=0xFFFF"]) == 1
 
 
 def test_command_line_writes_the_preset(tmp_path):

@@ -34,6 +34,11 @@ CORES = (PRODUCT_CORE, "seisense_core_straight")
 GENERATOR = "scripts/gen_array.py"
 PRESET_PREFIX = "xdut.xcore."
 
+# Capacitance decks: the 16-row deck's core instance moves to the core read, and the 64-row core, whose
+# wordline ports differ, has a deck of its own
+CAPACITANCE_DECK = "benches/bitline_cap.sp"
+OWN_CAPACITANCE_DECKS = {"seisense_core64": "benches/bitline_cap64.sp"}
+
 # Current sweeps: wordline levels, grid and the margin around the ranges that the read reached
 WORDLINE_LOW = 0.45
 WORDLINE_LEVELS = 9
@@ -203,9 +208,11 @@ def capacitances(folder, environment, vdd, core):
     """C_BL, C_IB, C_XB and the couplings into column 7 from the lines that fall in each pattern, with the sense
     amplifiers on the lines and isolated from them."""
     found = {}
+    own = OWN_CAPACITANCE_DECKS.get(core)
     for name, level in (("attached", 0.0), ("isolated", vdd)):
-        deck = compose(folder, f"caps_{name}", ROOT / "benches/bitline_cap.sp", environment["SIGNOFF_HEADER"],
-                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)], core=core, body_holds_core=True)
+        deck = compose(folder, f"caps_{name}", ROOT / (own or CAPACITANCE_DECK), environment["SIGNOFF_HEADER"],
+                       environment["SIGNOFF_NETLIST"], params=[("iso_level", level)], core=core,
+                       body_holds_core=own is None)
         say(f"bit-line capacitances of {core}, sense amplifiers {name} ({deck.name})")
         text = simulate(deck)
         found[name] = {key: printed(text, f"{key}_ff", deck.name) * 1e-15 for key in CAPACITANCES}

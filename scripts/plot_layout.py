@@ -45,6 +45,8 @@ def main():
                         "or doc/figures/twist_strip.png with --strip)")
     parser.add_argument("--strip", action="store_true", help="draw the twist strip of four columns")
     parser.add_argument("--width", type=int, default=900, help="image width in pixels")
+    parser.add_argument("--height", type=int, help="image height in pixels, which sets the width instead "
+                        "(for the 64-row core, whose height is about five times its width)")
     arguments = parser.parse_args()
     if arguments.out is None:
         arguments.out = ROOT / "doc/figures" / ("twist_strip.png" if arguments.strip else "core_layout.png")
@@ -78,11 +80,14 @@ def main():
     else:
         view.zoom_fit()
         box = view.active_cellview().cell.dbbox()
-    height = round(arguments.width * box.height() / box.width())
+    if arguments.height is None:
+        width, height = arguments.width, round(arguments.width * box.height() / box.width())
+    else:
+        width, height = round(arguments.height * box.width() / box.height()), arguments.height
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(arguments.out), arguments.width, height)
+    view.save_image(str(arguments.out), width, height)
     size = arguments.out.stat().st_size
-    print(f"plot_layout: wrote {arguments.out} ({arguments.width} x {height} px, {size // 1024} kB, "
+    print(f"plot_layout: wrote {arguments.out} ({width} x {height} px, {size // 1024} kB, "
           f"window {box.width():.2f} x {box.height():.2f} um)", flush=True)
 
 

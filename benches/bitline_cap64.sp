@@ -80,10 +80,36 @@ xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 b
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
 + sense_row
 
+* Lead every cell to q high, as the 16-row core's operating point finds by itself, since the operating point
+* otherwise leaves each cell of this core at its metastable point, where q equals qb and the cell's gain adds
+* couplings that change with the corner
+.include spice/core64_nodeset.spice
+
+* Solve with KLU, since the default solver takes more than twice as long over each AC run's operating point
+.option klu
+
 .control
 set num_threads=1
 * Take every capacitance at 100 MHz, far below any RC corner of the lines
 let omega = 2*pi*100e6
+
+* Check that the operating point stored every cell of columns 6 to 8, on whose lines the figures depend
+op
+let spread = 10
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  foreach column 6 7 8
+    let apart = abs(v(xcore.x{$row}_{$column}_q) - v(xcore.x{$row}_{$column}_qb))
+    if apart < spread
+      let spread = apart
+    end
+  end
+end
+if spread < 0.5
+  echo "error: a cell of columns 6 to 8 holds q and qb only $&spread V apart"
+  quit 1
+end
+echo "bitline_cap: q and qb of every cell of columns 6 to 8 at least $&spread V apart"
+
 echo "bitline_cap: C_BL with every bit line driven by one AC source"
 alter @vbl0[acmag] = 1
 alter @vblb0[acmag] = 1

@@ -117,3 +117,13 @@ def test_command_line_writes_the_preset(tmp_path):
     assert ".ic v(xdut.xcore.x14_1_q)=0 v(xdut.xcore.x14_1_qb)={vdd}" in lines
     assert ".ic v(xdut.xcore.x15_1_q)={vdd} v(xdut.xcore.x15_1_qb)=0" in lines
     assert gen_array.main(["preset", "--core", "nokit", "14=0xFFFF"]) == 1
+
+
+def test_command_line_writes_nodeset_lines(tmp_path):
+    out = tmp_path / "nodeset.spice"
+    assert gen_array.main(["preset", "--core", "seisense_core64", "--prefix", "xcore.", "--nodeset", "--file", str(out),
+                           "62=0xFFFF"]) == 0
+    lines = out.read_text().splitlines()
+    assert ".nodeset v(xcore.x62_1_q)=0" in lines
+    assert ".nodeset v(xcore.x62_2_q)={vdd}" in lines
+    assert not any(line.startswith(".ic") for line in lines)

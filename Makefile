@@ -21,8 +21,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Check that the committed array and core netlists and the far words' preset are their generator's output
-GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice seisense_core64.spice far_words_preset.spice \
-    core64_nodeset.spice
+GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice seisense_core64.spice far_words_preset.spice
 
 array-check: $(GENERATED:%=$(BUILD)/gen/%)
 	@for file in $(GENERATED); do echo "cmp $(BUILD)/gen/$$file spice/$$file"; cmp $(BUILD)/gen/$$file spice/$$file || exit 1; done
@@ -35,14 +34,6 @@ $(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice $(BUI
 # Words 14 and 15 of the calibration pattern in the twisted core of the macro benches
 $(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py preset --core seisense_core --prefix xdut.xcore. --file $@ 14=0xFFFF 15=0x0000
-
-# Node settings that lead the 64-row core's capacitance deck to every cell with q high, the state in which the
-# 16-row deck's operating point leaves its cells by itself: all ones below the strip, and 0x5555 above it,
-# where the odd columns are swapped. Without them every cell of the 64-row core settles at its metastable point.
-STORED64 := $(foreach word,$(shell seq 0 31),$(word)=0xFFFF) $(foreach word,$(shell seq 32 63),$(word)=0x5555)
-
-$(BUILD)/gen/core64_nodeset.spice: scripts/gen_array.py
-	$(PYTHON) scripts/gen_array.py preset --core seisense_core64 --prefix xcore. --nodeset --file $@ $(STORED64)
 
 # Compile the macro bench's controller and host for d_cosim
 cosim: $(BUILD)/cosim/macro_cosim.vvp

@@ -66,34 +66,27 @@ vdin13 din13 0 {vdd*(13%2)}
 vdin14 din14 0 {vdd*(14%2)}
 vdin15 din15 0 {vdd*(15%2)}
 
-* Core with its 16 sense amplifiers, which load the bit lines
+* Core with its 16 sense amplifiers, which load the bit lines; this core's wordlines are its last ports
 xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
-+ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + pre_b wen din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd 0
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
++ wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + seisense_core64
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
 + bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
 + sense_row
 
-* Lead every cell to q high, as the 16-row core's operating point finds by itself, since the operating point
-* otherwise leaves each cell of this core at its metastable point, where q equals qb and the cell's gain adds
-* couplings that change with the corner
-.include spice/core64_nodeset.spice
-
-* Solve with KLU, since the default solver takes more than twice as long over each AC run's operating point
-.option klu
-
 .control
 set num_threads=1
 * Take every capacitance at 100 MHz, far below any RC corner of the lines
 let omega = 2*pi*100e6
 
-* Check that the operating point stored every cell of columns 6 to 8, on whose lines the figures depend
+* Stop unless every cell of columns 6 to 8 holds a stored state, since a core that its supply does not reach, or
+* an operating point that was not found, leaves the cells with q near qb and the figures wrong
 op
 let spread = 10
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63

@@ -346,20 +346,16 @@ proc draw_core {name rows twisted} {
     rect via -0.68 -6.23 -0.42 -5.97
 
     # Ports, in the order of the core's schematic
+    # A core of more than 99 ports has its wordlines last, as scripts/gen_array.py gives them.
+    set wordlines_last [expr {4 * $columns + $rows + 4 > 99}]
     set index 0
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
         pin bl$column m2 [incr index] [expr {$x + 0.65}] -6.25 [expr {$x + 0.91}] -6.05
         pin blb$column m2 [incr index] [expr {$x + $pitch_x - 0.91}] -6.25 [expr {$x + $pitch_x - 0.65}] -6.05
     }
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [row_y $row $rows $strip]
-        if {$row % 2} {
-            set y [expr {$y + $pitch_y - 0.58}]
-        } else {
-            set y [expr {$y + 0.35}]
-        }
-        pin wl$row m1 [incr index] 0 $y 0.2 [expr {$y + 0.23}]
+    if {!$wordlines_last} {
+        set index [wordline_pins $rows $strip $index]
     }
     pin pre_b m1 [incr index] 0 -5.81 0.2 -5.52
     pin wen m1 [incr index] 0 -1.835 0.2 -1.545
@@ -369,6 +365,24 @@ proc draw_core {name rows twisted} {
     }
     pin vdd m2 [incr index] -0.75 -6.25 -0.35 -6.05
     pin vss m2 [incr index] -1.4 -6.25 -1.0 -6.05
+    if {$wordlines_last} {
+        wordline_pins $rows $strip $index
+    }
+}
+
+# Wordline ports on the left edge, numbered on from index; returns the last index
+proc wordline_pins {rows strip index} {
+    global pitch_y
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [row_y $row $rows $strip]
+        if {$row % 2} {
+            set y [expr {$y + $pitch_y - 0.58}]
+        } else {
+            set y [expr {$y + 0.35}]
+        }
+        pin wl$row m1 [incr index] 0 $y 0.2 [expr {$y + 0.23}]
+    }
+    return $index
 }
 
 proc build {} {

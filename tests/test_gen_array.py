@@ -72,12 +72,17 @@ def test_word_below_the_strip_of_the_64_row_core_keeps_its_bits():
     assert all(level == "{vdd}" for level in levels.values())
 
 
+def test_16_row_core_ports():
+    ports = gen_array.core_ports(16)
+    assert ports[32:48] == [f"wl{row}" for row in range(16)] and ports[-2:] == ["vdd", "vss"]
+
+
 def test_64_row_core_ports():
     text = gen_array.core_netlist("seisense_core64")
     header = re.search(r"^\.subckt seisense_core64 (.*?)\n\n", text, re.MULTILINE | re.DOTALL)[1]
     ports = header.replace("\n+", " ").split()
-    assert ports[32:96] == [f"wl{row}" for row in range(64)]
-    assert ports[96:98] == ["pre_b", "wen"] and ports[-2:] == ["vdd", "vss"]
+    assert ports[32:34] == ["pre_b", "wen"] and ports[50:52] == ["vdd", "vss"]
+    assert ports[52:] == [f"wl{row}" for row in range(64)]
     assert "between rows 31 and 32" in text
 
 
@@ -117,13 +122,3 @@ def test_command_line_writes_the_preset(tmp_path):
     assert ".ic v(xdut.xcore.x14_1_q)=0 v(xdut.xcore.x14_1_qb)={vdd}" in lines
     assert ".ic v(xdut.xcore.x15_1_q)={vdd} v(xdut.xcore.x15_1_qb)=0" in lines
     assert gen_array.main(["preset", "--core", "nokit", "14=0xFFFF"]) == 1
-
-
-def test_command_line_writes_nodeset_lines(tmp_path):
-    out = tmp_path / "nodeset.spice"
-    assert gen_array.main(["preset", "--core", "seisense_core64", "--prefix", "xcore.", "--nodeset", "--file", str(out),
-                           "62=0xFFFF"]) == 0
-    lines = out.read_text().splitlines()
-    assert ".nodeset v(xcore.x62_1_q)=0" in lines
-    assert ".nodeset v(xcore.x62_2_q)={vdd}" in lines
-    assert not any(line.startswith(".ic") for line in lines)

@@ -60,3 +60,5 @@ def test_capacitance_decks_hold_the_core_read(tmp_path, monkeypatch, core, ports
         assert len(cores) == 1
         assert cores[0][-1] == core
         assert len(cores[0]) == 1 + ports + 1
+        # From its 100th node on, ngspice would read the node vdd as the parameter vdd
+        assert cores[0].index("vdd") < 100

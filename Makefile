@@ -21,7 +21,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # Check that the committed array and core netlists and the far words' preset are their generator's output
-GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice far_words_preset.spice
+GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice seisense_core64.spice far_words_preset.spice
 
 array-check: $(GENERATED:%=$(BUILD)/gen/%)
 	@for file in $(GENERATED); do echo "cmp $(BUILD)/gen/$$file spice/$$file"; cmp $(BUILD)/gen/$$file spice/$$file || exit 1; done
@@ -29,7 +29,7 @@ array-check: $(GENERATED:%=$(BUILD)/gen/%)
 $(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py --out $(@D)
 
-$(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice: $(BUILD)/gen/bitcell_array.spice ;
+$(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice $(BUILD)/gen/seisense_core64.spice: $(BUILD)/gen/bitcell_array.spice ;
 
 # Words 14 and 15 of the calibration pattern in the twisted core of the macro benches
 $(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py
@@ -124,9 +124,9 @@ flow:
 clean:
 	rm -rf $(BUILD)
 
-# Draw the twisted and the straight core (bitcell, column_io and the 16 x 16 array) in Magic
+# Draw the bitcell, column_io and the three cores (twisted and straight with 16 rows, twisted with 64) in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORES := seisense_core seisense_core_straight
+CORES := seisense_core seisense_core_straight seisense_core64
 LAYOUT_CELLS := bitcell column_io $(CORES)
 
 .PHONY: layout

@@ -235,6 +235,7 @@ let near = -1
 let far_fill = -1
 let write_row = -1
 let read_row = -1
+let fall = -1
 
 echo "measuring clk to the wordlines"
 meas tran acc_up trig v(clk) val=$&half rise=1 targ v(acc) val=$&half rise=1
@@ -243,7 +244,8 @@ meas tran near trig v(clk) val=$&half rise=2 targ v(wl0) val=$&half rise=1
 meas tran far_fill trig v(clk) val=$&half rise=3 targ v(wl63) val=$&half rise=2
 meas tran write_row trig v(clk) val=$&half rise=5 targ v(wl42) val=$&half rise=1
 meas tran read_row trig v(clk) val=$&half rise=6 targ v(wl42) val=$&half rise=2
-if acc_up < 0 | far < 0 | near < 0 | far_fill < 0 | write_row < 0 | read_row < 0
+meas tran fall trig v(acc) val=$&half fall=1 targ v(wl63) val=$&half fall=1
+if acc_up < 0 | far < 0 | near < 0 | far_fill < 0 | write_row < 0 | read_row < 0 | fall < 0
   echo "error: a measure did not run"
   quit 1
 end
@@ -333,8 +335,9 @@ let wl_fill_far_ns = far_fill*1e9
 let wl_write_ns = write_row*1e9
 let wl_read_ns = read_row*1e9
 let wl_slowest_ns = slowest*1e9
+let acc_to_wl_fall_ns = fall*1e9
 let unselected_peak_mv = unselected_peak*1000
-print acc_ns wl_far_ns wl_near_ns wl_fill_far_ns wl_write_ns wl_read_ns wl_slowest_ns
+print acc_ns wl_far_ns wl_near_ns wl_fill_far_ns wl_write_ns wl_read_ns wl_slowest_ns acc_to_wl_fall_ns
 print selected unselected_peak_mv errors
 .endc
 

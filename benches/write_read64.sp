@@ -210,16 +210,44 @@ let low = 0.1*vecmax(v(vdd))
 let ran = 1
 let errors = 0
 
-* Each written row's wordline rises in the first write, its first read, the second write and its second read
+* Each cell flips from 1 to 0 in the first write and back in the second
 echo "measuring the writes"
-let write0 = vector(4)
-let write1 = vector(4)
-let slack = vector(4)
+let flips0 = vector(4)
+let flips1 = vector(4)
+let flip = -1
+meas tran flip when v(xcell15.q)=v(xcell15.qb) fall=1
+let flips0[0] = flip
+let flip = -1
+meas tran flip when v(xcell15.q)=v(xcell15.qb) rise=1
+let flips1[0] = flip
+let flip = -1
+meas tran flip when v(xcell31.q)=v(xcell31.qb) fall=1
+let flips0[1] = flip
+let flip = -1
+meas tran flip when v(xcell31.q)=v(xcell31.qb) rise=1
+let flips1[1] = flip
+let flip = -1
+meas tran flip when v(xcell47.q)=v(xcell47.qb) fall=1
+let flips0[2] = flip
+let flip = -1
+meas tran flip when v(xcell47.q)=v(xcell47.qb) rise=1
+let flips1[2] = flip
+let flip = -1
+meas tran flip when v(xcell63.q)=v(xcell63.qb) fall=1
+let flips0[3] = flip
+let flip = -1
+meas tran flip when v(xcell63.q)=v(xcell63.qb) rise=1
+let flips1[3] = flip
+
+* Each written row's wordline rises in the first write, its first read, the second write and its second read
 let rows = vector(4)
 let rows[0] = 15
 let rows[1] = 31
 let rows[2] = 47
 let rows[3] = 63
+let write0 = vector(4)
+let write1 = vector(4)
+let slack = vector(4)
 let index = 0
 while index < 4
   let row = rows[index]
@@ -227,17 +255,15 @@ while index < 4
   let down0 = -1
   let up2 = -1
   let down2 = -1
-  let flip0 = -1
-  let flip1 = -1
   meas tran up0 when v(wl$&row)=$&half rise=1
   meas tran down0 when v(wl$&row)=$&half fall=1
   meas tran up2 when v(wl$&row)=$&half rise=3
   meas tran down2 when v(wl$&row)=$&half fall=3
-  meas tran flip0 when v(xcell$&row.q)=v(xcell$&row.qb) fall=1
-  meas tran flip1 when v(xcell$&row.q)=v(xcell$&row.qb) rise=1
   if up0 < 0 | down0 < 0 | up2 < 0 | down2 < 0
     let ran = 0
   end
+  let flip0 = flips0[index]
+  let flip1 = flips1[index]
   let write0[index] = -1
   let write1[index] = -1
   let slack[index] = -1

@@ -10,22 +10,29 @@ vmacro vdd 0 {vdd}
 vbench vio 0 {vdd}
 vground vss 0 0
 
-* clock, 50 MHz, rising at 5 ns
-vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* Clock the host's fast cycles, 4.5 ns high for a write and 3 ns for a read, with 2 ns low phases
+vclock clock_source 0 pwl(0 0 5n 0 5.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd} 13n {vdd} 13.1n 0
++ 15n 0 15.1n {vdd} 19.5n {vdd} 19.6n 0 21.5n 0 21.6n {vdd} 24.5n {vdd} 24.6n 0 26.5n 0 26.6n {vdd}
++ 31n {vdd} 31.1n 0 33n 0 33.1n {vdd} 36n {vdd} 36.1n 0 38n 0 38.1n {vdd} 42.5n {vdd} 42.6n 0
++ 44.5n 0 44.6n {vdd} 47.5n {vdd} 47.6n 0)
 xclock clock_source 0 0 vio vio clk sky130_fd_sc_hd__buf_2
 
-* Launch every input on the falling edge. Cycle 0 reads word 63 and cycle 1 word 0, cycle 2 writes word 15
-* with fill and cycle 3 word 48 with fill, cycle 4 writes word 42 and cycle 5 reads it.
-vaddr0 addr0_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54.95n {vdd} 55.05n 0)
-vaddr1 addr1_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54.95n {vdd} 55.05n 0
-+ 74.95n 0 75.05n {vdd})
-vaddr2 addr2_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54.95n {vdd} 55.05n 0)
-vaddr3 addr3_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54.95n {vdd} 55.05n 0
-+ 74.95n 0 75.05n {vdd})
-vaddr4 addr4_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 54.95n 0 55.05n {vdd} 74.95n {vdd} 75.05n 0)
-vaddr5 addr5_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 54.95n 0 55.05n {vdd})
-vfill fill_source 0 pwl(0 0 34.95n 0 35.05n {vdd} 74.95n {vdd} 75.05n 0)
-vwrite we_source 0 pwl(0 0 34.95n 0 35.05n {vdd} 94.95n {vdd} 95.05n 0)
+* Launch every input on the falling edge. Read word 63, then word 0, write word 15 with fill and read word 31,
+* write word 48 with fill and read word 42, then write word 42 and read word 5.
+vaddr0 addr0_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 24.45n {vdd} 24.55n 0
++ 42.45n 0 42.55n {vdd})
+vaddr1 addr1_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 24.45n {vdd} 24.55n 0
++ 30.95n 0 31.05n {vdd} 42.45n {vdd} 42.55n 0)
+vaddr2 addr2_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 24.45n {vdd} 24.55n 0
++ 42.45n 0 42.55n {vdd})
+vaddr3 addr3_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 12.95n 0 13.05n {vdd} 24.45n {vdd} 24.55n 0
++ 30.95n 0 31.05n {vdd} 42.45n {vdd} 42.55n 0)
+vaddr4 addr4_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 19.45n 0 19.55n {vdd} 30.95n {vdd} 31.05n 0)
+vaddr5 addr5_source 0 pwl(0 {vdd} 7.95n {vdd} 8.05n 0 24.45n 0 24.55n {vdd} 42.45n {vdd} 42.55n 0)
+vfill fill_source 0 pwl(0 0 12.95n 0 13.05n {vdd} 19.45n {vdd} 19.55n 0 24.45n 0 24.55n {vdd}
++ 30.95n {vdd} 31.05n 0)
+vwrite we_source 0 pwl(0 0 12.95n 0 13.05n {vdd} 19.45n {vdd} 19.55n 0 24.45n 0 24.55n {vdd}
++ 30.95n {vdd} 31.05n 0 35.95n 0 36.05n {vdd} 42.45n {vdd} 42.55n 0)
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
 
@@ -150,7 +157,7 @@ xload1 wl1 vdd vss row_gates
 xload2 wl2 vdd vss row_gates
 xload3 wl3 vdd vss row_gates
 xload4 wl4 vdd vss row_gates
-xload5 wl5 vdd vss row_gates
+xload5 wl5 vdd vss row_cells
 xload6 wl6 vdd vss row_gates
 xload7 wl7 vdd vss row_gates
 xload8 wl8 vdd vss row_gates
@@ -223,8 +230,8 @@ save v(wl22) v(wl23) v(wl24) v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(w
 save v(wl34) v(wl35) v(wl36) v(wl37) v(wl38) v(wl39) v(wl40) v(wl41) v(wl42) v(wl43) v(wl44) v(wl45)
 save v(wl46) v(wl47) v(wl48) v(wl49) v(wl50) v(wl51) v(wl52) v(wl53) v(wl54) v(wl55) v(wl56) v(wl57)
 save v(wl58) v(wl59) v(wl60) v(wl61) v(wl62) v(wl63)
-echo "running 6 cycles"
-tran 20p 125n
+echo "running 8 cycles"
+tran 20p 49.5n
 
 * Preset every measure, since a failed meas leaves the old value in place
 let half = vecmax(v(vdd))/2
@@ -233,8 +240,7 @@ let acc_up = -1
 let far = -1
 let near = -1
 let far_fill = -1
-let write_row = -1
-let read_row = -1
+let after_fill = -1
 let fall = -1
 
 echo "measuring clk to the wordlines"
@@ -242,35 +248,46 @@ meas tran acc_up trig v(clk) val=$&half rise=1 targ v(acc) val=$&half rise=1
 meas tran far trig v(clk) val=$&half rise=1 targ v(wl63) val=$&half rise=1
 meas tran near trig v(clk) val=$&half rise=2 targ v(wl0) val=$&half rise=1
 meas tran far_fill trig v(clk) val=$&half rise=3 targ v(wl63) val=$&half rise=2
-meas tran write_row trig v(clk) val=$&half rise=5 targ v(wl42) val=$&half rise=1
-meas tran read_row trig v(clk) val=$&half rise=6 targ v(wl42) val=$&half rise=2
+meas tran after_fill trig v(clk) val=$&half rise=4 targ v(wl31) val=$&half rise=2
 meas tran fall trig v(acc) val=$&half fall=1 targ v(wl63) val=$&half fall=1
-if acc_up < 0 | far < 0 | near < 0 | far_fill < 0 | write_row < 0 | read_row < 0 | fall < 0
+if acc_up < 0 | far < 0 | near < 0 | far_fill < 0 | after_fill < 0 | fall < 0
   echo "error: a measure did not run"
   quit 1
 end
 
-* Rows that each cycle selects
-let expected = vector(384)*0
+* Rows that each cycle selects, and the cycles' rising clock edges
+let expected = vector(512)*0
 let expected[63] = 1
 let expected[64] = 1
 let expected[143] = 1
 let expected[159] = 1
 let expected[175] = 1
 let expected[191] = 1
-let expected[192] = 1
-let expected[208] = 1
-let expected[224] = 1
-let expected[240] = 1
-let expected[298] = 1
+let expected[223] = 1
+let expected[256] = 1
+let expected[272] = 1
+let expected[288] = 1
+let expected[304] = 1
 let expected[362] = 1
+let expected[426] = 1
+let expected[453] = 1
+let rises = vector(9)
+let rises[0] = 5e-9
+let rises[1] = 10e-9
+let rises[2] = 15e-9
+let rises[3] = 21.5e-9
+let rises[4] = 26.5e-9
+let rises[5] = 33e-9
+let rises[6] = 38e-9
+let rises[7] = 44.5e-9
+let rises[8] = 49.5e-9
 
 * Slowest selected row, from each cycle's clock edge
 let slowest = 0
 let cycle = 0
-while cycle < 6
+while cycle < 8
   let edge = cycle + 1
-  let start = 5e-9 + 20e-9*cycle
+  let start = rises[cycle]
   let row = 0
   while row < 64
     if expected[64*cycle + row] = 1
@@ -295,9 +312,9 @@ let errors = 0
 let selected = 0
 let unselected_peak = 0
 let cycle = 0
-while cycle < 6
-  let first = 5e-9 + 20e-9*cycle
-  let last = first + 20e-9
+while cycle < 8
+  let first = rises[cycle]
+  let last = rises[cycle + 1]
   let row = 0
   while row < 64
     let index = 64*cycle + row
@@ -332,12 +349,11 @@ let acc_ns = acc_up*1e9
 let wl_far_ns = far*1e9
 let wl_near_ns = near*1e9
 let wl_fill_far_ns = far_fill*1e9
-let wl_write_ns = write_row*1e9
-let wl_read_ns = read_row*1e9
+let wl_after_fill_ns = after_fill*1e9
 let wl_slowest_ns = slowest*1e9
 let acc_to_wl_fall_ns = fall*1e9
 let unselected_peak_mv = unselected_peak*1000
-print acc_ns wl_far_ns wl_near_ns wl_fill_far_ns wl_write_ns wl_read_ns wl_slowest_ns acc_to_wl_fall_ns
+print acc_ns wl_far_ns wl_near_ns wl_fill_far_ns wl_after_fill_ns wl_slowest_ns acc_to_wl_fall_ns
 print selected unselected_peak_mv errors
 .endc
 

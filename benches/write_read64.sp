@@ -197,7 +197,12 @@ cacc_wire acc vss 5f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(pre_b) v(iso) v(dout) v(bl) v(blb) v(xsense.x0.bl_in) v(xsense.x0.blb_in)
-save v(wl15) v(wl31) v(wl47) v(wl63)
+save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12)
+save v(wl13) v(wl14) v(wl15) v(wl16) v(wl17) v(wl18) v(wl19) v(wl20) v(wl21) v(wl22) v(wl23) v(wl24)
+save v(wl25) v(wl26) v(wl27) v(wl28) v(wl29) v(wl30) v(wl31) v(wl32) v(wl33) v(wl34) v(wl35) v(wl36)
+save v(wl37) v(wl38) v(wl39) v(wl40) v(wl41) v(wl42) v(wl43) v(wl44) v(wl45) v(wl46) v(wl47) v(wl48)
+save v(wl49) v(wl50) v(wl51) v(wl52) v(wl53) v(wl54) v(wl55) v(wl56) v(wl57) v(wl58) v(wl59) v(wl60)
+save v(wl61) v(wl62) v(wl63)
 save v(xcell15.q) v(xcell15.qb) v(xcell31.q) v(xcell31.qb) v(xcell47.q) v(xcell47.qb) v(xcell63.q) v(xcell63.qb)
 echo "running a write of four cells, four reads, a write of four cells and four reads"
 tran 20p 58n
@@ -209,6 +214,68 @@ let nearly_high = 0.9*vecmax(v(vdd))
 let low = 0.1*vecmax(v(vdd))
 let ran = 1
 let errors = 0
+
+* Check that each cycle raises exactly its own wordlines and leaves every other one low
+echo "checking every wordline in every cycle"
+let expected = vector(640)*0
+let expected[15] = 1
+let expected[31] = 1
+let expected[47] = 1
+let expected[63] = 1
+let expected[79] = 1
+let expected[159] = 1
+let expected[239] = 1
+let expected[319] = 1
+let expected[335] = 1
+let expected[351] = 1
+let expected[367] = 1
+let expected[383] = 1
+let expected[399] = 1
+let expected[479] = 1
+let expected[559] = 1
+let expected[639] = 1
+let rises = vector(11)
+let rises[0] = 5e-9
+let rises[1] = 11.5e-9
+let rises[2] = 16.5e-9
+let rises[3] = 21.5e-9
+let rises[4] = 26.5e-9
+let rises[5] = 31.5e-9
+let rises[6] = 38e-9
+let rises[7] = 43e-9
+let rises[8] = 48e-9
+let rises[9] = 53e-9
+let rises[10] = 58e-9
+let unselected_peak = 0
+let cycle = 0
+while cycle < 10
+  let first = rises[cycle]
+  let last = rises[cycle + 1]
+  let row = 0
+  while row < 64
+    let peak = -10
+    meas tran peak max v(wl$&row) from=$&first to=$&last
+    if peak < -9
+      let ran = 0
+    end
+    if expected[64*cycle + row] = 1
+      if peak < nearly_high
+        echo "error: wordline $&row did not rise in cycle $&cycle"
+        let errors = errors + 1
+      end
+    else
+      if peak > unselected_peak
+        let unselected_peak = peak
+      end
+      if peak > half
+        echo "error: wordline $&row rose in cycle $&cycle"
+        let errors = errors + 1
+      end
+    end
+    let row = row + 1
+  end
+  let cycle = cycle + 1
+end
 
 * Each cell flips from 1 to 0 in the first write and back in the second
 echo "measuring the writes"
@@ -392,6 +459,10 @@ while read < 8
       end
     end
   end
+  if held[read] <= 0
+    echo "error: read $&read held its differential against its data"
+    let errors = errors + 1
+  end
   let read = read + 1
 end
 
@@ -410,9 +481,10 @@ let restore_deficit_mv = deficit*1000
 let pair_at_release_mv = pair*1000
 let read_mv = vecmin(held)*1000
 let read_max_mv = vecmax(held)*1000
+let unselected_peak_mv = unselected_peak*1000
 print write0_ps write1_ps write_slack_ps
 print driven_low_mv restore_ns restore_deficit_mv pair_at_release_mv
-print read_mv read_max_mv
+print read_mv read_max_mv unselected_peak_mv
 print errors
 .endc
 

@@ -43,14 +43,21 @@ def netlist():
 
     lines += ["", "* address buffers"]
     for bit in range(6):
-        lines.append(f"xbuf{bit} a{bit} a{bit}t a{bit}c vdd vss addr_buf")
+        lines.append(f"xbuf{bit} a{bit} a{bit}t0 a{bit}c0 vdd vss addr_buf")
     lines.append("xbuf_fill fill fillt fillc vdd vss addr_buf")
 
     # Each gate is a NAND of the complements, so its output is the polarity OR fill
     lines += ["", "* Force both polarities of a4 and a5 high while fill is high, with the top input of a NAND3 tied on"]
     for bit in (4, 5):
-        lines.append(f"xfill{bit}t a{bit}c fillc vdd a{bit}ft vdd vss nand3")
-        lines.append(f"xfill{bit}c a{bit}t fillc vdd a{bit}fc vdd vss nand3")
+        lines.append(f"xfill{bit}t a{bit}c0 fillc vdd a{bit}ft0 vdd vss nand3")
+        lines.append(f"xfill{bit}c a{bit}t0 fillc vdd a{bit}fc0 vdd vss nand3")
+
+    lines += ["", "* Drive each predecoder input line, four NAND4 inputs, through a wordline driver, so that the",
+              "* address settles within a 2 ns low phase at ss"]
+    for bit in range(6):
+        for side in "tc":
+            line = f"a{bit}f{side}" if bit >= 4 else f"a{bit}{side}"
+            lines.append(f"xline_{line} {line}0 {line} vdd vss wl_driver")
 
     lines += ["", "* low predecoder, a2 a1 a0, gated by acc"]
     for code in range(PREDECODED):

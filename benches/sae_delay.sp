@@ -64,6 +64,8 @@ cacc_wire acc vss 5f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(acc) v(iso) v(sae) v(wl14) v(wl15) v(pre_b)
++ v(xsense.x0.bl_in) v(xsense.x0.blb_in) v(xsense.x1.bl_in) v(xsense.x1.blb_in) v(xsense.x2.bl_in) v(xsense.x2.blb_in) v(xsense.x3.bl_in) v(xsense.x3.blb_in) v(xsense.x4.bl_in) v(xsense.x4.blb_in) v(xsense.x5.bl_in) v(xsense.x5.blb_in) v(xsense.x6.bl_in) v(xsense.x6.blb_in) v(xsense.x7.bl_in) v(xsense.x7.blb_in)
++ v(xsense.x8.bl_in) v(xsense.x8.blb_in) v(xsense.x9.bl_in) v(xsense.x9.blb_in) v(xsense.x10.bl_in) v(xsense.x10.blb_in) v(xsense.x11.bl_in) v(xsense.x11.blb_in) v(xsense.x12.bl_in) v(xsense.x12.blb_in) v(xsense.x13.bl_in) v(xsense.x13.blb_in) v(xsense.x14.bl_in) v(xsense.x14.blb_in) v(xsense.x15.bl_in) v(xsense.x15.blb_in)
 * Cap the step at 20 ps, because the figures lie a few picoseconds apart and a 50 ps step moved
 * single crossings by up to 7 ps
 echo "running 9 cycles"
@@ -142,11 +144,31 @@ while code < 8
   let code = code + 1
 end
 
+* Take the highest isolated input of any column after the first clock edge, which the pass devices'
+* channel charge lifts above vdd when iso rises
+echo "measuring the highest isolated input"
+let first_edge = -1
+let input_top = -1
+meas tran first_edge when v(clk)=$&half rise=1
+foreach node xsense.x0.bl_in xsense.x0.blb_in xsense.x1.bl_in xsense.x1.blb_in xsense.x2.bl_in xsense.x2.blb_in xsense.x3.bl_in xsense.x3.blb_in
++ xsense.x4.bl_in xsense.x4.blb_in xsense.x5.bl_in xsense.x5.blb_in xsense.x6.bl_in xsense.x6.blb_in xsense.x7.bl_in xsense.x7.blb_in
++ xsense.x8.bl_in xsense.x8.blb_in xsense.x9.bl_in xsense.x9.blb_in xsense.x10.bl_in xsense.x10.blb_in xsense.x11.bl_in xsense.x11.blb_in
++ xsense.x12.bl_in xsense.x12.blb_in xsense.x13.bl_in xsense.x13.blb_in xsense.x14.bl_in xsense.x14.blb_in xsense.x15.bl_in xsense.x15.blb_in
+  let node_top = -1
+  meas tran node_top max v($node) from=$&first_edge to=170n
+  if node_top < 0
+    let ran = 0
+  end
+  if node_top > input_top
+    let input_top = node_top
+  end
+end
+
 * check that every measure ran
 if sae0 < 0 | sae1 < 0 | sae2 < 0 | sae3 < 0 | sae4 < 0 | sae5 < 0 | sae6 < 0 | sae7 < 0
   let ran = 0
 end
-if wl_half < 0 | wl_vt < 0 | iso_code0 < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0
+if wl_half < 0 | wl_vt < 0 | iso_code0 < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0 | first_edge < 0
   let ran = 0
 end
 if ran = 0
@@ -184,12 +206,14 @@ let iso_lead_ps = vecmin(lead)*1e12
 let iso_lead_max_ps = vecmax(lead)*1e12
 let wl_after_sae_ns = vecmax(wl_after)*1e9
 let wl_after_sae_min_ns = vecmin(wl_after)*1e9
+let inputs_above_vdd_mv = (input_top - vecmax(v(vdd)))*1e3
 print sae_code0_ns sae_code1_ns sae_code2_ns sae_code3_ns
 print sae_code4_ns sae_code5_ns sae_code6_ns sae_code7_ns
 print step_min_ps step_max_ps
 print wl_ns wl_vt_ns iso_code0_ns code0_margin_ps pre_b_ns
 print acc_end_ns acc_write_ns
 print iso_lead_ps iso_lead_max_ps wl_after_sae_ns wl_after_sae_min_ns
+print inputs_above_vdd_mv
 .endc
 
 .end

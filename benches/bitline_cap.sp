@@ -2,16 +2,18 @@ Bit-line capacitances of the core at read bias
 
 .include spice/sense_row.spice
 
-* Read bias: precharge off, write off, wordlines low, iso low so that the sense amplifiers load the lines,
-* and every bit line held at vdd by its own source.
+* Read bias: precharge off, write off, wordlines low, iso low and dummy_b high so that the sense amplifiers
+* load the lines, and every bit line held at vdd by its own source.
 * The sources are ideal, since they only set the bias and carry the AC drive of the measurement.
-* The model bench runs this deck again with iso_level at vdd, for the lines that the sense amplifiers have left.
+* The model bench runs this deck again with iso_level at vdd, for the lines that the sense amplifiers have left,
+* and dummy_b then low as in a read.
 .param iso_level=0
 vsupply vdd 0 {vdd}
 vprecharge pre_b 0 {vdd}
 vwrite wen 0 0
 vsense sae 0 0
 viso iso 0 {iso_level}
+vdummy dummy_b 0 {vdd-iso_level}
 
 vbl0 bl0 0 dc {vdd} ac 0
 vblb0 blb0 0 dc {vdd} ac 0
@@ -86,7 +88,7 @@ xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd 0 seisense_core
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
 + sense_row
 

@@ -2,14 +2,15 @@ Bit-line capacitances of the core at read bias
 
 .include spice/sense_row.spice
 
-* Read bias: precharge off, write off, wordlines low, iso low so that the sense amplifiers load the lines,
-* and every bit line held at vdd by its own source.
+* Read bias: precharge off, write off, wordlines low, iso low and dummy_b high so that the sense amplifiers
+* load the lines, and every bit line held at vdd by its own source.
 * The sources are ideal, since they only set the bias and carry the AC drive of the measurement.
 vsupply vdd 0 {vdd}
 vprecharge pre_b 0 {vdd}
 vwrite wen 0 0
 vsense sae 0 0
 viso iso 0 0
+vdummy dummy_b 0 {vdd}
 
 vbl0 bl0 0 dc {vdd} ac 0
 vblb0 blb0 0 dc {vdd} ac 0
@@ -100,7 +101,7 @@ xcolumn13 bl13 blb13 pre_b wen din13 vdd 0 column_io
 xcolumn14 bl14 blb14 pre_b wen din14 vdd 0 column_io
 xcolumn15 bl15 blb15 pre_b wen din15 vdd 0 column_io
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
 + sense_row
 

@@ -38,7 +38,7 @@ xdrive_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
 xdrive_din low_source 0 0 vio vio din sky130_fd_sc_hd__buf_2
 
 * timing blocks
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
 xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
@@ -52,13 +52,14 @@ xcore
 
 * sense amplifiers as the iso and sae load
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 + sense_row
 
 * Estimate the wires outside the core, which has its own from extraction
 csae_wire sae vss 10f
 ciso_wire iso vss 10f
+cdummy_wire dummy_b vss 10f
 cacc_wire acc vss 5f
 
 .control

@@ -11,14 +11,17 @@ sense amplifier offset and decision time
 * Apply the supply
 vsupply vdd 0 {vdd}
 
-* Drive iso and sae every 4 ns through kit gates
+* Drive iso, dummy_b and sae every 4 ns through kit gates
 * As in the macro, sae is iso gated by a read enable, so iso leads sae by the two stages of the
 * and2. iso falls 0.2 ns after the enable, once sae has reset the latch. The 3.1 ns until the next
 * edge let bl and blb settle after a 240 mV step and the kickback of the isolated inputs, to within
 * 0.2 mV at tt, where the 1.1 ns of a 500 MHz cycle left up to 3 mV.
+* dummy_b falls as iso rises and rises 0.2 ns after iso has fallen, as the access control drives it.
 viso iso_source 0 pulse(0 {vdd} 1n 50p 50p 0.85n 4n)
+vdummy dummy_source 0 pulse({vdd} 0 1n 50p 50p 1.05n 4n)
 venable enable_source 0 pulse(0 {vdd} 1n 50p 50p 0.65n 4n)
 xiso_buffer iso_source 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
+xdummy_buffer dummy_source 0 0 vdd vdd dummy_b sky130_fd_sc_hd__buf_2
 xenable_buffer enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 xsae_gate iso enable 0 0 vdd vdd sae sky130_fd_sc_hd__and2_2
 
@@ -43,7 +46,7 @@ cblb blb 0 {cbit}
 vprecharge pre_b 0 {vdd}
 
 * Load the amplifier with a kit buffer and wire
-xdut bl blb iso sae pre_b dout vdd 0 sense_amp
+xdut bl blb iso dummy_b sae pre_b dout vdd 0 sense_amp
 xload dout 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_2
 cwire dout 0 5f
 

@@ -85,7 +85,7 @@ xdrive_sae_code1 low_source 0 0 vio vio sae_code1 sky130_fd_sc_hd__buf_2
 xdrive_sae_code2 high_source 0 0 vio vio sae_code2 sky130_fd_sc_hd__buf_2
 
 * macro blocks on the shared return, wired as in seisense_macro
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd_control g access_control
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd_control g access_control
 xdelay rd sae_code0 sae_code1 sae_code2 sae_in vdd_delay g sae_delay
 xdecoder addr0 addr1 addr2 addr3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder g row_decoder
@@ -94,12 +94,13 @@ xcore
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 vdd_core g seisense_core
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd_sense g
 + sense_row
 
-* Estimate the sae wire across the 16 sense amplifiers (40 um of metal 1)
+* Estimate the sae and dummy_b wires across the 16 sense amplifiers (40 um of metal 1 each)
 cwire_sae sae g 5f
+cwire_dummy dummy_b g 5f
 
 * output loads
 xload0 dout0 0 0 vio vio load0 sky130_fd_sc_hd__buf_2

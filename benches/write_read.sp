@@ -36,7 +36,7 @@ xdrive_c1 code1_source 0 0 vio vio c1 sky130_fd_sc_hd__buf_2
 xdrive_c2 code2_source 0 0 vio vio c2 sky130_fd_sc_hd__buf_2
 
 * timing and row path of the macro, word 15 selected
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
 xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
@@ -63,7 +63,7 @@ xcell15 bl blb wl15 vdd vss bitcell
 * Sense amplifier row: column 0 on the bit lines, the other 15 as the iso and sae load with their inputs
 * held at vdd
 xsense bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd iso sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd iso dummy_b sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sense_row
 xload dout 0 0 vio vio load_out sky130_fd_sc_hd__buf_2
 
@@ -91,6 +91,7 @@ xrow15 vdd vdd wl15 vdd vss bitcell
 * Estimate the wires outside the core
 csae_wire sae vss 5f
 ciso_wire iso vss 5f
+cdummy_wire dummy_b vss 5f
 cacc_wire acc vss 5f
 
 * Start the written cell at 1 and its column neighbours in a checkerboard

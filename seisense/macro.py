@@ -142,6 +142,22 @@ def bitline_differential(plot, vdd, reads, nodes=INPUTS):
                           for difference, column, read, _ in differentials(plot, vdd, reads, nodes)), "min")
 
 
+def inputs_above_supply(plot, vdd, edges):
+    """The highest isolated input of any column above vdd after the first clock edge, in volts, with its place."""
+    check_saved(plot, INPUTS)
+    time = plot.scale
+    start = np.searchsorted(time, edges[0])
+    found = []
+    for column in range(COLUMNS):
+        for name in pair_names(INPUTS, column):
+            values = np.asarray(plot[name][start:], float)
+            if not len(values):
+                raise measure.MeasureError(f"{name} has no point after the first clock edge")
+            peak = int(np.argmax(values))
+            found.append((values[peak] - vdd, f"{name} at {time[start + peak] * 1e9:.2f} ns"))
+    return measure.worst(found, "max")
+
+
 def high_line_minimum(plot, vdd, reads):
     """The lowest level of the high bit line of each column while the wordline is above 50%, in volts, with its place."""
     found = []
@@ -199,6 +215,7 @@ def figures(plot, vdd, expected):
     differential, where_differential = bitline_differential(plot, vdd, reads)
     line, where_line = bitline_differential(plot, vdd, reads, LINES)
     high, where_high = high_line_minimum(plot, vdd, reads)
+    above, where_above = inputs_above_supply(plot, vdd, edges)
     after, where_after = wordline_after_sae(plot, vdd, reads)
     access, where_access = access_time(plot, vdd, reads)
     current, count = read_current(plot, edges, marks)
@@ -208,6 +225,7 @@ def figures(plot, vdd, expected):
         "bl_diff_mv": (differential * 1e3, f"{where_differential}, on the isolated inputs"),
         "bl_line_diff_mv": (line * 1e3, f"{where_line}, on the bit lines"),
         "bl_high_min_v": (high, where_high),
+        "inputs_above_vdd_mv": (above * 1e3, where_above),
         "wl_after_sae_ns": (after * 1e9, where_after),
         "access_ns": (access * 1e9, where_access),
         "idd_ma": (current * 1e3, f"mean over {count} back-to-back reads at 50 MHz"),

@@ -31,15 +31,17 @@ def _dip(time, center, level, half_width=0.1e-9):
 
 
 def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=None, high_dips=None,
-          periods=None, leads=None, lead=0.0):
+          periods=None, leads=None, lead=0.0, lifts=None):
     """Six clock cycles with a scored read in cycles 1 to 3, each column's lines reaching 200 mV at sae unless
     weak gives (read, column): differential. The isolated inputs stop following the lines lead before sae, or
     as long before it as leads gives for (read, column). wl_after gives (read: time from sae to the wordline
-    falling), and high_dips gives (read, column): lowest level of the high line while the wordline is high."""
+    falling), and high_dips gives (read, column): lowest level of the high line while the wordline is high.
+    lifts gives (read, column, "bl" or "blb"): a level above vdd that the input holds from 1 to 2 ns after sae."""
     weak = weak or {}
     wl_after = wl_after or {}
     high_dips = high_dips or {}
     leads = leads or {}
+    lifts = lifts or {}
     periods = periods or [PERIOD] * CYCLES
     edges = [PERIOD / 2 + sum(periods[:cycle]) for cycle in range(CYCLES)]
     time = np.linspace(0, edges[-1] + PERIOD, CYCLES * 8000 + 1)
@@ -82,6 +84,9 @@ def _plot(reads=READS, weak=None, dout_delay=1.5e-9, current=80e-6, wl_after=Non
             lines[low_name][window] = low[window]
             inputs[high_name][window] = (np.interp(isolated, time, high) - common)[window]
             inputs[low_name][window] = (np.interp(isolated, time, low) - common - kick)[window]
+            for name in ("bl", "blb"):
+                if (index, column, name) in lifts:
+                    inputs[name][(time >= fire + 1e-9) & (time < fire + 2e-9)] = VDD + lifts[index, column, name]
         for name in ("bl", "blb"):
             vectors[f"v(xdut.{name}{column})"] = lines[name]
             vectors[f"v(xdut.xsense.x{column}.{name}_in)"] = inputs[name]
@@ -192,6 +197,47 @@ def test_one_missing_isolated_input_fails():
     del plot.vectors["v(xdut.xsense.x9.blb_in)"]
     with pytest.raises(measure.MeasureError, match=r"lacks 1 of the 32 nodes .* \(first v\(xdut.xsense.x9.blb_in\)\)"):
         _figures(plot)
+
+
+def test_inputs_above_vdd_is_the_lift():
+    print("macro: bl_in of column 5 in read 1 lifted 0.35 V, every other input held at vdd or below")
+    value, where = _figures(_plot(lifts={(1, 5, "bl"): 0.35}))["inputs_above_vdd_mv"]
+    assert value == pytest.approx(350, abs=0.5)
+    assert where.startswith("v(xdut.xsense.x5.bl_in) at ")
+
+
+def test_inputs_at_vdd_give_zero():
+    print("macro: no lift, so the highest input is the precharged one at vdd")
+    value, _ = _figures(_plot())["inputs_above_vdd_mv"]
+    assert value == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [((0, 2, "blb"), (2, 11, "bl")), ((2, 11, "bl"), (0, 2, "blb"))])
+def test_highest_input_is_picked_in_either_order(first, second):
+    for high, low in ((first, second), (second, first)):
+        print(f"macro: lifts of 420 mV on {high} and 130 mV on {low}")
+        value, where = _figures(_plot(lifts={high: 0.42, low: 0.13}))["inputs_above_vdd_mv"]
+        assert value == pytest.approx(420, abs=0.5)
+        assert where.startswith(f"v(xdut.xsense.x{high[1]}.{high[2]}_in) at ")
+
+
+def test_input_above_vdd_before_the_first_edge_is_left_out():
+    print("macro: blb_in of column 7 at vdd + 0.5 V before the first clock edge, 80 mV lift in read 0")
+    plot = _plot(lifts={(0, 7, "blb"): 0.08})
+    edges, _ = macro.edges_and_marks(plot, VDD)
+    plot.vectors["v(xdut.xsense.x7.blb_in)"][plot.scale < edges[0] - 1e-9] = VDD + 0.5
+    value, where = macro.figures(plot, VDD, _expected(plot))["inputs_above_vdd_mv"]
+    assert value == pytest.approx(80, abs=0.5)
+    assert where.startswith("v(xdut.xsense.x7.blb_in) at ")
+
+
+def test_missing_input_fails_the_lift():
+    plot = _plot(lifts={(1, 5, "bl"): 0.35})
+    edges, _ = macro.edges_and_marks(plot, VDD)
+    del plot.vectors["v(xdut.xsense.x5.bl_in)"]
+    print("macro: the lifted input is missing from the raw file")
+    with pytest.raises(measure.MeasureError, match=r"lacks 1 of the 32 nodes .* \(first v\(xdut.xsense.x5.bl_in\)\)"):
+        macro.inputs_above_supply(plot, VDD, edges)
 
 
 def test_high_line_minimum_is_taken_while_the_wordline_is_high():

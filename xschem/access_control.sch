@@ -14,6 +14,7 @@ C {opin.sym} 600 -250 0 0 {name=p6 lab=wen}
 C {opin.sym} 600 -200 0 0 {name=p7 lab=rd}
 C {opin.sym} 600 -150 0 0 {name=p8 lab=pre_b}
 C {opin.sym} 600 -100 0 0 {name=p9 lab=iso}
+C {opin.sym} 600 -75 0 0 {name=p13 lab=dummy_b}
 C {opin.sym} 600 -50 0 0 {name=p10 lab=sae}
 C {iopin.sym} 600 0 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 600 50 0 0 {name=p12 lab=vss}
@@ -849,3 +850,41 @@ C {lab_pin.sym} 7180 950 0 0 {name=l286 lab=iso_b}
 C {lab_pin.sym} 7220 980 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 7220 950 0 1 {name=l288 lab=vss}
 T {a quarter of the PMOS, iso falls early in the precharge} 7260 960 0 0 0.2 0.2 {}
+T {dummy drive} 7800 80 0 0 0.3 0.3 {}
+T {dummy_b falls from sae_in, in step with iso_b, so that its edge overlaps the rise of iso. It rises only after iso has fallen, so that the dummy devices release their charge into the precharged lines.} 7800 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 200 0 0 {name=M73 L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7820 170 0 1 {name=l289 lab=dummy_b}
+C {lab_pin.sym} 7780 200 0 0 {name=l290 lab=sae_in}
+C {lab_pin.sym} 7820 230 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 7820 200 0 1 {name=l292 lab=vss}
+T {32 dummy gates of 3 um and wire, about 170 fF, brought down while iso rises} 7860 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 350 0 0 {name=M74 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7820 320 0 1 {name=l293 lab=dummy_b}
+C {lab_pin.sym} 7780 350 0 0 {name=l294 lab=iso}
+C {lab_pin.sym} 7820 380 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 7820 350 0 1 {name=l296 lab=vss}
+T {minimum, holds dummy_b low from the end of the access until iso falls} 7860 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7800 500 0 0 {name=M75 L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7820 470 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 7780 500 0 0 {name=l298 lab=iso}
+C {lab_pin.sym} 7820 530 0 1 {name=l299 lab=dummy_b}
+C {lab_pin.sym} 7820 500 0 1 {name=l300 lab=vdd}
+T {small, as it fights M73 until iso rises} 7860 510 0 0 0.2 0.2 {}

@@ -314,9 +314,38 @@ C {lab_pin.sym} 3180 100 0 0 {name=l98 lab=pre_b}
 C {lab_pin.sym} 3220 130 0 1 {name=l99 lab=blb_in}
 C {lab_pin.sym} 3220 100 0 1 {name=l100 lab=vdd}
 T {matches M24} 3180 150 0 0 0.2 0.2 {}
+T {Charge return} 3600 -300 0 0 0.4 0.4 {}
+T {dummy_b falls while iso rises, so these devices take back the charge that M22 and M23 leave as they turn off.
+Most of it arrives while the pass devices still join the inputs to the lines, so a device switched after iso
+is high leaves the inputs near 200 mV above vdd.} 3600 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=M26 L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -130 0 1 {name=l101 lab=bl_in}
+C {lab_pin.sym} 3580 -100 0 0 {name=l102 lab=dummy_b}
+C {lab_pin.sym} 3620 -70 0 1 {name=l103 lab=bl_in}
+C {lab_pin.sym} 3620 -100 0 1 {name=l104 lab=vdd}
+T {as large as M22, because the whole channel and overlap charge of M22 reaches bl_in and its line} 3580 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 100 0 0 {name=M27 L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 70 0 1 {name=l105 lab=blb_in}
+C {lab_pin.sym} 3580 100 0 0 {name=l106 lab=dummy_b}
+C {lab_pin.sym} 3620 130 0 1 {name=l107 lab=blb_in}
+C {lab_pin.sym} 3620 100 0 1 {name=l108 lab=vdd}
+T {matches M26} 3580 150 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=bl}
 C {ipin.sym} -400 -150 0 0 {name=p2 lab=blb}
 C {ipin.sym} -400 -100 0 0 {name=p3 lab=iso}
+C {ipin.sym} -400 -75 0 0 {name=p9 lab=dummy_b}
 C {ipin.sym} -400 -50 0 0 {name=p4 lab=sae}
 C {ipin.sym} -400 0 0 0 {name=p8 lab=pre_b}
 C {opin.sym} -300 -200 0 0 {name=p5 lab=dout}

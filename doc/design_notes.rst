@@ -458,3 +458,59 @@ every sense amplifier are at ground, and restoring them in all 16 takes about 0.
 0.62 pC and the delay line only 0.15 pC. Ending the read from iso, one gate sooner, so that the low bit line
 falls less, saved 0.07 to 0.10 pC (2 to 3%) at tt and ss and moved the held differential by up to 17 mV,
 so it was not taken. The current stays under half the 0.4 mA limit, and the budget is known to be short.
+
+Isolated inputs lifted 0.3 to 0.5 V above vdd when iso rose
+-----------------------------------------------------------
+
+When iso rose, the channel and overlap charge of the isolation devices (M22, M23) lifted both isolated inputs
+of every sense amplifier past vdd in every read, by 359 to 486 mV over the five corners in the macro bench of
+the CI run of commit 96c15cb (2.47 V at fs), which stresses the input pair's gates and the isolation devices'
+drain junctions. The delay-line bench, which prints the highest input since commit 1c35c44, gave 339, 272 and
+365 mV at tt, ss and ff with the circuits of that commit. On the tt waveform the high line and its input
+stood at 1.84 V before iso (the column precharge devices had already lifted them 40 mV as pre_b rose), rose
+together to 2.0 V while the pass device still conducted, and the input alone went on to 2.12 V once it was
+off. Most of the charge therefore reaches the line and the input together, so a dummy device can only cancel
+it in step with the edge of iso.
+
+Fix: a PMOS dummy of the pass device's size on each input (M26, M27) with its drain and source on the input,
+gated by dummy_b, a new output of the access control. dummy_b is pulled down from sae_in by M73 in step with
+iso_b, so its edge overlaps the rise of iso, held low by M74 until iso falls, and pulled up by M75 only after
+iso has fallen, so that the dummies release their charge into the precharged lines. The delay-line bench of
+commit d6a3901 gives 53.6, 44.6 and 74.3 mV at tt, ss and ff. The extra gate on sae_in fires sae 28, 41 and
+24 ps later at code 0 at tt, ss and ff, which leaves code 0's iso 20.0, 68.0 and 2.3 ps ahead of the access
+threshold, against 44.5, 104.4 and 23.4 ps before.
+
+Dummy devices switched after iso left the inputs 0.2 V above vdd
+----------------------------------------------------------------
+
+A half-size PMOS dummy on each input, gated by a local inverter of iso inside the sense amplifier, so that
+it switched only once the pass device was off, left the highest input 222 mV above vdd at tt (the delay-line
+bench cut to its first three reads, on netlists edited from those of commit 1c35c44). Dummies of 2 and 4 um,
+and inverters that switched earlier or later in the rise of iso, gave 178 to 246 mV. Cause: the input had
+already followed its line to about 2.0 V before the pass device turned off (see the note above), and a
+device that acts afterwards cannot take back that peak. The inverter itself first rose 80 mV through its
+Miller charge. Not taken.
+
+Dummy devices on iso_b slowed the isolation
+-------------------------------------------
+
+Dummies of 3 um on each input, gated by the access control's iso_b, left the inputs 51 mV above vdd at tt on
+the same cut bench, but their 96 um of gate on iso_b slowed its fall so much that sae fired 74 ps later at
+code 0, which would leave code 0's iso after the access threshold at ff. The same dummies on the bit-line side
+of the pass devices gave 125 mV (3 um) and 150 mV (2 um), because they act on the line and not on the input
+once the pass device is off. Not taken; dummy_b now has its own driver beside iso_b.
+
+Dummy drive of three stages from sae_in came too late
+-----------------------------------------------------
+
+To keep the load on sae_in to one minimum inverter, dummy_b was made from sae_in by two inverters and a NOR
+with done. It fell only when iso was already at 1.1 V, and the inputs rose 152 to 205 mV above vdd at tt on
+the cut bench. Not taken; the single pull-down on sae_in (M73) costs 16 ps on the rise of sae_in instead.
+
+Weak dummy_b pull-up left the dummies on into the next read
+-----------------------------------------------------------
+
+With a minimum PMOS pull-up gated by iso, or a NOR whose series PMOS were minimum, dummy_b reached 90% of vdd
+3.5 and 7.7 ns after iso fell at tt, where the macro bench's low phase lasts 2 ns and iso already falls
+1.74 ns after the falling edge at ss. A 2 um pull-up, which fights M73 until iso rises, slowed the fall of
+dummy_b and gave 72 mV at tt on the cut bench, against 43 mV with 1.5 um. M75 is 1.5 um, and M73 5 um.

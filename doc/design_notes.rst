@@ -480,6 +480,25 @@ commit d6a3901 gives 53.6, 44.6 and 74.3 mV at tt, ss and ff. The extra gate on 
 24 ps later at code 0 at tt, ss and ff, which leaves code 0's iso 20.0, 68.0 and 2.3 ps ahead of the access
 threshold, against 44.5, 104.4 and 23.4 ps before.
 
+Latch reset after the input restore lifts the inputs above vdd at ss and sf
+----------------------------------------------------------------------------
+
+With the dummy devices in place (commit d6a3901), the macro bench printed the highest isolated input 312 and
+227 mV above vdd at ss and sf, against 130 and 173 mV at tt and ff. At ss sae fell after the clock's falling
+edge in 96 of its 99 pulses, and at sf in 57 of 97, because the delay line clears late. pre_b then turns on
+the input restore (M24, M25) while the latch still holds its decision, with both inputs pulled down to 0.7 to
+1.0 V by the tail. The restore raises them toward vdd, and the reset that follows gives back the charge that
+the tail had taken, so that an input at sf reached 1.85 V (vdd 1.62 V) before iso reconnected it.
+
+A first attempt put a minimum PMOS gated by sae in series with each restore device, so that the inputs were
+restored only once the latch had been reset (commit 0f16f05). It brought the highest input at sf to 130 mV,
+the level of the iso edge, and at ss to 168 mV. But at ss sae can fall 1.3 ns after the clock's falling edge,
+and the restore then had only the 0.8 ns until iso fell: in the walk reads the inputs of column 14 rejoined
+their lines 168 mV apart at the next rising edge, and the lines were still 53.5 mV apart 0.7 ns after it,
+against at most 5.5 mV without the series devices. That is the failure that the input restore was added to
+mend (see "Lines of the next read start apart after a 2 ns low phase at ss"), so the series devices were
+taken out again, and the overshoot after the reset stays open.
+
 Dummy devices switched after iso left the inputs 0.2 V above vdd
 ----------------------------------------------------------------
 

@@ -289,9 +289,7 @@ C {lab_pin.sym} 2820 100 0 1 {name=l92 lab=vdd}
 T {matches M22} 2780 150 0 0 0.2 0.2 {}
 T {Input precharge} 3200 -300 0 0 0.4 0.4 {}
 T {pre_b is low while the clock is low. Restoring the isolated inputs there keeps the charge of the last
-decision off the bit lines when iso reconnects them late in a short low phase. M28 and M29 hold the restore
-off until sae has fallen: at ss and sf sae outlasts the clock's high phase in most reads, and a latch reset
-after the inputs were restored lifted them up to 0.3 V above vdd.} 3200 -250 0 0 0.2 0.2 {}
+decision off the bit lines when iso reconnects them late in a short low phase.} 3200 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -299,7 +297,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 -130 0 1 {name=l93 lab=restore_bl}
+C {lab_pin.sym} 3220 -130 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 3180 -100 0 0 {name=l94 lab=pre_b}
 C {lab_pin.sym} 3220 -70 0 1 {name=l95 lab=bl_in}
 C {lab_pin.sym} 3220 -100 0 1 {name=l96 lab=vdd}
@@ -311,35 +309,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 70 0 1 {name=l97 lab=restore_blb}
+C {lab_pin.sym} 3220 70 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 3180 100 0 0 {name=l98 lab=pre_b}
 C {lab_pin.sym} 3220 130 0 1 {name=l99 lab=blb_in}
 C {lab_pin.sym} 3220 100 0 1 {name=l100 lab=vdd}
 T {matches M24} 3180 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 3180 300 0 0 {name=l110 lab=sae}
-C {lab_pin.sym} 3220 330 0 1 {name=l111 lab=restore_bl}
-C {lab_pin.sym} 3220 300 0 1 {name=l112 lab=vdd}
-T {minimum, in series with M24, a light load on sae} 3180 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 500 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 470 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 3180 500 0 0 {name=l114 lab=sae}
-C {lab_pin.sym} 3220 530 0 1 {name=l115 lab=restore_blb}
-C {lab_pin.sym} 3220 500 0 1 {name=l116 lab=vdd}
-T {matches M28} 3180 550 0 0 0.2 0.2 {}
 T {Charge return} 3600 -300 0 0 0.4 0.4 {}
 T {dummy_b falls while iso rises, so these devices take back the charge that M22 and M23 leave as they turn off.
 Most of it arrives while the pass devices still join the inputs to the lines, so a device switched after iso

@@ -50,7 +50,7 @@ xcore
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
 + din din din din din din din din din din din din din din din din vdd vss seisense_core
 
-* sense amplifiers as the iso and sae load
+* sense amplifiers as the iso, dummy_b and sae load
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
 + bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
@@ -145,8 +145,7 @@ while code < 8
   let code = code + 1
 end
 
-* Take the highest isolated input of any column after the first clock edge, which the pass devices'
-* channel charge lifts above vdd when iso rises
+* Take the highest isolated input of any column after the first clock edge
 echo "measuring the highest isolated input"
 let first_edge = -1
 let input_top = -1

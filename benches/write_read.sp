@@ -60,8 +60,8 @@ xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
 
-* Sense amplifier row: column 0 on the bit lines, the other 15 as the iso and sae load with their inputs
-* held at vdd
+* Sense amplifier row: column 0 on the bit lines, the other 15 as the iso, dummy_b and sae load with their
+* inputs held at vdd
 xsense bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd iso dummy_b sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sense_row

@@ -480,6 +480,15 @@ commit d6a3901 gives 53.6, 44.6 and 74.3 mV at tt, ss and ff. The extra gate on 
 24 ps later at code 0 at tt, ss and ff, which leaves code 0's iso 20.0, 68.0 and 2.3 ps ahead of the access
 threshold, against 44.5, 104.4 and 23.4 ps before.
 
+The macro bench of commit d6a3901 still prints the highest input 130, 312, 173, 227 and 151 mV above vdd at
+tt, ss, ff, sf and fs, against 416 mV at tt with the circuits of commit 1c35c44, so the 100 mV asked for is
+not met. The highest input of a read now exceeds the highest line 150 ps before sae by a median of 22 mV at
+tt and 49 mV at ff, against 263 mV at tt before. The rest is the lines' own level: floating after precharge, they
+follow the ring of node G, and their highest level 150 ps before sae reached 101 mV above vdd at tt and 120 mV
+at ff (147 mV at tt before the change), which the inputs share until iso cuts them off. The sense amplifier
+cannot hold its inputs below a line that it samples, so that part needs the lines or the return. At ss and sf
+the highest input comes after the latch reset (next note).
+
 Latch reset after the input restore lifts the inputs above vdd at ss and sf
 ----------------------------------------------------------------------------
 

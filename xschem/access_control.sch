@@ -837,7 +837,7 @@ C {lab_pin.sym} 7220 770 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 7180 800 0 0 {name=l282 lab=iso_b}
 C {lab_pin.sym} 7220 830 0 1 {name=l283 lab=iso}
 C {lab_pin.sym} 7220 800 0 1 {name=l284 lab=vdd}
-T {32 pass gates of 3 um, the sae gate and wire, about 140 fF} 7260 810 0 0 0.2 0.2 {}
+T {32 pass gates of 3 um, the sae gate, the dummy_b hold and pull-up, and wire, about 145 fF} 7260 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 950 0 0 {name=M72 L=0.15 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -863,7 +863,7 @@ C {lab_pin.sym} 7820 170 0 1 {name=l289 lab=dummy_b}
 C {lab_pin.sym} 7780 200 0 0 {name=l290 lab=sae_in}
 C {lab_pin.sym} 7820 230 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 7820 200 0 1 {name=l292 lab=vss}
-T {32 dummy gates of 3 um and wire, about 170 fF, brought down while iso rises} 7860 210 0 0 0.2 0.2 {}
+T {32 dummy gates of 3 um and wire, about 170 fF, brought down while iso rises; its gate slows the rise of sae_in by 16 ps at tt} 7860 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7800 350 0 0 {name=M74 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -43,7 +43,7 @@ xdrive_din low_source 0 0 vio vio din sky130_fd_sc_hd__buf_2
 xdrive_range range_source 0 0 vio vio range sky130_fd_sc_hd__buf_2
 
 * timing blocks
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
 xdelay rd c0 c1 c2 range sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
@@ -55,20 +55,23 @@ xcore
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b wen
 + din din din din din din din din din din din din din din din din vdd vss seisense_core
 
-* sense amplifiers as the iso and sae load
+* sense amplifiers as the iso, dummy_b and sae load
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 + sense_row
 
 * Estimate the wires outside the core, which has its own from extraction
 csae_wire sae vss 10f
 ciso_wire iso vss 10f
+cdummy_wire dummy_b vss 10f
 cacc_wire acc vss 5f
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(acc) v(iso) v(sae) v(wl14) v(wl15) v(pre_b)
++ v(xsense.x0.bl_in) v(xsense.x0.blb_in) v(xsense.x1.bl_in) v(xsense.x1.blb_in) v(xsense.x2.bl_in) v(xsense.x2.blb_in) v(xsense.x3.bl_in) v(xsense.x3.blb_in) v(xsense.x4.bl_in) v(xsense.x4.blb_in) v(xsense.x5.bl_in) v(xsense.x5.blb_in) v(xsense.x6.bl_in) v(xsense.x6.blb_in) v(xsense.x7.bl_in) v(xsense.x7.blb_in)
++ v(xsense.x8.bl_in) v(xsense.x8.blb_in) v(xsense.x9.bl_in) v(xsense.x9.blb_in) v(xsense.x10.bl_in) v(xsense.x10.blb_in) v(xsense.x11.bl_in) v(xsense.x11.blb_in) v(xsense.x12.bl_in) v(xsense.x12.blb_in) v(xsense.x13.bl_in) v(xsense.x13.blb_in) v(xsense.x14.bl_in) v(xsense.x14.blb_in) v(xsense.x15.bl_in) v(xsense.x15.blb_in)
 * Cap the step at 20 ps, because the figures lie a few picoseconds apart and a 50 ps step moved
 * single crossings by up to 7 ps
 echo "running 9 cycles"
@@ -147,11 +150,30 @@ while code < 8
   let code = code + 1
 end
 
+* Take the highest isolated input of any column after the first clock edge
+echo "measuring the highest isolated input"
+let first_edge = -1
+let input_top = -1
+meas tran first_edge when v(clk)=$&half rise=1
+foreach node xsense.x0.bl_in xsense.x0.blb_in xsense.x1.bl_in xsense.x1.blb_in xsense.x2.bl_in xsense.x2.blb_in xsense.x3.bl_in xsense.x3.blb_in
++ xsense.x4.bl_in xsense.x4.blb_in xsense.x5.bl_in xsense.x5.blb_in xsense.x6.bl_in xsense.x6.blb_in xsense.x7.bl_in xsense.x7.blb_in
++ xsense.x8.bl_in xsense.x8.blb_in xsense.x9.bl_in xsense.x9.blb_in xsense.x10.bl_in xsense.x10.blb_in xsense.x11.bl_in xsense.x11.blb_in
++ xsense.x12.bl_in xsense.x12.blb_in xsense.x13.bl_in xsense.x13.blb_in xsense.x14.bl_in xsense.x14.blb_in xsense.x15.bl_in xsense.x15.blb_in
+  let node_top = -1
+  meas tran node_top max v($node) from=$&first_edge to=170n
+  if node_top < 0
+    let ran = 0
+  end
+  if node_top > input_top
+    let input_top = node_top
+  end
+end
+
 * check that every measure ran
 if sae0 < 0 | sae1 < 0 | sae2 < 0 | sae3 < 0 | sae4 < 0 | sae5 < 0 | sae6 < 0 | sae7 < 0
   let ran = 0
 end
-if wl_half < 0 | wl_vt < 0 | iso_code0 < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0
+if wl_half < 0 | wl_vt < 0 | iso_code0 < 0 | pre_high < 0 | acc_read < 0 | acc_write < 0 | first_edge < 0
   let ran = 0
 end
 if ran = 0
@@ -189,12 +211,14 @@ let iso_lead_ps = vecmin(lead)*1e12
 let iso_lead_max_ps = vecmax(lead)*1e12
 let wl_after_sae_ns = vecmax(wl_after)*1e9
 let wl_after_sae_min_ns = vecmin(wl_after)*1e9
+let inputs_above_vdd_mv = (input_top - vecmax(v(vdd)))*1e3
 print sae_code0_ns sae_code1_ns sae_code2_ns sae_code3_ns
 print sae_code4_ns sae_code5_ns sae_code6_ns sae_code7_ns
 print step_min_ps step_max_ps
 print wl_ns wl_vt_ns iso_code0_ns code0_margin_ps pre_b_ns
 print acc_end_ns acc_write_ns
 print iso_lead_ps iso_lead_max_ps wl_after_sae_ns wl_after_sae_min_ns
+print inputs_above_vdd_mv
 .endc
 
 .end

@@ -8,7 +8,7 @@ BUILD := build
 LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep pattern-straight crossings flow clean
+.PHONY: all netlists cosim model array-check test signoff64 macro-mismatch phase-sweep pattern-straight crossings flow clean
 
 all: netlists cosim model array-check
 
@@ -79,6 +79,20 @@ test: all
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "==== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	done; \
+	exit $$status
+
+# Sign off the 64-word variant at its five corners, and take the model parameters that its runs wrote
+# A run of the whole variant holds about 6 GB, so three go at once.
+SIGNOFF64_JOBS ?= 3
+SIGNOFF64_RUNS := $(BUILD)/signoff/seisense64/spec/macro64
+
+signoff64: all
+	@mkdir -p model/params64
+	@status=0; signoff run sweeps/seisense64.toml -j $(SIGNOFF64_JOBS) || status=$$?; \
+	for corner in tt ss ff sf fs; do \
+	    echo "cp $(SIGNOFF64_RUNS)/$$corner/read_path_params.txt model/params64/$$corner.txt"; \
+	    cp $(SIGNOFF64_RUNS)/$$corner/read_path_params.txt model/params64/$$corner.txt || status=1; \
 	done; \
 	exit $$status
 

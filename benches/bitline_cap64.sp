@@ -12,6 +12,7 @@ vprecharge pre_b 0 {vdd}
 vwrite wen 0 0
 vsense sae 0 0
 viso iso 0 {iso_level}
+vdummy dummy_b 0 {vdd-iso_level}
 
 vbl0 bl0 0 dc {vdd} ac 0
 vblb0 blb0 0 dc {vdd} ac 0
@@ -76,7 +77,7 @@ xcore bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl
 + seisense_core64
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1 dout2
 + dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0
 + sense_row
 

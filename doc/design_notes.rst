@@ -458,3 +458,19 @@ every sense amplifier are at ground, and restoring them in all 16 takes about 0.
 0.62 pC and the delay line only 0.15 pC. Ending the read from iso, one gate sooner, so that the low bit line
 falls less, saved 0.07 to 0.10 pC (2 to 3%) at tt and ss and moved the held differential by up to 17 mV,
 so it was not taken. The current stays under half the 0.4 mA limit, and the budget is known to be short.
+
+The 64-row core unpowered in simulation
+---------------------------------------
+
+The first capacitance runs of ``seisense_core64`` gave couplings into column 7 that moved with the corner
+(0.1 fF under the extracted wiring at tt, 0.6 fF over it at ss), where the 16-row core's equal its wiring at
+every corner, and C_BL at ff split 1 fF between bl7 and blb7 with the sense amplifiers isolated. The operating
+point showed every cell with q and qb at 0.44 V, and node settings toward q high left every q at 1.47 V.
+Cause: from the 100th node of an instance line on, ngspice reads a node named like a parameter as that
+parameter. The core's vdd was its 115th port, and every deck has a parameter vdd, so the core's supply became
+a node named ``{vdd}`` that nothing drove. A deck of resistors showed the same with 101 ports and not with 100.
+Fix: a core of more than 99 ports has its wordlines as its last ports, in the schematic that
+``scripts/gen_array.py`` writes and in the layout's port numbers, so the 64-row core's vdd is its 51st port.
+Its operating point then stores q high in every cell by itself, as the 16-row core's does. The capacitance
+deck stops with an error when a cell of columns 6 to 8 holds q and qb less than 0.5 V apart. Any instance of
+the 64-row core must follow its port order.

@@ -34,8 +34,8 @@ CORES = (PRODUCT_CORE, "seisense_core_straight")
 GENERATOR = "scripts/gen_array.py"
 PRESET_PREFIX = "xdut.xcore."
 
-# Capacitance decks: the 16-row deck's core instance moves to the core read, and the 64-row core, whose
-# wordline ports differ, has a deck of its own
+# Capacitance decks: the 16-row deck's core instance moves to the core read, and the 64-row core, whose ports
+# differ, has a deck of its own
 CAPACITANCE_DECK = "benches/bitline_cap.sp"
 OWN_CAPACITANCE_DECKS = {"seisense_core64": "benches/bitline_cap64.sp"}
 

@@ -51,6 +51,7 @@ which has no twist.
 | bitcell | `xschem/bitcell.sch` | 6T cell, access devices 0.42/0.5 um |
 | column_io | `xschem/column_io.sch` | precharge, equalize and write stack of one column |
 | seisense_core | `layout/seisense_core.tcl`, `spice/seisense_core.spice` | 16 x 16 twisted array above the column row, drawn; the straight core `seisense_core_straight` is drawn by the same script for comparison |
+| seisense_core64 | `layout/seisense_core.tcl`, `spice/seisense_core64.spice` | 64 x 16 twisted array above the same column row, for the 64-word variant, drawn by the same script; the odd pairs cross between rows 31 and 32 |
 | row_decoder | `spice/row_decoder.spice` with `nand3`, `nor2`, `wl_driver`, `addr_buf` | two 2-to-4 predecoders gated by acc, a NOR2 and driver per row |
 | access_control | `xschem/access_control.sch` | clock buffer, access pulse, write timer, precharge, iso and sae drivers |
 | sae_delay | `xschem/sae_delay.sch` | current-starved delay line, linear in the 3-bit code |
@@ -219,6 +220,65 @@ is 51.52 by 68.22 um. Each line of an odd pair takes a 0.5 um metal-2 jog and a 
 two via2 in the strip, and even pairs pass straight (`doc/figures/twist_strip.png` and
 `doc/figures/core_layout.png`, drawn by `$PYTHON_EXE scripts/plot_layout.py --strip` and without `--strip`).
 The couplings do not cancel exactly, because the column row's 6.25 um of line lies below the strip only.
+
+### The 64-row core
+
+`seisense_core64`, the core of the 64-word variant, has 64 rows of the same bitcell above the same column
+row. `layout/seisense_core.tcl` draws it beside the two 16-row cores from one table that gives each core its
+rows and whether its odd pairs cross. The odd pairs cross once, in the same 1.5 um strip between rows 31 and
+32. The core is 51.52 by 254.28 um (13,100.2 um2), and the strip takes 0.59% of it
+(`doc/figures/core64_layout.png`, drawn by `$PYTHON_EXE scripts/plot_layout.py --gds
+build/layout/seisense_core64.gds --out doc/figures/core64_layout.png --height 2200`). `scripts/gen_array.py`
+writes its schematic, `spice/seisense_core64.spice`, with bl and blb swapped in the cells of the odd columns
+above the strip, and the preset of its words 0 to 63 (`preset --core seisense_core64`). It is the third cell of
+the core's configuration, `signoff/seisense_core.toml`, and passes DRC and LVS there (see Verification cost).
+
+The 64-row core has its wordlines as its last ports:
+
+| Core | Ports, in order |
+|---|---|
+| seisense_core, seisense_core_straight | bl0, blb0 to bl15, blb15; wl0 to wl15; pre_b, wen; din0 to din15; vdd, vss |
+| seisense_core64 | bl0, blb0 to bl15, blb15; pre_b, wen; din0 to din15; vdd, vss; wl0 to wl63 |
+
+From the 100th node of an instance line on, ngspice reads a node named like a parameter as that parameter, and
+every deck has a parameter vdd. With vdd as its 115th port the core's supply became a floating node named
+`{vdd}`, and every cell was unpowered (design note "The 64-row core unpowered in simulation"). Any instance of
+the core must keep this order.
+
+`benches/bitline_cap64.sp` measures column 7 of the 64-row core as `benches/bitline_cap.sp` measures the 16-row
+core, with the 16 sense amplifiers attached or isolated and one held source for all 64 wordlines. Before its AC
+runs it checks that every cell of columns 6 to 8 holds a stored state, and stops with an error otherwise. It runs
+through `sweeps/core64.toml`, which extracts the 64-row core, once with `--at iso_level=0` and once with
+`iso_level` at the corner's vdd:
+
+    signoff sim sweeps/core64.toml bitline_cap64 --corner tt --at iso_level=0 --out build/caps64p/tt_attached
+    signoff sim sweeps/core64.toml bitline_cap64 --corner tt --at iso_level=1.8 --out build/caps64p/tt_isolated
+
+The model bench's `capacitances` runs this deck as it is for `seisense_core64`, and `benches/bitline_cap.sp`
+with its core instance moved for a 16-row core. Each run holds about 7 GB, so run them one at a time.
+The figures below come from these runs with the files of commit dc55256 on 2026-12-26, one run at a time, with
+`/usr/bin/time -v` around each `signoff sim` for the processor time and the peak memory.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| C_BL on bl7, attached (fF) | 62.59 | 64.29 | 61.36 | 61.25 | 63.76 |
+| C_BL on bl7, sense amplifiers isolated (fF) | 51.07 | 52.70 | 50.51 | 49.07 | 52.47 |
+| C_IB, attached and isolated (fF) | 9.00, 8.74 | 8.94, 8.72 | 9.02, 8.57 | 9.25, 8.83 | 8.96, 8.72 |
+| C_XB, blb7 to bl8 (fF) | 5.77 | 5.77 | 5.77 | 5.77 | 5.77 |
+| coupling from the lines falling with all ones, into bl7 and blb7 (fF) | 5.75, 5.47 | 5.75, 5.47 | 5.75, 5.47 | 5.75, 5.47 | 5.75, 5.47 |
+| coupling from the lines falling with 0xAAAA, into bl7 and blb7 (fF) | 5.45, 5.77 | 5.45, 5.77 | 5.45, 5.77 | 5.45, 5.77 | 5.45, 5.77 |
+| eta_xt, worst and best pattern, attached | 0.472, 0.462 | 0.457, 0.448 | 0.482, 0.472 | 0.490, 0.480 | 0.462, 0.452 |
+| eta_xt, worst and best pattern, isolated | 0.568, 0.555 | 0.549, 0.537 | 0.567, 0.555 | 0.594, 0.582 | 0.552, 0.540 |
+| processor time, attached and isolated run (s) | 578, 481 | 531, 523 | 405, 528 | 489, 489 | 423, 478 |
+| peak memory, attached and isolated run (GB) | 7.07, 7.07 | 7.07, 7.06 | 7.07, 7.07 | 7.07, 7.06 | 7.06, 7.06 |
+
+C_BL of bl7 with the sense amplifiers attached is 61.3 to 64.3 fF over the five corners (62.6 fF at tt), within
+the 60 to 76 fF estimated for 64 rows and 2.2 times the 16-row core's 28.4 fF at tt. The sense amplifiers add
+11.5 fF, as on the 16-row core. The couplings into column 7 and C_XB do not move with the corner and equal the
+extracted wiring capacitance between the lines, as on the 16-row core. eta_xt of the worst and the best pattern
+lie within 2.2% of each other at every corner, against 7 to 8% on the 16-row core, since the column row's 6.25 um
+of line below the strip is a smaller share of a longer column. C_IB rises 3.3 times to 9.0 fF where C_BL rises
+2.2 times, so eta_xt rises from 0.31 to 0.47 at tt.
 
 ### Supply current by block
 
@@ -440,6 +500,11 @@ about 10 minutes more, about 92 minutes in all. The margin is about a quarter, s
 may not keep it. `make test` gives the macro's configuration six jobs, which would then share the two cores; the
 fs corner then ends near 80 minutes, within the macro bench's 100-minute time-out.
 
+With `seisense_core64` as its third cell, the core's configuration (`signoff run signoff/seisense_core.toml -j
+2`, files of commit dc55256, 2026-12-26) ended SIGNOFF PASS after 80 s of wall time and 116 s of processor time,
+against 46 s and 66 s with the two 16-row cores alone (files of commit 0ac5d6a, the same day). Both runs shared
+the machine with other simulations, so the difference is approximate. Its largest process held 1.4 GB in both.
+
 ## Read-path model
 
 `model/read_path.sv` holds the real-number model `read_path_model`, which integrates the bit-line,
@@ -508,13 +573,14 @@ Recorded runs outside CI:
 | `make flow` | the controller through the OpenROAD flow (two cores) |
 | `signoff sim signoff/seisense.toml supply_split --corner tt` | the supply current of back-to-back reads by block |
 | `signoff sim signoff/seisense.toml sae_delay --corner tt` | the delay line, one read at each code |
+| `signoff sim sweeps/core64.toml bitline_cap64 --corner tt --at iso_level=0` | the 64-row core's capacitances with the sense amplifiers attached, or isolated with `iso_level` at the corner's vdd |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
-| `layout/` | the Magic script that draws the twisted and the straight core |
+| `layout/` | the Magic script that draws the three cores |
 | `spice/` | the levels above the leaves, and the generated array, core netlists and preset of the far words |
 | `rtl/` | the controller and calibration logic |
 | `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` and the logic bench and reset test in `benches/logic/` |

@@ -465,8 +465,8 @@ Isolated inputs lifted 0.3 to 0.5 V above vdd when iso rose
 When iso rose, the channel and overlap charge of the isolation devices (M22, M23) lifted both isolated inputs
 of every sense amplifier past vdd in every read, by 359 to 486 mV over the five corners in the macro bench of
 the CI run of commit 96c15cb (2.47 V at fs), which stresses the input pair's gates and the isolation devices'
-drain junctions. The delay-line bench, which prints the highest input since commit 1c35c44, gave 339, 272 and
-365 mV at tt, ss and ff with the circuits of that commit. On the tt waveform the high line and its input
+drain junctions. The delay-line bench, which prints the highest input since commit 1c35c44, gave 339, 272,
+365, 299 and 377 mV at tt, ss, ff, sf and fs with the circuits of that commit. On the tt waveform the high line and its input
 stood at 1.84 V before iso (the column precharge devices had already lifted them 40 mV as pre_b rose), rose
 together to 2.0 V while the pass device still conducted, and the input alone went on to 2.12 V once it was
 off. Most of the charge therefore reaches the line and the input together, so a dummy device can only cancel
@@ -476,9 +476,9 @@ Fix: a PMOS dummy of the pass device's size on each input (M26, M27) with its dr
 gated by dummy_b, a new output of the access control. dummy_b is pulled down from sae_in by M73 in step with
 iso_b, so its edge overlaps the rise of iso, held low by M74 until iso falls, and pulled up by M75 only after
 iso has fallen, so that the dummies release their charge into the precharged lines. The delay-line bench of
-commit d6a3901 gives 53.6, 44.6 and 74.3 mV at tt, ss and ff. The extra gate on sae_in fires sae 28, 41 and
-24 ps later at code 0 at tt, ss and ff, which leaves code 0's iso 20.0, 68.0 and 2.3 ps ahead of the access
-threshold, against 44.5, 104.4 and 23.4 ps before.
+commit d6a3901 gives 53.6, 44.6, 74.3, 48.3 and 58.6 mV at tt, ss, ff, sf and fs. The extra gate on sae_in
+fires sae 28, 41, 24, 35 and 23 ps later at code 0, which leaves code 0's iso 20.0, 68.0, 2.3, 19.6 and
+16.1 ps ahead of the access threshold, against 44.5, 104.4, 23.4, 51.7 and 36.2 ps before.
 
 The macro bench of commit d6a3901 still prints the highest input 130, 312, 173, 227 and 151 mV above vdd at
 tt, ss, ff, sf and fs, against 416 mV at tt with the circuits of commit 1c35c44, so the 100 mV asked for is
@@ -497,7 +497,9 @@ With the dummy devices in place (commit d6a3901), the macro bench printed the hi
 edge in 96 of its 99 pulses, and at sf in 57 of 97, because the delay line clears late. pre_b then turns on
 the input restore (M24, M25) while the latch still holds its decision, with both inputs pulled down to 0.7 to
 1.0 V by the tail. The restore raises them toward vdd, and the reset that follows gives back the charge that
-the tail had taken, so that an input at sf reached 1.85 V (vdd 1.62 V) before iso reconnected it.
+the tail had taken, so that an input at sf reached 1.85 V (vdd 1.62 V) before iso reconnected it. The same mechanism gave the
+highest input at ss before the dummy devices too: 400 mV after the reset against 360 mV at the iso edge, in
+the macro bench with the circuits of commit 1c35c44.
 
 A first attempt put a minimum PMOS gated by sae in series with each restore device, so that the inputs were
 restored only once the latch had been reset (commit 0f16f05). It brought the highest input at sf to 130 mV,

@@ -226,10 +226,15 @@ module macro_cosim #(
             issued = issued + 1;
         end
         @(posedge clk);
-        if (score)
+        // Flushed at once, so that a long run shows how far it has come
+        if (score) begin
             $fdisplay(reads_file, "%0.1f %0d %h %s", $realtime / 10.0, address, data, label);
-        if (sweep && !write)
+            $fflush(reads_file);
+        end
+        if (sweep && !write) begin
             $fdisplay(sweep_file, "%0.1f %0d %h %0d", $realtime / 10.0, address, data, code);
+            $fflush(sweep_file);
+        end
         if (score && label == "walk") begin
             walk_edge[walked] = clock_rise;
             walked = walked + 1;

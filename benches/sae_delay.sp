@@ -1,5 +1,9 @@
 sae delay line against the selected wordline, one read per code
 
+* Range of the delay steps: 0 as in the 16-word macro, 1 as in the 64-word variant. rearm stays off at both,
+* because the 10 ns low phases leave M7 time to restore the range capacitors.
+.param range_level=0
+
 .include spice/row_decoder.spice
 .include spice/sense_row.spice
 
@@ -24,6 +28,7 @@ vaddr0 addr0_source 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0 34.95n 0 35.05n {vdd} 54
 vwrite we_source 0 pwl(0 0 154.95n 0 155.05n {vdd})
 vhigh high_source 0 {vdd}
 vlow low_source 0 0
+vrange range_source 0 {range_level*vdd}
 
 * input buffers
 xdrive_c0 code0_source 0 0 vio vio c0 sky130_fd_sc_hd__buf_2
@@ -36,10 +41,11 @@ xdrive_a3 high_source 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
 xdrive_ce high_source 0 0 vio vio ce sky130_fd_sc_hd__buf_2
 xdrive_we we_source 0 0 vio vio we sky130_fd_sc_hd__buf_2
 xdrive_din low_source 0 0 vio vio din sky130_fd_sc_hd__buf_2
+xdrive_range range_source 0 0 vio vio range sky130_fd_sc_hd__buf_2
 
 * timing blocks
 xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
-xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
+xdelay rd c0 c1 c2 range vdd sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 

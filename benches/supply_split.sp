@@ -86,7 +86,7 @@ xdrive_sae_code2 high_source 0 0 vio vio sae_code2 sky130_fd_sc_hd__buf_2
 
 * macro blocks on the shared return, wired as in seisense_macro
 xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd_control g access_control
-xdelay rd sae_code0 sae_code1 sae_code2 sae_in vdd_delay g sae_delay
+xdelay rd sae_code0 sae_code1 sae_code2 g vdd_delay sae_in vdd_delay g sae_delay
 xdecoder addr0 addr1 addr2 addr3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder g row_decoder
 xcore

@@ -37,7 +37,7 @@ xdrive_c2 code2_source 0 0 vio vio c2 sky130_fd_sc_hd__buf_2
 
 * timing and row path of the macro, word 15 selected
 xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
-xdelay rd c0 c1 c2 sae_in vdd vss sae_delay
+xdelay rd c0 c1 c2 vss vdd sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 

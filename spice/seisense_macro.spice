@@ -8,7 +8,7 @@
 
 * timing
 xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
-xdelay rd sae_code0 sae_code1 sae_code2 sae_in vdd vss sae_delay
+xdelay rd sae_code0 sae_code1 sae_code2 vss vdd sae_in vdd vss sae_delay
 xdecoder addr0 addr1 addr2 addr3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 

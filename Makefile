@@ -5,7 +5,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAVES := bitcell column_io addr_buf nand3 nor2 wl_driver access_control sae_delay sense_amp
+LEAVES := bitcell column_io addr_buf nand3 nand4 nor2 wl_driver access_control sae_delay sense_amp
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim model array-check test macro-mismatch phase-sweep pattern-straight crossings flow clean
@@ -20,8 +20,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@
 
-# Check that the committed array and core netlists and the far words' preset are their generator's output
-GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice far_words_preset.spice
+# Check that the committed array and core netlists, the far words' preset and the 64-row decoder are their
+# generators' output
+GENERATED := bitcell_array.spice seisense_core.spice seisense_core_straight.spice far_words_preset.spice row_decoder64.spice
 
 array-check: $(GENERATED:%=$(BUILD)/gen/%)
 	@for file in $(GENERATED); do echo "cmp $(BUILD)/gen/$$file spice/$$file"; cmp $(BUILD)/gen/$$file spice/$$file || exit 1; done
@@ -30,6 +31,9 @@ $(BUILD)/gen/bitcell_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py --out $(@D)
 
 $(BUILD)/gen/seisense_core.spice $(BUILD)/gen/seisense_core_straight.spice: $(BUILD)/gen/bitcell_array.spice ;
+
+$(BUILD)/gen/row_decoder64.spice: scripts/gen_decoder64.py
+	$(PYTHON) scripts/gen_decoder64.py --out $(@D)
 
 # Words 14 and 15 of the calibration pattern in the twisted core of the macro benches
 $(BUILD)/gen/far_words_preset.spice: scripts/gen_array.py

@@ -458,3 +458,55 @@ every sense amplifier are at ground, and restoring them in all 16 takes about 0.
 0.62 pC and the delay line only 0.15 pC. Ending the read from iso, one gate sooner, so that the low bit line
 falls less, saved 0.07 to 0.10 pC (2 to 3%) at tt and ss and moved the held differential by up to 17 mV,
 so it was not taken. The current stays under half the 0.4 mA limit, and the budget is known to be short.
+
+Wordline of the 64-row decoder late with acc on both predecoders
+----------------------------------------------------------------
+
+With acc in the fourth input of all 16 NAND4 gates, as the 16-word decoder has it in all eight NAND3, the
+64-row decoder's wordline reached 50% 1.11 to 1.18 ns after clk at ss in ``benches/decoder64.sp``, against a
+budget of 1.0 ns. Driven directly, acc rose 0.14 ns later than in the 16-word macro under about twice its
+35 fF design load, and a wordline driver as acc buffer cost as much in its two stages. Each predecoder
+output also drives eight NOR2 inputs and about 25 fF of line, twice the load of a NAND3 of the 16-word
+decoder. Fix: acc gates the low predecoder alone, and the high predecoder decodes a5 to a3 with its acc
+input tied on, so it settles while the clock is low. The three stack devices of the NAND4 on static inputs
+are 5.04 um wide, since they are on before acc rises and cost acc nothing. The gated line drives the
+output-side PMOS of each NOR2.
+
+Wordline fall of the 64-row decoder slow
+----------------------------------------
+
+With the minimum 0.84 um pull-up on the acc input of the NAND4, the wordline fell 0.93 to 0.98 ns after acc
+at ss, because that device alone raises a predecoder line of about 50 fF when acc falls. It is 2.1 um now.
+The 16-word decoder takes 0.21 to 0.28 ns from acc to the wordline's fall, and the variant's takes about
+twice that.
+
+Range capacitors of the delay line hidden or leaking into code 0
+----------------------------------------------------------------
+
+The first cut of the range input put a copy of each unit capacitor behind a minimum range switch on the
+unit node. With range low each step grew 2.6 to 3.2 ps at tt from the switch's junction, and with range
+high the steps came to 82.6 to 99.2 ps, 1.4 to 1.7 times today's, because the code switch of the unit, sized
+for one capacitor, now carried two and hid more of them at the steep ramp of the low codes. A second cut
+gave each range capacitor its own code switch onto the ramp, gated by its code bit and range: the steps with
+range high were even (108 to 115 ps at tt), but the seven switches that are off while range is low added
+about 8 fF of junction to the ramp and moved code 0 55 ps later at tt. Shrinking the fixed ramp capacitor
+M33 gave that back at tt to within 4 ps but left code 0 22 ps late at ss, because junction and gate
+capacitance do not track over the corners. Fix: the first cut's topology, whose code 0 cannot move since
+the units leave the ramp at code 0, with a range capacitor twice a unit's gate (L=0.9, W=2) and unit
+capacitors 0.91 um wide in place of 1 um, which gives back the range switch's junction. The steps with
+range high still grow with the code.
+
+Range capacitors not restored in a 2 ns low phase
+-------------------------------------------------
+
+In ``benches/write_read64.sp`` at ss, with range high at code 5, a read that followed a read held only 0.1 to
+19 mV, where the read after a write held 246 mV: iso came 0.37 ns early. The reset PMOS M7 (0.84 um) restores
+the ramp, the units and now their range capacitors, about twice the charge of the 16-word delay line, and
+did not finish in the 2 ns low phase, so the next ramp started low. A write holds the ramp in reset for the
+whole cycle, which hid this from the read after it. A first attempt at local resets driven from start
+through a minimum inverter moved code 0 15 ps at tt and 22 ps at ss, because start is driven lightly. Fix:
+each range capacitor has its own minimum reset PMOS, gated by a new input rearm that the variant ties to acc
+and the 16-word macro to vdd. The eight reads at ss then held 226 to 247 mV, and iso's lag behind the clock
+varied by 2 ps over them. Address buffers for the predecoder lines, added first on a wrong reading of the
+same failure, were taken out again, because without them the decoder and column benches at ss show no
+error.

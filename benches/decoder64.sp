@@ -51,9 +51,9 @@ xdrive_c0 high_source 0 0 vio vio c0 sky130_fd_sc_hd__buf_2
 xdrive_c1 low_source 0 0 vio vio c1 sky130_fd_sc_hd__buf_2
 xdrive_c2 high_source 0 0 vio vio c2 sky130_fd_sc_hd__buf_2
 
-* timing blocks of the variant, the delay line's range tied high
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
-xdelay rd c0 c1 c2 vdd sae_in vdd vss sae_delay
+* timing blocks of the variant, the delay line's range tied high and its range capacitors rearmed by acc
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
+xdelay rd c0 c1 c2 vdd acc sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 a4 a5 fill acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31
@@ -79,8 +79,8 @@ xcolumn13 bl13 blb13 pre_b wen din vdd vss column_io
 xcolumn14 bl14 blb14 pre_b wen din vdd vss column_io
 xcolumn15 bl15 blb15 pre_b wen din vdd vss column_io
 xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9
-+ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso sae pre_b dout0 dout1 dout2
-+ dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
++ bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 iso dummy_b sae pre_b dout0 dout1
++ dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 + sense_row
 cbl0 bl0 vss {bit_line}
 cblb0 blb0 vss {bit_line}
@@ -220,6 +220,7 @@ xload63 wl63 vdd vss row_cells
 * Estimate the wires outside the core
 csae_wire sae vss 10f
 ciso_wire iso vss 10f
+cdummy_wire dummy_b vss 10f
 cacc_wire acc vss 5f
 
 .control

@@ -1,6 +1,7 @@
 sae delay line against the selected wordline, one read per code
 
-* Range of the delay steps: 0 as in the 16-word macro, 1 as in the 64-word variant
+* Range of the delay steps: 0 as in the 16-word macro, 1 as in the 64-word variant. rearm stays off at both,
+* because the 10 ns low phases leave M7 time to restore the range capacitors.
 .param range_level=0
 
 .include spice/row_decoder.spice
@@ -44,7 +45,7 @@ xdrive_range range_source 0 0 vio vio range sky130_fd_sc_hd__buf_2
 
 * timing blocks
 xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
-xdelay rd c0 c1 c2 range sae_in vdd vss sae_delay
+xdelay rd c0 c1 c2 range vdd sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 acc
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 

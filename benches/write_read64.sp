@@ -48,9 +48,9 @@ xdrive_c0 code0_source 0 0 vio vio c0 sky130_fd_sc_hd__buf_2
 xdrive_c1 code1_source 0 0 vio vio c1 sky130_fd_sc_hd__buf_2
 xdrive_c2 code2_source 0 0 vio vio c2 sky130_fd_sc_hd__buf_2
 
-* timing and row path of the variant, the delay line's range tied high
-xcontrol clk ce we sae_in acc wen rd pre_b iso sae vdd vss access_control
-xdelay rd c0 c1 c2 vdd sae_in vdd vss sae_delay
+* timing and row path of the variant, the delay line's range tied high and rearmed by acc
+xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
+xdelay rd c0 c1 c2 vdd acc sae_in vdd vss sae_delay
 xdecoder a0 a1 a2 a3 a4 a5 fill acc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 + wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32
 + wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51
@@ -123,11 +123,12 @@ xcell61 bl blb wl61 vdd vss bitcell
 xcell62 bl blb wl62 vdd vss bitcell
 xcell63 bl blb wl63 vdd vss bitcell
 
-* Sense amplifier row: column 0 on the bit lines, the other 15 as the iso and sae load with their inputs
+* Sense amplifier row: column 0 on the bit lines, the other 15 as the iso, dummy_b and sae load with their
+* inputs
 * held at vdd
 xsense bl blb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd iso sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sense_row
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd iso dummy_b sae pre_b dout dout1 dout2 dout3 dout4 dout5 dout6
++ dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss sense_row
 xload dout 0 0 vio vio load_out sky130_fd_sc_hd__buf_2
 
 * Add the wire of 64 rows, so that each bit line carries about 76 fF with the sense amplifier attached, the
@@ -167,6 +168,7 @@ xrow63 wl63 vdd vss row_cells
 * Estimate the wires outside the core
 csae_wire sae vss 5f
 ciso_wire iso vss 5f
+cdummy_wire dummy_b vss 5f
 cacc_wire acc vss 5f
 
 * Start the written cells at 1 and the rest of the column in a checkerboard
@@ -417,10 +419,11 @@ while write < 2
 end
 
 * Reads are iso's rising edges 2 to 5 and 7 to 10, since iso also rises at the end of each write. Take each
-* read as the differential that the isolation held, signed so that right is positive, and dout at the end
-* of its cycle.
+* read as the differential that the isolation held, signed so that right is positive, dout at the end of its
+* cycle, and iso's lag behind the clock edge, which shortens if the delay line was not restored in the low phase.
 echo "measuring the reads"
 let held = vector(8)
+let lag = vector(8)
 let read = 0
 while read < 8
   let edge = read + 2
@@ -436,6 +439,7 @@ while read < 8
   if sample < 0 | cycle_end < 0
     let ran = 0
   else
+    let lag[read] = sample - rises[edge - 1]
     let held_bl = -10
     let held_blb = -10
     let dout_end = -10
@@ -482,9 +486,12 @@ let pair_at_release_mv = pair*1000
 let read_mv = vecmin(held)*1000
 let read_max_mv = vecmax(held)*1000
 let unselected_peak_mv = unselected_peak*1000
+let iso_lag_ns = vecmin(lag)*1e9
+let iso_lag_max_ns = vecmax(lag)*1e9
 print write0_ps write1_ps write_slack_ps
 print driven_low_mv restore_ns restore_deficit_mv pair_at_release_mv
 print read_mv read_max_mv unselected_peak_mv
+print iso_lag_ns iso_lag_max_ns
 print errors
 .endc
 

@@ -7,8 +7,9 @@
 
 * timing
 xcontrol clk ce we sae_in acc wen rd pre_b iso dummy_b sae vdd vss access_control
-* The range input lengthens the delay steps for the longer bit lines
-xdelay rd sae_code0 sae_code1 sae_code2 vdd sae_in vdd vss sae_delay
+* The range input lengthens the delay steps for the longer bit lines; acc rearms the range capacitors in each
+* low phase
+xdelay rd sae_code0 sae_code1 sae_code2 vdd acc sae_in vdd vss sae_delay
 xdecoder addr0 addr1 addr2 addr3 addr4 addr5 fill acc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 + wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29
 + wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48

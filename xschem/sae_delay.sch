@@ -12,6 +12,7 @@ C {ipin.sym} -700 -200 0 0 {name=p2 lab=c0}
 C {ipin.sym} -700 -150 0 0 {name=p3 lab=c1}
 C {ipin.sym} -700 -100 0 0 {name=p4 lab=c2}
 C {ipin.sym} -700 -50 0 0 {name=p8 lab=range}
+C {ipin.sym} -700 0 0 0 {name=p9 lab=rearm}
 C {opin.sym} 2700 -250 0 0 {name=p5 lab=out}
 C {iopin.sym} 2700 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 2700 -150 0 0 {name=p7 lab=vss}
@@ -695,3 +696,89 @@ C {lab_pin.sym} 2080 900 0 0 {name=l222 lab=range7}
 C {lab_pin.sym} 2120 930 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 2120 900 0 1 {name=l224 lab=vss}
 T {same as M38} 2160 910 0 0 0.2 0.2 {}
+T {range capacitor resets} 300 980 0 0 0.3 0.3 {}
+T {M7 alone cannot restore the ramp, the units and the range capacitors in a 2 ns low phase at ss, and a gate on start moves code 0. rearm is acc in the 64-word variant and vdd in the 16-word macro.} 300 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1150 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1120 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 280 1150 0 0 {name=l226 lab=rearm}
+C {lab_pin.sym} 320 1180 0 1 {name=l227 lab=range1}
+C {lab_pin.sym} 320 1150 0 1 {name=l228 lab=vdd}
+T {minimum, restores the range capacitor while rearm is low} 360 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1150 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 580 1150 0 0 {name=l230 lab=rearm}
+C {lab_pin.sym} 620 1180 0 1 {name=l231 lab=range2}
+C {lab_pin.sym} 620 1150 0 1 {name=l232 lab=vdd}
+T {same as M57} 660 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1150 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1120 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 880 1150 0 0 {name=l234 lab=rearm}
+C {lab_pin.sym} 920 1180 0 1 {name=l235 lab=range3}
+C {lab_pin.sym} 920 1150 0 1 {name=l236 lab=vdd}
+T {same as M57} 960 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1150 0 0 {name=M60 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 1180 1150 0 0 {name=l238 lab=rearm}
+C {lab_pin.sym} 1220 1180 0 1 {name=l239 lab=range4}
+C {lab_pin.sym} 1220 1150 0 1 {name=l240 lab=vdd}
+T {same as M57} 1260 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1150 0 0 {name=M61 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1120 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 1480 1150 0 0 {name=l242 lab=rearm}
+C {lab_pin.sym} 1520 1180 0 1 {name=l243 lab=range5}
+C {lab_pin.sym} 1520 1150 0 1 {name=l244 lab=vdd}
+T {same as M57} 1560 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1150 0 0 {name=M62 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1120 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} 1780 1150 0 0 {name=l246 lab=rearm}
+C {lab_pin.sym} 1820 1180 0 1 {name=l247 lab=range6}
+C {lab_pin.sym} 1820 1150 0 1 {name=l248 lab=vdd}
+T {same as M57} 1860 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1150 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1120 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 2080 1150 0 0 {name=l250 lab=rearm}
+C {lab_pin.sym} 2120 1180 0 1 {name=l251 lab=range7}
+C {lab_pin.sym} 2120 1150 0 1 {name=l252 lab=vdd}
+T {same as M57} 2160 1160 0 0 0.2 0.2 {}

@@ -27,9 +27,11 @@ for words in 16 64; do
         rtl/sense_cal.sv rtl/seisense_ctrl.sv benches/logic/reset_test.sv
 done
 
-# Run the reset test, then the logic bench, for each size
+# Run the reset test, then the logic bench, for each size, the variant first
 # Each log's figures are printed again with the size in their names, since the two rows judge the worse.
-for words in 16 64; do
+# A size whose logic bench fails ends the bench: its figures are printed as the bench's, the other size is
+# not run, and the row fails on them.
+for words in 64 16; do
     echo "logic: running the reset test, $words words"
     measured vvp -n "$work/reset_test$words.vvp" | tee "$work/reset_test$words.log" \
         | sed -un 's/^reset_test: /logic: words '"$words"': /p'
@@ -37,6 +39,16 @@ for words in 16 64; do
     measured vvp -n "$work/logic_bench$words.vvp" "+params=${params[$words]}" | tee "$work/logic_bench$words.log" \
         | sed -un 's/^logic_bench: /logic: words '"$words"': /p'
     sed -n 's/^\([a-z_]*\) = \([-0-9.]*\)$/\1_'"$words"' = \2/p' "$work/reset_test$words.log" "$work/logic_bench$words.log"
+    failed=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$work/logic_bench$words.log")
+    if [ -n "$failed" ] && [ "$failed" -gt 0 ]; then
+        other=$((words == 64 ? 16 : 64))
+        echo "logic: words $words: $failed failures, so the $other-word bench is not run"
+        sed -n 's/^\(unknown_outputs\) = \([0-9]*\)$/\1 = \2/p' "$work/reset_test$words.log"
+        sed -n 's/^\(failures\|cal_cycles_max\) = \([0-9]*\)$/\1 = \2/p' "$work/logic_bench$words.log"
+        scripts/processor_time.sh $$
+        sort -n "$work/memory_kb.txt" | awk 'END { if (NR) printf "peak_memory_mb = %.0f\n", $1 / 1024 }'
+        exit 0
+    fi
 done
 
 # Print the worse of both sizes, failing when a figure is missing, since a run that stops early prints none

@@ -620,3 +620,25 @@ and the 16-word macro to vdd. The eight reads at ss then held 226 to 247 mV, and
 varied by 2 ps over them. Address buffers for the predecoder lines, added first on a wrong reading of the
 same failure, were taken out again, because without them the decoder and column benches at ss show no
 error.
+
+Variant's controller stalled at time 0 in d_cosim
+-------------------------------------------------
+
+The first two runs of ``macro64`` at tt and sf spent 59 minutes of processor time each without one read.
+Attached with gdb, ngspice spun in the Icarus shim's step function while the Verilog side waited at time 0,
+before its clock's first edge. A deck of the host alone with its memory outputs tied off hung the same way
+in seconds, while the 16-word host ran through. The shim of d_cosim keeps one 32-bit value a port, and the
+variant's single output port carried 34 bits (fill and two more address bits). Fix: the host drives two output
+ports, the access (ce, we, fill, addr) and the rest (25 bits), in the order that the deck lists them. Both
+hosts then ran to their end in the deck of the host alone (400 ns for the variant, 830 ns for the 16-word
+macro).
+
+Delay steps of the 16-word macro lengthened by the dummy_b driver
+-----------------------------------------------------------------
+
+With the dummy_b pull-down's 5 um gate on sae_in and the rearm devices, the delay bench at five corners gave
+steps of 58.3 to 62.7 ps at tt, 80.3 to 85.2 at ss, 48.6 to 51.0 at ff, 73.5 to 79.3 at sf and 45.3 to 50.2 at
+fs, up to 3.8 ps (sf) and 3.7 ps (ss) longer than before the repair of the isolated inputs, where the plan
+allows 3 ps. Code 0 and the range input's own figures were as intended: with range high code 0 came at the
+same instant at ss and sf and the steps grew to 122 to 173 ps. Fix: the load units' gate capacitors are
+0.88 um wide in place of 0.91 um.

@@ -163,7 +163,7 @@ C {lab_pin.sym} 280 250 0 0 {name=l42 lab=cb0}
 C {lab_pin.sym} 320 280 0 1 {name=l43 lab=unit1}
 C {lab_pin.sym} 320 250 0 1 {name=l44 lab=vdd}
 T {same as M10, keeps the unit at full swing} 360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M12 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M12 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -174,7 +174,7 @@ C {lab_pin.sym} 320 370 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l46 lab=unit1}
 C {lab_pin.sym} 320 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l48 lab=vss}
-T {gate capacitor of about 7 fF, one code step with the range switch beside it} 360 410 0 0 0.2 0.2 {}
+T {gate capacitor of about 7 fF, one code step, trimmed below 1 um for the range switch junction and the dummy_b driver on sae_in} 360 410 0 0 0.2 0.2 {}
 T {load units for c1} 600 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 580 250 0 0 {name=l54 lab=cb1}
 C {lab_pin.sym} 620 280 0 1 {name=l55 lab=unit2}
 C {lab_pin.sym} 620 250 0 1 {name=l56 lab=vdd}
 T {same as M11} 660 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -236,7 +236,7 @@ C {lab_pin.sym} 880 250 0 0 {name=l66 lab=cb1}
 C {lab_pin.sym} 920 280 0 1 {name=l67 lab=unit3}
 C {lab_pin.sym} 920 250 0 1 {name=l68 lab=vdd}
 T {same as M11} 960 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M18 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M18 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1180 250 0 0 {name=l78 lab=cb2}
 C {lab_pin.sym} 1220 280 0 1 {name=l79 lab=unit4}
 C {lab_pin.sym} 1220 250 0 1 {name=l80 lab=vdd}
 T {same as M11} 1260 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M21 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M21 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1480 250 0 0 {name=l90 lab=cb2}
 C {lab_pin.sym} 1520 280 0 1 {name=l91 lab=unit5}
 C {lab_pin.sym} 1520 250 0 1 {name=l92 lab=vdd}
 T {same as M11} 1560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M24 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M24 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -345,7 +345,7 @@ C {lab_pin.sym} 1780 250 0 0 {name=l102 lab=cb2}
 C {lab_pin.sym} 1820 280 0 1 {name=l103 lab=unit6}
 C {lab_pin.sym} 1820 250 0 1 {name=l104 lab=vdd}
 T {same as M11} 1860 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M27 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M27 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -381,7 +381,7 @@ C {lab_pin.sym} 2080 250 0 0 {name=l114 lab=cb2}
 C {lab_pin.sym} 2120 280 0 1 {name=l115 lab=unit7}
 C {lab_pin.sym} 2120 250 0 1 {name=l116 lab=vdd}
 T {same as M11} 2160 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M30 L=0.9 W=0.91 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M30 L=0.9 W=0.88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

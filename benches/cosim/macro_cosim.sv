@@ -9,8 +9,9 @@ module macro_cosim #(
     localparam int ADDR_BITS = $clog2(WORDS),
     localparam int FILL_BITS = WORDS > 16 ? 1 : 0
 ) (
-    input  logic [16:0]                        from_spice,
-    output logic [26+FILL_BITS+ADDR_BITS:0]    to_spice
+    input  logic [16:0]                      from_spice,
+    output logic [1+FILL_BITS+ADDR_BITS:0]   to_spice_access,
+    output logic [24:0]                      to_spice
 );
 
     // The 16-word macro reads every word back, the 64-word variant the far words of each block of 16 rows,
@@ -77,12 +78,13 @@ module macro_cosim #(
     assign clk      = from_spice[16];
     assign mem_dout = from_spice[15:0];
 
+    // Split the outputs into two ports, since the Icarus shim of d_cosim carries at most 32 bits a port.
+    // The deck lists them in this order, each port's bits from the top.
     if (FILL_BITS)
-        assign to_spice = {mem_ce, mem_we, mem_fill, mem_addr, mem_din, mem_code,
-                           clock, mark_score, mark_idd, cal_done, cal_fail, finished};
+        assign to_spice_access = {mem_ce, mem_we, mem_fill, mem_addr};
     else
-        assign to_spice = {mem_ce, mem_we, mem_addr, mem_din, mem_code,
-                           clock, mark_score, mark_idd, cal_done, cal_fail, finished};
+        assign to_spice_access = {mem_ce, mem_we, mem_addr};
+    assign to_spice = {mem_din, mem_code, clock, mark_score, mark_idd, cal_done, cal_fail, finished};
 
     seisense_ctrl #(.WORDS(WORDS)) controller (
         .clk              (clk),

@@ -210,8 +210,8 @@ Review of the extracted macro
 The macro with its extracted core was read again as at a design review: the schematics of the sense
 amplifier, the access control and the delay line, the layout script, the benches and the runs behind the
 README, with the macro netlist timed again. A second reading of the changed plan added the twisted core and
-the cost of verification. R17 and R18 belong to the 64-word variant, which is not built yet. No requirement
-was eased.
+the cost of verification. R17 and R18 belong to the 64-word variant and are taken up in the next table. No
+requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +270,91 @@ was eased.
        README tables it against the budget. Ending the read from iso saved 2 to 3% and cost 6 to 17 mV of
        held differential, so it was not taken.
      - ``supply_split`` bench at tt
+
+Review of the twisted macro and the plan of the 64-word variant
+---------------------------------------------------------------
+
+The twisted macro was read again with the waveforms of a CI run, and the plan of the 64-word variant was read
+against the specification. R17 and R18 of the review above are taken up here with the variant. No requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A variant bench that presets its far words by .ic never writes a line of 64 cells, so a column that
+       cannot write four cells at once, or a precharge that cannot restore the longer lines in a 2 ns low
+       phase, would pass.
+     - high
+     - The variant's bench writes every word that it reads through the pins: the calibration pattern with
+       fill, a checkerboard of words 62 and 63, and the far words again before the sweep. Nothing is preset.
+     - ``macro64`` at five corners (``errors``); ``benches/write_read64.sp`` (four cells of a line written
+       at once, then read back in fast cycles)
+   * - R18
+     - The variant's first passing code is judged from one read a code, each at its own aggressor phase,
+       while the phase moves sae against the wordline by two to three code steps.
+     - medium
+     - The variant's delay steps are lengthened by the range input, and the far words are to be read at every
+       aggressor phase at ss and sf before the range is taken as final.
+     - open: the variant's phase sweep is not built (signoff/pending)
+   * - R20
+     - When iso rises, the isolation devices' channel charge lifts both isolated inputs of every sense
+       amplifier 359 to 486 mV above vdd, past the supply on the input pair's gates and the isolation
+       devices' junctions.
+     - high
+     - A PMOS dummy on each input, driven by dummy_b from the access control, which falls after iso has
+       turned the pass device off and takes the charge back. The latch reset after the input restore still
+       lifts the inputs at ss and sf; three further attempts failed (design notes on the isolated inputs).
+     - ``macro`` and ``macro64`` print ``inputs_above_vdd_mv`` at five corners; the miss is in
+       signoff/pending with its best figures
+   * - R21
+     - The README gave 130 s to read a macro netlist, measured with a plain ngspice, where signoff's
+       settings read it in about 8 s.
+     - low
+     - The README states the cost of each bench as signoff runs it, with its processor time and peak memory.
+     - Verification cost in the README, from the CI run of record
+   * - R22
+     - Judging the variant at sf alone leaves ss, where its first pass is latest, unjudged, while one variant
+       corner in CI would take a two-core machine past its 120 minutes.
+     - high
+     - The variant's rows are locked at five corners and signed off by ``make signoff64``, a recorded run of
+       its own configuration. CI runs the controller with WORDS=64 in the logic, reset and flow benches, and
+       the 64-row core's DRC and LVS, and simulates none of the variant's transistors.
+     - ``make signoff64`` (its verdict and commit in the README); ``logic`` and ``flow`` benches; the core
+       configuration; the planted fault ``calibration_without_fill``
+   * - R23
+     - A 6 GB variant run beside the 16-word configuration's jobs overfills the machine.
+     - high
+     - No variant run in CI, at most three variant runs at once, the 64-row core's capacitance runs after the
+       transient inside the bench, and every bench prints its peak memory beside its processor time.
+     - ``make signoff64`` (three jobs); ``peak_memory_mb`` of each bench
+   * - R24
+     - With the 16-word delay steps the variant's held differential at the calibrated code falls to about
+       50 mV at sf and ss.
+     - high
+     - sae_delay has a range input, tied high in the variant, that gives each load unit a second capacitor,
+       and a rearm input (acc in the variant) that restores those capacitors in a 2 ns low phase. Code 0 is
+       unchanged, and the 16-word macro ties range low and rearm high.
+     - ``macro64`` at five corners (``bl_diff_mv``, ``first_pass_code``); ``sae_delay`` at five corners with
+       range low and at ss and sf with range high
+   * - R25
+     - Writing 64 words one a cycle makes the variant's calibration 83 cycles, over the 40 allowed.
+     - medium
+     - An input fill selects the four rows that share addr[3:0] in a write, and the controller with WORDS=64
+       writes the pattern as 16 writes of four words, 35 cycles at most. The column writes four cells of a
+       line at once.
+     - ``macro64`` (``cal_cycles``); ``logic`` bench with WORDS=64; ``benches/write_read64.sp``;
+       ``benches/decoder64.sp``
+   * - R26
+     - A variant bench that judges the calibration rule on its own sweep compares a code with itself, and
+       the controller with WORDS=64 never meets the transistors.
+     - medium
+     - The controller calibrates in the variant's bench, which then rewrites the far words and sweeps every
+       code through the override at other aggressor phases.
+     - ``macro64`` at five corners (``code_error``); the planted fault ``calibration_without_fill``

@@ -9,6 +9,13 @@ amplifiers while the aggressor runs, and settles two steps past the first code t
 error. The bit lines of every odd column cross once halfway up the array, so that a read does not depend on
 the data of its neighbours.
 
+seisense64 is its 64-word variant behind the same pins, with addr[5:0] and one more input, fill. It keeps the
+column row, the sense amplifiers, the access control and the delay line, and changes what the longer lines
+and the wider address need: a drawn core of 64 rows, a row decoder of two 3-to-8 predecoders, the delay line's
+range input tied high for longer steps, and a controller with WORDS=64 that writes its calibration pattern
+four words at a time with fill. It is signed off by its own recorded run, `make signoff64`, and CI simulates
+none of its transistors (see The 64-word variant).
+
 ```
  host port ──► seisense_ctrl (SystemVerilog) ──► addr[3:0] din[15:0] we ce sae_code[2:0]
                       ▲                                │ launched on the falling clock edge
@@ -35,6 +42,14 @@ wordline falls while the latch resolves. On a write the write timer ends the acc
 low the bit lines are precharged and equalized, the sense amplifiers reset, and their isolated inputs are
 restored to vdd, so that they hold no trace of the last decision when iso reconnects them to the lines.
 
+When iso rises, the isolation devices' channel charge lifts both isolated inputs above vdd. Each input
+therefore carries a PMOS dummy of the pass device's size, gated by dummy_b from the access control, which
+falls in step with the rise of iso and takes the charge back. It is pulled down from the delay line's output
+sae_in, held low until iso falls and released only then, into the precharged lines. The inputs still follow
+their floating lines as those ring with node G before iso, and at ss and sf the latch reset after the input
+restore lifts them again, so they rise above vdd by more than the 100 mV asked for at some corners (see The
+isolated inputs).
+
 The core (bitcell array and column row) is drawn in Magic and simulated extracted. Odd bit-line pairs cross
 once in a twist strip between rows 7 and 8, on metal 2 with a bridge on metal 3, and even pairs run
 straight. Both lines of every pair have the same length and the same vias. A neighbour's falling line then
@@ -53,11 +68,36 @@ which has no twist.
 | seisense_core | `layout/seisense_core.tcl`, `spice/seisense_core.spice` | 16 x 16 twisted array above the column row, drawn; the straight core `seisense_core_straight` is drawn by the same script for comparison |
 | seisense_core64 | `layout/seisense_core.tcl`, `spice/seisense_core64.spice` | 64 x 16 twisted array above the same column row, for the 64-word variant, drawn by the same script; the odd pairs cross between rows 31 and 32 |
 | row_decoder | `spice/row_decoder.spice` with `nand3`, `nor2`, `wl_driver`, `addr_buf` | two 2-to-4 predecoders gated by acc, a NOR2 and driver per row |
-| access_control | `xschem/access_control.sch` | clock buffer, access pulse, write timer, precharge, iso and sae drivers |
-| sae_delay | `xschem/sae_delay.sch` | current-starved delay line, linear in the 3-bit code |
-| sense_amp | `xschem/sense_amp.sch` | PMOS isolation devices, input precharge, StrongARM latch, NAND output latch, dout driver |
-| seisense_macro | `spice/seisense_macro.spice` | the blocks above |
-| seisense_ctrl, sense_cal | `rtl/` | host port, launch registers, calibration, code override |
+| row_decoder64 | `spice/row_decoder64.spice` (written by `scripts/gen_decoder64.py`) with `nand4`, `nand3`, `nor2`, `wl_driver`, `addr_buf` | two 3-to-8 predecoders of NAND4, the low one gated by acc, fill forcing both polarities of addr[5] and addr[4], a NOR2 and driver per row |
+| access_control | `xschem/access_control.sch` | clock buffer, access pulse, write timer, precharge, iso, dummy_b and sae drivers |
+| sae_delay | `xschem/sae_delay.sch` | current-starved delay line, linear in the 3-bit code; range doubles each load unit, rearm restores the range capacitors |
+| sense_amp | `xschem/sense_amp.sch` | PMOS isolation devices and their dummies, input precharge, StrongARM latch, NAND output latch, dout driver |
+| sense_row | `spice/sense_row.spice` | the 16 sense amplifiers of both macros |
+| seisense_macro | `spice/seisense_macro.spice` | the 16-word macro: range tied low, rearm high |
+| seisense64_macro | `spice/seisense64_macro.spice` | the 64-word variant: range tied high, rearm on acc |
+| seisense_ctrl, sense_cal | `rtl/` | host port, launch registers, calibration, code override; parameter WORDS (16 or 64) |
+
+### The 64-word variant
+
+seisense64 has the ports of seisense with addr[5:0] in place of addr[3:0] and one more input, fill. While
+fill is high in a write, the decoder drives both polarities of addr[5] and addr[4] into the high predecoder,
+so the write selects the four rows that share addr[3:0] (words a, a+16, a+32 and a+48) and every column
+writes four cells of its lines at once. A read ignores fill. The controller with WORDS=64 writes the
+calibration pattern as 16 such writes, reads words 62 (all ones) and 63 (all zeros), the two farthest from
+the sense amplifiers, and is ready within 35 cycles.
+
+| Port | Width | seisense | seisense64 |
+|---|---|---|---|
+| addr | 4, 6 | word address | word address |
+| fill | 1 | | write the four words that share addr[3:0] |
+| clk, ce, we, din, dout, sae_code | 1, 1, 1, 16, 16, 3 | as in seisense | as in seisense |
+
+The bit lines carry about 62 fF where the 16-row core's carry 28 fF, so the wordline's read current takes
+about twice as long to split them. The delay line's range input, tied high in the variant, puts a second
+capacitor behind each load unit, which about doubles each code step and leaves code 0 where it is. Its rearm
+input, on acc in the variant, restores those capacitors in each 2 ns low phase. The 16-word macro ties range
+low and rearm high. In the 64-row decoder acc gates the low predecoder only, so the high predecoder settles
+while the clock is low and the wordline still rises within 1 ns of the clock at ss.
 
 ## Results
 
@@ -109,9 +149,10 @@ that part was not measured apart (`doc/figures/macro_read_tt.png`, drawn from th
 ### Macro with mismatch
 
 `make macro-mismatch` (`signoff sim signoff/seisense.toml macro --corner ss,sf --samples 3 -j 8 --out
-build/macro_mismatch`) ran once on the final circuit, with the files of commit 140dea4 on 2026-12-26 from
-05:40 to 06:09, all eight runs at once (the supply-current bench ran beside them for its first 8 minutes):
-the run without mismatch and three fixed-seed samples at ss and at sf. Each sample is one mismatch draw as
+build/macro_mismatch`) ran once, with the files of commit 140dea4 on 2026-12-26 from 05:40 to 06:09, before the
+isolated inputs' dummy devices and the delay line's range input were added. All eight runs went at once (the
+supply-current bench ran beside them for its first 8 minutes): the run without mismatch and three fixed-seed
+samples at ss and at sf. Each sample is one mismatch draw as
 signoff makes it; which devices of the extracted core it reaches was not checked. Every run scored 74 reads.
 
 | Run | Errors | Calibrated code | First passing code | Code error (steps) | Failing bits at code 0 | Smallest differential on the isolated inputs (mV) | on the bit lines (mV) | Access (ns) | sae to the wordline's fall (ns) | Lowest high bit line (V) |
@@ -574,6 +615,11 @@ Recorded runs outside CI:
 | `signoff sim signoff/seisense.toml supply_split --corner tt` | the supply current of back-to-back reads by block |
 | `signoff sim signoff/seisense.toml sae_delay --corner tt` | the delay line, one read at each code |
 | `signoff sim sweeps/core64.toml bitline_cap64 --corner tt --at iso_level=0` | the 64-row core's capacitances with the sense amplifiers attached, or isolated with `iso_level` at the corner's vdd |
+| `make signoff64` | `signoff run sweeps/seisense64.toml -j 3`, the variant's sign-off at five corners, three runs at once; copies each corner's model parameters into `model/params64/` |
+| `signoff sim sweeps/seisense64.toml macro64 --corner tt` | one corner of the variant's bench, about 6.3 GB |
+| `signoff sim signoff/seisense.toml sae_delay --corner tt --at range_level=1` | the delay line with its range input high, as in the variant |
+| `signoff sim signoff/seisense.toml decoder64 --corner ss` | the 64-row decoder, clk to every wordline, with and without fill |
+| `signoff sim signoff/seisense.toml write_read64 --corner sf` | four cells of a 64-row schematic column written at once with fill, then read back in fast cycles |
 
 ## Layout of the sources
 
@@ -581,14 +627,14 @@ Recorded runs outside CI:
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
 | `layout/` | the Magic script that draws the three cores |
-| `spice/` | the levels above the leaves, and the generated array, core netlists and preset of the far words |
+| `spice/` | the levels above the leaves of both macros, and the generated array, core netlists, 64-row decoder and preset of the far words |
 | `rtl/` | the controller and calibration logic |
 | `benches/` | ngspice testbenches, with the macro bench's co-simulated host in `benches/cosim/` and the logic bench and reset test in `benches/logic/` |
-| `seisense/` | measurements, the current fit and the model bench in Python |
-| `model/` | the real-number read-path model, and its parameters at each corner in `model/params/` |
-| `scripts/` | generators of regular netlists and presets (`gen_array.py`) and of the macro bench's walk schedule (`walk_schedule.py`), the processor-time probe, and the plot and table scripts |
+| `seisense/` | measurements, the current fit, the model bench and the variant's bench (`macro64.py`) in Python |
+| `model/` | the real-number read-path model, and its parameters at each corner in `model/params/` (seisense) and `model/params64/` (seisense64) |
+| `scripts/` | generators of regular netlists and presets (`gen_array.py`, `gen_decoder64.py`) and of the macro bench's walk schedule (`walk_schedule.py`), the processor-time probe, and the plot and table scripts |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `sweeps/` | configurations of the recorded runs outside CI |
+| `sweeps/` | configurations of the recorded runs outside CI, with the variant's sign-off in `seisense64.toml` and the 64-row core's capacitance runs in `core64.toml` |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, datasheet and figures |

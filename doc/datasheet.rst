@@ -315,7 +315,10 @@ of that core at read bias with the sense amplifiers attached, and the sense ampl
 their schematics with 30 fixed-seed mismatch samples. Run C is ``signoff run signoff/seisense_core.toml`` in
 the same CI run: the leakage and the area of the extracted twisted core. Run D is ``signoff sim
 signoff/seisense.toml sae_delay --corner C`` at the five corners with the files of commit ad5418e,
-2026-12-26, on the twisted core with the input precharge. The README gives each of these runs whole.
+2026-12-26, on the twisted core with the input precharge. The README gives each of these runs whole. These
+runs describe the circuit of that commit, before the dummy devices on the isolated inputs, the delay line's
+range and rearm inputs and the trim of its load units were added; the README gives the figures of the
+current circuit.
 
 Plots
 -----

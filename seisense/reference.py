@@ -155,7 +155,9 @@ def _line(plot, name, column):
 def capture_instant(time, lines, held, start, stop):
     """The first time in [start, stop] at which the lines' differential reaches held, the differential that the
     isolated inputs hold at sae: start itself if the lines are already there, and stop if they get there only
-    then, within HELD_NOISE. None if the inputs hold more than the lines ever had."""
+    then, within HELD_NOISE. Where they come within HELD_NOISE of held only before stop, as in a read whose
+    wordline has not risen by sae and whose inputs hold the isolation's few millivolts, the time of their
+    highest point. None if the inputs hold more than the lines ever had."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         return None
@@ -164,7 +166,10 @@ def capture_instant(time, lines, held, start, stop):
     found = measure.crossings(time[inside], lines[inside], held, "rise")
     if len(found):
         return float(found[0])
-    return float(stop) if measure.value_at(time, lines, stop) >= held - HELD_NOISE else None
+    if measure.value_at(time, lines, stop) >= held - HELD_NOISE:
+        return float(stop)
+    highest = int(np.argmax(lines[inside]))
+    return float(time[inside][highest]) if lines[inside][highest] >= held - HELD_NOISE else None
 
 
 class Waveforms:

@@ -146,6 +146,13 @@ def test_capture_instant_of_a_ramp():
     assert reference.capture_instant(time, lines, 1.5, 0.4e-9, 1.5e-9) is None
 
 
+def test_capture_instant_of_lines_that_only_come_close_before_sae():
+    time = np.arange(0, 2e-9, 1e-12)
+    bump = 3.67e-3 * np.exp(-(((time - 0.6e-9) / 0.05e-9) ** 2))
+    assert reference.capture_instant(time, bump, 3.87e-3, 0.4e-9, 1.5e-9) == pytest.approx(0.6e-9, abs=1e-12)
+    assert reference.capture_instant(time, bump, 6.0e-3, 0.4e-9, 1.5e-9) is None
+
+
 def test_inputs_that_hold_more_than_the_lines_fail(plot):
     vectors = dict(plot.vectors)
     vectors["v(xdut.xsense.x7.blb_in)"] = vectors["v(xdut.blb7)"] - 0.5

@@ -642,3 +642,15 @@ fs, up to 3.8 ps (sf) and 3.7 ps (ss) longer than before the repair of the isola
 allows 3 ps. Code 0 and the range input's own figures were as intended: with range high code 0 came at the
 same instant at ss and sf and the steps grew to 122 to 173 ps. Fix: the load units' gate capacitors are
 0.88 um wide in place of 0.91 um.
+
+Model bench stopped on the code-0 read at ss after the dummy devices
+--------------------------------------------------------------------
+
+With the dummy devices on the isolated inputs, the model bench at ss stopped with "column 7's lines never
+reach the 3.9 mV that its isolated inputs hold at sae in the read of word 14 at code 0". At code 0 the
+wordline had not risen by sae: the lines peaked at 3.67 mV before iso and stood at -0.48 mV at sae, and the
+inputs held 3.87 mV, a few millivolts left by the isolation's edges. The capture instant, the first moment at
+which the lines reach what the inputs hold, then did not exist, although the read is an ordinary failing read.
+Fix: where the lines come within the 2 mV noise allowance of what the inputs hold only before sae, the capture
+instant is the time of their highest point (532 ps after the clock edge in that read, against iso at 654 ps).
+The reads that reached the held differential before are taken as before.

@@ -37,11 +37,12 @@ class Read:
         return f"{self.pattern} read of word {self.word} ({self.data:04x}) at {self.edge * 1e9:.2f} ns"
 
 
-def read_expected(path, words=WORDS):
-    """The host's list of scored reads, as (edge in seconds, word, data, pattern) in issue order."""
+def host_list(path, listing, last, words):
+    """The records of one of the host's lists, as (edge in seconds, word, data, last field) in issue order, each
+    checked for a word below words and 16 bits of data."""
     path = Path(path)
     if not path.is_file():
-        raise measure.MeasureError(f"{path}: no list of expected reads")
+        raise measure.MeasureError(f"{path}: no list of {listing}")
     found = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
@@ -49,7 +50,7 @@ def read_expected(path, words=WORDS):
             continue
         fields = line.split()
         if len(fields) != 4:
-            raise measure.MeasureError(f"{path}:{number}: expected edge, word, data and pattern, found '{line}'")
+            raise measure.MeasureError(f"{path}:{number}: expected edge, word, data and {last}, found '{line}'")
         try:
             edge, word, data = float(fields[0]) * 1e-9, int(fields[1]), int(fields[2], 16)
         except ValueError:
@@ -60,6 +61,11 @@ def read_expected(path, words=WORDS):
     if not found:
         raise measure.MeasureError(f"{path}: lists no reads")
     return found
+
+
+def read_expected(path, words=WORDS):
+    """The host's list of scored reads, as (edge in seconds, word, data, pattern) in issue order."""
+    return host_list(path, "expected reads", "pattern", words)
 
 
 def edges_and_marks(plot, vdd):

@@ -36,25 +36,11 @@ def say(text):
 
 def read_sweep(path):
     """The host's list of the sweep's reads through the code override, as (edge in seconds, word, data, code)."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: no list of the sweep's reads")
     found = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise measure.MeasureError(f"{path}:{number}: expected edge, word, data and code, found '{line}'")
-        try:
-            edge, word, data, code = float(fields[0]) * 1e-9, int(fields[1]), int(fields[2], 16), int(fields[3])
-        except ValueError:
-            raise measure.MeasureError(f"{path}:{number}: unreadable read '{line}'") from None
-        if not (np.isfinite(edge) and word in FAR_WORDS and 0 <= data < 1 << macro.COLUMNS
-                and 0 <= code < reference.CODES):
-            raise measure.MeasureError(f"{path}:{number}: read out of range '{line}'")
-        found.append((edge, word, data, code))
+    for edge, word, data, code in macro.host_list(path, "the sweep's reads", "code", WORDS):
+        if word not in FAR_WORDS or not code.isdigit() or int(code) >= reference.CODES:
+            raise measure.MeasureError(f"{path}: read out of range '{edge * 1e9:.1f} {word} {data:04x} {code}'")
+        found.append((edge, word, data, int(code)))
     if len(found) != len(FAR_WORDS) * reference.CODES:
         raise measure.MeasureError(f"{path}: {len(found)} reads, {len(FAR_WORDS) * reference.CODES} expected")
     return found

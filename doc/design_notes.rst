@@ -641,7 +641,9 @@ steps of 58.3 to 62.7 ps at tt, 80.3 to 85.2 at ss, 48.6 to 51.0 at ff, 73.5 to 
 fs, up to 3.8 ps (sf) and 3.7 ps (ss) longer than before the repair of the isolated inputs, where the plan
 allows 3 ps. Code 0 and the range input's own figures were as intended: with range high code 0 came at the
 same instant at ss and sf and the steps grew to 122 to 173 ps. Fix: the load units' gate capacitors are
-0.88 um wide in place of 0.91 um.
+0.88 um wide in place of 0.91 um. The same bench then gave 57.7 to 61.4 ps at tt, 78.3 to 83.3 at ss, 48.2 to
+49.9 at ff, 72.2 to 77.9 at sf and 46.0 to 49.3 at fs, 0.6 ps shorter to 2.4 ps longer than before the repair,
+with code 0 unchanged.
 
 Model bench stopped on the code-0 read at ss after the dummy devices
 --------------------------------------------------------------------

@@ -77,7 +77,7 @@ which has no twist.
 | seisense64_macro | `spice/seisense64_macro.spice` | the 64-word variant: range tied high, rearm on acc |
 | seisense_ctrl, sense_cal | `rtl/` | host port, launch registers, calibration, code override; parameter WORDS (16 or 64) |
 
-### The 64-word variant
+### seisense64
 
 seisense64 has the ports of seisense with addr[5:0] in place of addr[3:0] and one more input, fill. While
 fill is high in a write, the decoder drives both polarities of addr[5] and addr[4] into the high predecoder,
@@ -145,6 +145,79 @@ carry the sense amplifiers. When iso rises, both inputs jump about 0.3 V above v
 gate charge, not quite equally, so part of the held differential comes from that jump and not from the cells;
 that part was not measured apart (`doc/figures/macro_read_tt.png`, drawn from the CI run's tt waveform by
 `PYTHONPATH=. python3 scripts/plot_macro.py RAW doc/figures/macro_read_tt.png`).
+
+### The 64-word variant
+
+`make signoff64` ran `signoff run sweeps/seisense64.toml -j 3` once, on the files of commit COMMIT64 on
+2026-12-26 from 19:38 to END64, with three corners at once (tt, ss and ff, then sf and fs) and, beside the
+second round, the 16-word model bench and two delay-line runs. It ended VERDICT64. Each corner is one run of
+`benches/macro64.sp` through `python3 -m seisense.macro64`: the whole variant on the extracted 64-row core,
+the controller with WORDS=64 in d_cosim, with the aggressor running. The controller calibrates, the host reads
+back words 14 and 15 of each block of 16 rows (the last two, 62 and 63, back to back at 50 MHz for the supply
+current), writes a checkerboard into words 62 and 63 through the pins and reads it, rewrites the far words and
+sweeps every code through the override. Nothing is preset by .ic. After the transient the same bench runs the
+64-row core's two capacitance runs and fits the variant's model, whose parameters it writes into
+`model/params64/`, committed as `make signoff64` copied them.
+
+TABLE64
+
+The smallest held differential, HELD64 mV, is more than the 90 mV that the delay range was sized for at every
+corner, and two to three times the 60 mV limit. The calibration passed first at code 3 at every corner, the same
+code as the later sweep, so the calibrated code is 5 everywhere. Two design figures miss: at ss the wordline
+fell 0.649 ns after sae, over the 0.6 ns that the 16-word macro keeps, because the 64-row decoder takes about
+twice as long from acc to the wordline's fall, while the high bit line stayed at 87% of vdd; and the isolated
+inputs rose more than 100 mV above vdd at INPUTS64 (see The isolated inputs). Both are in `signoff/pending`.
+
+Each corner took 71 to 75 core-minutes of processor time with three corners at once (the transient alone 53 to
+56 minutes), and its largest simulation, the capacitance run with the sense amplifiers isolated, held 6.8 GB.
+The transient's 400 ns of simulated time cost about 8 s of one core a nanosecond with three corners at once.
+
+Smaller benches check the variant's periphery on schematics, with the files of commit 9acb897:
+
+| Figure | Target | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| clk to the slowest wordline's 50% point, with and without fill (ns, `decoder64`) | at most 1.0 | 0.653 | 0.952 | 0.535 | 0.788 | 0.537 |
+| acc to the wordline's fall (ns, `decoder64`) | | 0.357 | 0.555 | 0.285 | 0.410 | 0.305 |
+| four-cell write, slowest cell flip after its wordline's 50% point (ps, `write_read64`) | within the write timer | 473 | 456 | 737 | 597 | 430 |
+| wordline's fall after the slowest flip (ps) | more than 0 | 1320 | 2243 | 712 | 1631 | 1011 |
+| lines after a write, lowest below vdd at the next rising edge (mV) | | 0.9 | 19.5 | 0.0 | 2.4 | 0.2 |
+| reads after the writes, smallest held differential at code 5 (mV) | | 299.4 | 272.4 | 373.9 | 280.9 | 324.2 |
+| errors of both benches | 0 | 0 | 0 | 0 | 0 | 0 |
+
+`decoder64` drives the 64-row decoder with the access control and the delay line, each wordline loaded by a
+row of cells and its wire, and reads clk to every selected wordline in the host's fast cycles, with fill and
+in the cycle after it. `write_read64` writes a schematic column of 64 cells, with the wire of the 64-row
+core on each line (about 76 fF attached), four cells at once with fill, 0 and then 1, and reads each cell
+back at code 5 with the range high in cycles with a 2 ns low phase. At ss the precharge leaves a line 19.5 mV
+below vdd at the next rising edge, with both lines of the pair within 0.5 mV of each other.
+
+### The isolated inputs
+
+When iso rises, the isolation devices' channel charge lifts both isolated inputs of every sense amplifier above
+vdd. Before the dummy devices the macro bench of the CI run of commit 96c15cb printed 416, 400, 432, 359 and
+486 mV above vdd at tt, ss, ff, sf and fs (2.47 V at fs), on the input pair's gates and the isolation devices'
+junctions. The highest isolated input over every column and read, from the first clock edge on:
+
+| Run | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| seisense, before the dummy devices, CI run of commit 96c15cb (mV) | 416 | 400 | 432 | 359 | 486 |
+| seisense, CI run of record (mV) | IN16 |
+| seisense64, `make signoff64` (mV) | IN64 |
+
+The dummy devices cancel the charge of the iso edge itself: in the delay-line bench, whose lines do not ring,
+the inputs stay 45 to 74 mV above vdd. What is left in the macro benches has two causes, each met in the design
+notes. Before iso, the floating lines follow the ring of node G up to about 0.1 V above vdd, and the inputs
+share it until they are cut off. At ss and sf sae can fall after the clock's falling edge, so the input restore
+starts while the latch still holds its decision, and the latch reset that follows lifts the inputs again. Four
+attempts at the rest failed (design notes "Dummy devices switched after iso left the inputs 0.2 V above vdd",
+"Dummy devices on iso_b slowed the isolation", "Dummy drive of three stages from sae_in came too late" and the
+series restore devices in "Latch reset after the input restore lifts the inputs above vdd at ss and sf"), so
+the 100 mV asked for is not met at every corner, and the miss is in `signoff/pending`.
+
+The dummies load the inputs and sae_in. The sense amplifier's offset sigma moved from 5.08, 4.53, 6.35, 5.22
+and 4.90 mV to OFFSETS mV at tt, ss, ff, sf and fs; at ff it fell by 1.49 mV, more than the 1 mV that the
+repair was to keep, and that item is in `signoff/pending` too. The delay steps of seisense moved as the Blocks
+table shows.
 
 ### Macro with mismatch
 
@@ -378,20 +451,30 @@ with the files of commit 0f32373 and of the commit before it); the search took 2
 the 150 runs against 615 s for the ramp.
 
 The delay line's figures come from `signoff sim signoff/seisense.toml sae_delay --corner C` at the five
-corners with the files of commit ad5418e on 2026-12-26, on the twisted core. It simulates the access control,
-the delay line, the row decoder with its wordline drivers, the extracted core and the 16 sense amplifiers,
-with one read at each code.
+corners with the circuit and the deck of commit 9acb897 on 2026-12-26, on the twisted core, with the range
+input low. It simulates the access control, the delay line, the row decoder with its wordline drivers, the
+extracted core and the 16 sense amplifiers, with one read at each code.
 
 | Figure | Target | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| delay step (ps) | | 56.3 to 59.9 | 77.8 to 81.5 | 48.3 to 50.5 | 71.8 to 75.5 | 44.4 to 48.3 |
-| clk to sae at code 0 and code 7 (ns) | | 0.569, 0.976 | 0.786, 1.344 | 0.467, 0.811 | 0.697, 1.211 | 0.463, 0.786 |
-| clk to the wordline's 50% point (ns) | | 0.571 | 0.826 | 0.461 | 0.692 | 0.469 |
-| clk to pre_b nearly high, and to the wordline's 0.45 V access threshold (ns) | precharge off first | 0.439, 0.531 | 0.601, 0.775 | 0.377, 0.425 | 0.529, 0.648 | 0.363, 0.433 |
-| code 0's iso ahead of the access threshold (ps) | more than 0 | 44.5 | 104.4 | 23.4 | 51.7 | 36.2 |
-| iso ahead of sae (ps) | at least one gate | 56.4 to 61.3 | 86.4 to 89.1 | 37.5 to 42.3 | 72.4 to 77.0 | 41.5 to 46.2 |
-| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.298 to 0.302 | 0.444 to 0.455 | 0.230 to 0.237 | 0.344 to 0.349 | 0.254 to 0.258 |
-| end of the read access and of the write access (ns) | | 0.988, 2.161 | 1.362, 3.238 | 0.819, 1.748 | 1.226, 2.681 | 0.797, 1.741 |
+| delay step (ps) |  | 57.7 to 61.4 | 78.3 to 83.3 | 48.2 to 49.9 | 72.2 to 77.9 | 46.0 to 49.3 |
+| clk to sae at code 0 and code 7 (ns) |  | 0.597, 1.012 | 0.827, 1.391 | 0.491, 0.834 | 0.732, 1.253 | 0.486, 0.817 |
+| clk to the wordline's 50% point (ns) |  | 0.571 | 0.820 | 0.461 | 0.692 | 0.469 |
+| clk to pre_b nearly high, and to the wordline's 0.45 V access threshold (ns) | precharge off first | 0.445, 0.531 | 0.604, 0.774 | 0.393, 0.425 | 0.537, 0.648 | 0.369, 0.433 |
+| code 0's iso ahead of the access threshold (ps) | more than 0 | 19.9 | 66.6 | 2.3 | 19.6 | 16.1 |
+| iso ahead of sae (ps) | at least one gate | 59.1 to 62.6 | 89.3 to 91.0 | 38.5 to 44.5 | 75.3 to 81.1 | 43.4 to 48.5 |
+| sae to the wordline's fall, at every code (ns) | at most 0.6 | 0.298 to 0.304 | 0.444 to 0.454 | 0.233 to 0.237 | 0.345 to 0.350 | 0.254 to 0.260 |
+| end of the read access and of the write access (ns) |  | 1.025, 2.159 | 1.409, 3.237 | 0.841, 1.748 | 1.269, 2.680 | 0.827, 1.739 |
+| highest isolated input above vdd (mV) |  | 53.6 | 44.6 | 75.1 | 48.3 | 58.7 |
+
+Against the same bench before the dummy devices and the range input (commit ad5418e), each step is 0.6 ps
+shorter to 2.4 ps longer, within the 3 ps allowed, after the load units were trimmed to 0.88 um (design note
+"Delay steps of the 16-word macro lengthened by the dummy_b driver"). The dummy_b pull-down on sae_in fires sae
+23 to 41 ps later at code 0, and code 0's iso now leads the access threshold by only 2.3 ps at ff (23.4 ps
+before). With the range input high (`--at range_level=1`, files of commit 9acb897) code 0 comes at the same
+instant at ss and sf, and the steps are 145.1 to 168.6 ps at ss and 121.4 to 171.2 ps at sf. The highest
+isolated input in this bench, whose floating lines do not ring with a moving node G, is 44.6 to 75.1 mV above
+vdd.
 
 While the clock is low the isolated inputs are restored to vdd through two minimum PMOS in each sense
 amplifier. At ss iso releases them only 1.74 ns after the falling clock edge, because it waits for the delay

@@ -148,29 +148,55 @@ that part was not measured apart (`doc/figures/macro_read_tt.png`, drawn from th
 
 ### The 64-word variant
 
-`make signoff64` ran `signoff run sweeps/seisense64.toml -j 3` once, on the files of commit COMMIT64 on
-2026-12-26 from 19:38 to END64, with three corners at once (tt, ss and ff, then sf and fs) and, beside the
-second round, the 16-word model bench and two delay-line runs. It ended VERDICT64. Each corner is one run of
-`benches/macro64.sp` through `python3 -m seisense.macro64`: the whole variant on the extracted 64-row core,
-the controller with WORDS=64 in d_cosim, with the aggressor running. The controller calibrates, the host reads
-back words 14 and 15 of each block of 16 rows (the last two, 62 and 63, back to back at 50 MHz for the supply
-current), writes a checkerboard into words 62 and 63 through the pins and reads it, rewrites the far words and
-sweeps every code through the override. Nothing is preset by .ic. After the transient the same bench runs the
-64-row core's two capacitance runs and fits the variant's model, whose parameters it writes into
-`model/params64/`, committed as `make signoff64` copied them.
+`make signoff64` ran `signoff run sweeps/seisense64.toml -j 3` once, on the files of commit 9acb897 on
+2026-12-26 from 19:38 to 22:20 (2 hours 37 minutes of wall time, 374 core-minutes of processor time), with three
+corners at once (tt, ss and ff, then sf and fs) and, beside the second round, the 16-word model bench and two
+delay-line runs. It ended SIGNOFF PASS: the lock matched, and every locked row of the variant is met at every
+corner. Each corner is one run of `benches/macro64.sp` through `python3 -m seisense.macro64`: the whole variant
+on the extracted 64-row core, the controller with WORDS=64 in d_cosim, with the aggressor running. The
+controller calibrates, the host reads back words 14 and 15 of each block of 16 rows (the last two, 62 and 63,
+back to back at 50 MHz for the supply current), writes a checkerboard into words 62 and 63 through the pins and
+reads it, rewrites the far words and sweeps every code through the override. Nothing is preset by .ic. After the
+transient the same bench runs the 64-row core's two capacitance runs and fits the variant's model, whose
+parameters it writes into `model/params64/`, committed as `make signoff64` copied them. Two later commits
+changed the bench's Python in ways that give these runs the same figures: one parser for both of the host's
+lists, and a capture instant for a read whose lines come near what the inputs hold only before sae, which no
+read of these runs met.
 
-TABLE64
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| read-back and checkerboard errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
+| smallest differential on the isolated inputs at the calibrated sae, every scored read (mV) | at least 60 (design: 90) | 188.6 | 194.7 | 229.8 | 183.8 | 194.5 |
+| smallest differential on the bit lines at sae (mV, design figure) |  | 336.3 | 352.0 | 381.0 | 309.6 | 353.4 |
+| access time, clk to dout (ns) | at most 5 | 1.458 | 2.090 | 1.252 | 1.810 | 1.181 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.206 | 0.190 | 0.336 | 0.189 | 0.240 |
+| calibration cycles | at most 40 | 27 | 27 | 27 | 27 | 27 |
+| calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
+| first passing code (calibrated code) | design: at most 4 | 3 (5) | 3 (5) | 3 (5) | 3 (5) | 3 (5) |
+| first passing code in the bench's sweep of every code |  | 3 | 3 | 3 | 3 | 3 |
+| failing bits at code 0 (of 32) | design: more than 0 | 16 | 18 | 16 | 16 | 16 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.643 (91.3%) | 1.411 (87.1%) | 1.837 (92.8%) | 1.438 (88.7%) | 1.797 (90.7%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.434 | 0.649 | 0.336 | 0.484 | 0.364 |
+| highest isolated input above vdd (mV) | design: at most 100 | 111.2 | 308.3 | 89.0 | 220.9 | 133.7 |
+| model at the capture instant against the isolated inputs at sae (%) | at most 15 | 0.8 | 2.8 | 2.9 | 0.7 | 3.6 |
+| model against the bit lines at sae (%, design figure) |  | 3.6 | 4.6 | 5.6 | 1.5 | 6.5 |
+| C_BL on bl7, attached and isolated (fF) |  | 66.53, 50.98 | 68.23, 52.70 | 65.77, 50.48 | 65.91, 49.06 | 67.18, 52.46 |
+| eta_xt, worst and best pattern, attached |  | 0.443, 0.433 | 0.431, 0.422 | 0.459, 0.450 | 0.455, 0.446 | 0.438, 0.429 |
+| processor time (core-minutes) |  | 74.4 | 70.7 | 73.4 | 71.7 | 82.9 |
+| peak memory (GB) |  | 6.77 | 6.77 | 6.77 | 6.77 | 6.77 |
+| bench time (minutes) |  | 74.5 | 70.7 | 73.4 | 71.7 | 82.9 |
 
-The smallest held differential, HELD64 mV, is more than the 90 mV that the delay range was sized for at every
-corner, and two to three times the 60 mV limit. The calibration passed first at code 3 at every corner, the same
-code as the later sweep, so the calibrated code is 5 everywhere. Two design figures miss: at ss the wordline
-fell 0.649 ns after sae, over the 0.6 ns that the 16-word macro keeps, because the 64-row decoder takes about
-twice as long from acc to the wordline's fall, while the high bit line stayed at 87% of vdd; and the isolated
-inputs rose more than 100 mV above vdd at INPUTS64 (see The isolated inputs). Both are in `signoff/pending`.
+The smallest held differential, 183.8 mV at sf, is more than the 90 mV that the delay range was sized for at
+every corner, and two to three times the 60 mV limit. The calibration passed first at code 3 at every corner,
+the same code as the later sweep, so the calibrated code is 5 everywhere. Two design figures miss: at ss the
+wordline fell 0.649 ns after sae, over the 0.6 ns that the 16-word macro keeps, because the 64-row decoder takes
+about twice as long from acc to the wordline's fall, while the high bit line stayed at 87% of vdd; and the
+isolated inputs rose more than 100 mV above vdd at tt, ss, sf and fs, by up to 308.3 mV at ss (see The isolated
+inputs). Both are in `signoff/pending`.
 
-Each corner took 71 to 75 core-minutes of processor time with three corners at once (the transient alone 53 to
-56 minutes), and its largest simulation, the capacitance run with the sense amplifiers isolated, held 6.8 GB.
-The transient's 400 ns of simulated time cost about 8 s of one core a nanosecond with three corners at once.
+Each corner took 71 to 83 core-minutes of processor time with two or three corners at once (the transient alone
+52 to 67 minutes), and its largest simulation, the capacitance run with the sense amplifiers isolated, held 6.8
+GB. The transient's 400 ns of simulated time cost about 8 s of one core a nanosecond with three corners at once.
 
 Smaller benches check the variant's periphery on schematics, with the files of commit 9acb897:
 

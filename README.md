@@ -104,7 +104,10 @@ while the clock is low and the wordline still rises within 1 ns of the clock at 
 Every macro figure below is taken with the extracted core, and the periphery simulated from its
 schematics; signoff labels such a run "on the schematic". The block benches sense_offset and bitcell_snm
 simulate their blocks' schematics. The model figures come from the real-number model. Each table names the
-run that made it.
+run that made it. The CI run on the final circuit (commit 7393c8a, circuit of commit 9acb897) was started on
+2026-12-26 at 22:21 and had not ended when this README was written, so the CI run of record is still that of
+commit 4b464a0. Tables that name it or an older run describe the circuit before the dummy devices on the
+isolated inputs and the delay line's range input, and are kept as the records of those runs.
 
 ### Macro
 
@@ -141,10 +144,11 @@ The differential is taken on each sense amplifier's isolated inputs at sae's 50%
 its data, over every read and column. The bit lines' own differential at sae, which the rows read before, is
 printed beside it. The two differ by 3.5 to 4.4 times: the inputs follow the falling line through the
 isolation device with a lag while iso is low, and the lines go on splitting after iso, when they no longer
-carry the sense amplifiers. When iso rises, both inputs jump about 0.3 V above vdd from the isolation devices'
-gate charge, not quite equally, so part of the held differential comes from that jump and not from the cells;
-that part was not measured apart (`doc/figures/macro_read_tt.png`, drawn from the CI run's tt waveform by
-`PYTHONPATH=. python3 scripts/plot_macro.py RAW doc/figures/macro_read_tt.png`).
+carry the sense amplifiers. When iso rises, the dummy devices take back most of the isolation devices' charge
+(see The isolated inputs); what is left may not reach both inputs equally, and that part of the held
+differential was not measured apart (`doc/figures/macro_read_tt.png`, drawn by
+`PYTHONPATH=. python3 scripts/plot_macro.py RAW doc/figures/macro_read_tt.png` from the tt waveform of the CI
+run of commit 4b464a0, before the dummy devices).
 
 ### The 64-word variant
 
@@ -227,7 +231,7 @@ junctions. The highest isolated input over every column and read, from the first
 | Run | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | seisense, before the dummy devices, CI run of commit 96c15cb (mV) | 416 | 400 | 432 | 359 | 486 |
-| seisense, CI run of record (mV) | IN16 |
+| seisense, macro bench with the dummy devices, before the range input and the trim (commit d6a3901, mV) | 130 | 312 | 173 | 227 | 151 |
 | seisense64, `make signoff64` (mV) | IN64 |
 
 The dummy devices cancel the charge of the iso edge itself: in the delay-line bench, whose lines do not ring,
@@ -240,10 +244,10 @@ attempts at the rest failed (design notes "Dummy devices switched after iso left
 series restore devices in "Latch reset after the input restore lifts the inputs above vdd at ss and sf"), so
 the 100 mV asked for is not met at every corner, and the miss is in `signoff/pending`.
 
-The dummies load the inputs and sae_in. The sense amplifier's offset sigma moved from 5.08, 4.53, 6.35, 5.22
-and 4.90 mV to OFFSETS mV at tt, ss, ff, sf and fs; at ff it fell by 1.49 mV, more than the 1 mV that the
-repair was to keep, and that item is in `signoff/pending` too. The delay steps of seisense moved as the Blocks
-table shows.
+The dummies load the inputs and sae_in. The sense amplifier's offset sigma moved from 5.08, 4.53, 6.35, 5.22 and
+4.90 mV to 5.18, 4.98, 4.86, 5.26 and 5.11 mV at tt, ss, ff, sf and fs (offset bench on the sense amplifier of
+commit d6a3901, which the final circuit keeps); at ff it fell by 1.49 mV, more than the 1 mV that the repair was
+to keep, and that item is in `signoff/pending` too. The delay steps of seisense moved as the Blocks table shows.
 
 ### Macro with mismatch
 
@@ -557,7 +561,10 @@ calibration around the read-path model. The reset test drives every input unknow
 controllers at points spread across the clock cycle and counts the output bits that are unknown at any edge
 after reset. The bench starts the controller 42 times with forced answers from the far words (every first
 passing code, none, and unknown bits) and 1,000 times at each corner on the model, with sense offsets of
-12 mV sigma, random aggressor phases, random release points and resets during calibration. It decides each
+12 mV sigma, random aggressor phases, random release points and resets during calibration. Both run for each
+word count, WORDS=64 first around the variant's parameters in `model/params64` and then WORDS=16 around
+`model/params`, and the rows take the worse figure of the two. A word count whose logic bench fails ends the
+bench, so that a planted fault's run does not go on to the other. It decides each
 bit of a far read on the model's differential at the capture instant, less the column's offset, with a
 2 mV window of unknown output. The figures come from the CI run of record, on the committed parameters in
 `model/params`, which the model bench of the same run wrote again unchanged at every corner.

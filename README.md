@@ -642,8 +642,10 @@ the model bench's own count of itself and its simulations):
 | total | | | 178.9 |
 
 The run is within the 45 minutes and the 300 core-minutes asked for, and misses the 30 minutes aimed at. The
-five macro corners are the floor: 134 core-minutes with almost no simulated time that checks nothing, and
-each ngspice run of the macro spends about 130 s reading its netlist. The model bench runs one simulation a
+five macro corners are the floor: 134 core-minutes with almost no simulated time that checks nothing. Reading
+the macro's netlist takes about 8 s with signoff's settings (`ngbehavior=hsa`), as the review measured (design
+review R21); the 130 s given here before came from a plain ngspice and was wrong. This README did not measure
+the read again. The model bench runs one simulation a
 corner and the offset bench searches each sample's offset in under 2 s of processor time a sample. The same
 commit may take another time on another host of this kind: a clean clone of commit 2bc7d2a took 47 minutes
 and 218.6 core-minutes on another host, with macro corners of 28.3 to 36.2 core-minutes, where the macro

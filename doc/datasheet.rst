@@ -155,72 +155,79 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      -
      -
    * - Access time, clk to dout
-     - 0.986 (ff)
-     - 1.211
-     - 1.809 (ss)
+     - 0.957 (ff)
+     - 1.243
+     - 1.723 (ss)
      - ns
      - extracted
      - M
    * - Supply current, back-to-back reads at 50 MHz
-     - 0.161 (ss)
-     - 0.188
-     - 0.263 (ff)
+     - 0.177 (sf)
+     - 0.202
+     - 0.272 (ff)
      - mA
      - extracted
      - M
    * - Calibration time after reset release
+     - 25 (ff, sf)
      - 27
      - 27
-     - 29 (ss)
      - cycles
      - extracted
      - M
    * - Calibrated code
+     - 4 (ff, sf)
      - 5
      - 5
-     - 6 (ss)
      - 
      - extracted
      - M
    * - First passing code
+     - 2 (ff, sf)
      - 3
      - 3
-     - 4 (ss)
      - 
      - extracted
      - M
    * - Smallest differential on the sense amplifiers' isolated inputs at the calibrated sae
-     - 135.7 (fs)
-     - 142.5
-     - 170.8 (ss)
+     - 90.7 (sf)
+     - 188.2
+     - 188.2 (tt)
      - mV
      - extracted
      - M
    * - Smallest bit-line differential at the calibrated sae
-     - 477.3 (sf)
-     - 545.8
-     - 602.7 (ss)
+     - 407.8 (sf)
+     - 589.3
+     - 659.2 (fs)
      - mV
      - extracted
      - M
    * - Lowest high bit line while its wordline is high, fraction of vdd
-     - 84.9 (ss)
-     - 90.8
-     - 93.2 (ff)
+     - 82.6 (ss)
+     - 85.8
+     - 88.0 (ff)
      - %
      - extracted
      - M
    * - sae to the wordline's fall
-     - 0.272 (ff)
-     - 0.356
-     - 0.564 (ss)
+     - 0.276 (ff)
+     - 0.354
+     - 0.557 (ss)
      - ns
      - extracted
      - M
+   * - Highest isolated sense-amplifier input above vdd
+     - 127.2 (tt)
+     - 127.2
+     - 316.2 (ss)
+     - mV
+     - extracted
+     - M
    * - Sense-amplifier input offset, sigma of 30 fixed-seed samples
-     - 4.53 (ss)
-     - 5.08
-     - 6.35 (ff)
+     - 4.86 (ff)
+     - 5.18
+     - 5.26 (sf)
      - mV
      - schematic
      - M
@@ -239,37 +246,37 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - C
    * - Delay step of the sense enable
-     - 44.4 (fs)
-     - 56.3 to 59.9
-     - 81.5 (ss)
+     - 46.0 (fs)
+     - 57.7 to 61.4
+     - 83.3 (ss)
      - ps
      - extracted
      - D
    * - clk to sae at code 0
-     - 0.463 (fs)
-     - 0.569
-     - 0.786 (ss)
+     - 0.486 (fs)
+     - 0.597
+     - 0.827 (ss)
      - ns
      - extracted
      - D
    * - clk to sae at code 7
-     - 0.786 (fs)
-     - 0.976
-     - 1.344 (ss)
+     - 0.817 (fs)
+     - 1.012
+     - 1.391 (ss)
      - ns
      - extracted
      - D
    * - Bit-line capacitance C_BL, bl7
-     - 28.17 (fs)
-     - 28.41
-     - 28.86 (ss)
+     - 31.60 (fs)
+     - 32.33
+     - 33.34 (sf)
      - fF
      - extracted
      - M
    * - Capacitance between the lines of a pair, C_IB
      - 2.74 (ss)
-     - 2.76
-     - 3.14 (ff)
+     - 2.80
+     - 3.04 (sf)
      - fF
      - extracted
      - M
@@ -281,16 +288,16 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - extracted
      - M
    * - eta_xt, worst pattern (all ones)
-     - 0.307 (ss)
-     - 0.313
-     - 0.339 (ff)
+     - 0.270 (ss)
+     - 0.277
+     - 0.284 (sf)
      - 
      - extracted
      - M
    * - eta_xt, best pattern (0xAAAA)
-     - 0.285 (ss)
-     - 0.291
-     - 0.317 (ff)
+     - 0.251 (ss)
+     - 0.258
+     - 0.265 (sf)
      - 
      - extracted
      - M
@@ -309,16 +316,16 @@ the minimum and maximum are over the five corners, with the corner in parenthese
      - layout
      - 
 
-Run M is the CI run of record of commit 4b464a0, 2026-12-26 (``signoff run signoff/seisense.toml``): the
-macro bench at the five corners on the extracted twisted core, the model bench's capacitance runs of column 7
-of that core at read bias with the sense amplifiers attached, and the sense amplifier and the bitcell on
-their schematics with 30 fixed-seed mismatch samples. Run C is ``signoff run signoff/seisense_core.toml`` in
-the same CI run: the leakage and the area of the extracted twisted core. Run D is ``signoff sim
-signoff/seisense.toml sae_delay --corner C`` at the five corners with the files of commit ad5418e,
-2026-12-26, on the twisted core with the input precharge. The README gives each of these runs whole. These
-runs describe the circuit of that commit, before the dummy devices on the isolated inputs, the delay line's
-range and rearm inputs and the trim of its load units were added; the README gives the figures of the
-current circuit.
+Run M is the CI run on the final circuit, ``.ci/run`` on a clean clone of commit 0d96b6b (circuit of commit
+9acb897), 2026-12-27, in which ``signoff run signoff/seisense.toml`` ran the macro bench at the five corners
+on the extracted twisted core, the model bench's capacitance runs of column 7 of that core at read bias with
+the sense amplifiers attached, and the sense amplifier and the bitcell on their schematics with 30 fixed-seed
+mismatch samples. Run C is ``signoff run signoff/seisense_core.toml`` in the same CI run: the leakage and the
+area of the extracted twisted core. Run D is ``signoff sim signoff/seisense.toml sae_delay --corner C`` at the
+five corners with the circuit and the deck of commit 9acb897, 2026-12-26, on the twisted core with the range
+input low. The README's Macro table gives the macro figures of run M at each corner, and its Blocks section
+those of run D. The isolated inputs rise more than the 100 mV above vdd that the design review asks for at
+every corner.
 
 Plots
 -----
@@ -337,13 +344,16 @@ Each plot is drawn by a script in ``scripts/`` from the run named in its caption
 
    The delay from clk to sae of each code at each corner. Drawn by ``scripts/plot_codes.py`` from
    ``signoff sim signoff/seisense.toml sae_delay --corner tt,ss,ff,sf,fs -j 5`` with the files of commit
-   a12510c, 2026-12-26, on the twisted core with the input precharge; its steps and its delays at codes 0
-   and 7 equal those of run D to the README's rounding.
+   a12510c, 2026-12-26, on the twisted core with the input precharge, before the dummy devices on the
+   isolated inputs and the trim of the delay line's load units, so it draws that circuit and not the one
+   of run D.
 
 .. figure:: figures/code_failures.png
 
    The failing bits of words 14 and 15 at each code during the macro bench's sweep of every code, on the
-   extracted twisted core. Drawn by ``scripts/plot_codes.py`` from the five macro runs of run M.
+   extracted twisted core. Drawn by ``scripts/plot_codes.py`` from the five macro runs of the CI run of
+   commit 4b464a0, 2026-12-26, before the dummy devices on the isolated inputs and the delay line's range
+   input, whose first passing codes were 3 and 4, not those of run M.
 
 .. figure:: figures/phase_sweep.png
 

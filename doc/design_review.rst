@@ -358,3 +358,9 @@ was eased.
      - The controller calibrates in the variant's bench, which then rewrites the far words and sweeps every
        code through the override at other aggressor phases.
      - ``macro64`` at five corners (``code_error``); the planted fault ``calibration_without_fill``
+   * - R27
+     - The datasheet and the README gave the macro figures of the circuit before the dummy devices as the
+       part's.
+     - medium
+     - Both give the figures of the CI run on the final circuit, and name it.
+     - the README's Macro table

@@ -104,49 +104,59 @@ while the clock is low and the wordline still rises within 1 ns of the clock at 
 Every macro figure below is taken with the extracted core, and the periphery simulated from its
 schematics; signoff labels such a run "on the schematic". The block benches sense_offset and bitcell_snm
 simulate their blocks' schematics. The model figures come from the real-number model. Each table names the
-run that made it. The CI run on the final circuit (commit 7393c8a, circuit of commit 9acb897) was started on
-2026-12-26 at 22:21 and had not ended when this README was written, so the CI run of record is still that of
-commit 4b464a0. Tables that name it or an older run describe the circuit before the dummy devices on the
-isolated inputs and the delay line's range input, and are kept as the records of those runs.
+run that made it. The Macro table comes from the CI run on the final circuit, `.ci/run` on a clean clone of
+commit 0d96b6b, whose circuit is that of commit 9acb897. The tables that name the CI run of record, that of
+commit 4b464a0, or an older run describe the circuit before the dummy devices on the isolated inputs and the
+delay line's range input, and are kept as the records of those runs.
 
 ### Macro
 
-From the CI run of record, `.ci/run` on a clean clone of commit 4b464a0 on 2026-12-26 (see Verification
-cost), which runs `signoff run signoff/seisense.toml -j 6` with the five corners at once. The host clocks
-each read with a 3 ns high half and each write with 4.5 ns, with a 2 ns low half, and the two reads of the
-supply-current window at 20 ns. Every scored read counts: the calibration read-back, the checkerboard, and
-the walk that reads words 14 and 15 alternately while the aggressor's edges step across the access in
-0.5 ns steps, 74 reads a corner.
+From the CI run on the final circuit: `.ci/run` on a clean clone of commit 0d96b6b (circuit of commit 9acb897)
+in ../ci-clone beside ../shared, with an empty HOME and nothing else running, started on 2026-12-27 at 10:35.
+It ended green, both configurations SIGNOFF PASS, after 65 minutes 46 seconds of wall time and 275.5
+core-minutes of processor time, as `.ci/run` printed at its end. It runs
+`signoff run signoff/seisense.toml -j 6` with the five corners at once. The host clocks each read with a 3 ns
+high half and each write with 4.5 ns, with a 2 ns low half, and the two reads of the supply-current window at
+20 ns. Every scored read counts: the calibration read-back, the checkerboard, and the walk that reads words 14
+and 15 alternately while the aggressor's edges step across the access in 0.5 ns steps, 74 reads a corner.
+Processor time and peak memory are those that each corner's run printed.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | read-back errors after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| smallest differential on the isolated inputs at the calibrated sae, every scored read (mV) | at least 60 | 142.5 | 170.8 | 137.8 | 137.4 | 135.7 |
-| smallest differential on the bit lines at sae (mV, design figure) | | 545.8 | 602.7 | 562.6 | 477.3 | 600.4 |
-| the row as signed off before: bit lines at sae, straight core (mV, CI run of commit ce80cd1) | | 511.9 | 559.1 | 402.9 | 447.5 | 566.2 |
-| access time, clk to dout (ns) | at most 5 | 1.211 | 1.809 | 0.986 | 1.483 | 0.993 |
-| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.188 | 0.161 | 0.263 | 0.172 | 0.206 |
-| calibration cycles | at most 40 | 27 | 29 | 27 | 27 | 27 |
+| smallest differential on the isolated inputs at the calibrated sae, every scored read (mV) | at least 60 | 188.2 | 121.1 | 107.8 | 90.7 | 183.3 |
+| smallest differential on the bit lines at sae (mV, design figure) | | 589.3 | 545.0 | 468.7 | 407.8 | 659.2 |
+| access time, clk to dout (ns) | at most 5 | 1.243 | 1.723 | 0.957 | 1.467 | 1.012 |
+| supply current, back-to-back reads at 50 MHz (mA) | at most 0.4 at tt | 0.202 | 0.179 | 0.272 | 0.177 | 0.223 |
+| calibration cycles | at most 40 | 27 | 27 | 25 | 25 | 27 |
 | calibrated code against the sweep's rule (steps) | at most 1 | 0 | 0 | 0 | 0 | 0 |
-| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 4 (6) | 3 (5) | 3 (5) | 3 (5) |
-| first passing code in the bench's sweep of every code | | 3 | 4 | 3 | 3 | 3 |
-| failing bits at code 0 (of 32) | design: more than 0 | 17 | 16 | 23 | 24 | 17 |
-| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.634 (90.8%) | 1.375 (84.9%) | 1.845 (93.2%) | 1.486 (91.7%) | 1.760 (88.9%) |
-| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.356 | 0.564 | 0.272 | 0.403 | 0.305 |
+| first passing code (calibrated code) | design: 1 to 4 | 3 (5) | 3 (5) | 2 (4) | 2 (4) | 3 (5) |
+| first passing code in the bench's sweep of every code | | 3 | 3 | 2 | 2 | 3 |
+| failing bits at code 0 (of 32) | design: more than 0 | 16 | 16 | 31 | 17 | 16 |
+| lowest high bit line while its wordline is high (V) | design: at least 75% of vdd | 1.545 (85.8%) | 1.338 (82.6%) | 1.742 (88.0%) | 1.405 (86.7%) | 1.671 (84.4%) |
+| longest time from sae to the wordline's fall (ns) | design: at most 0.6 | 0.354 | 0.557 | 0.276 | 0.405 | 0.301 |
+| highest isolated input above vdd (mV) | design: at most 100 | 127.2 | 316.2 | 177.4 | 229.6 | 150.0 |
+| processor time (core-minutes) | | 38.5 | 37.3 | 36.8 | 31.9 | 42.8 |
+| peak memory (MiB) | | 2180 | 2177 | 2179 | 2173 | 2186 |
 
-Every row and design target is met at every corner. The smallest held differential came from column 0 or 1,
-at the edge of the array, in the read-back read of word 10 (tt, ff, sf, fs) and in the checkerboard read of
-word 2 (ss). At every corner the calibration passed first at the same code as the bench's later sweep of
-every code, so the calibrated code follows the sweep's rule exactly. Over the phases of the aggressor the
-first passing code can move, because the aggressor moves sae against the wordline (see Aggressor phase).
+Every row is met at every corner, and so is every design target but one: the isolated inputs rise 127.2 to
+316.2 mV above vdd, more than the 100 mV asked for, at every corner (see The isolated inputs; the miss is in
+`signoff/pending`). The smallest held differential, 90.7 mV at sf, is 1.5 times the 60 mV limit. At every
+corner it came from column 1, next to the edge of the array: in the walk read of word 14 at tt, and in the
+read-back reads of word 14 (ss), word 6 (ff and sf) and word 10 (fs). At every corner the calibration passed
+first at the same code as the bench's later sweep of every code, so the calibrated code follows the sweep's
+rule exactly: it passed first at code 3 and settled at code 5 at tt, ss and fs, and at code 2 and code 4 at ff
+and sf. Over the phases of the aggressor the first passing code can move, because the aggressor moves sae
+against the wordline (see Aggressor phase): the model bench of the same run, which reads words 14 and 15 at
+every code at its own aggressor phase, passed first at code 2 at tt, ff and sf and at code 3 at ss and fs.
 
 The differential is taken on each sense amplifier's isolated inputs at sae's 50% point, in the direction of
 its data, over every read and column. The bit lines' own differential at sae, which the rows read before, is
-printed beside it. The two differ by 3.5 to 4.4 times: the inputs follow the falling line through the
-isolation device with a lag while iso is low, and the lines go on splitting after iso, when they no longer
-carry the sense amplifiers. When iso rises, the dummy devices take back most of the isolation devices' charge
-(see The isolated inputs); what is left may not reach both inputs equally, and that part of the held
-differential was not measured apart (`doc/figures/macro_read_tt.png`, drawn by
+printed beside it. The two smallest figures of a corner differ by 3.1 to 4.5 times: the inputs follow the
+falling line through the isolation device with a lag while iso is low, and the lines go on splitting after
+iso, when they no longer carry the sense amplifiers. When iso rises, the dummy devices take back most of the
+isolation devices' charge (see The isolated inputs); what is left may not reach both inputs equally, and that
+part of the held differential was not measured apart (`doc/figures/macro_read_tt.png`, drawn by
 `PYTHONPATH=. python3 scripts/plot_macro.py RAW doc/figures/macro_read_tt.png` from the tt waveform of the CI
 run of commit 4b464a0, before the dummy devices).
 

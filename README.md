@@ -106,8 +106,8 @@ schematics; signoff labels such a run "on the schematic". The block benches sens
 simulate their blocks' schematics. The model figures come from the real-number model. Each table names the
 run that made it. The Macro table comes from the CI run on the final circuit, `.ci/run` on a clean clone of
 commit 0d96b6b, whose circuit is that of commit 9acb897. The tables that name the CI run of record, that of
-commit 4b464a0, or an older run describe the circuit before the dummy devices on the isolated inputs and the
-delay line's range input, and are kept as the records of those runs.
+commit 4b464a0, or a run on a commit before it describe the circuit before the dummy devices on the isolated
+inputs and the delay line's range input, and are kept as the records of those runs.
 
 ### Macro
 
